@@ -7,8 +7,8 @@ so a failed write leaves no partial GDS behind.
 from __future__ import annotations
 
 import os
+import secrets
 import struct
-import tempfile
 
 from magtrack.geometry import Cell, GeometryError, Label, Rect
 from magtrack.layers import LayerError, gds_number, layer_name
@@ -21,6 +21,9 @@ TEXTTYPE, PRESENTATION, STRING = 0x1602, 0x1701, 0x1906
 
 # a fixed time stamp keeps the written bytes a function of the shapes alone
 STAMP = (2026, 1, 1, 0, 0, 0)
+
+# XY holds signed 32-bit integers
+XY_MIN, XY_MAX = -(1 << 31), (1 << 31) - 1
 
 
 class GdsError(ValueError):
@@ -69,10 +72,14 @@ def _check(cell: Cell) -> None:
         if not isinstance(s, Rect):
             raise GdsError(f"cell {cell.name}: {s!r} is not a Rect")
         Rect(s.layer, s.x0, s.y0, s.x1, s.y1, s.purpose)  # re-validates grid, layer, emptiness
+        if not all(XY_MIN <= v <= XY_MAX for v in (s.x0, s.y0, s.x1, s.y1)):
+            raise GdsError(f"cell {cell.name}: {s.layer} rectangle {s!r} lies outside the 32-bit GDS range")
     for lab in cell.labels:
         if not isinstance(lab, Label):
             raise GdsError(f"cell {cell.name}: {lab!r} is not a Label")
         Label(lab.layer, lab.x, lab.y, lab.text)
+        if not all(XY_MIN <= v <= XY_MAX for v in (lab.x, lab.y)):
+            raise GdsError(f"cell {cell.name}: {lab.layer} label {lab.text} lies outside the 32-bit GDS range")
 
 
 def stream(cells: list[Cell], libname: str = "magtrack") -> bytes:
@@ -114,7 +121,9 @@ def write_gds(path: str, cells, libname: str = "magtrack") -> None:
     data = stream(list(cells), libname)
     folder = os.path.dirname(os.path.abspath(path))
     os.makedirs(folder, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=folder, suffix=".gds.part")
+    # os.open with mode 0o666 keeps the user's umask (mkstemp would leave the GDS at mode 0600)
+    tmp = os.path.join(folder, f".{os.path.basename(path)}.{secrets.token_hex(8)}.part")
+    fd = os.open(tmp, os.O_WRONLY | os.O_CREAT | os.O_EXCL, 0o666)
     try:
         with os.fdopen(fd, "wb") as fh:
             fh.write(data)
@@ -144,6 +153,14 @@ def _check_stream(path: str) -> None:
         raise GdsError(f"{path}: no ENDLIB record; the file is truncated")
 
 
+def _whole_nm(path: str, layer: str, value: float) -> int:
+    """A coordinate in nm that must be whole: a finer database unit never rounds silently."""
+    whole = int(round(value))
+    if abs(value - whole) > 1e-6:
+        raise GdsError(f"{path}: {layer} coordinate {value} nm is not a whole number of nanometres")
+    return whole
+
+
 def read_gds(path: str) -> Cell:
     """Read a GDS of one top cell, flattened, as a Cell; parsed by gdstk."""
     import gdstk
@@ -160,15 +177,20 @@ def read_gds(path: str) -> Cell:
         raise GdsError(f"{path}: {len(tops)} top cells ({', '.join(sorted(c.name for c in tops))}); one expected")
     top = tops[0].copy(tops[0].name).flatten()
     cell = Cell(top.name, 0, 0)
-    for poly in top.polygons:
+    polygons = list(top.polygons)
+    for fp in top.paths:  # PATH elements: each must outline a rectangle, like a BOUNDARY
+        polygons += fp.to_polygons()
+    for poly in polygons:
         try:
             name, purpose = layer_name(poly.layer, poly.datatype)
         except LayerError as exc:
             raise GdsError(f"{path}: {exc}") from exc
-        pts = [(int(round(x)), int(round(y))) for x, y in poly.points]
+        pts = [(_whole_nm(path, name, x), _whole_nm(path, name, y)) for x, y in poly.points]
         xs, ys = sorted({p[0] for p in pts}), sorted({p[1] for p in pts})
-        if len(pts) != 4 or len(xs) != 2 or len(ys) != 2:
-            raise GdsError(f"{path}: a {name} polygon of {len(pts)} points is not a rectangle")
+        # four distinct corners joined by horizontal and vertical edges only
+        manhattan = all((a[0] == b[0]) != (a[1] == b[1]) for a, b in zip(pts, pts[1:] + pts[:1]))
+        if len(pts) != 4 or len(xs) != 2 or len(ys) != 2 or not manhattan:
+            raise GdsError(f"{path}: a {name} {purpose} polygon of {len(pts)} points {pts} is not a rectangle")
         try:
             cell.shapes.append(Rect(name, xs[0], ys[0], xs[1], ys[1], purpose))
         except (GeometryError, LayerError) as exc:
@@ -178,7 +200,7 @@ def read_gds(path: str) -> Cell:
             name, purpose = layer_name(lab.layer, lab.texttype)
             if purpose != "label":
                 raise LayerError(f"text on {lab.layer}/{lab.texttype}, which is not a label purpose")
-            x, y = (int(round(v)) for v in lab.origin)
+            x, y = (_whole_nm(path, name, v) for v in lab.origin)
             cell.labels.append(Label(name, x, y, lab.text))
         except (GeometryError, LayerError) as exc:
             raise GdsError(f"{path}: {exc}") from exc

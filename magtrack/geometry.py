@@ -71,6 +71,8 @@ class Path:
         _on_grid(self.width, f"{self.layer} path width")
         if len(self.points) < 2:
             raise GeometryError(f"{self.layer} path needs two or more points")
+        if self.width <= 0:
+            raise GeometryError(f"{self.layer} path width {self.width} nm is not positive")
         if self.width % (2 * GRID_NM):
             raise GeometryError(f"{self.layer} path width {self.width} nm puts its edges off the grid")
         half = self.width // 2
@@ -96,10 +98,10 @@ class Label:
 
     def __post_init__(self):
         gds_number(self.layer, "label")
-        _on_grid(self.x, f"label {self.text} x")
-        _on_grid(self.y, f"label {self.text} y")
-        if not self.text or any(c.isspace() for c in self.text):
-            raise GeometryError(f"label text {self.text!r} is empty or holds white space")
+        _on_grid(self.x, f"{self.layer} label {self.text} x")
+        _on_grid(self.y, f"{self.layer} label {self.text} y")
+        if not isinstance(self.text, str) or not self.text or any(c.isspace() for c in self.text):
+            raise GeometryError(f"{self.layer} label text {self.text!r} is empty, not a string or holds white space")
 
 
 @dataclass(frozen=True)

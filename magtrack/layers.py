@@ -51,7 +51,7 @@ def gds_number(name: str, purpose: str = "drawing") -> tuple[int, int]:
     """GDS (layer, datatype) of a kit layer name and purpose; an unknown one raises LayerError."""
     table = PURPOSES.get(purpose)
     if table is None:
-        raise LayerError(f"unknown purpose {purpose!r}; known: {sorted(PURPOSES)}")
+        raise LayerError(f"unknown purpose {purpose!r} for layer {name!r}; known: {sorted(PURPOSES)}")
     if name not in table:
         raise LayerError(f"unknown layer {name!r} for purpose {purpose!r}; known: {sorted(table)}")
     return table[name]
