@@ -1,0 +1,73 @@
+"""Inverter family (inv_N) in a row template: N gate fingers, nfet_01v8 below, pfet_01v8_hvt above.
+
+Source/drain columns alternate VGND/VPWR (outer and every second) and Y (between). One licon per
+source/drain region: the source library is dense, and the retargeter doubles the cuts. Every
+contacted region is at least 0.59 um across W, so a licon pair fits there after retargeting.
+"""
+from __future__ import annotations
+
+from magtrack.draw.mos import device_row
+from magtrack.draw.vertical import channel
+from magtrack.geometry import Label, Port, Rect
+from magtrack.template import new_cell
+
+
+def draw_inverter(name: str, rules, tpl, fingers: int, wn: int, wp: int):
+    half_diff = rules.kit("diff/tap.3") // 2
+    row = device_row(rules, half_diff, fingers)
+    site = tpl.site_width
+    sites = -(-(row.diff_x1 + half_diff) // site)
+    cell = new_cell(name, sites, tpl, rules)
+    ch = channel(rules, tpl, wn, wp)
+    cut = rules.kit("licon.1")
+    li_enc = rules.kit("li.5")
+    ext = rules.kit("poly.8")
+
+    cell.add(Rect("diff", row.diff_x0, ch.n_y0, row.diff_x1, ch.n_y1),
+             Rect("diff", row.diff_x0, ch.p_y0, row.diff_x1, ch.p_y1))
+    # gates run from below the nfet to above the pfet; a poly bar in the channel joins them
+    for gx0, gx1 in row.gates:
+        cell.add(Rect("poly", gx0, ch.n_y0 - ext, gx1, ch.p_y1 + ext))
+    # input contact left of the first gate, in the channel under npc
+    g0 = row.gates[0]
+    pc_x0 = g0[0] - rules.kit("licon.11", "standard cell gate") - cut  # same column as the first source
+    pc_x0 = max(pc_x0, rules.kit("poly.2") // 2 + rules.kit("licon.8"))
+    enc_pc = rules.kit("licon.8")
+    cell.add(Rect("poly", pc_x0 - enc_pc, ch.pc_y0 - rules.kit("licon.8a"), row.gates[-1][1],
+                  ch.pc_y1 + rules.kit("licon.8a")))
+    cell.add(Rect("licon1", pc_x0, ch.pc_y0, pc_x0 + cut, ch.pc_y1))
+    a_li = Rect("li1", pc_x0, ch.pc_y0 - li_enc, pc_x0 + cut, ch.pc_y1 + li_enc)
+    cell.add(a_li, Rect("li1", a_li.x0, a_li.y0, a_li.x1, a_li.y1, "pin"))
+
+    h = tpl.height
+    y_li = []
+    for k, (cx0, cx1) in enumerate(row.contacts):
+        for (y0, y1) in ((ch.n_c0, ch.n_c0 + cut), (ch.p_c0, ch.p_c0 + cut)):
+            cell.add(Rect("licon1", cx0, y0, cx1, y1))
+        if k % 2 == 0:  # source: li1 strip to the rail
+            cell.add(Rect("li1", cx0, 0, cx1, ch.n_c0 + cut + li_enc),
+                     Rect("li1", cx0, ch.p_c0 - li_enc, cx1, h))
+        else:
+            y_li.append(Rect("li1", cx0, ch.n_c0 - li_enc, cx1, ch.p_c0 + cut + li_enc))
+    # drains joined: one li1 column per drain, tied along the top of the nfet contacts when N > 2
+    for r in y_li:
+        cell.add(r, Rect("li1", r.x0, r.y0, r.x1, r.y1, "pin"))
+    if len(y_li) > 1:
+        raise NotImplementedError("inverters of more than two fingers need a met1 strap; not drawn yet")
+    xa = tpl.x_track_offset + ((a_li.x0 + a_li.x1) // 2 - tpl.x_track_offset) // tpl.x_track_pitch * tpl.x_track_pitch
+    ya = _track_in(tpl, a_li.y0, a_li.y1)
+    yr = y_li[0]
+    cell.add(Label("li1", (yr.x0 + yr.x1) // 2 // 5 * 5, _track_in(tpl, yr.y0, yr.y1), "Y"),
+             Label("li1", (a_li.x0 + a_li.x1) // 2 // 5 * 5, ya, "A"))
+    cell.ports[:0] = [Port("A", "INPUT"), Port("Y", "OUTPUT")]
+    return cell
+
+
+def _track_in(tpl, y0: int, y1: int) -> int:
+    """The y track nearest the middle of [y0, y1] that lies inside it."""
+    mid = (y0 + y1) // 2
+    k = round((mid - tpl.y_track_offset) / tpl.y_track_pitch)
+    y = tpl.y_track_offset + k * tpl.y_track_pitch
+    if not y0 <= y <= y1:
+        raise ValueError(f"no y track inside {y0}..{y1}")
+    return y

@@ -1,0 +1,30 @@
+"""The cells of each library: which generator draws each, with what sizes, and its LEF class."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from functools import partial
+
+from magtrack.draw.inverter import draw_inverter
+from magtrack.draw.tap import draw_tap
+from magtrack.draw.tie import draw_tie
+
+LIBRARIES = {"mt_dense": "dense"}  # library -> template; mt_12t comes from the retargeter
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    name: str          # library-neutral name, as in circuits/NAME.cdl
+    draw: object       # draw(full_name, rules, template) -> Cell
+    lef_class: str     # core, welltap, spacer
+
+
+# Sizes in nm. W >= 0.59 um on every contacted source/drain region (a licon pair fits).
+CELLS = {
+    "inv_2": CellSpec("inv_2", partial(draw_inverter, fingers=2, wn=650, wp=1000), "core"),
+    "conb_1": CellSpec("conb_1", partial(draw_tie, wn=650, wp=1000), "core"),
+    "tap_1": CellSpec("tap_1", draw_tap, "welltap"),
+}
+
+
+def full_name(lib: str, cell: str) -> str:
+    return f"{lib}__{cell}"

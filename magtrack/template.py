@@ -1,0 +1,47 @@
+"""The row template of a cell: outline, rails, n-well, implants, hvtp, npc band and areaid.standardc.
+
+These layers are fixed by the template (rules/sky130.toml [template.NAME]), not by the circuit.
+"""
+from __future__ import annotations
+
+from magtrack.geometry import Cell, Label, Port, Rect
+
+def new_cell(name: str, sites: int, tpl, rules, *, nwell=True, implants=True, hvtp=True, npc=True) -> Cell:
+    """A cell of `sites` sites with the template's fixed layers drawn.
+
+    implants=True draws nsdm below and psdm above the template's band (a logic cell); a tap
+    cell passes implants=False and draws its own.
+    """
+    w, h = sites * tpl.site_width, tpl.height
+    cell = Cell(name, w, h, site=tpl.site)
+    cell.add(Rect("prBoundary", 0, 0, w, h), Rect("areaid.standardc", 0, 0, w, h))
+    # met1 and li1 rails centred on y = 0 and y = height
+    hm, hl = tpl.rail_met1_width // 2, tpl.rail_li1_width // 2
+    for y in (0, h):
+        cell.add(Rect("met1", 0, y - hm, w, y + hm), Rect("li1", 0, y - hl, w, y + hl))
+    # one mcon per x track on each rail, centred on the track
+    cut = rules.kit("mcon.1")
+    for k in range(sites):
+        xc = tpl.x_track_offset + k * tpl.x_track_pitch
+        for y in (0, h):
+            cell.add(Rect("mcon", xc - cut // 2, y - cut // 2, xc + cut // 2, y + cut // 2))
+    if nwell:
+        o = tpl.nwell_side_overhang
+        cell.add(Rect("nwell", -o, tpl.nwell_bottom, w + o, tpl.nwell_top))
+    if implants:
+        cell.add(Rect("nsdm", 0, -tpl.implant_outer, w, tpl.nsdm_top),
+                 Rect("psdm", 0, tpl.psdm_bottom, w, h + tpl.implant_outer))
+    if hvtp:
+        cell.add(Rect("hvtp", 0, tpl.hvtp_bottom, w, h))
+    if npc:
+        cell.add(Rect("npc", 0, tpl.npc_bottom, w, tpl.npc_top))
+    # supply pins and labels: met1 rails, n-well (VPB) and substrate (VNB)
+    xl = tpl.x_track_offset
+    cell.add(Rect("met1", 0, -hm, w, hm, "pin"), Rect("met1", 0, h - hm, w, h + hm, "pin"),
+             Label("met1", xl, 0, "VGND"), Label("met1", xl, h, "VPWR"))
+    if nwell:
+        cell.add(Label("nwell", xl, h, "VPB"))
+    cell.add(Label("pwell", xl, 0, "VNB"))
+    cell.ports += [Port("VGND", "INOUT", "GROUND"), Port("VNB", "INOUT", "GROUND"),
+                   Port("VPB", "INOUT", "POWER"), Port("VPWR", "INOUT", "POWER")]
+    return cell
