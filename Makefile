@@ -5,9 +5,10 @@ PYTHON ?= python3
 DENSE_CELLS := inv_2 conb_1 tap_1
 DENSE_GDS := $(patsubst %,build/gds/mt_dense__%.gds,$(DENSE_CELLS))
 DENSE_LEF := $(patsubst %,lef/mt_dense__%.lef,$(DENSE_CELLS))
+DENSE_V := $(patsubst %,verilog/mt_dense__%.v,$(DENSE_CELLS))
 SOURCES := $(wildcard magtrack/*.py magtrack/draw/*.py magtrack/views/*.py circuits/*.cdl) rules/sky130.toml
 
-.PHONY: all test dense-cells dense-views signoff-dense tools clean
+.PHONY: all test dense-cells dense-views dense-reports signoff-dense tools clean
 
 all: signoff-dense
 
@@ -21,12 +22,21 @@ build/dense.stamp: $(SOURCES)
 
 dense-cells: build/dense.stamp
 
-# the committed LEF views, copied from the build (signoff's rebuilt check compares them)
+# the committed LEF and Verilog views, copied from the build (signoff's rebuilt check compares them)
 dense-views: build/dense.stamp
-	mkdir -p lef
+	mkdir -p lef verilog
 	cp $(patsubst lef/%,build/lef/%,$(DENSE_LEF)) lef/
+	cp $(patsubst verilog/%,build/verilog/%,$(DENSE_V)) verilog/
 
-signoff-dense: tools build/dense.stamp
+# area beside the kit's hd cells; the committed copy in reports/ is held to this one by signoff's rebuilt check
+build/reports/area_dense.md: $(SOURCES)
+	$(PYTHON) -m magtrack.report_area mt_dense --out $@
+
+dense-reports: build/reports/area_dense.md
+	mkdir -p reports
+	cp build/reports/area_dense.md reports/
+
+signoff-dense: tools build/dense.stamp build/reports/area_dense.md
 	signoff run signoff/mt_dense.toml
 
 test:

@@ -2,7 +2,7 @@
 
     python3 -m magtrack.build mt_dense --out build [--cells inv_2 conb_1]
 
-Writes OUT/gds/LIB__CELL.gds, OUT/lef/LIB__CELL.lef and OUT/cdl/LIB__CELL.cdl. A cell whose layout
+Writes OUT/gds/LIB__CELL.gds, OUT/lef/LIB__CELL.lef, OUT/verilog/LIB__CELL.v and OUT/cdl/LIB__CELL.cdl. A cell whose layout
 ports differ from its schematic's stops the build with both lists.
 """
 from __future__ import annotations
@@ -17,6 +17,7 @@ from magtrack.gds import write_gds
 from magtrack.library import CELLS, LIBRARIES, full_name
 from magtrack.rules import load_rules
 from magtrack.views.lef import write_lef
+from magtrack.views.verilog import write_verilog
 
 
 class BuildError(RuntimeError):
@@ -36,6 +37,7 @@ def build_cell(lib: str, cell: str, out: str, rules) -> str:
         raise BuildError(f"{name}: layout ports {drawn} differ from schematic ports {sorted(circ.ports)}")
     write_gds(os.path.join(out, "gds", f"{name}.gds"), layout, libname=lib)
     write_lef(layout, os.path.join(out, "lef", f"{name}.lef"), spec.lef_class)
+    write_verilog(os.path.join(out, "verilog", f"{name}.v"), name, layout.ports, spec.function)
     cdl = os.path.join(out, "cdl", f"{name}.cdl")
     os.makedirs(os.path.dirname(cdl), exist_ok=True)
     with open(cdl, "w") as fh:

@@ -16,13 +16,14 @@ class CellSpec:
     name: str          # library-neutral name, as in circuits/NAME.cdl
     draw: object       # draw(full_name, rules, template) -> Cell
     lef_class: str     # core, welltap, spacer
+    function: dict     # output -> Verilog expression of the inputs; {} for a cell with no logic
 
 
 # Sizes in nm. W >= 0.59 um on every contacted source/drain region (a licon pair fits).
 CELLS = {
-    "inv_2": CellSpec("inv_2", partial(draw_inverter, fingers=2, wn=650, wp=1000), "core"),
-    "conb_1": CellSpec("conb_1", partial(draw_tie, wn=650, wp=1000), "core"),
-    "tap_1": CellSpec("tap_1", draw_tap, "welltap"),
+    "inv_2": CellSpec("inv_2", partial(draw_inverter, fingers=2, wn=650, wp=1000), "core", {"Y": "~A"}),
+    "conb_1": CellSpec("conb_1", partial(draw_tie, wn=650, wp=1000), "core", {"HI": "1'b1", "LO": "1'b0"}),
+    "tap_1": CellSpec("tap_1", draw_tap, "welltap", {}),
 }
 
 

@@ -1,0 +1,84 @@
+"""Area of each drawn cell beside the kit's hd cell of the same function; writes a Markdown table.
+
+    python3 -m magtrack.report_area mt_dense --out reports/area_dense.md
+
+The kit's area is SIZE W BY H of its macro in the hd LEF; ours is the drawn outline (prBoundary).
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import sys
+
+from magtrack.library import CELLS, LIBRARIES, full_name
+from magtrack.rules import load_rules
+
+KIT_LEF = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+KIT_EQUIVALENT = {"inv_2": "sky130_fd_sc_hd__inv_2", "conb_1": "sky130_fd_sc_hd__conb_1",
+                  "tap_1": "sky130_fd_sc_hd__tapvpwrvgnd_1"}
+
+
+class AreaError(ValueError):
+    pass
+
+
+def kit_sizes(lef_path: str, macros) -> dict:
+    """Macro -> (width um, height um) read from SIZE lines; a macro without one raises."""
+    path = os.path.expandvars(lef_path)
+    if not os.path.isfile(path):
+        raise AreaError(f"{path}: no such LEF")
+    with open(path) as fh:
+        text = fh.read()
+    out = {}
+    for m in macros:
+        block = re.search(rf"^MACRO {re.escape(m)}\s*$(.*?)^END {re.escape(m)}\s*$", text, re.M | re.S)
+        if not block:
+            raise AreaError(f"{path}: no MACRO {m}")
+        size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", block.group(1), re.M)
+        if not size:
+            raise AreaError(f"{path}: MACRO {m} has no SIZE")
+        out[m] = (float(size.group(1)), float(size.group(2)))
+    return out
+
+
+def table(lib: str, cells, lef_path: str = KIT_LEF) -> str:
+    rules = load_rules()
+    tpl = rules.template(LIBRARIES[lib])
+    kit = kit_sizes(lef_path, [KIT_EQUIVALENT[c] for c in cells])
+    rows = ["| cell | width um | height um | area um2 | kit cell | kit area um2 | ratio |",
+            "|---|---|---|---|---|---|---|"]
+    for c in cells:
+        layout = CELLS[c].draw(full_name(lib, c), rules, tpl)
+        w, h = layout.width / 1000, layout.height / 1000
+        kw, kh = kit[KIT_EQUIVALENT[c]]
+        rows.append(f"| {full_name(lib, c)} | {w:.2f} | {h:.2f} | {w * h:.4f} | {KIT_EQUIVALENT[c]} | "
+                    f"{kw * kh:.4f} | {w * h / (kw * kh):.2f} |")
+    return "\n".join(rows) + "\n"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("library", choices=sorted(LIBRARIES))
+    ap.add_argument("--out", required=True)
+    args = ap.parse_args(argv)
+    cells = [c for c in sorted(CELLS) if c in KIT_EQUIVALENT]
+    try:
+        body = table(args.library, cells)
+    except AreaError as exc:
+        print(f"report_area: {exc}", file=sys.stderr)
+        return 1
+    text = (f"# Cell area of {args.library} beside the kit's hd cells\n\n"
+            f"Written by `python3 -m magtrack.report_area {args.library} --out {args.out}` (magtrack/report_area.py).\n"
+            "Ours: the drawn outline. The kit's: SIZE of its macro in sky130_fd_sc_hd.lef.\n"
+            "tap_1 is two sites wide so that its rail mcons pair in the 12-track template "
+            "(magtrack architecture, section 6.5); the kit's tap is one site.\n\n" + body)
+    os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
+    with open(args.out, "w") as fh:
+        fh.write(text)
+    print(body, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

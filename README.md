@@ -1,0 +1,41 @@
+# magtrack
+
+magtrack is a SKY130 standard-cell library and its Python retargeter. Cells are drawn by the project's own
+generators in a dense template (2.72 um rows, the kit's `unithd` site, 0.46 x 2.72 um) and are to be moved
+to a 12-track yield template (4.08 um rows, site `mt12t`), relaxing spacings and doubling contacts wherever
+the rules allow. The users are a shuttle team whose arithmetic blocks want yield margin more than density.
+
+## What is built
+
+- `magtrack/`: the geometry core (`geometry.py`, `layers.py`, `gds.py`: own GDSII writer, gdstk reader),
+  the rule file loader (`rules.py`) and its tech-file check (`techfile.py`), the row template
+  (`template.py`), the cell generators (`draw/`), the views (`views/lef.py`, `views/verilog.py`) and the
+  build (`build.py`).
+- `rules/sky130.toml`: both templates and every rule the cells use, by the Magic tech file's rule IDs, each
+  with the kit's value and the project's relaxed value.
+- `circuits/`: library-neutral CDL schematics, written apart from the layouts.
+- Dense cells: `mt_dense__inv_2`, `mt_dense__conb_1`, `mt_dense__tap_1`.
+- Committed views: `lef/`, `verilog/` (functional models), `reports/area_dense.md`. Each names its
+  generator; `signoff`'s rebuilt check holds each to a fresh build.
+- `signoff/mt_dense.toml` and `signoff/pending`, the list of every item not met and every part of the
+  specification not built yet.
+
+The plan is in the document "magtrack architecture"; its review and the project's answers are in
+`docs/review.md` and `doc/design_review.rst`.
+
+## Tools the project needs
+
+`signoff` is the project's sign-off command; the project cannot be signed off without it. Only its last line
+`SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything failing is on `signoff/pending`.
+The build also needs Magic, Netgen, ngspice and KLayout on PATH, and the sky130A kit at `$PDK_ROOT`; a
+missing tool stops the build with its name. Python 3.11 with networkx, numpy, scipy, gdstk, klayout and
+pytest (`python3 -m pip install networkx numpy scipy gdstk klayout pytest`).
+
+## On a fresh machine
+
+    make        # builds every cell from source and runs signoff on it
+    make test   # the tests
+
+Other targets: `make dense-cells` (GDS, LEF, Verilog and CDL into build/), `make dense-views` and
+`make dense-reports` (refresh the committed views and reports from the build), `make signoff-dense`.
+CI runs `.ci/run`: it installs what it uses, runs `make test`, prints `signoff/pending`, then `make`.
