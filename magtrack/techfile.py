@@ -274,6 +274,30 @@ def _label(rule) -> str:
     return f"{rule.id!r} ({rule.context})"
 
 
+def _compare(r, entries, needle: str, source: str, problems: list) -> list:
+    """Find the entries of r's ID whose message holds `needle`; append a problem unless they state
+    exactly one value equal to r.kit. Returns the matching entries when they agree, else []."""
+    lines = [e for e in entries if e.rule_id == r.id]
+    if not lines:
+        problems.append(f"{_label(r)}: {source} prints no rule ID {r.id!r}")
+        return []
+    matching = [e for e in lines if needle in e.message]
+    if not matching:
+        problems.append(f"{_label(r)}: no line of {r.id!r} in {source} has the message {needle!r}")
+        return []
+    values = sorted({e.value for e in matching if e.value is not None})
+    if not values:
+        problems.append(f"{_label(r)}: the lines of {r.id!r} in {source} carry no value")
+    elif len(values) > 1:
+        where = ", ".join(f"line {e.line}: {e.value}" for e in matching)
+        problems.append(f"{_label(r)}: message {needle!r} matches several values in {source} ({where})")
+    elif values[0] != r.kit:
+        problems.append(f"{_label(r)}: kit {r.kit} differs from {source}'s {values[0]} (line {matching[0].line})")
+    else:
+        return matching
+    return []
+
+
 def check_rules(rules, tech_path: str | Path | None = None, deck_path: str | Path | None = None) -> list[str]:
     """Problems of a loaded rule file against the Magic tech file and the KLayout deck.
 
@@ -288,58 +312,14 @@ def check_rules(rules, tech_path: str | Path | None = None, deck_path: str | Pat
     if not magic_rules and not deck_rules:
         raise TechFileError(f"{rules.path}: no rules to check")
     if magic_rules:
-        tech = parse_drc(tech_path if tech_path is not None else rules.tech_path)
-        by_id: dict[str, list[TechRule]] = {}
-        for t in tech:
-            if t.rule_id is not None:
-                by_id.setdefault(t.rule_id, []).append(t)
+        tech = [t for t in parse_drc(tech_path if tech_path is not None else rules.tech_path)
+                if t.rule_id is not None]
         for r in magic_rules:
-            lines = by_id.get(r.id)
-            if not lines:
-                problems.append(f"{_label(r)}: the tech file prints no rule ID {r.id!r}")
-                continue
-            matching = [t for t in lines if r.magic in t.message]
-            if not matching:
-                problems.append(
-                    f"{_label(r)}: no tech-file line of {r.id!r} has the message {r.magic!r}"
-                )
-                continue
-            values = sorted({t.value for t in matching if t.value is not None})
-            if not values:
-                problems.append(f"{_label(r)}: the tech-file lines of {r.id!r} carry no value")
-            elif len(values) > 1:
-                where = ", ".join(f"line {t.line}: {t.value}" for t in matching)
-                problems.append(f"{_label(r)}: message {r.magic!r} matches several values ({where})")
-            elif values[0] != r.kit:
-                problems.append(
-                    f"{_label(r)}: kit {r.kit} differs from the tech file's {values[0]} "
-                    f"(line {matching[0].line})"
-                )
+            _compare(r, tech, r.magic, "the tech file", problems)
     if deck_rules:
         deck = parse_deck(deck_path if deck_path is not None else rules.deck_path)
-        by_deck_id: dict[str, list[DeckRule]] = {}
-        for d in deck:
-            by_deck_id.setdefault(d.rule_id, []).append(d)
         for r in deck_rules:
-            checks = by_deck_id.get(r.id)
-            if not checks:
-                problems.append(f"{_label(r)}: the KLayout deck has no check {r.id!r}")
-                continue
-            matching = [d for d in checks if r.deck in d.message]
-            if not matching:
-                problems.append(f"{_label(r)}: no deck check {r.id!r} has the message {r.deck!r}")
-                continue
-            values = sorted({d.value for d in matching if d.value is not None})
-            if len(values) != 1:
-                problems.append(
-                    f"{_label(r)}: deck check {r.id!r} states {len(values)} values: {values}"
-                )
-                continue
-            if values[0] != r.kit:
-                problems.append(
-                    f"{_label(r)}: kit {r.kit} differs from the deck's {values[0]} (line {matching[0].line})"
-                )
-                continue
+            matching = _compare(r, deck, r.deck, "the KLayout deck", problems)
             for d in matching:
                 if not _code_states(d.code, d.value, r.kind == "area"):
                     problems.append(
