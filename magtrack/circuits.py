@@ -5,6 +5,7 @@ The build writes LIB__CELL (for example mt_dense__inv_2) with the same devices a
 """
 from __future__ import annotations
 
+import math
 import os
 import re
 from dataclasses import dataclass
@@ -74,8 +75,13 @@ def parse(text: str, origin: str = "<text>") -> Circuit:
         raise CircuitError(f"{origin}: no .subckt")
     if not ended:
         raise CircuitError(f"{origin}: .subckt {name} has no .ends (truncated?)")
-    if len(set(ports)) != len(ports):
-        raise CircuitError(f"{origin}: .subckt {name} names a port twice")
+    dup = sorted({p for p in ports if ports.count(p) > 1})
+    if dup:
+        raise CircuitError(f"{origin}: .subckt {name} names port {', '.join(dup)} twice")
+    names = [d.name.lower() for d in devices]
+    twice = sorted({d for d in names if names.count(d) > 1})
+    if twice:
+        raise CircuitError(f"{origin}: .subckt {name} names device {', '.join(twice)} twice")
     return Circuit(name, ports, tuple(devices), text)
 
 
@@ -92,6 +98,8 @@ def _device(s: str, origin: str, n: int) -> Device:
         w, l = float(params["w"]), float(params["l"])
     except (KeyError, ValueError) as exc:
         raise CircuitError(f"{origin}:{n}: device needs numeric w= and l= in um: {s!r}") from exc
+    if not (math.isfinite(w) and math.isfinite(l) and w > 0 and l > 0):
+        raise CircuitError(f"{origin}:{n}: w= and l= must be positive lengths in um: {s!r}")
     return Device(words[0], tuple(words[1:5]), model, w, l)
 
 

@@ -39,9 +39,11 @@ def new_cell(name: str, sites: int, tpl, rules, *, nwell=True, implants=True, hv
     xl = tpl.x_track_offset
     cell.add(Rect("met1", 0, -hm, w, hm, "pin"), Rect("met1", 0, h - hm, w, h + hm, "pin"),
              Label("met1", xl, 0, "VGND"), Label("met1", xl, h, "VPWR"))
+    # well ports: a label on the n-well (VPB) and on the p-well (VNB), each over a one-cut pin box
     if nwell:
-        cell.add(Label("nwell", xl, h, "VPB"))
-    cell.add(Label("pwell", xl, 0, "VNB"))
+        cell.add(Label("nwell", xl, h, "VPB"),
+                 Rect("nwell", xl - cut // 2, h - cut // 2, xl + cut // 2, h + cut // 2, "pin"))
+    cell.add(Label("pwell", xl, 0, "VNB"), Rect("pwell", xl - cut // 2, -cut // 2, xl + cut // 2, cut // 2, "pin"))
     cell.ports += [Port("VGND", "INOUT", "GROUND"), Port("VNB", "INOUT", "GROUND"),
                    Port("VPB", "INOUT", "POWER"), Port("VPWR", "INOUT", "POWER")]
     return cell

@@ -54,13 +54,20 @@ def draw_inverter(name: str, rules, tpl, fingers: int, wn: int, wp: int):
         cell.add(r, Rect("li1", r.x0, r.y0, r.x1, r.y1, "pin"))
     if len(y_li) > 1:
         raise NotImplementedError("inverters of more than two fingers need a met1 strap; not drawn yet")
-    xa = tpl.x_track_offset + ((a_li.x0 + a_li.x1) // 2 - tpl.x_track_offset) // tpl.x_track_pitch * tpl.x_track_pitch
-    ya = _track_in(tpl, a_li.y0, a_li.y1)
     yr = y_li[0]
-    cell.add(Label("li1", (yr.x0 + yr.x1) // 2 // 5 * 5, _track_in(tpl, yr.y0, yr.y1), "Y"),
-             Label("li1", (a_li.x0 + a_li.x1) // 2 // 5 * 5, ya, "A"))
+    cell.add(Label("li1", _x_track_in(tpl, yr.x0, yr.x1), _track_in(tpl, yr.y0, yr.y1), "Y"),
+             Label("li1", _x_track_in(tpl, a_li.x0, a_li.x1), _track_in(tpl, a_li.y0, a_li.y1), "A"))
     cell.ports[:0] = [Port("A", "INPUT"), Port("Y", "OUTPUT")]
     return cell
+
+
+def _x_track_in(tpl, x0: int, x1: int) -> int:
+    """The first x track inside [x0, x1]: pins sit at track crossings."""
+    k = -(-(x0 - tpl.x_track_offset) // tpl.x_track_pitch)
+    x = tpl.x_track_offset + k * tpl.x_track_pitch
+    if x > x1:
+        raise ValueError(f"no x track inside {x0}..{x1}")
+    return x
 
 
 def _track_in(tpl, y0: int, y1: int) -> int:

@@ -50,6 +50,12 @@ def pin_shapes(cell: Cell) -> dict:
 def lef_text(cell: Cell, cell_class: str = "core", tpl=None) -> str:
     if cell_class not in CLASSES:
         raise LefError(f"unknown LEF class {cell_class!r}; known: {sorted(CLASSES)}")
+    if not cell.site:
+        raise LefError(f"{cell.name}: no site; a LEF macro needs SITE")
+    names = [p.name for p in cell.ports]
+    twice = sorted({n for n in names if names.count(n) > 1})
+    if twice:
+        raise LefError(f"{cell.name}: port {', '.join(twice)} named twice")
     pins = pin_shapes(cell)
     lines = ["# Written by magtrack.views.lef from the drawn cell; do not edit.",
              "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
