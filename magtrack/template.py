@@ -47,3 +47,14 @@ def new_cell(name: str, sites: int, tpl, rules, *, nwell=True, implants=True, hv
     cell.ports += [Port("VGND", "INOUT", "GROUND"), Port("VNB", "INOUT", "GROUND"),
                    Port("VPB", "INOUT", "POWER"), Port("VPWR", "INOUT", "POWER")]
     return cell
+
+
+def track_in(tpl, a: int, b: int, axis: str) -> int:
+    """The track of `axis` ("x" or "y") nearest the middle of [a, b] that lies inside it: pins sit at
+    track crossings. None inside raises ValueError."""
+    off, pitch = (tpl.x_track_offset, tpl.x_track_pitch) if axis == "x" else (tpl.y_track_offset, tpl.y_track_pitch)
+    first = off + -(-(a - off) // pitch) * pitch
+    inside = list(range(first, b + 1, pitch))
+    if not inside:
+        raise ValueError(f"no {axis} track inside {a}..{b}")
+    return min(inside, key=lambda v: (abs(2 * v - a - b), v))

@@ -9,10 +9,13 @@ from __future__ import annotations
 from magtrack.draw.mos import device_row
 from magtrack.draw.vertical import channel
 from magtrack.geometry import Label, Port, Rect
-from magtrack.template import new_cell
+from magtrack.template import new_cell, track_in
 
 
 def draw_inverter(name: str, rules, tpl, fingers: int, wn: int, wp: int):
+    if fingers not in (1, 2):
+        raise NotImplementedError(f"{name}: {fingers} fingers give several drain columns, which need a "
+                                  "strap that is not drawn yet; 1 or 2 fingers are drawn")
     half_diff = rules.kit("diff/tap.3") // 2
     row = device_row(rules, half_diff, fingers)
     site = tpl.site_width
@@ -49,32 +52,11 @@ def draw_inverter(name: str, rules, tpl, fingers: int, wn: int, wp: int):
                      Rect("li1", cx0, ch.p_c0 - li_enc, cx1, h))
         else:
             y_li.append(Rect("li1", cx0, ch.n_c0 - li_enc, cx1, ch.p_c0 + cut + li_enc))
-    # drains joined: one li1 column per drain, tied along the top of the nfet contacts when N > 2
-    for r in y_li:
-        cell.add(r, Rect("li1", r.x0, r.y0, r.x1, r.y1, "pin"))
-    if len(y_li) > 1:
-        raise NotImplementedError("inverters of more than two fingers need a met1 strap; not drawn yet")
-    yr = y_li[0]
-    cell.add(Label("li1", _x_track_in(tpl, yr.x0, yr.x1), _track_in(tpl, yr.y0, yr.y1), "Y"),
-             Label("li1", _x_track_in(tpl, a_li.x0, a_li.x1), _track_in(tpl, a_li.y0, a_li.y1), "A"))
+    # the one drain column is the output Y
+    (yr,) = y_li
+    cell.add(yr, Rect("li1", yr.x0, yr.y0, yr.x1, yr.y1, "pin"))
+    cell.add(Label("li1", track_in(tpl, yr.x0, yr.x1, "x"), track_in(tpl, yr.y0, yr.y1, "y"), "Y"),
+             Label("li1", track_in(tpl, a_li.x0, a_li.x1, "x"), track_in(tpl, a_li.y0, a_li.y1, "y"), "A"))
     cell.ports[:0] = [Port("A", "INPUT"), Port("Y", "OUTPUT")]
     return cell
 
-
-def _x_track_in(tpl, x0: int, x1: int) -> int:
-    """The first x track inside [x0, x1]: pins sit at track crossings."""
-    k = -(-(x0 - tpl.x_track_offset) // tpl.x_track_pitch)
-    x = tpl.x_track_offset + k * tpl.x_track_pitch
-    if x > x1:
-        raise ValueError(f"no x track inside {x0}..{x1}")
-    return x
-
-
-def _track_in(tpl, y0: int, y1: int) -> int:
-    """The y track nearest the middle of [y0, y1] that lies inside it."""
-    mid = (y0 + y1) // 2
-    k = round((mid - tpl.y_track_offset) / tpl.y_track_pitch)
-    y = tpl.y_track_offset + k * tpl.y_track_pitch
-    if not y0 <= y <= y1:
-        raise ValueError(f"no y track inside {y0}..{y1}")
-    return y

@@ -10,7 +10,7 @@ from __future__ import annotations
 from magtrack.draw.mos import device_row
 from magtrack.draw.vertical import channel
 from magtrack.geometry import Label, Port, Rect
-from magtrack.template import new_cell
+from magtrack.template import new_cell, track_in
 
 SITES = 3
 
@@ -67,16 +67,8 @@ def draw_tie(name: str, rules, tpl, wn: int, wp: int):
           Rect("li1", hi_pc, ch.pc_y0 - li_enc, hi_pc + cut, hi_y0 + cut)]
     for r in lo + hi:
         cell.add(r, Rect(r.layer, r.x0, r.y0, r.x1, r.y1, "pin"))
-    cell.add(Label("li1", _on_track(tpl, hi_pc, hi_pc + cut, "x"), _on_track(tpl, hi[2].y0, hi[2].y1, "y"), "HI"),
-             Label("li1", _on_track(tpl, lo[0].x0, lo[0].x1, "x"), _on_track(tpl, lo[0].y0, ch.pc_y0, "y"), "LO"))
+    cell.add(Label("li1", track_in(tpl, hi_pc, hi_pc + cut, "x"), track_in(tpl, hi[2].y0, hi[2].y1, "y"), "HI"),
+             Label("li1", track_in(tpl, lo[0].x0, lo[0].x1, "x"), track_in(tpl, lo[0].y0, ch.pc_y0, "y"), "LO"))
     cell.ports[:0] = [Port("HI", "OUTPUT"), Port("LO", "OUTPUT")]
     return cell
 
-
-def _on_track(tpl, a: int, b: int, axis: str) -> int:
-    off, pitch = (tpl.x_track_offset, tpl.x_track_pitch) if axis == "x" else (tpl.y_track_offset, tpl.y_track_pitch)
-    k = -(-(a - off) // pitch)
-    v = off + k * pitch
-    if v > b:
-        raise ValueError(f"no {axis} track inside {a}..{b}")
-    return v
