@@ -12,11 +12,12 @@ SOURCES := $(wildcard magtrack/*.py magtrack/draw/*.py magtrack/views/*.py circu
 
 all: signoff-dense
 
+# check the kit and the programs before anything is built
 tools:
-	$(PYTHON) -m magtrack.tools signoff magic netgen ngspice
+	$(PYTHON) -m magtrack.tools --kit signoff magic netgen ngspice klayout
 
 # GDS, LEF and prefixed CDL of every dense cell, into build/
-build/dense.stamp: $(SOURCES)
+build/dense.stamp: $(SOURCES) | tools
 	$(PYTHON) -m magtrack.build mt_dense --out build
 	touch $@
 
@@ -29,7 +30,7 @@ dense-views: build/dense.stamp
 	cp $(patsubst verilog/%,build/verilog/%,$(DENSE_V)) verilog/
 
 # area beside the kit's hd cells; the committed copy in reports/ is held to this one by signoff's rebuilt check
-build/reports/area_dense.md: $(SOURCES)
+build/reports/area_dense.md: $(SOURCES) | tools
 	$(PYTHON) -m magtrack.report_area mt_dense --out $@
 
 dense-reports: build/reports/area_dense.md

@@ -1,5 +1,4 @@
-* tap_1: well tap, no device. The ntap ties the n-well (VPB) to VPWR and the ptap ties the
-* substrate (VNB) to VGND in the layout; the schematic states the four ports only.
-* Library-neutral: the build writes LIB__tap_1.
+* tap_1: well tap, no device
 .subckt tap_1 VGND VNB VPB VPWR
+* State the four ports only: the layout's ntap ties VPB to VPWR and its ptap ties VNB to VGND.
 .ends tap_1

@@ -1,61 +1,143 @@
-Second review of the plan: cases
-================================
+Design review
+=============
 
-The second review of the plan was filed as an issue. It gives three cases against "magtrack
-architecture". Each holds for the plan as written and is entered below: where it bites (the plan's
-section), the rule it adds to the part's description, its status, and the project's pending row
-that holds it until the part is built and the rule is met.
+This table is the design review of the plan, one row per finding: R1 to R15 of "Design review of the
+magtrack plan" (R11 to R15 from its section "Review of the revised FA plan") and cases 1 to 3 of the
+second review of the plan, filed as an issue. Plan sections are those of "magtrack architecture". Each row
+gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+A test is named only if it is in ``tests/`` and passes. A part that is not built yet is said so, with its
+row in ``signoff/pending``; the row stays there until the part and its test exist. Severity is high when
+a clean cell fails sign-off or a fault is never caught, medium when a requirement or budget is missed,
+low otherwise.
 
-Nothing was simulated for these entries: the parts they concern (the FA topology study, the chain
-study, characterisation and the levels of FA_GDI_1) do not exist yet. The voltages and times quoted
-are the plan's figures ("magtrack architecture", section 5), not runs of this project.
+The figures in the failing cases are those of "Design review of the magtrack plan" and, for cases 1 to 3,
+the plan's own ("magtrack architecture", section 5); none is a run of this project. The tests named below
+pass in one run of ``python3 -m pytest -q`` (280 passed, no skip), which reads the kit's sky130A.tech and
+KLayout deck under ``$PDK_ROOT``.
 
-``magtrack:case:fa_chain_reduced_swing``
-----------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
 
-:Where: "magtrack architecture", section 5 item 1; sections 10 and 11.
-:Case: The study qualifies FA_GDI_1 with full-swing inputs, but in the adder each COUT drives the
-   next stage's CIN directly for m stages. At ss, 1.60 V, m = 2, stage 1 passes COUT = 1 through an
-   nfet, so stage 2's CIN reaches only 0.85 to 0.97 V. A SUM cell with CIN on a gate then loses a
-   second nfet threshold (about 0.63 V by the plan's figures): SUM = 1 reaches about 0.3 to 0.4 V
-   against INV_2's VIH of 0.80 V and reads as 0. No planned check sees it: the study states no
-   reduced input level, the chain study measures CIN to COUT only, at tt, and the routed block is
-   judged on DRC and LVS.
-:Rule: The FA topology study qualifies each candidate in a chain of m stages with CIN at the swing
-   floor, and checks every SUM and COUT against INV_2's VIL and VIH at tt and ss. A and B are
-   qualified the same way at the swing floor, or FA_GDI_1's description requires restored levels
-   on A and B.
-:Status: not built yet (FA topology study, chain study).
-:Pending row: ``magtrack:case:fa_chain_reduced_swing``
-
-``magtrack:case:fa_receiver_derate``
-------------------------------------
-
-:Where: "magtrack architecture", section 8 (straight ramp inputs); section 5 items 3 and 4.
-:Case: INV_2's tables are made with ramps that reach the full supply. Driven by FA_GDI_1 at ss,
-   INV_2's input stops at 0.85 to 0.97 V of 1.60 V: its nfet has less than half the planned overdrive and
-   its pfet is not fully off, so its output falls several times more slowly than its table says.
-   Timing analysis reads only the 50 % crossing and a slew between low thresholds, and assumes the
-   input goes on to 1.60 V. Signoff's arcs check one cell at a time, so each table can agree within
-   5 % while every FA_GDI_1 to INV_2 path is optimistic.
-:Rule: Characterisation adds a spec row: extracted FA_GDI_1 to INV_2 paths are simulated at tt and
-   ss and compared with timing analysis of the same paths. The difference ships as a stated derate
-   for every cell that receives SUM or COUT.
-:Status: not built yet (characterisation).
-:Pending row: ``magtrack:case:fa_receiver_derate``
-
-``magtrack:case:levels_from_inv2``
-----------------------------------
-
-:Where: "magtrack architecture", section 5 items 1 and 3; section 13.
-:Case: INV_2's VIH and VIL enter only the schematic-level study. The datasheet then states the
-   measured swing floor, and signoff's levels carry the same numbers, so the limit follows the
-   measurement and cannot catch an unreadable output. If parasitics or a larger load leave the
-   extracted cell's passed 1 at 0.78 V at ss, the floor and the limit both become 0.78 V and the row
-   passes, while INV_2 needs 0.80 V. The sampling time is not stated either: the plan's nfet-passed
-   1 is 0.85 V at 1 ns and 0.97 V at 20 ns into 2 fF.
-:Rule: FA_GDI_1's levels limits for SUM and COUT come from INV_2's VIH and VIL at each corner, not
-   from FA_GDI_1's own measured output. They apply to the extracted cell at its largest rated load,
-   sampled after a stated settling time.
-:Status: not built yet (levels of FA_GDI_1; the cell and its characterisation).
-:Pending row: ``magtrack:case:levels_from_inv2``
+   * - Finding
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - R1: a fixed W, L, cut or rail is an arc pair (+w, -w), a zero-weight cycle, so longest paths by
+       topological order fail on the first transistor; with one arc only, W moves and lvs fails.
+     - high
+     - Section 6, step 4: Bellman-Ford on negated weights; a positive cycle names the rule of each arc.
+       Not built yet.
+     - None: not built yet (pending row ``magtrack:library:mt_12t``).
+   * - R2: retarget equivalence compares the parasitic capacitors of ``signoff extract``, so every clean
+       cell fails.
+     - high
+     - Section 12: transistors only, with W and L compared. Not built yet.
+     - None: not built yet (pending rows ``magtrack:study:equivalence``,
+       ``magtrack:case:equivalence_extra_device``).
+   * - R3: 90 % doubled contacts cannot be reached with 0.42 um source/drain regions and a fixed cell
+       width (ceiling 74 to 75 % on the hd equivalents).
+     - high
+     - Sections 4, 5 and 6: contacted source/drain regions 0.59 um or more across W; at most one extra
+       site per cell, area reported. Dense cells drawn so; the library share is not built yet.
+     - Dense cells: ``tests/test_cells.py::test_contacted_diffusion_wide_enough``,
+       ``::test_planted_narrow_ndiff``. Library share: not built yet (pending rows
+       ``magtrack:library:mt_12t``, ``magtrack:study:yield``).
+   * - R4: the yield gate trusts the compactor's own miss list, so a compactor that skips li.3 passes.
+     - high
+     - Section 9: the gate rebuilds and solves the graphs from the target GDS. Not built yet.
+     - None: not built yet (pending rows ``magtrack:study:yield``,
+       ``magtrack:fault:compactor_ignores_rule``).
+   * - R5: fault 3 (A and CIN swapped) cannot fail two checks from one entry, and its capacitance half
+       fails only when C(A)/C(CIN) exceeds 1.35.
+     - high
+     - Section 13: two named entries on one patch; section 5: the study records C(A)/C(CIN). Not built
+       yet.
+     - None: not built yet (pending rows ``magtrack:study:fa_topology``,
+       ``magtrack:fault:a_cin_swap_lvs``, ``magtrack:fault:a_cin_swap_capacitance``).
+   * - R6: the plan's rule IDs are not the tech file's (ct.2 for mcon.2); via1 exists only as
+       composites; licon.11 has four contexts.
+     - medium
+     - Section 2: each rule keyed by the ID that sky130A.tech prints, with layers and context; via1
+       values derived from stated composites. Built: ``rules/sky130.toml``, ``magtrack/rules.py``,
+       ``magtrack/techfile.py``.
+     - ``tests/test_rules.py::test_every_rule_matches_the_kit``, ``::test_required_rules_present``,
+       ``::test_via1_composites_derive_from_deck_parts``, ``::test_several_contexts_need_one_named``,
+       ``::test_made_up_id_fails``, ``::test_deck_id_the_deck_lacks_fails``,
+       ``::test_kit_off_by_5_fails``, ``::test_message_matching_several_values_fails``,
+       ``::test_truncated_tech_file_fails``.
+   * - R7: internal energy goes negative on pass-driven outputs when the full load CV2 is subtracted,
+       so the energy item fails.
+     - high
+     - Section 8: subtract CV2 only for the load charge the supplies deliver, measured per source. Not
+       built yet.
+     - None: not built yet (pending row ``magtrack:view:liberty``).
+   * - R8: a GDI diffusion input has no single pin capacitance; any condition other than signoff's is
+       off by up to 8x.
+     - high
+     - Section 8: the condition is signoff's, read from its report.json; the datasheet states the load
+       dependence. Not built yet.
+     - None: not built yet (pending rows ``magtrack:view:liberty``, ``magtrack:view:datasheets``).
+   * - R9: one ngspice process per arc and slew breaks the 2-core budget.
+     - medium
+     - Sections 8, 11, 13 and 15: one process per (cell, corner) with loops inside. Not built yet.
+     - None: not built yet (pending rows ``magtrack:view:liberty``, ``magtrack:study:chain``).
+   * - R10: one re-solve per pushed arc costs about 25 s per adder against 1 s per cell.
+     - medium
+     - Section 6, step 4: push a rule at a time, about 20 solves per cell. Not built yet.
+     - None: not built yet (pending row ``magtrack:library:mt_12t``).
+   * - R11: a whole-path derate applied to the receiver alone is optimistic, and a row comparing it with
+       the path cannot fail.
+     - high
+     - Section 8: the derate is the receiver's own slowdown against its table; a row holds timing
+       analysis with the derate at or above simulation, at points that did not set it. Not built yet.
+     - None: not built yet (pending rows ``magtrack:view:liberty``,
+       ``magtrack:case:fa_receiver_derate``).
+   * - R12: the carry hop COUT to CIN is the critical path and nothing compares it with timing analysis
+       at ss.
+     - high
+     - Sections 5, 8, 10 and 11: receivers of SUM and COUT limited to FA_GDI_1's CIN, INV_1 and INV_2;
+       an extracted chain bench, m = 1 to 6, at both corners, timed by OpenSTA. Not built yet.
+     - None: not built yet (pending rows ``magtrack:study:chain``,
+       ``magtrack:block:adder16_mt_dense``).
+   * - R13: a 0 mV margin on the nominal netlist leaves nothing for mismatch; about half of the
+       instances fall below the receiver's VIH.
+     - high
+     - Section 5: margin rows at tt with 30 mismatch samples, fixed seeds; at ss a guard band of three
+       tt sigma. Not built yet.
+     - None: not built yet (pending row ``magtrack:study:fa_topology``).
+   * - R14: CIN driven at one floor tests stage 2, not stages 3 to m, which settle lower.
+     - high
+     - Section 5: the extracted chain bench prints each stage's levels; ``levels`` drives CIN at the
+       lowest measured CIN. Not built yet.
+     - None: not built yet (pending rows ``magtrack:study:fa_topology``, ``magtrack:study:chain``).
+   * - R15: the stand-in bench for tap_1 either cannot run (a source on each of VPWR, VPB, VGND and VNB
+       loops through an extracted tie) or sees nothing (as extracted, VPB and VNB float).
+     - high
+     - Section 13: ``benches/supply_isolation.sp`` drives VPWR and VGND only, holds VPB and VNB through
+       1 GOhm to their own rails and bounds the rail current, which a bridge fails. It cannot see the
+       well ties: the routed check judges them, and a fault on the tap's ntap contact waits for it
+       (pending row ``mt_dense:routed``).
+     - ``benches/supply_isolation.sp``, run by signoff's logic item ``mt_dense__tap_1/bench``;
+       ``tests/test_supply_isolation.py``.
+   * - Case 1 (``magtrack:case:fa_chain_reduced_swing``): FA_GDI_1 is qualified with full-swing inputs,
+       but at ss stage 2's CIN reaches only 0.85 to 0.97 V and SUM = 1 reads as 0 at INV_2.
+     - high
+     - Section 5: qualify each candidate in a chain of m stages with CIN at the swing floor, every SUM
+       and COUT against INV_2's VIL and VIH at tt and ss. Not built yet.
+     - None: not built yet (pending rows ``magtrack:case:fa_chain_reduced_swing``,
+       ``magtrack:study:fa_topology``, ``magtrack:study:chain``).
+   * - Case 2 (``magtrack:case:fa_receiver_derate``): INV_2's tables assume a full-swing input, so every
+       FA_GDI_1 to INV_2 path is optimistic while each table agrees within 5 %.
+     - high
+     - Section 8: extracted FA_GDI_1 to INV_2 paths at tt and ss against timing analysis, as a spec
+       row; a stated derate for every receiver of SUM and COUT. Not built yet.
+     - None: not built yet (pending rows ``magtrack:case:fa_receiver_derate``,
+       ``magtrack:view:liberty``).
+   * - Case 3 (``magtrack:case:levels_from_inv2``): FA_GDI_1's levels limits follow its own measured
+       floor, so a passed 1 of 0.78 V at ss passes against INV_2's 0.80 V VIH.
+     - high
+     - Sections 5 and 13: limits for SUM and COUT from INV_2's VIL and VIH per corner, on the extracted
+       cell at its largest rated load after a stated settling time. Not built yet.
+     - None: not built yet (pending rows ``magtrack:case:levels_from_inv2``,
+       ``magtrack:cell:mt_dense__fa_gdi_1``).

@@ -1,10 +1,4 @@
-"""Build a source library from its generators: GDS, LEF and the prefixed CDL of every cell.
-
-    python3 -m magtrack.build mt_dense --out build [--cells inv_2 conb_1]
-
-Writes OUT/gds/LIB__CELL.gds, OUT/lef/LIB__CELL.lef, OUT/verilog/LIB__CELL.v and OUT/cdl/LIB__CELL.cdl. A cell whose layout
-ports differ from its schematic's stops the build with both lists.
-"""
+"""Library build from the generators."""
 from __future__ import annotations
 
 import argparse
@@ -32,6 +26,7 @@ def build_cell(lib: str, cell: str, out: str, rules) -> str:
     circ = circuits.load(cell)
     name = full_name(lib, cell)
     layout = spec.draw(name, rules, tpl)
+    # stop on layout ports that differ from the schematic's
     drawn = sorted(p.name for p in layout.ports)
     if drawn != sorted(circ.ports):
         raise BuildError(f"{name}: layout ports {drawn} differ from schematic ports {sorted(circ.ports)}")
@@ -45,6 +40,7 @@ def build_cell(lib: str, cell: str, out: str, rules) -> str:
     return name
 
 
+# python3 -m magtrack.build mt_dense --out build [--cells inv_2 conb_1]
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("library", choices=sorted(LIBRARIES))

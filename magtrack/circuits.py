@@ -1,8 +1,4 @@
-"""Library-neutral CDL schematics in circuits/: read, check, and write a library's prefixed copy.
-
-A schematic holds one .subckt CELL with its ports, device lines of the kit's models, and one .ends.
-The build writes LIB__CELL (for example mt_dense__inv_2) with the same devices and ports.
-"""
+"""CDL schematic reader and writer."""
 from __future__ import annotations
 
 import math

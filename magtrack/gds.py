@@ -1,9 +1,4 @@
-"""The project's own GDSII stream writer, and a reader that parses with gdstk.
-
-Database unit 1 nm, user unit 1 um. Only BOUNDARY (rectangles) and TEXT elements are written.
-The writer validates everything before it opens the file and writes through a temporary file,
-so a failed write leaves no partial GDS behind.
-"""
+"""GDSII writer and reader."""
 from __future__ import annotations
 
 import os
@@ -92,10 +87,12 @@ def stream(cells: list[Cell], libname: str = "magtrack") -> bytes:
     for c in cells:
         _check(c)
     date = struct.pack(">6h", *STAMP) * 2
+    # set 1 nm database unit, 1 um user unit
     out = [_record(HEADER, struct.pack(">h", 600)), _record(BGNLIB, date),
            _record(LIBNAME, _ascii(libname)), _record(UNITS, real8(1e-3) + real8(1e-9))]
     for c in cells:
         out += [_record(BGNSTR, date), _record(STRNAME, _ascii(c.name))]
+        # write rectangles as BOUNDARY and labels as TEXT, no other element
         for s in sorted(c.shapes):
             layer, dtype = gds_number(s.layer, s.purpose)
             pts = [(s.x0, s.y0), (s.x1, s.y0), (s.x1, s.y1), (s.x0, s.y1), (s.x0, s.y0)]
@@ -118,9 +115,11 @@ def write_gds(path: str, cells, libname: str = "magtrack") -> None:
     """Write cells to path; on any error no file (and no partial file) is left."""
     if isinstance(cells, Cell):
         cells = [cells]
+    # Check every shape before any file opens: stream() raises on the first bad one.
     data = stream(list(cells), libname)
     folder = os.path.dirname(os.path.abspath(path))
     os.makedirs(folder, exist_ok=True)
+    # Write through a temporary file, so a failed write leaves no partial GDS behind.
     # os.open with mode 0o666 keeps the user's umask (mkstemp would leave the GDS at mode 0600)
     tmp = os.path.join(folder, f".{os.path.basename(path)}.{secrets.token_hex(8)}.part")
     fd = os.open(tmp, os.O_WRONLY | os.O_CREAT | os.O_EXCL, 0o666)

@@ -1,10 +1,11 @@
-"""Shapes in integer nanometres on the kit's 5 nm grid: Rect, Path, Label, Cell."""
+"""Shapes on the 5 nm grid."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
 
 from magtrack.layers import gds_number
 
+# kit grid; coordinates are integer nm
 GRID_NM = 5
 
 

@@ -1,4 +1,4 @@
-"""The kit's layer names with their GDS layer and datatype numbers (sky130A)."""
+"""sky130A layer numbers."""
 
 # name -> (GDS layer, datatype) for drawn shapes
 DRAWING = {

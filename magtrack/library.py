@@ -1,4 +1,4 @@
-"""The cells of each library: which generator draws each, with what sizes, and its LEF class."""
+"""Cells of each library."""
 from __future__ import annotations
 
 from dataclasses import dataclass

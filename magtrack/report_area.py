@@ -1,9 +1,4 @@
-"""Area of each drawn cell beside the kit's hd cell of the same function; writes a Markdown table.
-
-    python3 -m magtrack.report_area mt_dense --out reports/area_dense.md
-
-The kit's area is SIZE W BY H of its macro in the hd LEF; ours is the drawn outline (prBoundary).
-"""
+"""Cell area beside the kit's hd cells."""
 from __future__ import annotations
 
 import argparse
@@ -49,6 +44,7 @@ def table(lib: str, cells, lef_path: str = KIT_LEF) -> str:
     rows = ["| cell | width um | height um | area um2 | kit cell | kit area um2 | ratio |",
             "|---|---|---|---|---|---|---|"]
     for c in cells:
+        # take our area from the drawn outline (prBoundary), the kit's from SIZE W BY H
         layout = CELLS[c].draw(full_name(lib, c), rules, tpl)
         w, h = layout.width / 1000, layout.height / 1000
         kw, kh = kit[KIT_EQUIVALENT[c]]
@@ -57,6 +53,7 @@ def table(lib: str, cells, lef_path: str = KIT_LEF) -> str:
     return "\n".join(rows) + "\n"
 
 
+# python3 -m magtrack.report_area mt_dense --out reports/area_dense.md
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("library", choices=sorted(LIBRARIES))

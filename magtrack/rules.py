@@ -1,4 +1,4 @@
-"""Loader of the rule file rules/sky130.toml: templates and design rules in integer nanometres."""
+"""Rule file loader."""
 
 from __future__ import annotations
 

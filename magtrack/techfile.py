@@ -1,7 +1,4 @@
-"""Parsers of the kit's rule decks: the drc section of the Magic tech file and the KLayout deck.
-
-check_rules() compares each rule of a loaded rule file with the deck it names.
-"""
+"""Kit rule deck parsers."""
 
 from __future__ import annotations
 

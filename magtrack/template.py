@@ -1,7 +1,4 @@
-"""The row template of a cell: outline, rails, n-well, implants, hvtp, npc band and areaid.standardc.
-
-These layers are fixed by the template (rules/sky130.toml [template.NAME]), not by the circuit.
-"""
+"""Row template of a cell."""
 from __future__ import annotations
 
 from magtrack.geometry import Cell, Label, Port, Rect

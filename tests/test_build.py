@@ -1,6 +1,4 @@
-"""The build magtrack/build.py and the tool check magtrack/tools.py (architecture sections 7 and 13):
-views of every dense cell, a refused unknown cell, a refused port mismatch, committed LEF views equal to a
-fresh build, and a missing program named before anything runs. Builds go into pytest's tmp_path."""
+"""Build and tool check tests."""
 import dataclasses
 import os
 import subprocess

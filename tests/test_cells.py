@@ -1,10 +1,4 @@
-"""Dense cells inv_2, conb_1 and tap_1 drawn with rules/sky130.toml (architecture sections 1, 2 and 4).
-
-Grid, outline and area (beside the area that the kit's hd Liberty at tt_025C_1v80 states), device L and
-W against circuits/CELL.cdl, wells and hvtp, cut sizes, pins and labels, tracks, ports, and byte-equal
-rebuilds. Devices are found as poly over diff with klayout.db boolean operations; an nfet is diff under
-nsdm, a pfet diff under psdm and hvtp.
-"""
+"""Dense cell tests."""
 import dataclasses
 import os
 import re
@@ -97,6 +91,7 @@ def devices(cell: Cell) -> list:
         b = gate.bbox()
         span = diff_span(cell, b.left, b.right, b.bottom, b.top)
         assert span == (b.bottom, b.top), f"{cell.name}: poly at {b} does not cross its diff strip {span}"
+        # tell an nfet (diff under nsdm) from a pfet (diff under psdm and hvtp)
         g = kdb.Region(b)
         in_n, in_p = (g - nsdm).is_empty(), (g - psdm).is_empty()
         assert in_n != in_p, f"{cell.name}: gate {b} under nsdm {in_n}, under psdm {in_p}: not one device kind"

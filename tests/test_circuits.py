@@ -1,6 +1,4 @@
-"""CDL schematics circuits/*.cdl and their reader magtrack/circuits.py (architecture section 4): each file
-parses to the ports and devices written in it; prefixed() renames the cell only; every garbled input
-fails with CircuitError. Garbled inputs are written into pytest's tmp_path."""
+"""CDL reader tests."""
 import glob
 import os
 

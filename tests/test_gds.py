@@ -1,6 +1,4 @@
-"""GDSII writer and reader (architecture section 3): write and read back equal; KLayout and gdstk read
-the written file and agree shape for shape; bad shapes, bad files and two top cells fail clearly and
-a failed write leaves no file. Every input is written into pytest's tmp_path."""
+"""GDSII writer and reader tests."""
 import dataclasses
 import os
 import struct

@@ -1,4 +1,4 @@
-"""Geometry core: layer table, Rect, Path, Label and Cell on the 5 nm grid (architecture section 3)."""
+"""Geometry core tests."""
 import os
 import re
 

@@ -1,5 +1,4 @@
-"""LEF writer magtrack/views/lef.py on the dense cells (architecture section 3): the text is parsed back
-by the small reader below (a line it cannot read fails the test) and compared with the drawn cell."""
+"""LEF writer tests."""
 import dataclasses
 
 import klayout.db as kdb

@@ -1,4 +1,4 @@
-"""The area report: the kit's SIZE lines are read, a missing macro or LEF fails."""
+"""Area report tests."""
 import pytest
 
 from magtrack.report_area import KIT_LEF, AreaError, kit_sizes, table

@@ -1,4 +1,4 @@
-"""Rule file rules/sky130.toml: loader validation, queries, and each kit value against the kit's decks."""
+"""Rule file tests."""
 
 import copy
 import tomllib

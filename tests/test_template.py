@@ -1,4 +1,4 @@
-"""track_in: pins sit on the track nearest the middle of their shape."""
+"""Pin track tests."""
 import pytest
 
 from magtrack.rules import load_rules

@@ -1,4 +1,4 @@
-"""The functional Verilog models: outputs match the functions, both port forms compile in Icarus."""
+"""Verilog model tests."""
 import shutil
 import subprocess
 

@@ -1,9 +1,4 @@
-"""Inverter family (inv_N) in a row template: N gate fingers, nfet_01v8 below, pfet_01v8_hvt above.
-
-Source/drain columns alternate VGND/VPWR (outer and every second) and Y (between). One licon per
-source/drain region: the source library is dense, and the retargeter doubles the cuts. Every
-contacted region is at least 0.59 um across W, so a licon pair fits there after retargeting.
-"""
+"""Inverter family generator."""
 from __future__ import annotations
 
 from magtrack.draw.mos import device_row
@@ -26,6 +21,8 @@ def draw_inverter(name: str, rules, tpl, fingers: int, wn: int, wp: int):
     li_enc = rules.kit("li.5")
     ext = rules.kit("poly.8")
 
+    # draw nfet_01v8 diff below, pfet_01v8_hvt diff above
+    # Keep wn and wp at least 0.59 um: a licon pair then fits each contacted region after retargeting.
     cell.add(Rect("diff", row.diff_x0, ch.n_y0, row.diff_x1, ch.n_y1),
              Rect("diff", row.diff_x0, ch.p_y0, row.diff_x1, ch.p_y1))
     # gates run from below the nfet to above the pfet; a poly bar in the channel joins them
@@ -44,7 +41,9 @@ def draw_inverter(name: str, rules, tpl, fingers: int, wn: int, wp: int):
 
     h = tpl.height
     y_li = []
+    # tie the outer and every second column to VGND/VPWR; those between are Y
     for k, (cx0, cx1) in enumerate(row.contacts):
+        # Draw one licon per source/drain region: the library is dense, and the retargeter doubles the cuts.
         for (y0, y1) in ((ch.n_c0, ch.n_c0 + cut), (ch.p_c0, ch.p_c0 + cut)):
             cell.add(Rect("licon1", cx0, y0, cx1, y1))
         if k % 2 == 0:  # source: li1 strip to the rail

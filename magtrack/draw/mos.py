@@ -1,4 +1,4 @@
-"""Shared device-row arithmetic for the cell generators: gate columns and contact columns along x."""
+"""Device row arithmetic."""
 from __future__ import annotations
 
 from dataclasses import dataclass

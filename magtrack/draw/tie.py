@@ -1,10 +1,4 @@
-"""Tie cell conb_1: HI from a pfet_01v8_hvt whose gate is LO, LO from an nfet_01v8 whose gate is HI.
-
-No gate connects to a rail. The nfet sits left (VGND source left, LO drain right), the pfet right
-(HI drain left, VPWR source right), so that each gate's poly contact lies in the channel beside the
-other device's drain: LO rises from the nfet drain to the pfet gate's contact on the right, and HI
-falls from the pfet drain to the nfet gate's contact on the left, and the two li1 paths never cross.
-"""
+"""Tie cell conb_1."""
 from __future__ import annotations
 
 from magtrack.draw.mos import device_row
@@ -25,6 +19,8 @@ def draw_tie(name: str, rules, tpl, wn: int, wp: int):
     ext, enc_pc, enc_pc1 = rules.kit("poly.8"), rules.kit("licon.8"), rules.kit("licon.8a")
     h = tpl.height
 
+    # Place the nfet left and the pfet right: each gate's poly contact then lies in the channel beside the
+    # other device's drain, and the LO and HI li1 paths never cross.
     nrow = device_row(rules, half_diff, 1)                       # left: S=VGND, D=LO
     prow_len = nrow.diff_x1 - nrow.diff_x0
     prow = device_row(rules, width - half_diff - prow_len, 1)     # right: D=HI, S=VPWR
@@ -32,6 +28,7 @@ def draw_tie(name: str, rules, tpl, wn: int, wp: int):
              Rect("diff", prow.diff_x0, ch.p_y0, prow.diff_x1, ch.p_y1))
     (ngx0, ngx1), (pgx0, pgx1) = nrow.gates[0], prow.gates[0]
 
+    # Tie no gate to a rail: HI drives the nfet gate and LO the pfet gate.
     # nfet gate (HI): its poly contact sits left of the gate, over the VGND source column
     hi_pc = nrow.contacts[0][0]
     n_pad = Rect("poly", hi_pc - enc_pc, ch.pc_y0 - enc_pc1, ngx1, ch.pc_y1 + enc_pc1)

@@ -1,8 +1,4 @@
-"""LEF abstracts of drawn cells: CLASS CORE (WELLTAP for taps, SPACER for fills), SITE, SIZE, pins, OBS.
-
-A pin is every pin-purpose shape that holds the port's label; VPB is the n-well, VNB the p-well area
-below it. OBS holds every other li1 and met1 shape, so that all metal is under a PIN or an OBS.
-"""
+"""LEF abstract writer."""
 from __future__ import annotations
 
 import os
@@ -67,6 +63,7 @@ def lef_text(cell: Cell, cell_class: str = "core", tpl=None) -> str:
         if port.name in ("VGND", "VPWR"):
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
+        # write VPB as the n-well, VNB as the p-well area below it
         if port.name == "VPB":
             wells = cell.on("nwell")
             if not wells:
@@ -83,6 +80,7 @@ def lef_text(cell: Cell, cell_class: str = "core", tpl=None) -> str:
                 if layer in by_layer:
                     lines += [f"      LAYER {layer} ;"] + [f"        {_rect(r)}" for r in sorted(by_layer[layer])]
         lines += ["    END", f"  END {port.name}"]
+    # put every other li1 and met1 shape under OBS, so that all metal is under a PIN or an OBS
     pinned = {(r.layer, r.x0, r.y0, r.x1, r.y1) for rs in pins.values() for r in rs}
     obs = {}
     for s in cell.shapes:

@@ -1,8 +1,4 @@
-"""Functional Verilog models of the cells, with supply ports under `ifdef USE_POWER_PINS`.
-
-The function of each cell comes from magtrack.library (CellSpec.function: output -> expression of
-inputs in Verilog syntax). Specify blocks with delays from the Liberty tables come with Liberty.
-"""
+"""Functional Verilog models."""
 from __future__ import annotations
 
 import os
@@ -24,12 +20,15 @@ def verilog_text(name: str, ports, function: dict) -> str:
              "`timescale 1ns / 1ps", "`default_nettype none", "", f"module {name} ("]
     if names:
         lines.append("  " + ", ".join(names))
+    # put the supply ports under `ifdef USE_POWER_PINS
     lines += ["`ifdef USE_POWER_PINS", ("  , " if names else "  ") + ", ".join(SUPPLIES), "`endif", ");"]
     for p in signals:
         lines.append(f"  {'input' if p.direction == 'INPUT' else 'output'} wire {p.name};")
     lines += ["`ifdef USE_POWER_PINS", "  inout wire " + ", ".join(SUPPLIES) + ";", "`endif"]
+    # assign each output its expression from CellSpec.function
     for out in outputs:
         lines.append(f"  assign {out} = {function[out]};")
+    # Leave out specify blocks: the delays come with the Liberty tables.
     lines += ["endmodule", "", "`default_nettype wire", ""]
     return "\n".join(lines)
 

@@ -21,7 +21,7 @@ the rules allow. The users are a shuttle team whose arithmetic blocks want yield
   specification not built yet.
 
 The plan is in the document "magtrack architecture"; its review and the project's answers are in
-`docs/review.md` and `doc/design_review.rst`.
+`doc/design_review.rst`.
 
 ## Tools the project needs
 
