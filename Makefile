@@ -8,7 +8,7 @@ DENSE_LEF := $(patsubst %,lef/mt_dense__%.lef,$(DENSE_CELLS))
 DENSE_V := $(patsubst %,verilog/mt_dense__%.v,$(DENSE_CELLS))
 SOURCES := $(wildcard magtrack/*.py magtrack/draw/*.py magtrack/views/*.py circuits/*.cdl) rules/sky130.toml
 
-.PHONY: all test dense-cells dense-views dense-reports signoff-dense tools clean
+.PHONY: all test dense-cells dense-views dense-reports signoff-dense tools clean thresholds fa-study
 
 all: signoff-dense
 
@@ -39,6 +39,16 @@ dense-reports: build/reports/area_dense.md
 
 signoff-dense: tools build/dense.stamp build/reports/area_dense.md
 	signoff run signoff/mt_dense.toml
+
+# receivers' thresholds, INV_1 and INV_2 at each corner
+build/study/thresholds.json: circuits/inv_1.cdl circuits/inv_2.cdl magtrack/study/thresholds.py magtrack/spice.py | tools
+	$(PYTHON) -m magtrack.study.thresholds --out build/study/thresholds
+
+thresholds: build/study/thresholds.json
+
+# FA_GDI_1 topology study: about 45 minutes on 8 cores, so CI does not run it; the report names its commit
+fa-study: build/study/thresholds.json
+	$(PYTHON) -m magtrack.study.fa_topology --report reports/fa_topology.md --commit $$(git rev-parse --short HEAD)
 
 test:
 	$(PYTHON) -m pytest -q

@@ -26,35 +26,53 @@ def measure_names(deck: str) -> list[str]:
     return [m.lower() for m in re.findall(r"^\s*\.meas(?:ure)?\s+\w+\s+(\w+)", deck, re.I | re.M)]
 
 
-def parse_figures(log: str, names) -> dict[str, float]:
-    # Refuse the run on any error line, then on any named figure that is missing or failed.
+def parse_figures(log: str, names, may_fail=()) -> dict[str, float | None]:
+    """Figures printed as NAME = NUMBER; a name in MAY_FAIL that failed gives None."""
+    allowed = {n.lower() for n in may_fail}
+
+    # Refuse the run on any error line but a failed measure that may fail.
     for line in log.splitlines():
+        failed = re.match(r"\s*error:\s*measure\s+(\w+)", line, re.I)
+        if failed and failed.group(1).lower() in allowed:
+            continue
         if re.match(r"\s*(error|fatal)\b", line, re.I) or "could not find a valid modelname" in line:
             raise SpiceError(f"ngspice: {line.strip()}")
+
+    # Read every NAME = VALUE line once; the last one of a name counts.
+    printed, windows = {}, {}
+    for match in re.finditer(r"^\s*(\w+)\s*=\s*(\S+)(.*)$", log, re.M):
+        name = match.group(1).lower()
+        printed[name] = match.group(2)
+        window = re.match(rf"\s*from=\s*({NUMBER})\s+to=\s*({NUMBER})", match.group(3))
+        windows[name] = (float(window.group(1)), float(window.group(2))) if window else None
+
+    # Refuse any named figure that is missing or failed.
     figures = {}
-    for name in names:
-        hits = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.I | re.M)
-        if not hits:
+    for name in list(names) + [n for n in allowed if n not in names]:
+        value = printed.get(name)
+        if name in allowed and (value is None or not re.fullmatch(NUMBER, value)):
+            figures[name] = None
+            continue
+        if value is None:
             raise SpiceError(f"ngspice printed no figure {name}")
-        if not re.fullmatch(NUMBER, hits[-1]):
-            raise SpiceError(f"ngspice: figure {name} = {hits[-1]} (the measure failed)")
+        if not re.fullmatch(NUMBER, value):
+            raise SpiceError(f"ngspice: figure {name} = {value} (the measure failed)")
 
         # Refuse a window past the run's end: ngspice clips it to the end and prints a figure anyway.
-        window = re.search(rf"^\s*{re.escape(name)}\s*=\s*\S+\s+from=\s*({NUMBER})\s+to=\s*({NUMBER})",
-                           log, re.I | re.M)
-        if window and float(window.group(1)) > float(window.group(2)):
-            raise SpiceError(f"ngspice: figure {name} measured over a window from {window.group(1)} "
-                             f"to {window.group(2)} (the measure failed)")
-        figures[name] = float(hits[-1])
+        if windows[name] and windows[name][0] > windows[name][1]:
+            raise SpiceError(f"ngspice: figure {name} measured over a window from {windows[name][0]:g} "
+                             f"to {windows[name][1]:g} (the measure failed)")
+        figures[name] = float(value)
     return figures
 
 
-def run(deck: str, workdir: str, expect=()) -> dict[str, float]:
+def run(deck: str, workdir: str, expect=(), may_fail=()) -> dict[str, float | None]:
     """Run DECK (title line first) in WORKDIR with one thread; return its measures and EXPECT figures."""
     if shutil.which("ngspice") is None:
         raise SpiceError("missing tool: ngspice (not on PATH)")
-    names = measure_names(deck) + [n.lower() for n in expect]
-    if not names:
+    names = [n for n in measure_names(deck) + [n.lower() for n in expect]
+             if n not in {m.lower() for m in may_fail}]
+    if not names and not may_fail:
         raise SpiceError("the deck has no .meas and no figure is expected")
     os.makedirs(workdir, exist_ok=True)
 
@@ -72,4 +90,4 @@ def run(deck: str, workdir: str, expect=()) -> dict[str, float]:
         fh.write(log)
     if proc.returncode != 0:
         raise SpiceError(f"ngspice exited {proc.returncode}; log in {workdir}/deck.log")
-    return parse_figures(log, names)
+    return parse_figures(log, names, may_fail)
