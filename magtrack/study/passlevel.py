@@ -345,6 +345,17 @@ def threshold(vsb: float, temp_c: float, params: dict) -> float:
     return params["vth0"] + params["delvto"] + body + shift
 
 
+def bisect(excess, low: float, high: float) -> float:
+    """The root of a rising EXCESS between LOW and HIGH, to 1 nV."""
+    while high - low > 1e-9:
+        middle = 0.5 * (low + high)
+        if excess(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
 def passed_one(vdd: float, temp_c: float, params: dict) -> float:
     """The 1 an nfet passes with drain and gate at VDD: Vout = VDD - Vth(Vsb = Vout)."""
     # Leave out BSIM4's short- and narrow-channel terms: this is the long-channel figure.
@@ -362,13 +373,7 @@ def passed_one(vdd: float, temp_c: float, params: dict) -> float:
         raise ValueError(f"Vth {threshold(0.0, temp_c, params):.3f} V at Vsb 0 is not below VDD {vdd} V")
     if excess(high) <= 0:
         raise ValueError(f"Vth at Vsb {vdd} V is not above 0: no level below VDD")
-    while high - low > 1e-9:
-        middle = 0.5 * (low + high)
-        if excess(middle) < 0:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
+    return bisect(excess, low, high)
 
 
 # ---------------------------------------------------------------- full threshold
@@ -735,13 +740,7 @@ def passed_one_at(t_s: float, load_f: float, vdd: float, temp_c: float, params: 
     low, high = 0.0, vdd - 0.01
     if excess(low) >= 0 or excess(high) <= 0:
         raise ValueError(f"no charging level between 0 and {high:.3f} V at {t_s:g} s")
-    while high - low > 1e-9:
-        middle = 0.5 * (low + high)
-        if excess(middle) < 0:
-            low = middle
-        else:
-            high = middle
-    level = 0.5 * (low + high)
+    level = bisect(excess, low, high)
 
     # Refuse a level where Vgs - Vth >= VOFF': there BSIM4's current has left its exponential tail.
     found = charging_level(level, t_s, load_f, vdd, temp_c, params)

@@ -15,6 +15,11 @@ the rules allow. The users are a shuttle team whose arithmetic blocks want yield
   with the kit's value and the project's relaxed value.
 - `circuits/`: library-neutral CDL schematics, written apart from the layouts.
 - Dense cells: `mt_dense__inv_2`, `mt_dense__conb_1`, `mt_dense__tap_1`.
+- `benches/supply_isolation.sp`: the bench that stands in for logic on cells with no logic (tap_1); it
+  bounds the current between the rails and cannot see the well ties, which the routed check judges.
+- The FA_GDI_1 topology study (`magtrack/study/`): the receivers' thresholds (`thresholds.py`), the
+  candidates in `circuits/fa_candidates/`, chains of m = 1 to 6 stages at tt and ss (`fa_topology.py`)
+  and its report `reports/fa_topology.md`, which names the run and commit behind its figures.
 - Committed views: `lef/`, `verilog/` (functional models), `reports/area_dense.md`. Each names its
   generator; `signoff`'s rebuilt check holds each to a fresh build.
 - `signoff/mt_dense.toml` and `signoff/pending`, the list of every item not met and every part of the
@@ -36,6 +41,8 @@ pytest (`python3 -m pip install networkx numpy scipy gdstk klayout pytest`).
     make        # builds every cell from source and runs signoff on it
     make test   # the tests
 
-Other targets: `make dense-cells` (GDS, LEF, Verilog and CDL into build/), `make dense-views` and
+Other targets: `make thresholds` (VIL, VM and VIH of INV_1 and INV_2), `make fa-study` (the FA topology
+study: about an hour on 8 cores, so CI does not run it; it rewrites `reports/fa_topology.md`),
+`make dense-cells` (GDS, LEF, Verilog and CDL into build/), `make dense-views` and
 `make dense-reports` (refresh the committed views and reports from the build), `make signoff-dense`.
 CI runs `.ci/run`: it installs what it uses, runs `make test`, prints `signoff/pending`, then `make`.
