@@ -115,6 +115,17 @@ def swing(rows: list[dict], ports=("SUM", "COUT")) -> dict:
     return {"highest_0": max(zeros), "lowest_1": min(ones)}
 
 
+def partial_swing(rows: list[dict]) -> dict:
+    """Highest 0 and lowest 1, None where the rows hold no such value."""
+    zeros = [r["volts"] for r in rows if not r["expected"]]
+    ones = [r["volts"] for r in rows if r["expected"]]
+    return {"highest_0": max(zeros) if zeros else None, "lowest_1": min(ones) if ones else None}
+
+
+def _volts(value) -> str:
+    return "-" if value is None else f"{value:.3f}"
+
+
 def slew_thresholds(floors: dict) -> tuple[int, int]:
     """The widest of 20/80, 30/70, 40/60 % that every output crosses with 5 % to spare at every corner."""
     high0 = max(f["highest_0"] / f["vdd"] for f in floors.values()) * 100
@@ -172,11 +183,16 @@ def analyse(nominal: dict, samples: list[dict], thresholds: dict, corners: list[
         "cin_0": linear_bound({c: (vdd[c], cin[c]["highest_0"]) for c in vdd}, "above"),
         "cin_1": linear_bound({c: (vdd[c], cin[c]["lowest_1"]) for c in vdd}, "below"),
     }
+    stages = {}
+    for corner, result in nominal[chosen].items():
+        rows = chain_rows(result, M_MAX, settle)
+        stages[corner] = {k: {p: partial_swing([r for r in rows if r["stage"] == k and r["port"] == p])
+                              for p in ("CIN", "SUM", "COUT")} for k in range(1, M_MAX + 1)}
     caps = {c: table[chosen]["corners"][c]["walk"] for c in vdd}
     ratio = max(caps[c]["cap_a_ff"] / caps[c]["cap_cin_ff"] for c in vdd)
     return {"chosen": chosen, "nominal_settle_ns": nominal_settle, "settle_ns": settle, "sigma": sigma,
             "guard_band_mv": band, "table": table, "floor": floor, "cin_stage_m": cin, "m_slow": m_slow,
-            "levels": levels, "slew": slew_thresholds(floor), "cap_ratio": ratio,
+            "levels": levels, "slew": slew_thresholds(floor), "stages": stages, "cap_ratio": ratio,
             "swap_is_miss": max(ratio, 1 / ratio) <= SWAP_RATIO, "typical": typical, "slow": slow,
             "thresholds": thresholds, "samples": len(samples)}
 
@@ -325,6 +341,18 @@ def report(analysis: dict, command: str, commit: str, descriptions: dict) -> str
                        f"{a['thresholds'][c]['worst']['vil']:.3f} V; worst place in the chains: "
                        f"{_where(worst([info['per_m'][m] for m in range(1, M_MAX + 1)]))}.")
         out.append("")
+
+    # Stage levels of the chosen cell.
+    out += [f"### {chosen}: levels per stage in the chain of {M_MAX} at {a['settle_ns']:g} ns (V)", "",
+            "Each hop settles lower, so the last stage receives the weakest carry. Highest 0 / lowest 1 over "
+            "every experiment of the chain:", "",
+            "| corner | stage | CIN | SUM | COUT |", "|---|---|---|---|---|"]
+    for c in corners:
+        for stage, levels in a["stages"][c].items():
+            out.append(f"| {c} | {stage} | " + " | ".join(
+                f"{_volts(levels[p]['highest_0'])} / {_volts(levels[p]['lowest_1'])}" for p in ("CIN", "SUM", "COUT"))
+                + " |")
+    out.append("")
 
     # Mismatch and guard band.
     s = a["sigma"][a["settle_ns"]]

@@ -466,8 +466,11 @@ def main(argv=None) -> int:
     ap.add_argument("--workers", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--samples", type=int, default=SAMPLES)
     ap.add_argument("--commit", default="(not given)")
+    ap.add_argument("--from-results", help="write the report from a results.json of an earlier run")
     args = ap.parse_args(argv)
     started = time.time()
+    if args.from_results:
+        return write_report(args, *load_results(args.from_results, args.thresholds))
     if not os.path.isfile(args.thresholds):
         print(f"study: {args.thresholds} is missing: run python3 -m magtrack.study.thresholds first",
               file=sys.stderr)
@@ -520,17 +523,37 @@ def main(argv=None) -> int:
     print(f"study: {chosen} chosen on nominal margins; {len(jobs)} mismatch runs", flush=True)
     try:
         samples = pool(jobs, args.workers)
-        analysis = fa_report.analyse(nominal, samples, limits, found)
     except (SpiceError, StudyError) as exc:
         print(f"study: {exc}", file=sys.stderr)
         return 1
 
     # Keep the figures in the build and write the report.
-    os.makedirs(args.out, exist_ok=True)
     for sample in samples:
         sample.pop("figures", None)
+    os.makedirs(args.out, exist_ok=True)
     with open(os.path.join(args.out, "results.json"), "w") as fh:
-        json.dump({"nominal": nominal, "samples": samples}, fh)
+        json.dump({"nominal": nominal, "samples": samples, "thresholds": limits}, fh)
+    print(f"study: runs took {time.time() - started:.0f} s")
+    return write_report(args, nominal, samples, limits)
+
+
+def load_results(path: str, thresholds: str):
+    with open(path) as fh:
+        saved = json.load(fh)
+    if "thresholds" not in saved:
+        with open(thresholds) as fh:
+            saved["thresholds"] = json.load(fh)["corners"]
+    return saved["nominal"], saved["samples"], saved["thresholds"]
+
+
+def write_report(args, nominal, samples, limits) -> int:
+    from magtrack.study import fa_report
+
+    try:
+        analysis = fa_report.analyse(nominal, samples, limits, corners())
+    except StudyError as exc:
+        print(f"study: {exc}", file=sys.stderr)
+        return 1
     command = f"python3 -m magtrack.study.fa_topology --report {args.report}"
     text = fa_report.report(analysis, command, args.commit,
                             {name: description(os.path.join(CANDIDATES, f"{name}.cdl")) for name in nominal})
@@ -538,7 +561,7 @@ def main(argv=None) -> int:
     with open(args.report, "w") as fh:
         fh.write(text)
     print(f"study: chose {analysis['chosen']}, settling {analysis['settle_ns']:g} ns, guard band "
-          f"{analysis['guard_band_mv']:.0f} mV; wrote {args.report} in {time.time() - started:.0f} s")
+          f"{analysis['guard_band_mv']:.0f} mV; wrote {args.report}")
     return 0
 
 
