@@ -46,7 +46,7 @@ build/study/thresholds.json: circuits/inv_1.cdl circuits/inv_2.cdl magtrack/stud
 
 thresholds: build/study/thresholds.json
 
-# FA_GDI_1 topology study: about 45 minutes on 8 cores, so CI does not run it; the report names its commit
+# FA_GDI_1 topology study: about 25 minutes on 8 cores, so CI does not run it; the report names its commit
 fa-study: build/study/thresholds.json
 	$(PYTHON) -m magtrack.study.fa_topology --report reports/fa_topology.md --commit $$(git rev-parse --short HEAD)
 

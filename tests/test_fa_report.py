@@ -7,10 +7,13 @@ from magtrack.study.fa_topology import M_MAX, SETTLE_NS, StudyError
 CORNERS = [{"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25},
            {"name": "ss_100C_1v60", "process": "ss", "vdd": 1.6, "temp": 100}]
 TT, SS = "tt_025C_1v80", "ss_100C_1v60"
-THRESHOLDS = {TT: {"vil": 0.696, "vih": 0.876, "cells": {"inv_2": {"vil": 0.696, "vm": 0.797, "vih": 0.876}},
-                   "worst": {"vil": 0.696, "vih": 0.876}},
-              SS: {"vil": 0.654, "vih": 0.798, "cells": {"inv_2": {"vil": 0.654, "vm": 0.733, "vih": 0.798}},
-                   "worst": {"vil": 0.654, "vih": 0.798}}}
+# The shape that magtrack.study.thresholds writes under "corners".
+THRESHOLDS = {TT: {"process": "tt", "vdd": 1.8, "temp": 25,
+                   "cells": {"inv_2": {"vil": 0.696, "vm": 0.797, "vih": 0.876}},
+                   "worst": {"vil": 0.696, "vih": 0.876, "from": {"vil": "inv_2", "vih": "inv_2"}}},
+              SS: {"process": "ss", "vdd": 1.6, "temp": 100,
+                   "cells": {"inv_2": {"vil": 0.654, "vm": 0.733, "vih": 0.798}},
+                   "worst": {"vil": 0.654, "vih": 0.798, "from": {"vil": "inv_2", "vih": "inv_2"}}}}
 
 
 def _rows(margin, vdd, cin_low=0.0):

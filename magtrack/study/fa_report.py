@@ -178,8 +178,8 @@ def analyse(nominal: dict, samples: list[dict], thresholds: dict, corners: list[
         stage_m = [r for r in chain_rows(result, max(m_slow, 1), settle) if r["stage"] == max(m_slow, 1)]
         cin[corner] = dict(swing(stage_m, ports=("CIN",)), vdd=vdd[corner])
     levels = {
-        "output_0": linear_bound({c: (vdd[c], thresholds[c]["vil"]) for c in vdd}, "below"),
-        "output_1": linear_bound({c: (vdd[c], thresholds[c]["vih"]) for c in vdd}, "above"),
+        "output_0": linear_bound({c: (vdd[c], thresholds[c]["worst"]["vil"]) for c in vdd}, "below"),
+        "output_1": linear_bound({c: (vdd[c], thresholds[c]["worst"]["vih"]) for c in vdd}, "above"),
         "cin_0": linear_bound({c: (vdd[c], cin[c]["highest_0"]) for c in vdd}, "above"),
         "cin_1": linear_bound({c: (vdd[c], cin[c]["lowest_1"]) for c in vdd}, "below"),
     }

@@ -42,7 +42,7 @@ pytest (`python3 -m pip install networkx numpy scipy gdstk klayout pytest`).
     make test   # the tests
 
 Other targets: `make thresholds` (VIL, VM and VIH of INV_1 and INV_2), `make fa-study` (the FA topology
-study: about an hour on 8 cores, so CI does not run it; it rewrites `reports/fa_topology.md`),
+study: about 25 minutes on 8 cores, so CI does not run it; it rewrites `reports/fa_topology.md`),
 `make dense-cells` (GDS, LEF, Verilog and CDL into build/), `make dense-views` and
 `make dense-reports` (refresh the committed views and reports from the build), `make signoff-dense`.
 CI runs `.ci/run`: it installs what it uses, runs `make test`, prints `signoff/pending`, then `make`.
