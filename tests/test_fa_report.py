@@ -43,8 +43,14 @@ def _result(name, corner, margin, transistors=20, energy=10.0):
                      "delays": {"cin_cout": [1e-10], "a_sum": [2e-10]}}}
 
 
-def _sample(sigma_offset):
-    return {"rows": [{"settle_ns": s, "margin_mv": 300.0 + sigma_offset} for s in SETTLE_NS]}
+def _sample(offset, moving=0.0):
+    """A sample with a rail-level margin and a margin that moves by MOVING."""
+    rows = []
+    for s in SETTLE_NS:
+        for figure, margin in (("rail", 300.0 + offset), ("moving", 500.0 + moving)):
+            rows.append({"figure": figure, "m": 6, "experiment": "prop", "edge": 1, "settle_ns": s, "stage": 6,
+                         "port": "COUT", "expected": 1, "volts": 1.0, "margin_mv": margin})
+    return {"rows": rows}
 
 
 # ---- levels as expressions in vdd
@@ -117,6 +123,23 @@ def test_sigma_of_worst_margins():
     sigma = rep.sigma_by_settle([_sample(0), _sample(10)])
     assert sigma[5.0]["sigma_mv"] == pytest.approx(7.0711, rel=1e-3)
     assert sigma[5.0]["least_mv"] == 300.0
+
+
+@pytest.mark.parametrize("order", [(0, 40), (40, 0)])
+def test_sigma_takes_the_margin_that_spreads_most(order):
+    # The worst margin sits on a rail and never moves; the guard band must come from the moving one.
+    samples = [_sample(0, moving=x) for x in order]
+    sigma = rep.sigma_by_settle(samples)
+    assert sigma[5.0]["sigma_mv"] == pytest.approx(28.284, rel=1e-3)
+    assert sigma[5.0]["where"]["figure"] == "moving"
+    assert sigma[5.0]["least_mv"] == 300.0
+
+
+def test_sigma_needs_every_margin_in_every_sample():
+    samples = [_sample(0), _sample(5)]
+    samples[1]["rows"] = [r for r in samples[1]["rows"] if r["figure"] != "moving"]
+    with pytest.raises(StudyError, match="samples"):
+        rep.sigma_by_settle(samples)
 
 
 # ---- slew thresholds

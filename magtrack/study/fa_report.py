@@ -38,13 +38,28 @@ def largest_m(by_corner: dict, settle: float, floors: dict) -> int:
 
 
 def sigma_by_settle(samples: list[dict]) -> dict:
-    """Sigma of each sample's worst margin, per settling time."""
+    """Per settling time: the largest sigma of any one margin over the samples, and each sample's worst.
+
+    The guard band takes the largest sigma of any margin, not the sigma of each sample's worst margin:
+    a worst margin that sits on a rail has no spread, while a level still moving has the most.
+    """
+    if len(samples) < 2:
+        raise StudyError("fewer than two mismatch samples")
     out = {}
     for settle in SETTLE_NS:
-        worsts = [worst([r for r in s["rows"] if r["settle_ns"] == settle])["margin_mv"] for s in samples]
-        if len(worsts) < 2:
-            raise StudyError("fewer than two mismatch samples")
-        out[settle] = {"sigma_mv": statistics.stdev(worsts), "mean_mv": statistics.mean(worsts),
+        by_figure, worsts = {}, []
+        for sample in samples:
+            rows = [r for r in sample["rows"] if r["settle_ns"] == settle]
+            worsts.append(worst(rows)["margin_mv"])
+            for r in rows:
+                by_figure.setdefault(r["figure"], []).append(r)
+        spread = []
+        for figure, rows in by_figure.items():
+            if len(rows) != len(samples):
+                raise StudyError(f"{figure}: in {len(rows)} of {len(samples)} samples")
+            spread.append((statistics.stdev(r["margin_mv"] for r in rows), rows[0]))
+        sigma, where = max(spread, key=lambda pair: pair[0])
+        out[settle] = {"sigma_mv": sigma, "where": where, "mean_mv": statistics.mean(worsts),
                        "least_mv": min(worsts), "count": len(worsts)}
     return out
 
@@ -177,6 +192,10 @@ def analyse(nominal: dict, samples: list[dict], thresholds: dict, corners: list[
         floor[corner] = dict(swing(rows), vdd=vdd[corner])
         stage_m = [r for r in chain_rows(result, max(m_slow, 1), settle) if r["stage"] == max(m_slow, 1)]
         cin[corner] = dict(swing(stage_m, ports=("CIN",)), vdd=vdd[corner])
+    settled = {}
+    for corner, result in nominal[chosen].items():
+        rows = [r for m in range(1, M_MAX + 1) for r in chain_rows(result, m, SETTLE_NS[-1])]
+        settled[corner] = dict(swing(rows), vdd=vdd[corner])
     levels = {
         "output_0": linear_bound({c: (vdd[c], thresholds[c]["worst"]["vil"]) for c in vdd}, "below"),
         "output_1": linear_bound({c: (vdd[c], thresholds[c]["worst"]["vih"]) for c in vdd}, "above"),
@@ -192,7 +211,7 @@ def analyse(nominal: dict, samples: list[dict], thresholds: dict, corners: list[
     ratio = max(caps[c]["cap_a_ff"] / caps[c]["cap_cin_ff"] for c in vdd)
     return {"chosen": chosen, "nominal_settle_ns": nominal_settle, "settle_ns": settle, "sigma": sigma,
             "guard_band_mv": band, "table": table, "floor": floor, "cin_stage_m": cin, "m_slow": m_slow,
-            "levels": levels, "slew": slew_thresholds(floor), "stages": stages, "cap_ratio": ratio,
+            "levels": levels, "slew": slew_thresholds(settled), "settled": settled, "stages": stages, "cap_ratio": ratio,
             "swap_is_miss": max(ratio, 1 / ratio) <= SWAP_RATIO, "typical": typical, "slow": slow,
             "thresholds": thresholds, "samples": len(samples)}
 
@@ -357,12 +376,14 @@ def report(analysis: dict, command: str, commit: str, descriptions: dict) -> str
     # Mismatch and guard band.
     s = a["sigma"][a["settle_ns"]]
     out += ["## Mismatch and guard band", "",
-            f"| settling ns | samples | mean worst margin mV | sigma mV | least mV | guard band (3 sigma) mV |",
-            "|---|---|---|---|---|---|"]
+            "Sigma is the largest of any one margin over the samples; its place is named.", "",
+            "| settling ns | samples | mean worst margin mV | least worst margin mV | largest sigma mV "
+            "| its place | guard band (3 sigma) mV |",
+            "|---|---|---|---|---|---|---|"]
     for settle in SETTLE_NS:
         x = a["sigma"][settle]
-        out.append(f"| {settle:g} | {x['count']} | {x['mean_mv']:.0f} | {x['sigma_mv']:.1f} | "
-                   f"{x['least_mv']:.0f} | {GUARD_SIGMAS * x['sigma_mv']:.0f} |")
+        out.append(f"| {settle:g} | {x['count']} | {x['mean_mv']:.0f} | {x['least_mv']:.0f} | "
+                   f"{x['sigma_mv']:.1f} | {_where(x['where'])} | {GUARD_SIGMAS * x['sigma_mv']:.0f} |")
     out += ["", f"At {a['settle_ns']:g} ns the guard band is {a['guard_band_mv']:.0f} mV; every sample at "
             f"{tt} has its worst margin at {s['least_mv']:.0f} mV or above.", ""]
 
@@ -385,7 +406,10 @@ def report(analysis: dict, command: str, commit: str, descriptions: dict) -> str
             "SUM and COUT: the receivers' lowest VIL and highest VIH. CIN: driven at the highest 0 and the "
             "lowest 1 that stage m's CIN reaches.", "",
             f"Slew thresholds for the library: {a['slew'][0]} % and {a['slew'][1]} % of vdd (delay "
-            "threshold 50 %): every output crosses both with 5 % of vdd to spare at both corners.", "",
+            "threshold 50 %): every output crosses both, with 5 % of vdd to spare, at both corners once "
+            f"settled ({SETTLE_NS[-1]:g} ns: " + "; ".join(
+                f"{c} highest 0 {a['settled'][c]['highest_0']:.3f} V, lowest 1 {a['settled'][c]['lowest_1']:.3f} V"
+                for c in corners) + ").", "",
             f"C(A)/C(CIN) of {chosen}: {a['cap_ratio']:.2f} (largest over the corners)."]
     if a["swap_is_miss"]:
         out += ["", "The ratio lies within 1.35, so the A/CIN swap fault cannot fail signoff's capacitance "
