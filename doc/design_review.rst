@@ -11,9 +11,10 @@ a clean cell fails sign-off or a fault is never caught, medium when a requiremen
 low otherwise.
 
 The figures in the failing cases are those of "Design review of the magtrack plan" and, for cases 1 to 3,
-the plan's own ("magtrack architecture", section 5); none is a run of this project. The tests named below
-pass in one run of ``python3 -m pytest -q`` (280 passed, no skip), which reads the kit's sky130A.tech and
-KLayout deck under ``$PDK_ROOT``.
+the plan's own ("magtrack architecture", section 5); none is a run of this project. A row that names
+``make fa-study`` points to the report "FA_GDI_1 topology study", which names its run and commit. The tests
+named below pass in one run of ``python3 -m pytest -q`` (376 passed, 2 listed misses as strict xfail, no
+skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck under ``$PDK_ROOT``.
 
 .. list-table::
    :header-rows: 1
@@ -51,10 +52,12 @@ KLayout deck under ``$PDK_ROOT``.
    * - R5: fault 3 (A and CIN swapped) cannot fail two checks from one entry, and its capacitance half
        fails only when C(A)/C(CIN) exceeds 1.35.
      - high
-     - Section 13: two named entries on one patch; section 5: the study records C(A)/C(CIN). Not built
-       yet.
-     - None: not built yet (pending rows ``magtrack:study:fa_topology``,
-       ``magtrack:fault:a_cin_swap_lvs``, ``magtrack:fault:a_cin_swap_capacitance``).
+     - Section 13: two named entries on one patch. Section 5: the FA topology study records C(A)/C(CIN)
+       of the chosen cell; it lies above 1.35, so the capacitance half can fail and is no listed miss.
+       The faults wait for the drawn cell.
+     - Run: ``make fa-study``, report "FA_GDI_1 topology study", section "For the datasheet and signoff".
+       Faults not built yet (pending rows ``magtrack:fault:a_cin_swap_lvs``,
+       ``magtrack:fault:a_cin_swap_capacitance``).
    * - R6: the plan's rule IDs are not the tech file's (ct.2 for mcon.2); via1 exists only as
        composites; licon.11 has four contexts.
      - medium
@@ -69,9 +72,13 @@ KLayout deck under ``$PDK_ROOT``.
    * - R7: internal energy goes negative on pass-driven outputs when the full load CV2 is subtracted,
        so the energy item fails.
      - high
-     - Section 8: subtract CV2 only for the load charge the supplies deliver, measured per source. Not
-       built yet.
-     - None: not built yet (pending row ``magtrack:view:liberty``).
+     - Section 8: subtract the load's charge only for the share the supply delivered, measured per
+       source. Built for the FA study (``magtrack/study/fa_topology.py``, ``energy``); characterisation
+       not built yet.
+     - ``tests/test_fa_topology.py::test_energy_of_a_pass_driven_output_is_not_negative``,
+       ``::test_energy_of_a_supply_driven_output``, ``::test_energy_less_leakage``;
+       ``tests/test_fa_second_deck.py::test_walk_energy_matches_the_deck`` (a second deck). Liberty not
+       built yet (pending row ``magtrack:view:liberty``).
    * - R8: a GDI diffusion input has no single pin capacitance; any condition other than signoff's is
        off by up to 8x.
      - high
@@ -80,8 +87,11 @@ KLayout deck under ``$PDK_ROOT``.
      - None: not built yet (pending rows ``magtrack:view:liberty``, ``magtrack:view:datasheets``).
    * - R9: one ngspice process per arc and slew breaks the 2-core budget.
      - medium
-     - Sections 8, 11, 13 and 15: one process per (cell, corner) with loops inside. Not built yet.
-     - None: not built yet (pending rows ``magtrack:view:liberty``, ``magtrack:study:chain``).
+     - Sections 8, 11, 13 and 15: one process per (cell, corner) with loops inside. The FA study runs
+       one process per (candidate, corner) for all chains and experiments and one for the single adder,
+       in a pool of ``nproc`` workers; characterisation not built yet.
+     - Run: ``make fa-study`` on 8 cores, 1045 s of runs. Characterisation not built yet (pending rows
+       ``magtrack:view:liberty``, ``magtrack:study:chain``).
    * - R10: one re-solve per pushed arc costs about 25 s per adder against 1 s per cell.
      - medium
      - Section 6, step 4: push a rule at a time, about 20 solves per cell. Not built yet.
@@ -96,21 +106,26 @@ KLayout deck under ``$PDK_ROOT``.
    * - R12: the carry hop COUT to CIN is the critical path and nothing compares it with timing analysis
        at ss.
      - high
-     - Sections 5, 8, 10 and 11: receivers of SUM and COUT limited to FA_GDI_1's CIN, INV_1 and INV_2;
-       an extracted chain bench, m = 1 to 6, at both corners, timed by OpenSTA. Not built yet.
-     - None: not built yet (pending rows ``magtrack:study:chain``,
-       ``magtrack:block:adder16_mt_dense``).
+     - Sections 5, 8, 10 and 11: receivers of SUM and COUT limited to FA_GDI_1's CIN, INV_1 and INV_2,
+       whose worst thresholds the FA study measures at both corners; an extracted chain bench, m = 1 to
+       6, at both corners, timed by OpenSTA, not built yet.
+     - ``tests/test_thresholds.py`` (thresholds of INV_1 and INV_2). Timing not built yet (pending rows
+       ``magtrack:study:chain``, ``magtrack:block:adder16_mt_dense``).
    * - R13: a 0 mV margin on the nominal netlist leaves nothing for mismatch; about half of the
        instances fall below the receiver's VIH.
      - high
-     - Section 5: margin rows at tt with 30 mismatch samples, fixed seeds; at ss a guard band of three
-       tt sigma. Not built yet.
-     - None: not built yet (pending row ``magtrack:study:fa_topology``).
+     - Section 5: the FA study runs 30 mismatch samples at tt (fixed seeds) on the chain of 6; every
+       sample stays at or above 0 mV, and the ss margins reach three times the largest sigma of any
+       margin. The margin rows on the extracted cell wait for the drawn cell.
+     - Run: ``make fa-study``, report "FA_GDI_1 topology study", section "Mismatch and guard band".
+       Extracted rows not built yet (pending row ``magtrack:case:fa_chain_reduced_swing``).
    * - R14: CIN driven at one floor tests stage 2, not stages 3 to m, which settle lower.
      - high
-     - Section 5: the extracted chain bench prints each stage's levels; ``levels`` drives CIN at the
-       lowest measured CIN. Not built yet.
-     - None: not built yet (pending rows ``magtrack:study:fa_topology``, ``magtrack:study:chain``).
+     - Section 5: the FA study prints each stage's CIN, SUM and COUT levels and writes ``levels`` with CIN
+       driven at the lowest CIN of stage m; the extracted chain bench is not built yet.
+     - Run: ``make fa-study``, report "FA_GDI_1 topology study", sections "levels per stage" and "For the
+       datasheet and signoff". Extracted bench not built yet (pending row
+       ``magtrack:case:fa_chain_reduced_swing``).
    * - R15: the stand-in bench for tap_1 either cannot run (a source on each of VPWR, VPB, VGND and VNB
        loops through an extracted tie) or sees nothing (as extracted, VPB and VNB float).
      - high
@@ -123,10 +138,12 @@ KLayout deck under ``$PDK_ROOT``.
    * - Case 1 (``magtrack:case:fa_chain_reduced_swing``): FA_GDI_1 is qualified with full-swing inputs,
        but at ss stage 2's CIN reaches only 0.85 to 0.97 V and SUM = 1 reads as 0 at INV_2.
      - high
-     - Section 5: qualify each candidate in a chain of m stages with CIN at the swing floor, every SUM
-       and COUT against INV_2's VIL and VIH at tt and ss. Not built yet.
-     - None: not built yet (pending rows ``magtrack:case:fa_chain_reduced_swing``,
-       ``magtrack:study:fa_topology``, ``magtrack:study:chain``).
+     - Section 5: the FA study qualifies each candidate in chains of m = 1 to 6, each CIN the previous
+       COUT, every SUM and COUT against the receivers' VIL and VIH at tt and ss. The paper's cell, the
+       cell with CIN on a GDI gate and the nfet-only carry fail there; the chosen transmission-gate cell
+       holds m = 6. The extracted chain bench on the drawn cell is not built yet.
+     - Run: ``make fa-study``, report "FA_GDI_1 topology study"; ``tests/test_fa_topology.py``. Extracted
+       bench not built yet (pending row ``magtrack:case:fa_chain_reduced_swing``).
    * - Case 2 (``magtrack:case:fa_receiver_derate``): INV_2's tables assume a full-swing input, so every
        FA_GDI_1 to INV_2 path is optimistic while each table agrees within 5 %.
      - high
@@ -137,7 +154,9 @@ KLayout deck under ``$PDK_ROOT``.
    * - Case 3 (``magtrack:case:levels_from_inv2``): FA_GDI_1's levels limits follow its own measured
        floor, so a passed 1 of 0.78 V at ss passes against INV_2's 0.80 V VIH.
      - high
-     - Sections 5 and 13: limits for SUM and COUT from INV_2's VIL and VIH per corner, on the extracted
-       cell at its largest rated load after a stated settling time. Not built yet.
-     - None: not built yet (pending rows ``magtrack:case:levels_from_inv2``,
-       ``magtrack:cell:mt_dense__fa_gdi_1``).
+     - Sections 5 and 13: the FA study writes ``levels`` for SUM and COUT from the receivers' lowest VIL
+       and highest VIH per corner, at the rated load, sampled at the stated settling time; signoff's logic
+       item on the extracted cell waits for the drawn cell.
+     - Run: ``make fa-study``, report "FA_GDI_1 topology study", section "For the datasheet and signoff";
+       ``tests/test_fa_report.py::test_linear_bound_strict_at_both_corners``. Logic item not built yet
+       (pending rows ``magtrack:case:levels_from_inv2``, ``magtrack:cell:mt_dense__fa_gdi_1``).

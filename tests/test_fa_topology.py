@@ -153,3 +153,24 @@ def test_failed_measure_fails_the_study(tmp_path, monkeypatch):
     path = os.path.join(study.CANDIDATES, "tg_carry.cdl")
     with pytest.raises(SpiceError):
         study.run_candidate(path, TT, str(tmp_path), {"vil": 0.7, "vih": 0.88}, chains=[1], with_walk=False)
+
+
+# ---- the chosen circuit
+
+def test_fa_gdi_1_is_the_reported_choice():
+    # Read the choice from the committed report, then compare device for device.
+    import re
+
+    from magtrack import circuits
+
+    with open(os.path.join(ROOT, "reports", "fa_topology.md")) as fh:
+        chosen = re.search(r"You get \*\*(\w+)\*\* as FA_GDI_1", fh.read()).group(1)
+    cell = circuits.load("fa_gdi_1")
+    candidate = study.load_candidate(os.path.join(study.CANDIDATES, f"{chosen}.cdl"))
+    print(f"fa_gdi_1 against {chosen}: {len(cell.devices)} and {len(candidate.devices)} transistors")
+
+    def devices(circuit):
+        return sorted((d.nets, d.model, d.w_um, d.l_um) for d in circuit.devices)
+
+    assert cell.ports == candidate.ports
+    assert devices(cell) == devices(candidate)

@@ -236,15 +236,15 @@ def report(analysis: dict, command: str, commit: str, descriptions: dict) -> str
     tt, ss = a["typical"], a["slow"]
     corners = (tt, ss)
     out = ["# FA_GDI_1 topology study", "",
-           f"Written by `{command}` (magtrack/study/fa_topology.py, report by magtrack/study/fa_report.py) "
-           f"at commit {commit}. Every figure below comes from that run: ngspice with the kit's combined "
-           "models, one thread a run, schematics from circuits/ (no layout, no parasitics).", ""]
+           f"Written by `{command}` (magtrack/study/fa_topology.py, report by magtrack/study/fa_report.py). "
+           f"Every figure below comes from one run of the study at commit {commit}: ngspice with the kit's "
+           "combined models, one thread a run, schematics from circuits/ (no layout, no parasitics).", ""]
 
     # Design choice first.
     chosen = a["chosen"]
     out += ["## The choice", "",
             f"You get **{chosen}** as FA_GDI_1 ({a['table'][chosen]['transistors']} transistors): "
-            f"{descriptions[chosen]}", "",
+            f"{descriptions[chosen]}.", "",
             f"It is the candidate that holds every chain from m = 1 to {M_MAX} at both corners at the least "
             f"settling time ({a['nominal_settle_ns']:g} ns on nominal margins), with ties going to fewer "
             "transistors. Its stated settling time, with the guard band at ss and every mismatch sample "

@@ -555,6 +555,8 @@ def write_report(args, nominal, samples, limits) -> int:
         print(f"study: {exc}", file=sys.stderr)
         return 1
     command = f"python3 -m magtrack.study.fa_topology --report {args.report}"
+    if args.from_results:
+        command += f" --from-results {args.from_results}"
     text = fa_report.report(analysis, command, args.commit,
                             {name: description(os.path.join(CANDIDATES, f"{name}.cdl")) for name in nominal})
     os.makedirs(os.path.dirname(os.path.abspath(args.report)), exist_ok=True)
