@@ -286,7 +286,10 @@ def report(analysis: dict, command: str, commit: str, descriptions: dict) -> str
     out += ["## Candidates", "", "| candidate | transistors | what it is |", "|---|---|---|"]
     for name, row in a["table"].items():
         out.append(f"| {name} | {row['transistors']} | {descriptions[name]} |")
-    out.append("")
+    out += ["", "No candidate keeps CIN off every gate: SUM is CIN or its complement, and with CIN as "
+            "data on both sides the complement must come in as a port, which the port list (A B CIN SUM "
+            "COUT) does not carry. The nearest puts CIN on one inverter's gates only, as any receiver of "
+            "a carry does. Each CDL in circuits/fa_candidates/ states its structure.", ""]
 
     out += [f"### Worst margin per m at {a['settle_ns']:g} ns (mV)", "",
             "| candidate | corner | " + " | ".join(f"m = {m}" for m in range(1, M_MAX + 1))

@@ -38,6 +38,8 @@ SUM and COUT may be received only by FA_GDI_1's CIN, INV_1 and INV_2. VIL and VI
 | nfet_helper | 18 | GDI cells with a helper nfet |
 | tg_carry | 20 | transmission-gate SUM and COUT |
 
+No candidate keeps CIN off every gate: SUM is CIN or its complement, and with CIN as data on both sides the complement must come in as a port, which the port list (A B CIN SUM COUT) does not carry. The nearest puts CIN on one inverter's gates only, as any receiver of a carry does. Each CDL in circuits/fa_candidates/ states its structure.
+
 ### Worst margin per m at 5 ns (mV)
 
 | candidate | corner | m = 1 | m = 2 | m = 3 | m = 4 | m = 5 | m = 6 | largest m | worst place |
