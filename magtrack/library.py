@@ -4,6 +4,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 from functools import partial
 
+from magtrack.draw.fa_gdi import draw_fa
 from magtrack.draw.inverter import draw_inverter
 from magtrack.draw.tap import draw_tap
 from magtrack.draw.tie import draw_tie
@@ -24,6 +25,8 @@ CELLS = {
     "inv_2": CellSpec("inv_2", partial(draw_inverter, fingers=2, wn=650, wp=1000), "core", {"Y": "~A"}),
     "conb_1": CellSpec("conb_1", partial(draw_tie, wn=650, wp=1000), "core", {"HI": "1'b1", "LO": "1'b0"}),
     "tap_1": CellSpec("tap_1", draw_tap, "welltap", {}),
+    "fa_gdi_1": CellSpec("fa_gdi_1", partial(draw_fa, wn=650, wp=1000), "core",
+                         {"SUM": "A ^ B ^ CIN", "COUT": "(A & B) | (CIN & (A ^ B))"}),
 }
 
 

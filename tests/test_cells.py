@@ -15,9 +15,9 @@ from magtrack.library import CELLS, full_name
 from magtrack.rules import load_rules
 
 LIB = "mt_dense"
-NAMES = ("inv_2", "conb_1", "tap_1")
+NAMES = ("inv_2", "conb_1", "tap_1", "fa_gdi_1")
 SITE_W, HEIGHT, GRID = 460, 2720, 5
-AREA_UM2 = {"inv_2": 3.7536, "conb_1": 3.7536, "tap_1": 2.5024}
+AREA_UM2 = {"inv_2": 3.7536, "conb_1": 3.7536, "tap_1": 2.5024, "fa_gdi_1": 27.5264}
 KIT_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
 MIN_CONTACTED_W = 590  # licon.1 + licon.2 + 2 x licon.5a: room for a licon pair (architecture section 4)
@@ -168,8 +168,9 @@ def test_devices_l_and_w(cells, name):
         assert w >= 420, f"{name}: {model} at {box} has W {w} nm, under 420 nm"
 
 
-# licon1 on diff per cell: inv_2 three columns on each strip, conb_1 two on each; tap_1 has tap, no diff
-CONTACTED = {"inv_2": 6, "conb_1": 4, "tap_1": 0}
+# licon1 on diff per cell: inv_2 three columns on each strip, conb_1 two on each; tap_1 has tap, no diff;
+# fa_gdi_1 fifteen columns on each strip
+CONTACTED = {"inv_2": 6, "conb_1": 4, "tap_1": 0, "fa_gdi_1": 30}
 
 
 @pytest.mark.parametrize("name", NAMES)

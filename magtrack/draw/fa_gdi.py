@@ -85,16 +85,17 @@ def route(terms, tracks, separation):
         nets.setdefault(t.net, []).append(t)
     routed_nets = {n: ts for n, ts in nets.items() if len(ts) > 1}
     n_side, p_side, mid = tracks["n"], tracks["p"], tracks["mid"]
+    middle = [] if mid is None else [mid]
 
     # List each net's choices: one track its terminals all reach, or a pair with a connector.
     choices = {}
     for net, ts in routed_nets.items():
         options = []
-        for y in n_side + [mid] + p_side:
+        for y in n_side + middle + p_side:
             if all(_reaches(t, y, n_side, mid, p_side) for t in ts):
                 options.append({y: ts})
         flexible = [t for t in ts if t.kind in ("pad", "through")]
-        for yn, yp in itertools.product(n_side + [mid], [mid] + p_side):
+        for yn, yp in itertools.product(n_side + middle, middle + p_side):
             if yn >= yp:
                 continue
             for connector in flexible:
@@ -155,9 +156,9 @@ def _span(ts):
 
 def _reaches(t, y, n_side, mid, p_side) -> bool:
     if t.kind == "n":
-        return y in n_side or y == mid
+        return y in n_side or (mid is not None and y == mid)
     if t.kind == "p":
-        return y in p_side or y == mid
+        return y in p_side or (mid is not None and y == mid)
     return True
 
 
