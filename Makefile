@@ -2,10 +2,11 @@
 #   make        builds every dense cell and runs signoff on mt_dense
 #   make test   runs the tests
 PYTHON ?= python3
-DENSE_CELLS := inv_2 conb_1 tap_1
+DENSE_CELLS := inv_2 clkbuf_8 conb_1 tap_1 fa_gdi_1
 DENSE_GDS := $(patsubst %,build/gds/mt_dense__%.gds,$(DENSE_CELLS))
 DENSE_LEF := $(patsubst %,lef/mt_dense__%.lef,$(DENSE_CELLS))
 DENSE_V := $(patsubst %,verilog/mt_dense__%.v,$(DENSE_CELLS))
+DENSE_MAG := $(patsubst %,mag/mt_dense__%.mag,$(DENSE_CELLS))
 SOURCES := $(wildcard magtrack/*.py magtrack/draw/*.py magtrack/views/*.py circuits/*.cdl) rules/sky130.toml
 
 .PHONY: all test dense-cells dense-views dense-reports signoff-dense tools clean thresholds fa-study
@@ -19,15 +20,17 @@ tools:
 # GDS, LEF and prefixed CDL of every dense cell, into build/
 build/dense.stamp: $(SOURCES) | tools
 	$(PYTHON) -m magtrack.build mt_dense --out build
+	$(PYTHON) -m magtrack.mag mt_dense --out build/mag
 	touch $@
 
 dense-cells: build/dense.stamp
 
-# the committed LEF and Verilog views, copied from the build (signoff's rebuilt check compares them)
+# the committed LEF, Verilog and Magic views, copied from the build (signoff's rebuilt check compares them)
 dense-views: build/dense.stamp
-	mkdir -p lef verilog
+	mkdir -p lef verilog mag
 	cp $(patsubst lef/%,build/lef/%,$(DENSE_LEF)) lef/
 	cp $(patsubst verilog/%,build/verilog/%,$(DENSE_V)) verilog/
+	cp $(patsubst mag/%,build/mag/%,$(DENSE_MAG)) mag/
 
 # area beside the kit's hd cells; the committed copy in reports/ is held to this one by signoff's rebuilt check
 build/reports/area_dense.md: $(SOURCES) | tools

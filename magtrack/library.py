@@ -4,6 +4,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 from functools import partial
 
+from magtrack.draw.buffer import draw_buffer
 from magtrack.draw.fa_gdi import draw_fa
 from magtrack.draw.inverter import draw_inverter
 from magtrack.draw.tap import draw_tap
@@ -27,6 +28,7 @@ CELLS = {
     "tap_1": CellSpec("tap_1", draw_tap, "welltap", {}),
     "fa_gdi_1": CellSpec("fa_gdi_1", partial(draw_fa, wn=650, wp=1000), "core",
                          {"SUM": "A ^ B ^ CIN", "COUT": "(A & B) | (CIN & (A ^ B))"}),
+    "clkbuf_8": CellSpec("clkbuf_8", partial(draw_buffer, fingers=(4, 8), wn=650, wp=1000), "core", {"X": "A"}),
 }
 
 

@@ -11,7 +11,8 @@ from magtrack.rules import load_rules
 
 KIT_LEF = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 KIT_EQUIVALENT = {"inv_2": "sky130_fd_sc_hd__inv_2", "conb_1": "sky130_fd_sc_hd__conb_1",
-                  "tap_1": "sky130_fd_sc_hd__tapvpwrvgnd_1"}
+                  "tap_1": "sky130_fd_sc_hd__tapvpwrvgnd_1", "fa_gdi_1": "sky130_fd_sc_hd__fa_1",
+                  "clkbuf_8": "sky130_fd_sc_hd__clkbuf_8"}
 
 
 class AreaError(ValueError):

@@ -8,11 +8,12 @@ import pytest
 
 from magtrack import build, circuits
 from magtrack.gds import read_gds
+from magtrack.library import CELLS
 from magtrack.tools import MissingTool, require
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIB = "mt_dense"
-NAMES = ("inv_2", "conb_1", "tap_1")
+NAMES = tuple(sorted(CELLS))
 
 
 @pytest.fixture(scope="module")
