@@ -396,6 +396,7 @@ rlabel metal1 s 0 496 1196 592 0 VPWR
 port 6 nsew power bidirectional
 << properties >>
 string FIXED_BBOX 0 0 1196 544
+string GENERATOR magtrack.mag from the drawn cell; do not edit
 string LEFsite unithd
 string MASKHINTS_HVTP 0 250 1196 544
 string MASKHINTS_NPC 0 195 1196 269

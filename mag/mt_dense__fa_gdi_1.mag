@@ -622,6 +622,7 @@ rlabel metal1 s 0 496 2024 592 0 VPWR
 port 9 nsew power bidirectional
 << properties >>
 string FIXED_BBOX 0 0 2024 544
+string GENERATOR magtrack.mag from the drawn cell; do not edit
 string LEFsite unithd
 string MASKHINTS_HVTP 0 250 2024 544
 string MASKHINTS_NPC 0 195 2024 269

@@ -126,6 +126,7 @@ rlabel metal1 s 0 496 276 592 0 VPWR
 port 6 nsew power bidirectional
 << properties >>
 string FIXED_BBOX 0 0 276 544
+string GENERATOR magtrack.mag from the drawn cell; do not edit
 string LEFsite unithd
 string MASKHINTS_HVTP 0 250 276 544
 string MASKHINTS_NPC 0 195 276 269

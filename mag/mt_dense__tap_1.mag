@@ -62,6 +62,7 @@ rlabel metal1 s 0 496 184 592 0 VPWR
 port 4 nsew power bidirectional
 << properties >>
 string FIXED_BBOX 0 0 184 544
+string GENERATOR magtrack.mag from the drawn cell; do not edit
 string LEFsite unithd
 string MASKHINTS_HVTP 0 250 184 544
 string MASKHINTS_NSDM 0 279 184 506 0 -38 184 38

@@ -338,7 +338,8 @@ def mag_text(cell: Cell, path: str | None = None) -> str:
             lines.append(f"port {index} nsew {USES[p.use]} {CLASSES[p.direction]}")
 
     # write properties sorted by key, as Magic does
-    props = {"FIXED_BBOX": " ".join(str(v // UNIT_NM) for v in (b.x0, b.y0, b.x1, b.y1))}
+    props = {"FIXED_BBOX": " ".join(str(v // UNIT_NM) for v in (b.x0, b.y0, b.x1, b.y1)),
+             "GENERATOR": "magtrack.mag from the drawn cell; do not edit"}
     if cell.site:
         props["LEFsite"] = cell.site
     for layer, hint in HINTS.items():

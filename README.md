@@ -14,13 +14,16 @@ the rules allow. The users are a shuttle team whose arithmetic blocks want yield
 - `rules/sky130.toml`: both templates and every rule the cells use, by the Magic tech file's rule IDs, each
   with the kit's value and the project's relaxed value.
 - `circuits/`: library-neutral CDL schematics, written apart from the layouts.
-- Dense cells: `mt_dense__inv_2`, `mt_dense__conb_1`, `mt_dense__tap_1`.
+- Dense cells, the five central cells: `mt_dense__inv_2`, `mt_dense__clkbuf_8` (4 then 8 fingers),
+  `mt_dense__fa_gdi_1` (the FA study's transmission-gate adder, 22 sites), `mt_dense__conb_1`, `mt_dense__tap_1`.
+- `magtrack/mag.py`: the Magic .mag writer, with the kit's standard-cell device and contact types; Magic
+  reads each .mag back and its GDS equals the core's (tests/test_mag.py).
 - `benches/supply_isolation.sp`: the bench that stands in for logic on cells with no logic (tap_1); it
   bounds the current between the rails and cannot see the well ties, which the routed check judges.
 - The FA_GDI_1 topology study (`magtrack/study/`): the receivers' thresholds (`thresholds.py`), the
   candidates in `circuits/fa_candidates/`, chains of m = 1 to 6 stages at tt and ss (`fa_topology.py`)
   and its report `reports/fa_topology.md`, which names the run and commit behind its figures.
-- Committed views: `lef/`, `verilog/` (functional models), `reports/area_dense.md`. Each names its
+- Committed views: `lef/`, `mag/`, `verilog/` (functional models), `reports/area_dense.md`. Each names its
   generator; `signoff`'s rebuilt check holds each to a fresh build.
 - `signoff/mt_dense.toml` and `signoff/pending`, the list of every item not met and every part of the
   specification not built yet.
