@@ -36,11 +36,15 @@ dense-views: build/dense.stamp
 build/reports/area_dense.md: $(SOURCES) | tools
 	$(PYTHON) -m magtrack.report_area mt_dense --out $@
 
-dense-reports: build/reports/area_dense.md
-	mkdir -p reports
-	cp build/reports/area_dense.md reports/
+# contact sites that can hold a pair after retargeting; held to reports/ the same way
+build/reports/contacts_dense.md: $(SOURCES) | tools
+	$(PYTHON) -m magtrack.report_contacts mt_dense --out $@
 
-signoff-dense: tools build/dense.stamp build/reports/area_dense.md
+dense-reports: build/reports/area_dense.md build/reports/contacts_dense.md
+	mkdir -p reports
+	cp build/reports/area_dense.md build/reports/contacts_dense.md reports/
+
+signoff-dense: tools build/dense.stamp build/reports/area_dense.md build/reports/contacts_dense.md
 	signoff run signoff/mt_dense.toml
 
 # receivers' thresholds, INV_1 and INV_2 at each corner

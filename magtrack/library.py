@@ -21,7 +21,8 @@ class CellSpec:
     function: dict     # output -> Verilog expression of the inputs; {} for a cell with no logic
 
 
-# Sizes in nm. W >= 0.59 um on every contacted source/drain region (a licon pair fits).
+# Sizes in nm. W >= 0.59 um on every contacted source/drain region (a licon pair fits; 0.63 um where a
+# column ends its strip, licon.5c).
 CELLS = {
     "inv_2": CellSpec("inv_2", partial(draw_inverter, fingers=2, wn=650, wp=1000), "core", {"Y": "~A"}),
     "conb_1": CellSpec("conb_1", partial(draw_tie, wn=650, wp=1000), "core", {"HI": "1'b1", "LO": "1'b0"}),

@@ -1,0 +1,62 @@
+# Contact pairs in mt_dense before retargeting
+
+Written by `python3 -m magtrack.report_contacts mt_dense --out reports/contacts_dense.md` (magtrack/report_contacts.py).
+
+The mt_dense cells draw one licon1 on each source/drain region, tap and gate contact, one mcon at each li1-to-met1 joint and one mcon per track on each rail. The retargeter to the 12-track template ([template.12t] in rules/sky130.toml) is to double contacts wherever the rules allow, on at least 90 % of the sites. Use this report to check that target before the retargeter exists: it counts, on the drawn source cells and not on retargeted cells, the sites that can hold a pair.
+
+## What the count assumes
+
+- A site is the group of cuts of one layer (licon1 on diff, on tap or on poly; mcon) that join the same two conductors; a gate splits diff into two conductors. A site of two or more cuts holds a pair.
+- The cell keeps its width. The 12-track template is 1.36 um taller; half of that lies between each rail and the devices. W and L keep their values, and shapes between the rails keep their places relative to the devices.
+- Diff licon1: the pair runs along W. W needs 590 nm (licon.5a at both ends), or 630 nm (licon.5c at both ends) at a strip's end, where the diff runs less than licon.5c past the cut along x. The li1 and met1 above grow along the column.
+- Tap licon1: the tap is no device and grows along y by 0.68 um; the pair needs licon.7 at both ends.
+- Poly licon1: the pair runs along x. The 12-track npc band, 1655 to 2025 nm, is 370 nm high, under the 510 nm of two cuts across it, and spans the cell's width. The pad grows by licon.8 and licon.8a and its li1 by li.5, clear of other nets' poly (poly.2), li1 (li.3), licon1 (licon.2) and diff (licon.14, poly.4). The rule file holds no npc enclosure rule; npc.1 and npc.2 do not limit the band along x.
+- mcon off the rails: the pair runs along x or y in the 12-track heights; the li1 covers both cuts and the met1 encloses them by met1.4 and met1.5, clear of other nets' li1 (li.3), met1 (met1.2) and mcons (mcon.2).
+- Rail mcons: two in one 460 nm track need 530 nm along the rail, and the rails keep their widths, so a rail mcon pairs with the next track's on the same rail. A rail of a cell two or more sites wide is one site that holds a pair; no cell is one site wide.
+- Values are the kit's (rules/sky130.toml, column kit), not the relaxed ones. Grown shapes keep half a spacing from the cell's left and right edges.
+
+## Sites per cell
+
+Each kind reads: sites that can hold a pair / sites.
+
+| cell | diff licon | tap licon | poly licon | mcon | sites | can pair | share |
+|---|---|---|---|---|---|---|---|
+| mt_dense__inv_2 | 6 / 6 | - | 0 / 1 | 2 / 2 | 9 | 8 | 88.9 % |
+| mt_dense__conb_1 | 4 / 4 | - | 0 / 2 | 2 / 2 | 8 | 6 | 75.0 % |
+| mt_dense__tap_1 | - | 2 / 2 | - | 2 / 2 | 4 | 4 | 100.0 % |
+| mt_dense__fa_gdi_1 | 30 / 30 | - | 0 / 10 | 22 / 33 | 73 | 52 | 71.2 % |
+| mt_dense__clkbuf_8 | 26 / 26 | - | 0 / 2 | 2 / 2 | 30 | 28 | 93.3 % |
+| library | 66 / 66 | 2 / 2 | 0 / 15 | 30 / 41 | 124 | 98 | 79.0 % |
+
+The library misses the 90 % target.
+
+## Sites that cannot hold a pair
+
+| cell | kind | place um | what stops it |
+|---|---|---|---|
+| mt_dense__inv_2 | poly licon | (0.26, 1.16) | left: poly.2 to the cell edge (half of 210 nm); right: li.3 to the li1 at (0.68, 1.272) um |
+| mt_dense__conb_1 | poly licon | (0.26, 1.16) | left: poly.2 to the cell edge (half of 210 nm); right: poly.2 to the poly at (0.91, 1.805) um |
+| mt_dense__conb_1 | poly licon | (1.12, 1.16) | left: poly.2 to the poly at (0.47, 0.715) um; right: poly.2 to the cell edge (half of 210 nm) |
+| mt_dense__fa_gdi_1 | poly licon | (0.62, 1.16) | left: li.3 to the li1 at (0.26, 1.272) um; right: poly.2 to the poly at (1.34, 1.36) um |
+| mt_dense__fa_gdi_1 | poly licon | (1.34, 1.16) | left: poly.2 to the poly at (0.62, 1.36) um; right: li.3 to the li1 at (1.7, 1.272) um |
+| mt_dense__fa_gdi_1 | poly licon | (2.58, 1.16) | left: li.3 to the li1 at (2.22, 0.857) um; right: poly.2 to the poly at (3.3, 1.36) um |
+| mt_dense__fa_gdi_1 | poly licon | (3.3, 1.16) | left: poly.2 to the poly at (2.58, 1.36) um; right: li.3 to the li1 at (3.66, 1.65) um |
+| mt_dense__fa_gdi_1 | poly licon | (4.54, 1.16) | left: li.3 to the li1 at (4.18, 0.857) um; right: poly.2 to the poly at (5.26, 1.36) um |
+| mt_dense__fa_gdi_1 | poly licon | (5.26, 1.16) | left: poly.2 to the poly at (4.54, 1.36) um; right: li.3 to the li1 at (5.62, 0.672) um |
+| mt_dense__fa_gdi_1 | poly licon | (6.5, 1.16) | left: li.3 to the li1 at (6.14, 1.272) um; right: poly.2 to the poly at (7.22, 1.36) um |
+| mt_dense__fa_gdi_1 | poly licon | (7.22, 1.16) | left: poly.2 to the poly at (6.5, 1.36) um; right: li.3 to the li1 at (7.58, 1.272) um |
+| mt_dense__fa_gdi_1 | poly licon | (8.46, 1.16) | left: li.3 to the li1 at (8.1, 1.65) um; right: poly.2 to the poly at (9.18, 1.36) um |
+| mt_dense__fa_gdi_1 | poly licon | (9.18, 1.16) | left: poly.2 to the poly at (8.46, 1.36) um; right: li.3 to the li1 at (9.54, 0.857) um |
+| mt_dense__fa_gdi_1 | mcon | (2.22, 1.235) | left: li.3 to the li1 at (1.7, 1.272) um; right: li.3 to the li1 at (2.58, 1.527) um; down: met1.2 to the met1 at (3.12, 0.865) um; up: mcon.2 to the mcon at (2.22, 1.605) um |
+| mt_dense__fa_gdi_1 | mcon | (2.22, 1.605) | left: mcon.2 to the mcon at (1.7, 1.605) um; right: li.3 to the li1 at (2.58, 1.527) um; down: mcon.2 to the mcon at (2.22, 1.235) um; up: met1.2 to the met1 at (1.42, 1.975) um |
+| mt_dense__fa_gdi_1 | mcon | (2.94, 1.605) | left: li.3 to the li1 at (2.58, 1.527) um; right: li.3 to the li1 at (3.3, 1.42) um; down: met1.2 to the met1 at (2.5, 1.235) um; up: met1.2 to the met1 at (3.74, 1.975) um |
+| mt_dense__fa_gdi_1 | mcon | (3.3, 0.865) | left: li.3 to the li1 at (2.94, 1.272) um; right: li.3 to the li1 at (3.66, 0.56) um; down: met1.2 to the met1 at (2.68, 0.495) um; up: met1.2 to the met1 at (2.5, 1.235) um |
+| mt_dense__fa_gdi_1 | mcon | (3.66, 1.235) | left: li.3 to the li1 at (3.3, 1.42) um; right: mcon.2 to the mcon at (4.18, 1.235) um; down: li.3 to the li1 at (3.66, 0.56) um; up: met1.2 to the met1 at (4.72, 1.605) um |
+| mt_dense__fa_gdi_1 | mcon | (4.18, 1.235) | left: mcon.2 to the mcon at (3.66, 1.235) um; right: li.3 to the li1 at (4.54, 1.342) um; down: met1.2 to the met1 at (3.12, 0.865) um; up: li.3 to the li1 at (4.18, 1.985) um |
+| mt_dense__fa_gdi_1 | mcon | (4.54, 1.605) | left: li.3 to the li1 at (4.18, 1.985) um; right: li.3 to the li1 at (4.9, 1.272) um; down: met1.2 to the met1 at (6.86, 1.235) um; up: met1.2 to the met1 at (3.74, 1.975) um |
+| mt_dense__fa_gdi_1 | mcon | (5.62, 1.235) | left: li.3 to the li1 at (5.26, 1.527) um; right: li.3 to the li1 at (6.14, 1.272) um; down: mcon.2 to the mcon at (5.62, 0.865) um; up: met1.2 to the met1 at (4.72, 1.605) um |
+| mt_dense__fa_gdi_1 | mcon | (6.5, 1.605) | left: li.3 to the li1 at (6.14, 1.272) um; right: li.3 to the li1 at (6.86, 2.27) um; down: met1.2 to the met1 at (6.86, 1.235) um; up: met1.2 to the met1 at (7.22, 1.975) um |
+| mt_dense__fa_gdi_1 | mcon | (8.1, 1.235) | left: li.3 to the li1 at (7.58, 1.272) um; right: li.3 to the li1 at (8.46, 1.052) um; down: li.3 to the li1 at (8.1, 0.56) um; up: met1.2 to the met1 at (8.56, 1.605) um |
+| mt_dense__fa_gdi_1 | mcon | (8.46, 0.865) | left: li.3 to the li1 at (8.1, 0.56) um; right: li.3 to the li1 at (8.82, 1.272) um; down: met1.2 to the met1 at (7.84, 0.495) um; up: met1.2 to the met1 at (6.86, 1.235) um |
+| mt_dense__clkbuf_8 | poly licon | (0.26, 1.16) | left: poly.2 to the cell edge (half of 210 nm); right: li.3 to the li1 at (0.68, 1.272) um |
+| mt_dense__clkbuf_8 | poly licon | (2.15, 1.16) | left: poly.2 to the poly at (1.73, 1.36) um; right: li.3 to the li1 at (2.49, 1.272) um |
