@@ -39,11 +39,16 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
    * - R3: 90 % doubled contacts cannot be reached with 0.42 um source/drain regions and a fixed cell
        width (ceiling 74 to 75 % on the hd equivalents).
      - high
-     - Sections 4, 5 and 6: contacted source/drain regions 0.59 um or more across W; at most one extra
-       site per cell, area reported. Dense cells drawn so; the library share is not built yet.
-     - Dense cells: ``tests/test_cells.py::test_contacted_diffusion_wide_enough``,
-       ``::test_planted_narrow_ndiff``. Library share: not built yet (pending rows
-       ``magtrack:library:mt_12t``, ``magtrack:study:yield``).
+     - Sections 4, 5 and 6: contacted source/drain regions 0.59 um or more across W (0.63 um where a
+       column ends its strip, licon.5c); at most one extra site per cell, area reported. The five dense
+       central cells are drawn so, and every diffusion licon1 can pair; the count before retargeting
+       still falls short, because no gate contact can pair in the 12-track npc band and some of
+       fa_gdi_1's inner mcons cannot.
+     - ``tests/test_cells.py::test_contacted_diffusion_wide_enough``, ``::test_planted_narrow_ndiff``;
+       ``tests/test_report_contacts.py``; report "Contact pairs in mt_dense before retargeting". The
+       shortfall is a listed miss (pending row ``magtrack:case:contacts_dense_share``); the library
+       share after retargeting is not built yet (pending rows ``magtrack:library:mt_12t``,
+       ``magtrack:study:yield``).
    * - R4: the yield gate trusts the compactor's own miss list, so a compactor that skips li.3 passes.
      - high
      - Section 9: the gate rebuilds and solves the graphs from the target GDS. Not built yet.
