@@ -7,11 +7,20 @@ import shutil
 import subprocess
 
 MODELS = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+SPINIT = "$PDK_ROOT/sky130A/libs.tech/ngspice/spinit"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class SpiceError(RuntimeError):
     pass
+
+
+def kit_spinit() -> str:
+    path = os.path.expandvars(SPINIT)
+    if not os.path.isfile(path):
+        raise SpiceError(f"{path}: no such file (the kit's ngspice initialisation)")
+    with open(path) as fh:
+        return "".join(line for line in fh if line.strip() and not line.startswith("*"))
 
 
 def corner_header(process: str, vdd: float, temp: float, models: bool = True) -> str:
@@ -76,9 +85,10 @@ def run(deck: str, workdir: str, expect=(), may_fail=()) -> dict[str, float | No
         raise SpiceError("the deck has no .meas and no figure is expected")
     os.makedirs(workdir, exist_ok=True)
 
-    # One thread a run: several runs share the cores.
+    # Start from the kit's spinit, as the kit asks and signoff does: its HSPICE-compatible mode moves
+    # slow-corner levels by a few mV. One thread a run: several runs share the cores.
     with open(os.path.join(workdir, ".spiceinit"), "w") as fh:
-        fh.write("set num_threads=1\n")
+        fh.write(kit_spinit() + "set num_threads=1\n")
     path = os.path.join(workdir, "deck.sp")
     with open(path, "w") as fh:
         fh.write(deck if deck.endswith("\n") else deck + "\n")
