@@ -1,4 +1,4 @@
-* fa_chain_levels: mt_dense__fa_gdi_1 chain of 6, levels at 5 ns
+* fa_chain_levels: mt_dense__fa_gdi_1 chain of 6, levels at 7 ns
 * Corner: each corner of the configuration (tt_025C_1v80, ss_100C_1v60); signoff sets models, temp,
 * vdd and, for a row's samples, the seed.
 * Written by python3 -m magtrack.study.chain_levels --write: edit magtrack/study/chain_levels.py, not
@@ -8,13 +8,13 @@
 * mt_dense__inv_2, A and B through inv_1. Every SUM and COUT carries the rated load of
 * reports/fa_topology.md: one INV_2 input, one FA_GDI_1 CIN (the next stage's, or a stage held in
 * propagate whose outputs each carry an INV_2 input and 2 fF), and 2 fF of wire.
-* Experiments, as in the study: prop, gen1, kill1, kill5, kill6. Each output is sampled 5 ns
+* Experiments, as in the study: prop, gen1, kill1, kill5, kill6. Each output is sampled 7 ns
 * (FA_GDI_1's settling time) after the switching input's 50 % crossing, at both edges.
 * VIL and VIH: unity-gain points of mt_dense__inv_2 and inv_1, unloaded, in this run; the lowest VIL
 * and the highest VIH count. A margin is VIL less a 0, or a 1 less VIH.
 * Prints, as name = number: each stage's highest 0 and lowest 1 of CIN, SUM and COUT (V);
 * margin_low_mv, margin_high_mv, margin_mv; cin_lowest_v, the lowest 1 on CIN of stage 6;
-* cin_drive_margin_mv, that less CIN's stated drive 2.364 * vdd - 2.573 (reports/fa_topology.md,
+* cin_drive_margin_mv, that less CIN's stated drive 2.527 * vdd - 2.894 (reports/fa_topology.md,
 * section "For the datasheet and signoff").
 
 * inv_1 is not drawn yet, so its schematic (circuits/inv_1.cdl) stands here; signoff keeps it, being
@@ -185,10 +185,10 @@ alterparam b5=1
 alterparam a6=0
 alterparam b6=1
 reset
-tran 0.1n 40n
-* edge 1: CIN of stage 1 rises; sample 5 ns after its 50 % crossing
+tran 0.1n 42n
+* edge 1: CIN of stage 1 rises; sample 7 ns after its 50 % crossing
 meas tran x_prop_1 when v(c0)=$&half_v cross=1 from=4.5n
-let t_at = x_prop_1 + 5e-9
+let t_at = x_prop_1 + 7e-9
 meas tran prop_1_cin1 find v(c0) at=$&t_at
 if prop_1_cin1 < cin1_low1_v
   let cin1_low1_v = prop_1_cin1
@@ -261,9 +261,9 @@ meas tran prop_1_cout6 find v(c6) at=$&t_at
 if prop_1_cout6 < cout6_low1_v
   let cout6_low1_v = prop_1_cout6
 end
-* edge 2: CIN of stage 1 falls; sample 5 ns after its 50 % crossing
+* edge 2: CIN of stage 1 falls; sample 7 ns after its 50 % crossing
 meas tran x_prop_2 when v(c0)=$&half_v cross=1 from=29.5n
-let t_at = x_prop_2 + 5e-9
+let t_at = x_prop_2 + 7e-9
 meas tran prop_2_cin1 find v(c0) at=$&t_at
 if prop_2_cin1 > cin1_high0_v
   let cin1_high0_v = prop_2_cin1
@@ -354,10 +354,10 @@ alterparam b5=1
 alterparam a6=0
 alterparam b6=1
 reset
-tran 0.1n 40n
-* edge 1: A of stage 1 rises; sample 5 ns after its 50 % crossing
+tran 0.1n 42n
+* edge 1: A of stage 1 rises; sample 7 ns after its 50 % crossing
 meas tran x_gen1_1 when v(a1)=$&half_v cross=1 from=4.5n
-let t_at = x_gen1_1 + 5e-9
+let t_at = x_gen1_1 + 7e-9
 meas tran gen1_1_cin1 find v(c0) at=$&t_at
 if gen1_1_cin1 > cin1_high0_v
   let cin1_high0_v = gen1_1_cin1
@@ -430,9 +430,9 @@ meas tran gen1_1_cout6 find v(c6) at=$&t_at
 if gen1_1_cout6 < cout6_low1_v
   let cout6_low1_v = gen1_1_cout6
 end
-* edge 2: A of stage 1 falls; sample 5 ns after its 50 % crossing
+* edge 2: A of stage 1 falls; sample 7 ns after its 50 % crossing
 meas tran x_gen1_2 when v(a1)=$&half_v cross=1 from=29.5n
-let t_at = x_gen1_2 + 5e-9
+let t_at = x_gen1_2 + 7e-9
 meas tran gen1_2_cin1 find v(c0) at=$&t_at
 if gen1_2_cin1 > cin1_high0_v
   let cin1_high0_v = gen1_2_cin1
@@ -523,10 +523,10 @@ alterparam b5=1
 alterparam a6=0
 alterparam b6=1
 reset
-tran 0.1n 40n
-* edge 1: B of stage 1 falls; sample 5 ns after its 50 % crossing
+tran 0.1n 42n
+* edge 1: B of stage 1 falls; sample 7 ns after its 50 % crossing
 meas tran x_kill1_1 when v(b1)=$&half_v cross=1 from=4.5n
-let t_at = x_kill1_1 + 5e-9
+let t_at = x_kill1_1 + 7e-9
 meas tran kill1_1_cin1 find v(c0) at=$&t_at
 if kill1_1_cin1 < cin1_low1_v
   let cin1_low1_v = kill1_1_cin1
@@ -599,9 +599,9 @@ meas tran kill1_1_cout6 find v(c6) at=$&t_at
 if kill1_1_cout6 > cout6_high0_v
   let cout6_high0_v = kill1_1_cout6
 end
-* edge 2: B of stage 1 rises; sample 5 ns after its 50 % crossing
+* edge 2: B of stage 1 rises; sample 7 ns after its 50 % crossing
 meas tran x_kill1_2 when v(b1)=$&half_v cross=1 from=29.5n
-let t_at = x_kill1_2 + 5e-9
+let t_at = x_kill1_2 + 7e-9
 meas tran kill1_2_cin1 find v(c0) at=$&t_at
 if kill1_2_cin1 < cin1_low1_v
   let cin1_low1_v = kill1_2_cin1
@@ -692,10 +692,10 @@ alterparam b5=0
 alterparam a6=0
 alterparam b6=1
 reset
-tran 0.1n 40n
-* edge 1: B of stage 5 falls; sample 5 ns after its 50 % crossing
+tran 0.1n 42n
+* edge 1: B of stage 5 falls; sample 7 ns after its 50 % crossing
 meas tran x_kill5_1 when v(b5)=$&half_v cross=1 from=4.5n
-let t_at = x_kill5_1 + 5e-9
+let t_at = x_kill5_1 + 7e-9
 meas tran kill5_1_cin1 find v(c0) at=$&t_at
 if kill5_1_cin1 < cin1_low1_v
   let cin1_low1_v = kill5_1_cin1
@@ -768,9 +768,9 @@ meas tran kill5_1_cout6 find v(c6) at=$&t_at
 if kill5_1_cout6 > cout6_high0_v
   let cout6_high0_v = kill5_1_cout6
 end
-* edge 2: B of stage 5 rises; sample 5 ns after its 50 % crossing
+* edge 2: B of stage 5 rises; sample 7 ns after its 50 % crossing
 meas tran x_kill5_2 when v(b5)=$&half_v cross=1 from=29.5n
-let t_at = x_kill5_2 + 5e-9
+let t_at = x_kill5_2 + 7e-9
 meas tran kill5_2_cin1 find v(c0) at=$&t_at
 if kill5_2_cin1 < cin1_low1_v
   let cin1_low1_v = kill5_2_cin1
@@ -861,10 +861,10 @@ alterparam b5=1
 alterparam a6=0
 alterparam b6=0
 reset
-tran 0.1n 40n
-* edge 1: B of stage 6 falls; sample 5 ns after its 50 % crossing
+tran 0.1n 42n
+* edge 1: B of stage 6 falls; sample 7 ns after its 50 % crossing
 meas tran x_kill6_1 when v(b6)=$&half_v cross=1 from=4.5n
-let t_at = x_kill6_1 + 5e-9
+let t_at = x_kill6_1 + 7e-9
 meas tran kill6_1_cin1 find v(c0) at=$&t_at
 if kill6_1_cin1 < cin1_low1_v
   let cin1_low1_v = kill6_1_cin1
@@ -937,9 +937,9 @@ meas tran kill6_1_cout6 find v(c6) at=$&t_at
 if kill6_1_cout6 > cout6_high0_v
   let cout6_high0_v = kill6_1_cout6
 end
-* edge 2: B of stage 6 rises; sample 5 ns after its 50 % crossing
+* edge 2: B of stage 6 rises; sample 7 ns after its 50 % crossing
 meas tran x_kill6_2 when v(b6)=$&half_v cross=1 from=29.5n
-let t_at = x_kill6_2 + 5e-9
+let t_at = x_kill6_2 + 7e-9
 meas tran kill6_2_cin1 find v(c0) at=$&t_at
 if kill6_2_cin1 < cin1_low1_v
   let cin1_low1_v = kill6_2_cin1
@@ -1171,7 +1171,7 @@ end
 
 * CIN of stage 6 against its stated drive
 let cin_lowest_v = cin6_low1_v
-let cin_drive_v = 2.364 * vdd_v - 2.573
+let cin_drive_v = 2.527 * vdd_v - 2.894
 let cin_drive_margin_mv = 1000 * (cin_lowest_v - cin_drive_v)
 
 print vdd_v vil_v vih_v

@@ -104,8 +104,8 @@ def test_study_levels_read_from_the_report():
     study = bench.study_levels()
     assert sorted(study) == sorted(c["name"] for c in CORNERS)
     ss = next(c["name"] for c in CORNERS if c["process"] == "ss")
-    assert study[ss][(6, "COUT", 1)] == pytest.approx(1.131)
-    assert study[ss][(6, "CIN", 1)] == pytest.approx(1.210)
+    assert study[ss][(6, "COUT", 1)] == pytest.approx(1.126)
+    assert study[ss][(6, "CIN", 1)] == pytest.approx(1.207)
 
 
 # ---- the bench's arithmetic, on ideal cells
@@ -142,7 +142,7 @@ def test_cin_1mv_under_its_drive_fails(tmp_path):
 
 @pytest.mark.parametrize("edit", [
     ("x_prop_1 when v(c0)=$&half_v cross=1", "x_prop_1 when v(c0)=$&half_v cross=9"),   # never crosses
-    ("let t_at = x_kill6_2 + 5e-9", "let t_at = x_kill6_2 + 50e-9"),                   # past the run's end
+    ("let t_at = x_kill6_2 + 7e-9", "let t_at = x_kill6_2 + 50e-9"),                   # past the run's end
 ], ids=["crossing", "sample"])
 def test_failed_measure_fails_the_run(tmp_path, edit):
     with pytest.raises(SpiceError):
@@ -156,10 +156,30 @@ def test_schematic_levels_agree_with_the_study(tmp_path):
 
     # Run both corners side by side, one ngspice process each.
     with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
-        results = list(pool.map(lambda c: bench.levels(c, str(tmp_path / c["name"])), CORNERS))
+        results = list(pool.map(lambda c: bench.levels(c, str(tmp_path / c["name"]),
+                                                        bench=bench.deck(settle_ns=bench.STUDY_SETTLE_NS)),
+                                CORNERS))
     for corner, found in zip(CORNERS, results):
         rows = bench.comparison(found, study[corner["name"]])
         bench.print_comparison(corner["name"], rows)
         print(f"  margin_mv {found['margin_mv']:.1f}, cin_drive_margin_mv {found['cin_drive_margin_mv']:.3f}, "
               f"one run {found['seconds']:.1f} s")
         assert max(abs(row["apart_mv"]) for row in rows) <= bench.AGREE_MV
+
+
+def test_levels_are_the_reports_and_the_benchs():
+    # Hold SUM and COUT to the study's report, CIN's drive to this bench's constant.
+    import tomllib
+
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    report = open(os.path.join(root, "reports", "fa_topology.md")).read()
+    line = re.search(r"^levels = (.*)$", report, re.M).group(1)
+    with open(os.path.join(root, "signoff", "mt_dense.toml"), "rb") as fh:
+        config = tomllib.load(fh)
+    cell = next(c for c in config["cell"] if c["name"] == "mt_dense__fa_gdi_1")
+    stated = tomllib.loads(f"levels = {line}")["levels"]
+    print("report:", stated, "configuration:", cell["levels"])
+    assert cell["levels"]["SUM"] == stated["SUM"] and cell["levels"]["COUT"] == stated["COUT"]
+    slope, offset = bench.CIN_DRIVE_LOW1
+    assert cell["levels"]["CIN"][1] == f"{slope:.3f} * vdd - {-offset:.3f}"
+    assert cell["step_ns"] == bench.SETTLE_NS

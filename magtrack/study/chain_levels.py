@@ -21,13 +21,17 @@ FA = f"{LIBRARY}__fa_gdi_1"
 INV_2 = f"{LIBRARY}__inv_2"
 INV_1 = "inv_1"
 M = 6
-SETTLE_NS = 5.0
+# Sample at FA_GDI_1's settling time on the extracted chain, 7 ns: at the FA study's 5 ns (schematics,
+# whose devices carry no junction areas) the extracted chain has not settled at ss. The schematic
+# comparison keeps the study's 5 ns.
+SETTLE_NS = 7.0
+STUDY_SETTLE_NS = 5.0
 FIRST_EDGE_NS = 5.0
 PERIOD_NS = 25.0
 EDGE_NS = 0.05            # ideal source ramp ahead of the INV_1 and INV_2 drivers
 STEP_NS = 0.1             # largest time step, as the study's
 # Stop 5 ns past the last sample: the study's 55 ns run gives the same levels and takes 10 s more.
-STOP_NS = FIRST_EDGE_NS + PERIOD_NS + SETTLE_NS + 5.0
+STOP_AFTER_NS = 5.0
 WIRE_FF = 2.0
 # Sweep the receivers' input over a window of vdd in 2 mV steps: under the kit's ngbehavior=hsa, which
 # signoff sets, each DC point takes some 26 iterations of the whole chain, so a 1 mV sweep from 0 to vdd
@@ -38,8 +42,9 @@ DC_STEP_V = 0.002
 # stages 5 and 6: 25 s a run under signoff, where all 13 of the study's take 41 s.
 EXPERIMENTS = ("prop", "gen1", "kill1", "kill5", "kill6")
 PORTS = ("CIN", "SUM", "COUT")
-# CIN of stage 6 driven at its lowest 1: reports/fa_topology.md, section "For the datasheet and signoff".
-CIN_DRIVE_LOW1 = (2.364, -2.573)
+# CIN of stage 6 driven at its lowest 1 on the extracted chain at 7 ns, rounded down at both corners:
+# the levels in signoff/mt_dense.toml (review R14).
+CIN_DRIVE_LOW1 = (2.527, -2.894)
 AGREE_MV = 20.0
 
 
@@ -106,11 +111,12 @@ def _inv_1_text() -> list[str]:
     return [line for line in circ.text.splitlines() if line.strip() and not line.startswith("*")]
 
 
-def deck(names=EXPERIMENTS, m: int = M) -> str:
+def deck(names=EXPERIMENTS, m: int = M, settle_ns: float = SETTLE_NS) -> str:
     chosen = _chosen(names, m)
+    stop_ns = FIRST_EDGE_NS + PERIOD_NS + settle_ns + STOP_AFTER_NS
     drive = f"{CIN_DRIVE_LOW1[0]:g} * vdd - {-CIN_DRIVE_LOW1[1]:g}"
     text = [
-        f"* fa_chain_levels: mt_dense__fa_gdi_1 chain of {m}, levels at {SETTLE_NS:g} ns",
+        f"* fa_chain_levels: mt_dense__fa_gdi_1 chain of {m}, levels at {settle_ns:g} ns",
         "* Corner: each corner of the configuration (tt_025C_1v80, ss_100C_1v60); signoff sets models, temp,",
         "* vdd and, for a row's samples, the seed.",
         "* Written by python3 -m magtrack.study.chain_levels --write: edit magtrack/study/chain_levels.py, not",
@@ -121,7 +127,7 @@ def deck(names=EXPERIMENTS, m: int = M) -> str:
         "* reports/fa_topology.md: one INV_2 input, one FA_GDI_1 CIN (the next stage's, or a stage held in",
         f"* propagate whose outputs each carry an INV_2 input and {WIRE_FF:g} fF), and {WIRE_FF:g} fF of wire.",
         f"* Experiments, as in the study: {', '.join(exp.name for exp in chosen)}. Each output is sampled "
-        f"{SETTLE_NS:g} ns",
+        f"{settle_ns:g} ns",
         "* (FA_GDI_1's settling time) after the switching input's 50 % crossing, at both edges.",
         "* VIL and VIH: unity-gain points of mt_dense__inv_2 and inv_1, unloaded, in this run; the lowest VIL",
         "* and the highest VIH count. A margin is VIL less a 0, or a 1 less VIH.",
@@ -213,7 +219,7 @@ def deck(names=EXPERIMENTS, m: int = M) -> str:
         ctl += [f"alterparam cin_{s}={exp.cin[s]}" for s in range(3)]
         ctl += [f"alterparam {x}{k}={exp.operands[k - 1][1][j]}" for k in range(1, m + 1)
                 for j, x in enumerate("ab")]
-        ctl += ["reset", f"tran {STEP_NS:g}n {STOP_NS:g}n"]
+        ctl += ["reset", f"tran {STEP_NS:g}n {stop_ns:g}n"]
         for edge in (1, 2):
             pin = exp.switching(edge)
             node = {"CIN": "c0", "A": f"a{exp.stage}", "B": f"b{exp.stage}"}[pin]
@@ -223,9 +229,9 @@ def deck(names=EXPERIMENTS, m: int = M) -> str:
             t_from = FIRST_EDGE_NS + (edge - 1) * PERIOD_NS - 0.5
             cross = f"x_{exp.name}_{edge}"
             ctl += [f"* edge {edge}: {pin} {where} {'rises' if after else 'falls'}; "
-                    f"sample {SETTLE_NS:g} ns after its 50 % crossing",
+                    f"sample {settle_ns:g} ns after its 50 % crossing",
                     f"meas tran {cross} when v({node})=$&half_v cross=1 from={t_from:g}n",
-                    f"let t_at = {cross} + {SETTLE_NS:g}e-9"]
+                    f"let t_at = {cross} + {settle_ns:g}e-9"]
             logic = chain_logic(cin, operands)
             for stage in range(1, m + 1):
                 for port, net in (("CIN", f"c{stage - 1}"), ("SUM", f"s{stage}"), ("COUT", f"c{stage}")):
@@ -305,11 +311,11 @@ def read_bench(path: str = BENCH) -> str:
 
 # ---------------------------------------------------------------- the study's levels
 
-def study_levels(path: str = REPORT, m: int = M) -> dict:
+def study_levels(path: str = REPORT, m: int = M, settle_ns: float = STUDY_SETTLE_NS) -> dict:
     """{corner: {(stage, port, value): volts}} from the report's table of levels per stage."""
     with open(path) as fh:
         text = fh.read()
-    section = re.search(rf"^### tg_carry: levels per stage in the chain of {m} at {SETTLE_NS:g} ns.*?(?=^#)",
+    section = re.search(rf"^### tg_carry: levels per stage in the chain of {m} at {settle_ns:g} ns.*?(?=^#)",
                         text, re.M | re.S)
     if not section:
         raise BenchError(f"{path}: no section of levels per stage for the chain of {m}")
