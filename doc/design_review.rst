@@ -13,7 +13,7 @@ low otherwise.
 The figures in the failing cases are those of "Design review of the magtrack plan" and, for cases 1 to 3,
 the plan's own ("magtrack architecture", section 5); none is a run of this project. A row that names
 ``make fa-study`` points to the report "FA_GDI_1 topology study", which names its run and commit. The tests
-named below pass in one run of ``python3 -m pytest -q`` (376 passed, 2 listed misses as strict xfail, no
+named below pass in one run of ``python3 -m pytest -q`` (481 passed, 2 listed misses as strict xfail, no
 skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck under ``$PDK_ROOT``.
 
 .. list-table::
@@ -112,25 +112,29 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
        at ss.
      - high
      - Sections 5, 8, 10 and 11: receivers of SUM and COUT limited to FA_GDI_1's CIN, INV_1 and INV_2,
-       whose worst thresholds the FA study measures at both corners; an extracted chain bench, m = 1 to
-       6, at both corners, timed by OpenSTA, not built yet.
-     - ``tests/test_thresholds.py`` (thresholds of INV_1 and INV_2). Timing not built yet (pending rows
-       ``magtrack:study:chain``, ``magtrack:block:adder16_mt_dense``).
+       whose worst thresholds the FA study and the extracted chain bench measure at both corners; the
+       chain bench holds the extracted chain of 6 at tt and ss. Timing of the chain by OpenSTA is not
+       built yet.
+     - ``tests/test_thresholds.py``; ``benches/fa_chain_levels.sp`` in signoff's spec rows
+       ``fa_chain_margin_tt`` and ``fa_chain_margin_ss``; ``tests/test_chain_levels.py``. Timing not
+       built yet (pending rows ``magtrack:study:chain``, ``magtrack:block:adder16_mt_dense``).
    * - R13: a 0 mV margin on the nominal netlist leaves nothing for mismatch; about half of the
        instances fall below the receiver's VIH.
      - high
-     - Section 5: the FA study runs 30 mismatch samples at tt (fixed seeds) on the chain of 6; every
-       sample stays at or above 0 mV, and the ss margins reach three times the largest sigma of any
-       margin. The margin rows on the extracted cell wait for the drawn cell.
-     - Run: ``make fa-study``, report "FA_GDI_1 topology study", section "Mismatch and guard band".
-       Extracted rows not built yet (pending row ``magtrack:case:fa_chain_reduced_swing``).
+     - Section 5: the FA study draws 30 mismatch samples at tt (fixed seeds) and sets the guard band at
+       three times the largest sigma of any margin; the extracted chain bench holds every one of 30
+       samples at tt at or above 0 mV and the nominal margin at ss at or above the guard band.
+     - Run: ``make fa-study`` (report "FA_GDI_1 topology study", section "Mismatch and guard band");
+       ``make``: signoff's spec rows ``fa_chain_margin_tt`` (30 samples) and ``fa_chain_margin_ss``.
    * - R14: CIN driven at one floor tests stage 2, not stages 3 to m, which settle lower.
      - high
-     - Section 5: the FA study prints each stage's CIN, SUM and COUT levels and writes ``levels`` with CIN
-       driven at the lowest CIN of stage m; the extracted chain bench is not built yet.
-     - Run: ``make fa-study``, report "FA_GDI_1 topology study", sections "levels per stage" and "For the
-       datasheet and signoff". Extracted bench not built yet (pending row
-       ``magtrack:case:fa_chain_reduced_swing``).
+     - Section 5: the extracted chain bench prints each stage's CIN, SUM and COUT levels; ``levels``
+       drives CIN at stage 6's highest 0 and lowest 1 on the extracted chain, rounded to the strict
+       side, and a row holds the measured CIN at or above that drive. The study's schematic CIN levels
+       and its 5 ns settling time proved optimistic against the extracted chain (its devices carry no
+       junction areas); the extracted chain needs 7 ns, which ``signoff/mt_dense.toml`` states.
+     - ``make``: signoff's spec row ``fa_chain_cin``; ``tests/test_chain_levels.py``. The study's
+       optimism is a listed miss (pending row ``magtrack:case:fa_study_junction_areas``).
    * - R15: the stand-in bench for tap_1 either cannot run (a source on each of VPWR, VPB, VGND and VNB
        loops through an extracted tie) or sees nothing (as extracted, VPB and VNB float).
      - high
@@ -144,11 +148,12 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
        but at ss stage 2's CIN reaches only 0.85 to 0.97 V and SUM = 1 reads as 0 at INV_2.
      - high
      - Section 5: the FA study qualifies each candidate in chains of m = 1 to 6, each CIN the previous
-       COUT, every SUM and COUT against the receivers' VIL and VIH at tt and ss. The paper's cell, the
-       cell with CIN on a GDI gate and the nfet-only carry fail there; the chosen transmission-gate cell
-       holds m = 6. The extracted chain bench on the drawn cell is not built yet.
-     - Run: ``make fa-study``, report "FA_GDI_1 topology study"; ``tests/test_fa_topology.py``. Extracted
-       bench not built yet (pending row ``magtrack:case:fa_chain_reduced_swing``).
+       COUT, at tt and ss; the paper's cell, the cell with CIN on a GDI gate and the nfet-only carry fail
+       there, the transmission-gate cell holds m = 6. The extracted chain bench holds the drawn cell's
+       chain of 6 at both corners at its settling time.
+     - Run: ``make fa-study``; ``make``: signoff's spec rows ``fa_chain_margin_tt``,
+       ``fa_chain_margin_ss``, ``fa_chain_cin``; ``tests/test_fa_topology.py``,
+       ``tests/test_chain_levels.py``.
    * - Case 2 (``magtrack:case:fa_receiver_derate``): INV_2's tables assume a full-swing input, so every
        FA_GDI_1 to INV_2 path is optimistic while each table agrees within 5 %.
      - high
@@ -159,9 +164,9 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
    * - Case 3 (``magtrack:case:levels_from_inv2``): FA_GDI_1's levels limits follow its own measured
        floor, so a passed 1 of 0.78 V at ss passes against INV_2's 0.80 V VIH.
      - high
-     - Sections 5 and 13: the FA study writes ``levels`` for SUM and COUT from the receivers' lowest VIL
-       and highest VIH per corner, at the rated load, sampled at the stated settling time; signoff's logic
-       item on the extracted cell waits for the drawn cell.
-     - Run: ``make fa-study``, report "FA_GDI_1 topology study", section "For the datasheet and signoff";
-       ``tests/test_fa_report.py::test_linear_bound_strict_at_both_corners``. Logic item not built yet
-       (pending rows ``magtrack:case:levels_from_inv2``, ``magtrack:cell:mt_dense__fa_gdi_1``).
+     - Sections 5 and 13: ``levels`` for SUM and COUT are the receivers' lowest VIL and highest VIH per
+       corner from the FA study; signoff's logic item runs the extracted cell with them, and the chain
+       bench holds the rated load at the settling time, with the receivers measured in the same deck.
+     - ``make``: signoff's logic item ``mt_dense__fa_gdi_1`` and spec rows ``fa_chain_margin_tt``,
+       ``fa_chain_margin_ss``; ``tests/test_fa_report.py::test_linear_bound_strict_at_both_corners``,
+       ``tests/test_chain_levels.py::test_levels_are_the_reports_and_the_benchs``.

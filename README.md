@@ -20,6 +20,11 @@ the rules allow. The users are a shuttle team whose arithmetic blocks want yield
   reads each .mag back and its GDS equals the core's (tests/test_mag.py).
 - `benches/supply_isolation.sp`: the bench that stands in for logic on cells with no logic (tap_1); it
   bounds the current between the rails and cannot see the well ties, which the routed check judges.
+- `benches/fa_chain_levels.sp` (written by `magtrack/study/chain_levels.py`): the extracted chain of six
+  fa_gdi_1 at the rated load, sampled at 7 ns, against the receivers' thresholds measured in the same deck;
+  `benches/clkbuf_8_balance.sp`: clkbuf_8's rise against fall delay. signoff's spec rows hold both.
+- `reports/contacts_dense.md` (`magtrack/report_contacts.py`): the contact sites of the drawn cells that
+  can hold a pair in the 12-track template.
 - The FA_GDI_1 topology study (`magtrack/study/`): the receivers' thresholds (`thresholds.py`), the
   candidates in `circuits/fa_candidates/`, chains of m = 1 to 6 stages at tt and ss (`fa_topology.py`)
   and its report `reports/fa_topology.md`, which names the run and commit behind its figures.
