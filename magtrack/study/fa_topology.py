@@ -457,8 +457,6 @@ def description(path: str) -> str:
 
 # python3 -m magtrack.study.fa_topology --report reports/fa_topology.md
 def main(argv=None) -> int:
-    from magtrack.study import fa_report
-
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", default="build/study/fa_topology")
     ap.add_argument("--thresholds", default="build/study/thresholds.json")
@@ -493,36 +491,7 @@ def main(argv=None) -> int:
             jobs.append((path, corner, os.path.join(folder, "walk"), threshold, {"chains": (), "with_walk": True}))
     print(f"study: {len(jobs)} nominal runs on {args.workers} workers", flush=True)
     try:
-        results = pool(jobs, args.workers)
-    except (SpiceError, StudyError) as exc:
-        print(f"study: {exc}", file=sys.stderr)
-        return 1
-    nominal = {}
-    for result in results:
-        merged = nominal.setdefault(result["candidate"], {}).setdefault(result["corner"], {
-            "candidate": result["candidate"], "corner": result["corner"], "transistors": result["transistors"],
-            "rows": [], "seconds": 0.0, "seed": None, "chain_delays": {}})
-        merged["rows"] += result["rows"]
-        merged["seconds"] += result["seconds"]
-        merged["chain_delays"].update(result["chain_delays"])
-        if "walk" in result:
-            merged["walk"] = result["walk"]
-
-    # Draw mismatch samples of the chosen candidate at the typical corner, on the chain of 6.
-    try:
-        chosen, _ = fa_report.choose(nominal, typical["name"],
-                                     next(c["name"] for c in found if c["process"] == "ss"))
-    except StudyError as exc:
-        print(f"study: {exc}", file=sys.stderr)
-        return 1
-    path = os.path.join(CANDIDATES, f"{chosen}.cdl")
-    jobs = [(path, typical, os.path.join(args.out, chosen, f"mismatch_{seed}"),
-             limits[typical["name"]]["worst"],
-             {"chains": [M_MAX], "with_walk": False, "library": f"{typical['process']}_mm", "seed": seed})
-            for seed in range(1, args.samples + 1)]
-    print(f"study: {chosen} chosen on nominal margins; {len(jobs)} mismatch runs", flush=True)
-    try:
-        samples = pool(jobs, args.workers)
+        nominal, samples = _runs(args, jobs, limits, found, typical)
     except (SpiceError, StudyError) as exc:
         print(f"study: {exc}", file=sys.stderr)
         return 1
@@ -535,6 +504,32 @@ def main(argv=None) -> int:
         json.dump({"nominal": nominal, "samples": samples, "thresholds": limits}, fh)
     print(f"study: runs took {time.time() - started:.0f} s")
     return write_report(args, nominal, samples, limits)
+
+
+def _runs(args, jobs, limits, found, typical):
+    from magtrack.study import fa_report
+
+    results = pool(jobs, args.workers)
+    nominal = {}
+    for result in results:
+        merged = nominal.setdefault(result["candidate"], {}).setdefault(result["corner"], {
+            "candidate": result["candidate"], "corner": result["corner"], "transistors": result["transistors"],
+            "rows": [], "seconds": 0.0, "seed": None, "chain_delays": {}})
+        merged["rows"] += result["rows"]
+        merged["seconds"] += result["seconds"]
+        merged["chain_delays"].update(result["chain_delays"])
+        if "walk" in result:
+            merged["walk"] = result["walk"]
+
+    # Draw mismatch samples of the chosen candidate at the typical corner, on the chain of 6.
+    chosen, _ = fa_report.choose(nominal, typical["name"], next(c["name"] for c in found if c["process"] == "ss"))
+    path = os.path.join(CANDIDATES, f"{chosen}.cdl")
+    jobs = [(path, typical, os.path.join(args.out, chosen, f"mismatch_{seed}"),
+             limits[typical["name"]]["worst"],
+             {"chains": [M_MAX], "with_walk": False, "library": f"{typical['process']}_mm", "seed": seed})
+            for seed in range(1, args.samples + 1)]
+    print(f"study: {chosen} chosen on nominal margins; {len(jobs)} mismatch runs", flush=True)
+    return nominal, pool(jobs, args.workers)
 
 
 def load_results(path: str, thresholds: str):
