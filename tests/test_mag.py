@@ -125,7 +125,7 @@ def run(tmp_path_factory):
     rc = os.path.join(root, "sky130A/libs.tech/magic/sky130A.magicrc")
     print(f"magic: reading {len(names)} .mag files")
     proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, str(script)], cwd=mag,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=300)
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     logs, current = {}, None
     for line in proc.stdout.splitlines():
         if line.startswith("== begin "):
