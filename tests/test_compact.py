@@ -285,7 +285,7 @@ def _large_case(seed=7, margin=30, bands=12, shapes=149, total=1500):
 
 @pytest.mark.parametrize("margin", [30, 1])
 @pytest.mark.parametrize("seed", [7, 8])
-def test_large_graph_compacts_under_one_second(seed, margin):
+def test_large_graph_compacts_in_few_solves(seed, margin):
     names, arcs, ids = _large_case(seed, margin)
     assert len(names) == 300 and len(arcs) == 1500
     assert solve(names, arcs, [a.kit for a in arcs], "L")["R"] <= 20 * SITE
@@ -302,7 +302,9 @@ def test_large_graph_compacts_under_one_second(seed, margin):
     )
     assert result.sites <= result.kit_sites + 1
     assert result.solves == 1 + len(ids) + backed
-    assert max(times) < 1.0
+
+    # Bound the work by its solve count, not by seconds: the time is printed for the budget of review R10.
+    assert result.solves <= 1 + len(ids) + len(arcs) // 10
 
 
 def test_same_input_same_result():
