@@ -13,7 +13,7 @@ low otherwise.
 The figures in the failing cases are those of "Design review of the magtrack plan" and, for cases 1 to 3,
 the plan's own ("magtrack architecture", section 5); none is a run of this project. A row that names
 ``make fa-study`` points to the report "FA_GDI_1 topology study", which names its run and commit. The tests
-named below pass in one run of ``python3 -m pytest -q`` (481 passed, 2 listed misses as strict xfail, no
+named below pass in one run of ``python3 -m pytest -q`` (558 passed, 2 listed misses as strict xfail, no
 skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck under ``$PDK_ROOT``.
 
 .. list-table::
@@ -27,15 +27,22 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
    * - R1: a fixed W, L, cut or rail is an arc pair (+w, -w), a zero-weight cycle, so longest paths by
        topological order fail on the first transistor; with one arc only, W moves and lvs fails.
      - high
-     - Section 6, step 4: Bellman-Ford on negated weights; a positive cycle names the rule of each arc.
-       Not built yet.
-     - None: not built yet (pending row ``magtrack:library:mt_12t``).
+     - Section 6, step 4: longest paths on negated weights (networkx's Goldberg-Radzik form of
+       Bellman-Ford) in ``magtrack/retarget/compact.py``; a positive cycle names the rule of each arc;
+       a push that closes one is backed off and listed. The graphs from real cells are not built yet.
+     - ``tests/test_compact.py::test_fixed_w_pair_solves_to_exactly_its_size``,
+       ``::test_planted_positive_cycle_names_both_rules``, ``::test_push_that_closes_a_cycle_is_backed_off``.
+       On real cells: not built yet (pending row ``magtrack:library:mt_12t``).
    * - R2: retarget equivalence compares the parasitic capacitors of ``signoff extract``, so every clean
        cell fails.
      - high
-     - Section 12: transistors only, with W and L compared. Not built yet.
-     - None: not built yet (pending rows ``magtrack:study:equivalence``,
-       ``magtrack:case:equivalence_extra_device``).
+     - Section 12: ``magtrack/retarget/equivalence.py`` with a netgen setup that sources the kit's,
+       ignores class c and compares every transistor with W and L, fingers unmerged. No mt_12t cell exists
+       yet to compare with its source.
+     - ``tests/test_equivalence.py::test_clean_target_matches``,
+       ``::test_kit_setup_alone_fails_the_clean_target``, ``::test_extra_device_fails_with_counts``,
+       ``::test_width_change_fails``, ``::test_extracted_cell_matches_itself_renamed``. On target cells:
+       not built yet (pending rows ``magtrack:study:equivalence``, ``magtrack:case:equivalence_extra_device``).
    * - R3: 90 % doubled contacts cannot be reached with 0.42 um source/drain regions and a fixed cell
        width (ceiling 74 to 75 % on the hd equivalents).
      - high
@@ -99,8 +106,11 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
        ``magtrack:view:liberty``, ``magtrack:study:chain``).
    * - R10: one re-solve per pushed arc costs about 25 s per adder against 1 s per cell.
      - medium
-     - Section 6, step 4: push a rule at a time, about 20 solves per cell. Not built yet.
-     - None: not built yet (pending row ``magtrack:library:mt_12t``).
+     - Section 6, step 4: ``compact`` pushes a rule at a time with one solve each, plus one per back-off;
+       the solve count is held and the time printed. Per-cell runs wait for the graphs.
+     - ``tests/test_compact.py::test_large_graph_compacts_in_few_solves`` (300 nodes, 1,500 arcs; the
+       solve count bound, the time printed). Per cell: not built yet (pending row
+       ``magtrack:library:mt_12t``).
    * - R11: a whole-path derate applied to the receiver alone is optimistic, and a row comparing it with
        the path cannot fail.
      - high
