@@ -25,7 +25,8 @@ the rules allow. The users are a shuttle team whose arithmetic blocks want yield
   `benches/clkbuf_8_balance.sp`: clkbuf_8's rise against fall delay. signoff's spec rows hold both.
 - `magtrack/retarget/`, part built: `extract.py` (shapes, nets, devices, rails and pins from a source GDS),
   `compact.py` (longest paths with fixed sizes, rule-at-a-time pushes to the relaxed values),
-  `place_template.py` (the 12-track template's fixed layers and the anchors the compactor holds) and
+  `place_template.py` (the 12-track template's fixed layers and the anchors the compactor holds),
+  `graph.py` (one constraint graph per axis from the extracted cell and the rule file) and
   `equivalence.py` (netgen compares a source and a target netlist, transistors with W and L); the site LEF
   `lef/mt12t_site.lef` (`magtrack/views/site_lef.py`). The 12-track cells are not built yet.
 - `reports/contacts_dense.md` (`magtrack/report_contacts.py`): the contact sites of the drawn cells that
