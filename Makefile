@@ -9,9 +9,10 @@ DENSE_V := $(patsubst %,verilog/mt_dense__%.v,$(DENSE_CELLS))
 DENSE_MAG := $(patsubst %,mag/mt_dense__%.mag,$(DENSE_CELLS))
 SOURCES := $(wildcard magtrack/*.py magtrack/draw/*.py magtrack/views/*.py circuits/*.cdl) rules/sky130.toml
 
-.PHONY: all test dense-cells dense-views dense-reports signoff-dense tools clean thresholds fa-study
+.PHONY: all test dense-cells dense-views dense-reports signoff-dense tools clean thresholds fa-study \
+	12t-cells 12t-views signoff-12t
 
-all: signoff-dense
+all: signoff-dense signoff-12t
 
 # check the kit and the programs before anything is built
 tools:
@@ -46,6 +47,26 @@ dense-reports: build/reports/area_dense.md build/reports/contacts_dense.md
 
 signoff-dense: tools build/dense.stamp build/reports/area_dense.md build/reports/contacts_dense.md
 	signoff run signoff/mt_dense.toml
+
+# the retargeter: mt_12t cells from mt_dense's GDS alone, with their LEF, Verilog and CDL, into build/
+RETARGET_SOURCES := $(wildcard magtrack/retarget/*.py magtrack/views/*.py) rules/sky130.toml
+TWELVE_LEF := $(patsubst %,lef/mt_12t__%.lef,$(DENSE_CELLS))
+TWELVE_V := $(patsubst %,verilog/mt_12t__%.v,$(DENSE_CELLS))
+
+build/12t.stamp: build/dense.stamp $(RETARGET_SOURCES)
+	$(PYTHON) -m magtrack.retarget mt_dense mt_12t $(DENSE_CELLS)
+	touch $@
+
+12t-cells: build/12t.stamp
+
+# the committed mt_12t views, copied from the build (signoff's rebuilt check compares them)
+12t-views: build/12t.stamp
+	mkdir -p lef verilog
+	cp $(patsubst lef/%,build/lef/%,$(TWELVE_LEF)) lef/
+	cp $(patsubst verilog/%,build/verilog/%,$(TWELVE_V)) verilog/
+
+signoff-12t: tools build/12t.stamp
+	signoff run signoff/mt_12t.toml
 
 # receivers' thresholds, INV_1 and INV_2 at each corner
 build/study/thresholds.json: circuits/inv_1.cdl circuits/inv_2.cdl magtrack/study/thresholds.py magtrack/spice.py | tools

@@ -117,3 +117,10 @@ def test_garbled_figure_fails():
 def test_deck_without_measure_fails(tmp_path):
     with pytest.raises(SpiceError, match="no .meas"):
         run("* no measure\n.end\n", str(tmp_path))
+
+
+def test_mt_12t_deck_differs_only_in_the_cell():
+    # Keep the two libraries' decks in step: only the cell's name may differ.
+    dense = open(BENCH).read()
+    twelve = open(os.path.join(ROOT, "benches", "supply_isolation_mt_12t.sp")).read()
+    assert twelve == dense.replace("mt_dense__tap_1", "mt_12t__tap_1")

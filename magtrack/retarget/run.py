@@ -1,0 +1,431 @@
+"""Retarget cells to mt_12t."""
+from __future__ import annotations
+
+import argparse
+import dataclasses
+import os
+import sys
+import time
+from collections import Counter
+
+import numpy
+from scipy import optimize, sparse
+
+from magtrack import circuits
+from magtrack.gds import write_gds
+from magtrack.geometry import GRID_NM, Cell, Label, Port, Rect
+from magtrack.library import CELLS, full_name
+from magtrack.retarget.compact import Arc, CompactError, compact, fixed_size
+from magtrack.retarget.extract import ExtractError, extract
+from magtrack.retarget.graph import MOVED, SPACING, GraphError, build, node
+from magtrack.retarget.place_template import TemplateError, anchors, fixed_layers, is_tap, strip
+from magtrack.rules import load_rules
+from magtrack.views.lef import write_lef
+from magtrack.views.verilog import write_verilog
+
+SOURCE, TARGET = "mt_dense", "mt_12t"
+TEMPLATES = {"mt_dense": "dense", "mt_12t": "12t"}
+
+# Push order: spacings first, then enclosures and extensions, widths last (a width costs area).
+ORDER = ("li.3", "met1.2", "poly.2", "diff/tap.3", "licon.11", "li.5", "licon.2", "mcon.2", "licon.14",
+         "licon.9 + psdm.5a", "poly.4", "poly.7", "poly.8", "licon.5c", "licon.5a", "licon.7", "licon.8a",
+         "licon.8", "met1.4", "met1.5", "diff/tap.9", "diff/tap.8", "diff/tap.11", "diff/tap.10", "nsd.5a",
+         "psd.5a", "li.1", "met1.1", "poly.1a", "diff/tap.1")
+
+# template anchors the y graph ties shapes to
+TIED = ("nwell_bottom", "nsdm_top", "psdm_bottom", "npc_bottom", "npc_top")
+TEMPLATE_RULE = "template"
+
+# solves of both axes before a cell whose shapes still meet across corners fails
+REPAIRS = 6
+SUPPLIES = {"VGND": "GROUND", "VNB": "GROUND", "VPB": "POWER", "VPWR": "POWER"}
+
+
+class RetargetError(ValueError):
+    """A cell that cannot be retargeted: unknown, unreadable, or over-constrained."""
+
+
+@dataclasses.dataclass
+class Result:
+    name: str
+    cell: Cell
+    spec: object
+    circuit: object
+    y: object
+    x: object
+    rounds: int = 1              # solves of both axes, corner repairs included
+    earlier_solves: int = 0      # solves of the rounds before the last
+    earlier_seconds: float = 0.0
+
+    @property
+    def solves(self) -> int:
+        return self.earlier_solves + self.y.solves + self.x.solves
+
+    @property
+    def seconds(self) -> float:
+        return self.earlier_seconds + self.y.seconds + self.x.seconds
+
+    @property
+    def share(self) -> float:
+        free = self.y.free_count + self.x.free_count
+        return (self.y.relaxed_count + self.x.relaxed_count) / free if free else 1.0
+
+    @property
+    def misses(self) -> Counter:
+        return Counter(m.rule for m in self.y.misses + self.x.misses)
+
+
+def _trimmed(extracted):
+    """The extraction less the template's shapes, rails kept so the graph can hold them."""
+    layers = {key: list(shapes) for key, shapes in strip(extracted.layers).items()}
+    for rail in extracted.rails:
+        layers.setdefault(rail.layer, []).append(rail.shape)
+    return dataclasses.replace(extracted, layers={key: tuple(v) for key, v in layers.items()})
+
+
+def _in_well(extracted, r) -> bool:
+    return any(w.y0 <= r.y0 and r.y1 <= w.y1 for w in extracted.layers.get("nwell", ()))
+
+
+def _hold_template(extracted, trimmed, target, nodes, arcs, rules) -> None:
+    """Fix the 12-track height and tie shapes to its well, implant and npc anchors.
+
+    Node indices follow `trimmed`; wells and npc are read from the source `extracted`.
+    """
+    points = anchors(target)
+    tap_cell = is_tap(extracted.layers)
+
+    # fix the top edge and the anchors
+    arcs += fixed_size("bottom", "top", target.height, TEMPLATE_RULE, "12-track height")
+    for name in TIED:
+        nodes.append(name)
+        arcs += fixed_size("bottom", name, points[name], TEMPLATE_RULE, f"{name} of template {target.name}")
+
+    def add(u, v, rule, note):
+        item = rules.rule(rule)
+        arcs.append(Arc(u, v, item.kit, item.relaxed, rule, note=note))
+
+    # hold diffusion and taps against the n-well edge and the implant boundary
+    for layer in ("diff", "tap"):
+        for index, r in enumerate(trimmed.layers.get(layer, ())):
+            low, high = node(layer, index, "y", 0), node(layer, index, "y", 1)
+            if _in_well(extracted, r):
+                add("nwell_bottom", low, "diff/tap.8" if layer == "diff" else "diff/tap.10", "in the n-well")
+                if not tap_cell:
+                    add("psdm_bottom", low, "psd.5a", "in psdm")
+            else:
+                add(high, "nwell_bottom", "diff/tap.9" if layer == "diff" else "diff/tap.11", "below the n-well")
+                if not tap_cell:
+                    add(high, "nsdm_top", "nsd.5a", "in nsdm")
+
+    # hold taps inside their own implants, whose edges move with the template
+    if tap_cell:
+        source = rules.template(TEMPLATES[SOURCE])
+        for layer, rule in (("nsdm", "nsd.5a"), ("psdm", "psd.5a")):
+            for implant in extracted.layers.get(layer, ()):
+                low, high = _implant_y(implant.y0, source, target), _implant_y(implant.y1, source, target)
+                item = rules.rule(rule)
+                for index, r in enumerate(trimmed.layers.get("tap", ())):
+                    if not (implant.y0 <= r.y0 and r.y1 <= implant.y1):
+                        continue
+                    arcs.append(Arc("bottom", node("tap", index, "y", 0), low + item.kit, low + item.relaxed,
+                                    rule, note=f"tap in {layer}"))
+                    arcs.append(Arc(node("tap", index, "y", 1), "bottom", item.kit - high, item.relaxed - high,
+                                    rule, note=f"tap in {layer}"))
+
+    # keep poly contacts at their place in the npc band
+    npc = extracted.layers.get("npc", ())
+    polys = trimmed.layers.get("poly", ())
+    for index, c in enumerate(trimmed.layers.get("licon1", ())):
+        if not any(p.x0 <= c.x0 and p.y0 <= c.y0 and c.x1 <= p.x1 and c.y1 <= p.y1 for p in polys):
+            continue
+        band = [b for b in npc if b.y0 <= c.y0 and c.y1 <= b.y1]
+        if not band:
+            raise RetargetError(f"{extracted.name}: poly licon1 at y {c.y0}..{c.y1} lies outside the npc band")
+        arcs += fixed_size("npc_bottom", node("licon1", index, "y", 0), c.y0 - band[0].y0, TEMPLATE_RULE,
+                           "poly contact in the npc band")
+
+
+def _settle(nodes, arcs, weights, least: dict, anchor, limit: int) -> dict:
+    """Positions that keep every solved arc and make the shapes as short as they can be.
+
+    Least positions stretch every shape that no arc holds towards the anchor (a gate's poly runs
+    down to the cell edge and meets diffusion it never saw), so the solved weights go to a linear
+    program that shortens shapes, then prefers low positions. Difference constraints are totally
+    unimodular: the vertex it returns lies on the grid. Least positions stand if it fails.
+    """
+    index = {name: k for k, name in enumerate(nodes)}
+    grid = GRID_NM
+    rows, cols, values, bounds = [], [], [], []
+    for row, (arc, weight) in enumerate(zip(arcs, weights, strict=True)):
+        rows += [row, row]
+        cols += [index[arc.u], index[arc.v]]
+        values += [1, -1]
+        bounds.append(-weight / grid)
+    matrix = sparse.csr_matrix((values, (rows, cols)), shape=(len(arcs), len(nodes)))
+
+    # shorten shapes first, then sink them
+    cost = numpy.full(len(nodes), 1e-3)
+    for name, k in index.items():
+        if "#" in name:
+            cost[k] += 1.0 if name.endswith("1") else -1.0
+    # bound every edge loosely: rails and wells reach past the outline
+    limits = [(-limit / grid, 2 * limit / grid)] * len(nodes)
+    limits[index[anchor]] = (0, 0)
+    result = optimize.linprog(cost, A_ub=matrix, b_ub=bounds, bounds=limits, method="highs-ds")
+    if result.status != 0:
+        return least
+    positions = {name: int(round(result.x[k])) * grid for name, k in index.items()}
+    if any(positions[arc.v] < positions[arc.u] + weight for arc, weight in zip(arcs, weights)):
+        return least
+    return positions
+
+
+def _implant_y(value: int, source, target) -> int:
+    """A tap implant's y edge moved with the nearest cell edge, well edge or implant boundary."""
+    pairs = [(0, 0), (source.height, target.height)]
+    pairs += [(getattr(source, name), getattr(target, name)) for name in ("nwell_bottom", "nsdm_top", "psdm_bottom")]
+    return _nearest(value, pairs)
+
+
+def _nearest(value: int, references) -> int:
+    """Move a coordinate with the nearest reference: (source, target) pairs."""
+    source, target = min(references, key=lambda item: (abs(value - item[0]), item[0]))
+    return target + value - source
+
+
+def _rebuild(extracted, trimmed, target, rules, y, x, sites: int) -> Cell:
+    """The target cell: template layers, moved shapes, pins and labels."""
+    width = sites * target.site_width
+    name = full_name(TARGET, extracted.name.split("__", 1)[-1])
+    cell = Cell(name, width, target.height, site=target.site)
+    tap_cell = is_tap(extracted.layers)
+    cell.add(fixed_layers(target, rules, sites, implants=not tap_cell))
+
+    # move shapes to their solved edges, rails left to the template
+    rails = {(rail.layer, rail.shape) for rail in extracted.rails}
+    moved = {}
+    for layer in MOVED:
+        for index, r in enumerate(trimmed.layers.get(layer, ())):
+            if (layer, r) in rails:
+                continue
+            new = Rect(layer, x.positions[node(layer, index, "x", 0)], y.positions[node(layer, index, "y", 0)],
+                       x.positions[node(layer, index, "x", 1)], y.positions[node(layer, index, "y", 1)])
+            moved[(layer, r)] = new
+            cell.add(new)
+
+    # move tap implants with the template in y and the nearest tap or cell edge in x
+    if tap_cell:
+        taps = [(r, moved[("tap", r)]) for r in trimmed.layers.get("tap", ())]
+        xs = [(0, 0), (extracted.width, width)] + [(a, b) for r, n in taps for a, b in ((r.x0, n.x0), (r.x1, n.x1))]
+        source = rules.template(TEMPLATES[SOURCE])
+        for layer in ("nsdm", "psdm"):
+            for r in trimmed.layers.get(layer, ()):
+                cell.add(Rect(layer, _nearest(r.x0, xs), _implant_y(r.y0, source, target), _nearest(r.x1, xs),
+                              _implant_y(r.y1, source, target)))
+
+    # move pin shapes with their drawing shapes
+    pins = {}
+    for r in trimmed.layers.get("li1.pin", ()) + trimmed.layers.get("met1.pin", ()):
+        holders = [d for (layer, d) in moved if layer == r.layer and d.x0 <= r.x0 and d.y0 <= r.y0
+                   and r.x1 <= d.x1 and r.y1 <= d.y1]
+        if not holders:
+            raise RetargetError(f"{extracted.name}: {r.layer} pin ({r.x0},{r.y0})-({r.x1},{r.y1}) lies on no "
+                                f"{r.layer} shape")
+        d = min(holders, key=lambda item: (item.x1 - item.x0) * (item.y1 - item.y0))
+        n = moved[(r.layer, d)]
+        edges = [(d.x0, n.x0), (d.x1, n.x1)], [(d.y0, n.y0), (d.y1, n.y1)]
+        pin = Rect(r.layer, _nearest(r.x0, edges[0]), _nearest(r.y0, edges[1]), _nearest(r.x1, edges[0]),
+                   _nearest(r.y1, edges[1]), "pin")
+        pins[r] = pin
+        cell.add(pin)
+
+    # place signal labels on their pins, at a track crossing where one lies inside
+    for label in extracted.labels:
+        if label.text in SUPPLIES:
+            continue
+        holders = [r for r in pins if r.layer == label.layer and r.x0 <= label.x <= r.x1 and r.y0 <= label.y <= r.y1]
+        if not holders:
+            raise RetargetError(f"{extracted.name}: label {label.text} lies on no pin shape")
+        pin = pins[holders[0]]
+        cell.add(Label(label.layer, *_crossing(target, pin), label.text))
+    return cell
+
+
+def _crossing(tpl, pin: Rect) -> tuple:
+    """The track crossing nearest the pin's centre inside it, else its centre on the grid."""
+    def tracks(low, high, offset, pitch):
+        first = offset + -(-(low - offset) // pitch) * pitch
+        return list(range(first, high + 1, pitch))
+
+    xs = tracks(pin.x0, pin.x1, tpl.x_track_offset, tpl.x_track_pitch)
+    ys = tracks(pin.y0, pin.y1, tpl.y_track_offset, tpl.y_track_pitch)
+    centre_x, centre_y = (pin.x0 + pin.x1) // 10 * 5, (pin.y0 + pin.y1) // 10 * 5
+    x = min(xs, key=lambda v: abs(v - centre_x)) if xs else centre_x
+    y = min(ys, key=lambda v: abs(v - centre_y)) if ys else centre_y
+    return x, y
+
+
+def _ports(circuit, spec) -> list:
+    """Ports in the schematic's order: supplies, outputs by the cell's function, the rest inputs."""
+    ports = []
+    for name in circuit.ports:
+        if name in SUPPLIES:
+            ports.append(Port(name, "INOUT", SUPPLIES[name]))
+        else:
+            ports.append(Port(name, "OUTPUT" if name in spec.function else "INPUT"))
+    return ports
+
+
+def _solve(extracted, trimmed, target, rules, extra: dict) -> tuple:
+    """Compact y with the 12-track template held, then x within one site of the least width."""
+    # solve y
+    nodes, arcs, _ = build(trimmed, rules, "y")
+    arcs += extra["y"]
+    _hold_template(extracted, trimmed, target, nodes, arcs, rules)
+    y = compact(nodes, arcs, "bottom", "top", target.height, ORDER)
+    y.positions = _settle(nodes, arcs, y.weights, y.positions, "bottom", target.height)
+
+    # solve x
+    nodes, arcs, _ = build(trimmed, rules, "x")
+    arcs += extra["x"]
+    x = compact(nodes, arcs, "left", "right", target.site_width, ORDER)
+
+    # hold the right edge inside the solved width while shapes settle
+    width = Arc("right", "left", -x.width, -x.width, TEMPLATE_RULE, True, "cell width")
+    x.positions = _settle(nodes, arcs + [width], x.weights + [-x.width], x.positions, "left", x.width)
+    return y, x
+
+
+def _too_close(trimmed, rules, y, x) -> list:
+    """Arcs for pairs of one layer that no source arc saw and that now lie closer than their spacing.
+
+    The graphs judge visibility in the source, so two shapes apart on both axes there may meet
+    across a corner once moved. Each such pair gets a spacing arc on an axis where the source
+    keeps them apart, y first, as the 12-track height leaves slack in y.
+    """
+    found = []
+    for layer in ("poly", "li1", "met1"):
+        shapes = list(trimmed.layers.get(layer, ()))
+        rule = SPACING[layer]
+        kit, relaxed = rules.rule(rule).kit, rules.rule(rule).relaxed
+        moved = [(x.positions[node(layer, i, "x", 0)], y.positions[node(layer, i, "y", 0)],
+                  x.positions[node(layer, i, "x", 1)], y.positions[node(layer, i, "y", 1)]) for i in range(len(shapes))]
+        for i, a in enumerate(shapes):
+            for j in range(i + 1, len(shapes)):
+                b = shapes[j]
+                if a.touches(b) or trimmed.net_of.get(a) == trimmed.net_of.get(b) is not None:
+                    continue
+                gap_x = max(moved[j][0] - moved[i][2], moved[i][0] - moved[j][2])
+                gap_y = max(moved[j][1] - moved[i][3], moved[i][1] - moved[j][3])
+                if max(gap_x, gap_y) >= kit:
+                    continue
+                note = f"{layer}#{i} and {layer}#{j} across a corner"
+                if b.y0 >= a.y1 or a.y0 >= b.y1:
+                    low, high = (i, j) if a.y1 <= b.y0 else (j, i)
+                    found.append(("y", Arc(node(layer, low, "y", 1), node(layer, high, "y", 0), kit, relaxed, rule,
+                                           note=note)))
+                else:
+                    low, high = (i, j) if a.x1 <= b.x0 else (j, i)
+                    found.append(("x", Arc(node(layer, low, "x", 1), node(layer, high, "x", 0), kit, relaxed, rule,
+                                           note=note)))
+    return found
+
+
+def retarget(cell: str, rules, source_dir: str = "build/gds") -> Result:
+    """Retarget one cell in memory."""
+    source = rules.template(TEMPLATES[SOURCE])
+    target = rules.template(TEMPLATES[TARGET])
+    path = os.path.join(source_dir, f"{full_name(SOURCE, cell)}.gds")
+    extracted = extract(path)
+    if extracted.height != source.height:
+        raise RetargetError(f"{path}: height {extracted.height} nm, template {source.name} is {source.height} nm")
+    trimmed = _trimmed(extracted)
+
+    # solve both axes; space pairs that met across a corner, then solve again
+    extra = {"y": [], "x": []}
+    solves, seconds = 0, 0.0
+    for rounds in range(1, REPAIRS + 1):
+        y, x = _solve(extracted, trimmed, target, rules, extra)
+        close = _too_close(trimmed, rules, y, x)
+        if not close:
+            break
+        solves += y.solves + x.solves
+        seconds += y.seconds + x.seconds
+        for axis, arc in close:
+            extra[axis].append(arc)
+    else:
+        raise RetargetError(f"{extracted.name}: {len(close)} pairs still closer than their spacing after "
+                            f"{REPAIRS} solves: {', '.join(arc.note for _, arc in close[:4])}")
+
+    spec = CELLS[cell]
+    circuit = circuits.load(cell)
+    layout = _rebuild(extracted, trimmed, target, rules, y, x, x.sites)
+    layout.ports = _ports(circuit, spec)
+    return Result(layout.name, layout, spec, circuit, y, x, rounds, solves, seconds)
+
+
+def write(result: Result, out: str) -> None:
+    """Write GDS, LEF, Verilog and the prefixed CDL of one target cell."""
+    name = result.name
+    write_gds(os.path.join(out, "gds", f"{name}.gds"), result.cell, libname=TARGET)
+    write_lef(result.cell, os.path.join(out, "lef", f"{name}.lef"), result.spec.lef_class)
+    write_verilog(os.path.join(out, "verilog", f"{name}.v"), name, result.cell.ports, result.spec.function)
+    cdl = os.path.join(out, "cdl", f"{name}.cdl")
+    os.makedirs(os.path.dirname(cdl), exist_ok=True)
+    with open(cdl + ".part", "w") as fh:
+        fh.write(circuits.prefixed(result.circuit, TARGET))
+    os.replace(cdl + ".part", cdl)
+
+
+def report(result: Result) -> str:
+    misses = ", ".join(f"{rule} {count}" for rule, count in sorted(result.misses.items())) or "none"
+    return (f"{result.name}: {result.solves} solves in {result.seconds:.3f} s ({result.rounds} round(s), "
+            f"last y {result.y.solves}, x {result.x.solves}); {result.x.sites} sites (least {result.x.kit_sites}, "
+            f"+{result.x.added_sites}); {result.share:.1%} of constrained edges at relaxed; misses: {misses}")
+
+
+# python3 -m magtrack.retarget mt_dense mt_12t inv_2 tap_1
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m magtrack.retarget", description=__doc__.splitlines()[0])
+    parser.add_argument("source", choices=[SOURCE])
+    parser.add_argument("target", choices=[TARGET])
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--out", default="build")
+    args = parser.parse_args(argv)
+
+    # check every cell before any file is written
+    unknown = [cell for cell in args.cells if cell not in CELLS]
+    if unknown:
+        print(f"retarget: unknown cell(s) {', '.join(unknown)}; known: {', '.join(sorted(CELLS))}", file=sys.stderr)
+        return 1
+    rules = load_rules()
+    source_dir = os.path.join(args.out, "gds")
+    missing = [p for p in (os.path.join(source_dir, f"{full_name(SOURCE, c)}.gds") for c in args.cells)
+               if not os.path.isfile(p)]
+    if missing:
+        print(f"retarget: no source GDS {', '.join(missing)}; run python3 -m magtrack.build mt_dense --out "
+              f"{args.out} first", file=sys.stderr)
+        return 1
+
+    # retarget all cells, then write: a failure writes nothing
+    start = time.perf_counter()
+    results = []
+    for cell in args.cells:
+        print(f"retarget {full_name(SOURCE, cell)} -> {full_name(TARGET, cell)}", flush=True)
+        try:
+            results.append(retarget(cell, rules, source_dir))
+        except (ExtractError, GraphError, CompactError, TemplateError, RetargetError,
+                circuits.CircuitError) as exc:
+            print(f"retarget: {cell}: {exc}", file=sys.stderr)
+            return 1
+        print(f"  {report(results[-1])}", flush=True)
+    for result in results:
+        write(result, args.out)
+        print(f"wrote {result.name}: gds, lef, verilog, cdl under {args.out}")
+    print(f"retargeted {len(results)} cells in {time.perf_counter() - start:.2f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,77 @@
+"""Retarget command tests."""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+from magtrack.build import build_cell
+from magtrack.retarget.extract import extract
+from magtrack.rules import load_rules
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+@pytest.fixture(scope="module")
+def out(tmp_path_factory):
+    """A build folder holding the dense inv_2 only."""
+    folder = tmp_path_factory.mktemp("retarget")
+    print(f"building mt_dense__inv_2 into {folder}")
+    build_cell("mt_dense", "inv_2", str(folder), load_rules())
+    return folder
+
+
+def run(out, *cells):
+    command = [sys.executable, "-m", "magtrack.retarget", "mt_dense", "mt_12t", *cells, "--out", str(out)]
+    print("running", " ".join(command[1:]))
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(done.stdout, done.stderr)
+    return done
+
+
+def written(out) -> list:
+    return sorted(str(p.relative_to(out)) for p in out.rglob("mt_12t__*"))
+
+
+def test_inv_2_keeps_devices(out):
+    done = run(out, "inv_2")
+    assert done.returncode == 0
+
+    # check height and devices against the source
+    source = extract(out / "gds" / "mt_dense__inv_2.gds")
+    target = extract(out / "gds" / "mt_12t__inv_2.gds")
+    print(f"target {target.width} x {target.height} nm, {len(target.devices)} devices")
+    assert target.height == 4080
+    assert target.width % 460 == 0
+    pairs = lambda ex: sorted((d.kind, d.w, d.l) for d in ex.devices)
+    print("source", pairs(source))
+    print("target", pairs(target))
+    assert pairs(target) == pairs(source)
+    assert sorted(target.ports) == sorted(source.ports)
+
+    # check the views
+    for folder, ext in (("lef", "lef"), ("verilog", "v"), ("cdl", "cdl")):
+        assert (out / folder / f"mt_12t__inv_2.{ext}").is_file(), f"no {folder} view"
+    assert ".subckt mt_12t__inv_2" in (out / "cdl" / "mt_12t__inv_2.cdl").read_text()
+
+
+def test_prints_solves_and_time(out):
+    done = run(out, "inv_2")
+    assert done.returncode == 0
+    line = re.search(r"mt_12t__inv_2: (\d+) solves in ([0-9.]+) s .*; (\d+) sites", done.stdout)
+    assert line, "no solve count and time for inv_2"
+    print(f"solves {line.group(1)}, time {line.group(2)} s, sites {line.group(3)}")
+    assert int(line.group(1)) >= 2
+
+
+def test_unknown_cell_writes_nothing(tmp_path):
+    # build the known cell's source so only the unknown name can fail
+    build_cell("mt_dense", "inv_2", str(tmp_path), load_rules())
+    before = written(tmp_path)
+    done = run(tmp_path, "inv_2", "nand_9")
+    assert done.returncode != 0
+    assert "nand_9" in done.stderr
+    assert written(tmp_path) == before == []
