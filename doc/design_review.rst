@@ -13,7 +13,7 @@ low otherwise.
 The figures in the failing cases are those of "Design review of the magtrack plan" and, for cases 1 to 3,
 the plan's own ("magtrack architecture", section 5); none is a run of this project. A row that names
 ``make fa-study`` points to the report "FA_GDI_1 topology study", which names its run and commit. The tests
-named below pass in one run of ``python3 -m pytest -q`` (558 passed, 2 listed misses as strict xfail, no
+named below pass in one run of ``python3 -m pytest -q`` (592 passed, 2 listed misses as strict xfail, no
 skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck under ``$PDK_ROOT``.
 
 .. list-table::
@@ -107,10 +107,12 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
    * - R10: one re-solve per pushed arc costs about 25 s per adder against 1 s per cell.
      - medium
      - Section 6, step 4: ``compact`` pushes a rule at a time with one solve each, plus one per back-off;
-       the solve count is held and the time printed. Per-cell runs wait for the graphs.
-     - ``tests/test_compact.py::test_large_graph_compacts_in_few_solves`` (300 nodes, 1,500 arcs; the
-       solve count bound, the time printed). Per cell: not built yet (pending row
-       ``magtrack:library:mt_12t``).
+       the retarget command prints solves and time per cell. fa_gdi_1 takes 204 solves (0.3 s), over the
+       plan's about 20, because the command adds spacing arcs found after each solve (graph.py judges
+       visibility on the source layout) and backs off arcs one at a time.
+     - ``tests/test_compact.py::test_large_graph_compacts_in_few_solves``; ``tests/test_retarget.py``;
+       run: ``make`` (the retarget step prints each cell's solves and time). The solve count over budget
+       stands in pending row ``magtrack:library:mt_12t``.
    * - R11: a whole-path derate applied to the receiver alone is optimistic, and a row comparing it with
        the path cannot fail.
      - high

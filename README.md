@@ -27,8 +27,12 @@ the rules allow. The users are a shuttle team whose arithmetic blocks want yield
   `compact.py` (longest paths with fixed sizes, rule-at-a-time pushes to the relaxed values),
   `place_template.py` (the 12-track template's fixed layers and the anchors the compactor holds),
   `graph.py` (one constraint graph per axis from the extracted cell and the rule file) and
-  `equivalence.py` (netgen compares a source and a target netlist, transistors with W and L); the site LEF
-  `lef/mt12t_site.lef` (`magtrack/views/site_lef.py`). The 12-track cells are not built yet.
+  `equivalence.py` (netgen compares a source and a target netlist, transistors with W and L), and `run.py`:
+  `python3 -m magtrack.retarget mt_dense mt_12t CELL...` moves each dense cell from its GDS into the 12-track
+  template and prints its solves, time, width in sites and misses. The site LEF is `lef/mt12t_site.lef`
+  (`magtrack/views/site_lef.py`).
+- mt_12t, the five central cells made by the retargeter, signed off by `signoff/mt_12t.toml`; committed
+  LEF and Verilog views under `lef/` and `verilog/`.
 - `reports/contacts_dense.md` (`magtrack/report_contacts.py`): the contact sites of the drawn cells that
   can hold a pair in the 12-track template.
 - The FA_GDI_1 topology study (`magtrack/study/`): the receivers' thresholds (`thresholds.py`), the
@@ -52,11 +56,12 @@ pytest (`python3 -m pip install networkx numpy scipy gdstk klayout pytest`).
 
 ## On a fresh machine
 
-    make        # builds every cell from source and runs signoff on it
+    make        # builds every cell from source, retargets it and runs signoff on both libraries
     make test   # the tests
 
 Other targets: `make thresholds` (VIL, VM and VIH of INV_1 and INV_2), `make fa-study` (the FA topology
 study: about 25 minutes on 8 cores, so CI does not run it; it rewrites `reports/fa_topology.md`),
 `make dense-cells` (GDS, LEF, Verilog and CDL into build/), `make dense-views` and
-`make dense-reports` (refresh the committed views and reports from the build), `make signoff-dense`.
+`make dense-reports` (refresh the committed views and reports from the build), `make signoff-dense`;
+`make 12t-cells`, `make 12t-views` and `make signoff-12t` for the retargeted library.
 CI runs `.ci/run`: it installs what it uses, runs `make test`, prints `signoff/pending`, then `make`.
