@@ -65,7 +65,11 @@ build/12t.stamp: build/dense.stamp $(RETARGET_SOURCES)
 	cp $(patsubst lef/%,build/lef/%,$(TWELVE_LEF)) lef/
 	cp $(patsubst verilog/%,build/verilog/%,$(TWELVE_V)) verilog/
 
-signoff-12t: tools build/12t.stamp
+# mt_12t's area from the retargeter's GDS, beside the dense source and the kit; held to reports/ the same way
+build/reports/area_12t.md: build/12t.stamp magtrack/report_area.py | tools
+	$(PYTHON) -m magtrack.report_area mt_12t --out $@
+
+signoff-12t: tools build/12t.stamp build/reports/area_12t.md
 	signoff run signoff/mt_12t.toml
 
 # receivers' thresholds, INV_1 and INV_2 at each corner

@@ -13,7 +13,7 @@ low otherwise.
 The figures in the failing cases are those of "Design review of the magtrack plan" and, for cases 1 to 3,
 the plan's own ("magtrack architecture", section 5); none is a run of this project. A row that names
 ``make fa-study`` points to the report "FA_GDI_1 topology study", which names its run and commit. The tests
-named below pass in one run of ``python3 -m pytest -q`` (592 passed, 2 listed misses as strict xfail, no
+named below pass in one run of ``python3 -m pytest -q`` (606 passed, 2 listed misses as strict xfail, no
 skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck under ``$PDK_ROOT``.
 
 .. list-table::
@@ -37,12 +37,12 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
        cell fails.
      - high
      - Section 12: ``magtrack/retarget/equivalence.py`` with a netgen setup that sources the kit's,
-       ignores class c and compares every transistor with W and L, fingers unmerged. No mt_12t cell exists
-       yet to compare with its source.
-     - ``tests/test_equivalence.py::test_clean_target_matches``,
-       ``::test_kit_setup_alone_fails_the_clean_target``, ``::test_extra_device_fails_with_counts``,
-       ``::test_width_change_fails``, ``::test_extracted_cell_matches_itself_renamed``. On target cells:
-       not built yet (pending rows ``magtrack:study:equivalence``, ``magtrack:case:equivalence_extra_device``).
+       ignores class c and compares every transistor with W and L, fingers unmerged; a signoff bench runs it
+       on each of the five central cells, source against target.
+     - ``tests/test_equivalence.py``; ``make``: signoff/mt_12t.toml's spec rows ``equivalence_inv_2``,
+       ``equivalence_clkbuf_8``, ``equivalence_fa_gdi_1``, ``equivalence_conb_1``, ``equivalence_tap_1``.
+       The planted case as a signoff fault is not built yet (pending row
+       ``magtrack:case:equivalence_extra_device``).
    * - R3: 90 % doubled contacts cannot be reached with 0.42 um source/drain regions and a fixed cell
        width (ceiling 74 to 75 % on the hd equivalents).
      - high

@@ -85,6 +85,27 @@ def test_bench_is_the_generators():
     assert bench.read_bench() == bench.deck(), "run python3 -m magtrack.study.chain_levels --write"
 
 
+@pytest.mark.parametrize("library", bench.LIBRARIES)
+def test_each_librarys_bench_is_the_generators(library):
+    path = bench.bench_path(library)
+    print(f"{library}: {os.path.relpath(path, bench.ROOT)}")
+    assert bench.read_bench(path) == bench.deck(library=library), f"run {bench.write_command(library)}"
+
+
+def test_mt_12t_bench_differs_in_cell_names_only():
+    # Rename mt_12t's cells to mt_dense's: the two decks then differ only in the write command.
+    dense = bench.read_bench()
+    twelve = bench.read_bench(bench.bench_path("mt_12t")).replace("mt_12t__", "mt_dense__")
+    twelve = twelve.replace(bench.write_command("mt_12t"), bench.write_command())
+    print(f"mt_12t bench: {len(twelve.splitlines())} lines")
+    assert twelve == dense
+
+
+def test_unknown_library_has_no_bench():
+    with pytest.raises(bench.BenchError, match="no chain levels bench for mt_9t"):
+        bench.bench_path("mt_9t")
+
+
 def test_bench_keeps_inv_1_as_its_schematic():
     text = bench.read_bench()
     block = re.search(r"(?s)^\.subckt inv_1 .*?^\.ends inv_1$", text, re.M).group(0)

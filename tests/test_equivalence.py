@@ -160,3 +160,84 @@ def test_extracted_cell_matches_itself_renamed(tmp_path, cell):
                           source_cell=f"mt_dense__{cell}", target_cell=f"mt_12t__{cell}")
         assert result.matched, name
         assert result.source_devices == result.target_devices == text.count("\nX")
+
+
+def _bench(tmp_path, source_dir, target_dir, *cells):
+    # Run the bench's command on planted netlists, without extraction.
+    run = subprocess.run([sys.executable, "-m", "magtrack.retarget.equivalence_bench", "--source-dir", str(source_dir),
+                          "--target-dir", str(target_dir), "--workdir", str(tmp_path / "bench"), *cells],
+                         cwd=ROOT, capture_output=True, text=True, env=os.environ | {"SIGNOFF_NETLIST": ""})
+    print(f"bench: exit {run.returncode}\n{run.stdout}{run.stderr}")
+    return run
+
+
+def _plant(folder, name, text):
+    folder.mkdir(exist_ok=True)
+    (folder / name).write_text(text)
+
+
+def test_bench_matches_clean_target(tmp_path):
+    _plant(tmp_path / "source", f"{SOURCE_CELL}.spice", open(SOURCE).read())
+    _plant(tmp_path / "target", f"{TARGET_CELL}.spice", open(_case("clean")).read())
+    run = _bench(tmp_path, tmp_path / "source", tmp_path / "target", "inv_2")
+    assert run.returncode == 0
+    assert "equivalent_inv_2 = 1" in run.stdout.splitlines()
+    assert "devices_inv_2 = 4" in run.stdout.splitlines()
+
+
+def test_bench_fails_extra_device(tmp_path):
+    _plant(tmp_path / "source", f"{SOURCE_CELL}.spice", open(SOURCE).read())
+    _plant(tmp_path / "target", f"{TARGET_CELL}.spice", open(_case("extra_device")).read())
+    run = _bench(tmp_path, tmp_path / "source", tmp_path / "target", "inv_2")
+    assert run.returncode == 0
+    assert "equivalent_inv_2 = 0" in run.stdout.splitlines()
+    assert "devices_inv_2 = 5" in run.stdout.splitlines()
+
+
+def test_bench_missing_netlist_exits_non_zero(tmp_path):
+    _plant(tmp_path / "source", f"{SOURCE_CELL}.spice", open(SOURCE).read())
+    (tmp_path / "target").mkdir()
+    run = _bench(tmp_path, tmp_path / "source", tmp_path / "target", "inv_2")
+    assert run.returncode != 0
+    assert "equivalent_inv_2" not in run.stdout
+    assert "no such netlist" in run.stderr
+
+
+def _tap(cell, ports, caps):
+    lines = [f".subckt {cell} {ports}"] + [f"Cw{n} {pair} 1e-16" for n, pair in enumerate(caps)]
+    return "\n".join(lines + [f".ends {cell}"]) + "\n"
+
+
+def test_bench_device_less_taps(tmp_path):
+    # Match two taps of caps only, by their pins alone.
+    _plant(tmp_path / "source", "mt_dense__tap_1.spice", _tap("mt_dense__tap_1", "VGND VNB VPB VPWR", ["VGND VPWR"]))
+    for name, ports, expected in (("same", "VGND VNB VPB VPWR", 1), ("pin lost", "VGND VNB VPB", 0)):
+        target = tmp_path / name.replace(" ", "_")
+        _plant(target, "mt_12t__tap_1.spice", _tap("mt_12t__tap_1", ports, ["VGND VNB"]))
+        run = _bench(tmp_path / target.name, tmp_path / "source", target, "tap_1")
+        print(f"tap {name}: expect equivalent_tap_1 = {expected}")
+        assert run.returncode == 0
+        assert f"equivalent_tap_1 = {expected}" in run.stdout.splitlines()
+
+
+def test_bench_device_less_source_fails_a_target_with_devices(tmp_path):
+    # Fail a tap whose retarget gained a transistor.
+    _plant(tmp_path / "source", "mt_dense__tap_1.spice", _tap("mt_dense__tap_1", "VGND VNB VPB VPWR", []))
+    device = "X0 VGND VGND VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15"
+    _plant(tmp_path / "target", "mt_12t__tap_1.spice",
+           f".subckt mt_12t__tap_1 VGND VNB VPB VPWR\n{device}\n.ends mt_12t__tap_1\n")
+    run = _bench(tmp_path, tmp_path / "source", tmp_path / "target", "tap_1")
+    assert "equivalent_tap_1 = 0" in run.stdout.splitlines()
+
+
+def test_bench_takes_signoff_netlist(tmp_path):
+    # Read the target from $SIGNOFF_NETLIST when it defines the cell.
+    _plant(tmp_path / "source", f"{SOURCE_CELL}.spice", open(SOURCE).read())
+    _plant(tmp_path / "target", f"{TARGET_CELL}.spice", open(_case("clean")).read())
+    run = subprocess.run([sys.executable, "-m", "magtrack.retarget.equivalence_bench", "--source-dir",
+                          str(tmp_path / "source"), "--target-dir", str(tmp_path / "target"), "--workdir",
+                          str(tmp_path / "bench"), "--netlist", _case("extra_device"), "inv_2"],
+                         cwd=ROOT, capture_output=True, text=True)
+    print(f"bench: exit {run.returncode}\n{run.stdout}{run.stderr}")
+    assert f"inv_2: target from {_case('extra_device')}" in run.stdout
+    assert "equivalent_inv_2 = 0" in run.stdout.splitlines()

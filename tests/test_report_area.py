@@ -1,7 +1,9 @@
 """Area report tests."""
 import pytest
 
-from magtrack.report_area import KIT_LEF, AreaError, kit_sizes, table
+from magtrack.gds import write_gds
+from magtrack.geometry import Cell, Rect
+from magtrack.report_area import KIT_LEF, AreaError, gds_outline, kit_sizes, table, table_target
 
 
 def test_kit_inv_2_size_from_lef():
@@ -32,3 +34,46 @@ def test_macro_without_size_fails(tmp_path):
     lef.write_text("MACRO cut_1\n  CLASS CORE ;\nEND cut_1\n")
     with pytest.raises(AreaError, match="no SIZE"):
         kit_sizes(str(lef), ["cut_1"])
+
+
+# ---- mt_12t, read from the retargeter's GDS
+
+def _write_outline(folder, name, width, height, bounds=1):
+    # Write a cell of a prBoundary and one metal shape, as the retargeter's GDS holds.
+    cell = Cell(name, width, height)
+    for k in range(bounds):
+        cell.add(Rect("prBoundary", 0, 0, width, height))
+    cell.add(Rect("met1", 0, 0, 340, 170))
+    path = folder / f"{name}.gds"
+    write_gds(str(path), cell, libname="mt_12t")
+    return path
+
+
+def test_target_table_reads_the_outline_from_gds(tmp_path):
+    # 4 sites of 0.46 um by 4.08 um: 7.5072 um2, twice the dense inv_2's 3.7536 um2 and the kit's
+    _write_outline(tmp_path, "mt_12t__inv_2", 1840, 4080)
+    text = table_target(["inv_2"], gds_folder=str(tmp_path))
+    print(text)
+    assert ("| mt_12t__inv_2 | 1.84 | 4.08 | 7.5072 | mt_dense__inv_2 | 3.7536 | 2.00 | "
+            "sky130_fd_sc_hd__inv_2 | 3.7536 | 2.00 |") in text
+
+
+def test_target_table_follows_the_gds_not_the_generator(tmp_path):
+    # Widen the outline in the GDS: the table must move with it.
+    _write_outline(tmp_path, "mt_12t__inv_2", 2300, 4080)
+    text = table_target(["inv_2"], gds_folder=str(tmp_path))
+    print(text)
+    assert "| mt_12t__inv_2 | 2.30 | 4.08 | 9.3840 | mt_dense__inv_2 | 3.7536 | 2.50 |" in text
+
+
+def test_target_missing_gds_fails(tmp_path):
+    with pytest.raises(AreaError, match="no such file") as caught:
+        table_target(["inv_2"], gds_folder=str(tmp_path))
+    print(caught.value)
+
+
+def test_gds_with_two_outlines_fails(tmp_path):
+    path = _write_outline(tmp_path, "mt_12t__inv_2", 1840, 4080, bounds=2)
+    with pytest.raises(AreaError, match="2 prBoundary shapes") as caught:
+        gds_outline(str(path))
+    print(caught.value)

@@ -17,6 +17,8 @@ BENCH = os.path.join(ROOT, "benches", "fa_chain_levels.sp")
 REPORT = os.path.join(ROOT, "reports", "fa_topology.md")
 OUT = os.path.join(ROOT, "build", "scratch", "chain_levels")
 LIBRARY = "mt_dense"
+# The retargeter's library runs the same bench on its own cells, from a deck of its own.
+LIBRARIES = ("mt_dense", "mt_12t")
 FA = f"{LIBRARY}__fa_gdi_1"
 INV_2 = f"{LIBRARY}__inv_2"
 INV_1 = "inv_1"
@@ -50,6 +52,22 @@ AGREE_MV = 20.0
 
 class BenchError(RuntimeError):
     pass
+
+
+# ---------------------------------------------------------------- libraries
+
+def bench_path(library: str = LIBRARY) -> str:
+    """The library's deck: the dense one keeps its first name."""
+    if library not in LIBRARIES:
+        raise BenchError(f"no chain levels bench for {library}; libraries: {', '.join(LIBRARIES)}")
+    if library == LIBRARY:
+        return BENCH
+    return os.path.join(ROOT, "benches", f"fa_chain_levels_{library}.sp")
+
+
+def write_command(library: str = LIBRARY) -> str:
+    option = "" if library == LIBRARY else f" --library {library}"
+    return f"python3 -m magtrack.study.chain_levels{option} --write"
 
 
 # ---------------------------------------------------------------- names
@@ -111,25 +129,27 @@ def _inv_1_text() -> list[str]:
     return [line for line in circ.text.splitlines() if line.strip() and not line.startswith("*")]
 
 
-def deck(names=EXPERIMENTS, m: int = M, settle_ns: float = SETTLE_NS) -> str:
+def deck(names=EXPERIMENTS, m: int = M, settle_ns: float = SETTLE_NS, library: str = LIBRARY) -> str:
+    bench_path(library)
+    fa, inv_2 = f"{library}__fa_gdi_1", f"{library}__inv_2"
     chosen = _chosen(names, m)
     stop_ns = FIRST_EDGE_NS + PERIOD_NS + settle_ns + STOP_AFTER_NS
     drive = f"{CIN_DRIVE_LOW1[0]:g} * vdd - {-CIN_DRIVE_LOW1[1]:g}"
     text = [
-        f"* fa_chain_levels: mt_dense__fa_gdi_1 chain of {m}, levels at {settle_ns:g} ns",
+        f"* fa_chain_levels: {fa} chain of {m}, levels at {settle_ns:g} ns",
         "* Corner: each corner of the configuration (tt_025C_1v80, ss_100C_1v60); signoff sets models, temp,",
         "* vdd and, for a row's samples, the seed.",
-        "* Written by python3 -m magtrack.study.chain_levels --write: edit magtrack/study/chain_levels.py, not",
+        f"* Written by {write_command(library)}: edit magtrack/study/chain_levels.py, not",
         "* this file (tests/test_chain_levels.py holds the two alike).",
         "*",
         f"* A chain of {m} stages, each stage's CIN the previous stage's COUT; the first CIN from an",
-        "* mt_dense__inv_2, A and B through inv_1. Every SUM and COUT carries the rated load of",
+        f"* {inv_2}, A and B through inv_1. Every SUM and COUT carries the rated load of",
         "* reports/fa_topology.md: one INV_2 input, one FA_GDI_1 CIN (the next stage's, or a stage held in",
         f"* propagate whose outputs each carry an INV_2 input and {WIRE_FF:g} fF), and {WIRE_FF:g} fF of wire.",
         f"* Experiments, as in the study: {', '.join(exp.name for exp in chosen)}. Each output is sampled "
         f"{settle_ns:g} ns",
         "* (FA_GDI_1's settling time) after the switching input's 50 % crossing, at both edges.",
-        "* VIL and VIH: unity-gain points of mt_dense__inv_2 and inv_1, unloaded, in this run; the lowest VIL",
+        f"* VIL and VIH: unity-gain points of {inv_2} and inv_1, unloaded, in this run; the lowest VIL",
         "* and the highest VIH count. A margin is VIL less a 0, or a 1 less VIH.",
         "* Prints, as name = number: each stage's highest 0 and lowest 1 of CIN, SUM and COUT (V);",
         f"* margin_low_mv, margin_high_mv, margin_mv; cin_lowest_v, the lowest 1 on CIN of stage {m};",
@@ -137,23 +157,23 @@ def deck(names=EXPERIMENTS, m: int = M, settle_ns: float = SETTLE_NS) -> str:
         "* section \"For the datasheet and signoff\").",
         "",
         "* inv_1 is not drawn yet, so its schematic (circuits/inv_1.cdl) stands here; signoff keeps it, being",
-        "* no library cell. Once mt_dense__inv_1 is drawn, name that cell here and drop this copy.",
+        f"* no library cell. Once {library}__inv_1 is drawn, name that cell here and drop this copy.",
         *_inv_1_text(),
         "",
         "* rated load: one INV_2 input, one FA_GDI_1 CIN in propagate, 2 fF of wire",
         ".subckt rated_load IN VGND VPWR",
-        f"xinv IN inv_out VGND VGND VPWR VPWR {INV_2}",
-        f"xfa VGND VPWR IN fa_sum fa_cout VGND VGND VPWR VPWR {FA}",
-        f"xsum fa_sum sum_out VGND VGND VPWR VPWR {INV_2}",
+        f"xinv IN inv_out VGND VGND VPWR VPWR {inv_2}",
+        f"xfa VGND VPWR IN fa_sum fa_cout VGND VGND VPWR VPWR {fa}",
+        f"xsum fa_sum sum_out VGND VGND VPWR VPWR {inv_2}",
         f"csum fa_sum VGND {WIRE_FF:g}f",
-        f"xcout fa_cout cout_out VGND VGND VPWR VPWR {INV_2}",
+        f"xcout fa_cout cout_out VGND VGND VPWR VPWR {inv_2}",
         f"ccout fa_cout VGND {WIRE_FF:g}f",
         f"cwire IN VGND {WIRE_FF:g}f",
         ".ends rated_load",
         "",
         "* next-stage load: one INV_2 input and 2 fF of wire beside the next stage's CIN",
         ".subckt stage_load IN VGND VPWR",
-        f"xinv IN inv_out VGND VGND VPWR VPWR {INV_2}",
+        f"xinv IN inv_out VGND VGND VPWR VPWR {inv_2}",
         f"cwire IN VGND {WIRE_FF:g}f",
         ".ends stage_load",
         "",
@@ -169,13 +189,13 @@ def deck(names=EXPERIMENTS, m: int = M, settle_ns: float = SETTLE_NS) -> str:
     # Draw the chain.
     text += ["", "* chain: CIN of stage 1 from an INV_2, A and B through inv_1",
              f"vcin cin_drv 0 {_pwl('cin')}",
-             f"xcin cin_drv c0 0 0 vpwr vpwr {INV_2}"]
+             f"xcin cin_drv c0 0 0 vpwr vpwr {inv_2}"]
     for k in range(1, m + 1):
         text.append(f"* stage {k}")
         for j, x in enumerate("ab"):
             text.append(f"v{x}{k} {x}{k}_drv 0 {_operand_pwl(f'{x}{k}', PROPAGATE[j])}")
             text.append(f"x{x}{k} {x}{k}_drv {x}{k} 0 0 vpwr vpwr {INV_1}")
-        text.append(f"xfa{k} a{k} b{k} c{k - 1} s{k} c{k} 0 0 vpwr vpwr {FA}")
+        text.append(f"xfa{k} a{k} b{k} c{k - 1} s{k} c{k} 0 0 vpwr vpwr {fa}")
         text.append(f"xls{k} s{k} 0 vpwr rated_load")
         text.append(f"xlc{k} c{k} 0 vpwr {'rated_load' if k == m else 'stage_load'}")
 
@@ -183,7 +203,7 @@ def deck(names=EXPERIMENTS, m: int = M, settle_ns: float = SETTLE_NS) -> str:
     text += ["", "* receivers, unloaded, on one input that only the DC sweep moves",
              "vrx rx 0 0",
              f"xrx_inv_1 rx y_inv_1 0 0 vpwr vpwr {INV_1}",
-             f"xrx_inv_2 rx y_inv_2 0 0 vpwr vpwr {INV_2}",
+             f"xrx_inv_2 rx y_inv_2 0 0 vpwr vpwr {inv_2}",
              ""]
 
     # Start the control block: levels start past the rails, so the first sample sets each.
@@ -271,13 +291,13 @@ def deck(names=EXPERIMENTS, m: int = M, settle_ns: float = SETTLE_NS) -> str:
 
 # ---------------------------------------------------------------- runs
 
-def schematics(folder: str) -> str:
-    """The schematics of fa_gdi_1 and inv_2, prefixed mt_dense, in one file; its path."""
+def schematics(folder: str, library: str = LIBRARY) -> str:
+    """The schematics of fa_gdi_1 and inv_2, prefixed with the library, in one file; its path."""
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, "cells.spice")
     with open(path, "w") as fh:
         for cell in ("fa_gdi_1", "inv_2"):
-            fh.write(circuits.prefixed(circuits.load(cell), LIBRARY))
+            fh.write(circuits.prefixed(circuits.load(cell), library))
     return path
 
 
@@ -356,15 +376,18 @@ def print_comparison(corner: str, rows: list[dict]) -> None:
 # python3 -m magtrack.study.chain_levels --write
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--write", action="store_true", help=f"write {os.path.relpath(BENCH, ROOT)}")
+    ap.add_argument("--library", choices=LIBRARIES, default=LIBRARY,
+                    help="the library whose cells the written deck names")
+    ap.add_argument("--write", action="store_true", help="write benches/fa_chain_levels.sp, or the library's own")
     ap.add_argument("--run", action="store_true", help="run the bench on the schematics at every corner")
     ap.add_argument("--out", default=OUT)
     ap.add_argument("--seed", type=int, help="one mismatch sample at the typical corner")
     args = ap.parse_args(argv)
     if args.write:
-        with open(BENCH, "w") as fh:
-            fh.write(deck())
-        print(f"chain_levels: wrote {os.path.relpath(BENCH, ROOT)}")
+        path = bench_path(args.library)
+        with open(path, "w") as fh:
+            fh.write(deck(library=args.library))
+        print(f"chain_levels: wrote {os.path.relpath(path, ROOT)}")
     if not args.run:
         return 0
 
@@ -372,6 +395,7 @@ def main(argv=None) -> int:
     found = corners()
     if args.seed is not None:
         found = [c for c in found if c["process"] == "tt"]
+    deck_text = read_bench(bench_path(args.library))
     jobs = []
     for corner in found:
         folder = os.path.join(args.out, corner["name"] + (f"_seed{args.seed}" if args.seed is not None else ""))
@@ -380,7 +404,9 @@ def main(argv=None) -> int:
         jobs.append((corner, folder, library))
     try:
         with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-            results = list(pool.map(lambda job: levels(job[0], job[1], library=job[2], seed=args.seed), jobs))
+            results = list(pool.map(lambda job: levels(job[0], job[1], bench=deck_text,
+                                                       netlist=schematics(job[1], args.library), library=job[2],
+                                                       seed=args.seed), jobs))
     except (SpiceError, BenchError) as exc:
         print(f"chain_levels: {exc}", file=sys.stderr)
         return 1

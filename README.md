@@ -31,8 +31,10 @@ the rules allow. The users are a shuttle team whose arithmetic blocks want yield
   `python3 -m magtrack.retarget mt_dense mt_12t CELL...` moves each dense cell from its GDS into the 12-track
   template and prints its solves, time, width in sites and misses. The site LEF is `lef/mt12t_site.lef`
   (`magtrack/views/site_lef.py`).
-- mt_12t, the five central cells made by the retargeter, signed off by `signoff/mt_12t.toml`; committed
-  LEF and Verilog views under `lef/` and `verilog/`.
+- mt_12t, the five central cells made by the retargeter, signed off by `signoff/mt_12t.toml` with the chain
+  level bench on the target cells (`benches/fa_chain_levels_mt_12t.sp`) and the retarget equivalence of each
+  cell (`magtrack/retarget/equivalence_bench.py`); committed LEF and Verilog views under `lef/` and
+  `verilog/`, and `reports/area_12t.md` beside the dense cells and the kit's hd cells.
 - `reports/contacts_dense.md` (`magtrack/report_contacts.py`): the contact sites of the drawn cells that
   can hold a pair in the 12-track template.
 - The FA_GDI_1 topology study (`magtrack/study/`): the receivers' thresholds (`thresholds.py`), the
