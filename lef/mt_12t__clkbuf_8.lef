@@ -15,7 +15,7 @@ MACRO mt_12t__clkbuf_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.265 1.660 0.465 2.020 ;
+        RECT 0.175 1.660 0.685 2.020 ;
     END
   END A
   PIN VGND
@@ -57,35 +57,35 @@ MACRO mt_12t__clkbuf_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.635 1.395 5.345 1.595 ;
+        RECT 3.155 1.650 5.765 1.850 ;
     END
   END X
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 6.440 0.085 ;
       RECT 0.000 3.995 6.440 4.165 ;
-      RECT 0.185 0.000 0.385 1.220 ;
-      RECT 0.185 2.865 0.385 4.080 ;
-      RECT 0.665 1.215 0.865 2.520 ;
-      RECT 0.695 1.660 2.405 2.020 ;
-      RECT 1.075 0.000 1.275 1.195 ;
-      RECT 1.075 2.890 1.275 4.080 ;
-      RECT 1.515 1.215 1.715 2.520 ;
-      RECT 1.915 1.630 2.115 1.830 ;
-      RECT 1.955 0.000 2.155 1.195 ;
-      RECT 1.955 2.890 2.155 4.080 ;
-      RECT 2.605 1.215 2.805 2.520 ;
-      RECT 3.015 0.000 3.215 1.195 ;
-      RECT 3.015 2.890 3.215 4.080 ;
-      RECT 3.455 1.215 3.655 2.520 ;
-      RECT 3.895 0.000 4.095 1.195 ;
-      RECT 3.895 2.890 4.095 4.080 ;
-      RECT 4.335 1.215 4.535 2.520 ;
-      RECT 4.775 0.000 4.975 1.195 ;
-      RECT 4.775 2.890 4.975 4.080 ;
-      RECT 5.175 1.215 5.415 2.520 ;
-      RECT 5.655 0.000 5.855 1.220 ;
-      RECT 5.655 2.865 5.855 4.080 ;
+      RECT 0.405 0.000 0.605 1.460 ;
+      RECT 0.405 2.525 0.605 4.080 ;
+      RECT 0.885 0.790 1.085 2.860 ;
+      RECT 0.915 1.660 2.925 2.020 ;
+      RECT 1.295 0.000 1.495 1.450 ;
+      RECT 1.295 2.550 1.495 4.080 ;
+      RECT 1.715 0.790 1.915 2.860 ;
+      RECT 2.115 1.630 2.315 1.830 ;
+      RECT 2.145 0.000 2.345 1.450 ;
+      RECT 2.145 2.550 2.345 4.080 ;
+      RECT 3.125 0.790 3.325 2.860 ;
+      RECT 3.525 0.000 3.725 1.450 ;
+      RECT 3.525 2.550 3.725 4.080 ;
+      RECT 3.935 0.790 4.135 2.860 ;
+      RECT 4.355 0.000 4.555 1.450 ;
+      RECT 4.355 2.550 4.555 4.080 ;
+      RECT 4.775 0.790 4.975 2.860 ;
+      RECT 5.195 0.000 5.395 1.450 ;
+      RECT 5.195 2.550 5.395 4.080 ;
+      RECT 5.595 0.790 5.815 2.860 ;
+      RECT 6.035 0.000 6.235 1.460 ;
+      RECT 6.035 2.525 6.235 4.080 ;
   END
 END mt_12t__clkbuf_8
 

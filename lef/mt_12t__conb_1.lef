@@ -15,7 +15,7 @@ MACRO mt_12t__conb_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.225 1.660 0.425 2.390 ;
+        RECT 0.185 1.660 0.695 2.390 ;
     END
   END HI
   PIN LO
@@ -23,7 +23,7 @@ MACRO mt_12t__conb_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.675 1.190 0.875 1.550 ;
+        RECT 0.895 0.765 1.095 1.465 ;
     END
   END LO
   PIN VGND
@@ -64,11 +64,11 @@ MACRO mt_12t__conb_1
     LAYER li1 ;
       RECT 0.000 -0.085 1.840 0.085 ;
       RECT 0.000 3.995 1.840 4.165 ;
-      RECT 0.185 0.000 0.385 1.220 ;
-      RECT 0.255 2.220 0.795 2.420 ;
-      RECT 0.625 2.220 0.825 2.580 ;
-      RECT 0.705 1.380 1.085 2.020 ;
-      RECT 1.035 2.865 1.235 4.080 ;
+      RECT 0.335 0.000 0.535 1.460 ;
+      RECT 0.525 2.220 1.065 2.420 ;
+      RECT 0.895 2.220 1.095 2.920 ;
+      RECT 0.925 1.295 1.575 2.020 ;
+      RECT 1.305 2.525 1.505 4.080 ;
   END
 END mt_12t__conb_1
 

@@ -15,7 +15,7 @@ MACRO mt_12t__fa_gdi_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.585 1.420 0.785 2.020 ;
+        RECT 0.545 1.210 0.745 2.020 ;
     END
   END A
   PIN B
@@ -23,7 +23,7 @@ MACRO mt_12t__fa_gdi_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.075 1.660 1.275 2.020 ;
+        RECT 0.995 1.660 1.195 2.475 ;
     END
   END B
   PIN CIN
@@ -31,7 +31,7 @@ MACRO mt_12t__fa_gdi_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 6.915 1.660 7.115 2.020 ;
+        RECT 6.885 1.660 7.085 2.490 ;
     END
   END CIN
   PIN COUT
@@ -39,7 +39,7 @@ MACRO mt_12t__fa_gdi_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.735 1.215 4.905 2.520 ;
+        RECT 4.555 0.790 4.725 3.430 ;
     END
   END COUT
   PIN SUM
@@ -47,7 +47,7 @@ MACRO mt_12t__fa_gdi_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 8.575 1.215 8.745 2.520 ;
+        RECT 8.635 0.330 8.805 3.025 ;
     END
   END SUM
   PIN VGND
@@ -88,47 +88,47 @@ MACRO mt_12t__fa_gdi_1
     LAYER li1 ;
       RECT 0.000 -0.085 9.660 0.085 ;
       RECT 0.000 3.995 9.660 4.165 ;
-      RECT 0.185 1.190 0.385 2.820 ;
-      RECT 0.705 0.000 0.905 1.195 ;
-      RECT 0.705 2.890 0.905 4.080 ;
-      RECT 1.475 0.880 1.800 2.545 ;
-      RECT 2.025 1.190 2.225 2.000 ;
-      RECT 2.025 2.200 2.225 2.560 ;
-      RECT 2.425 1.660 2.595 2.820 ;
-      RECT 2.795 1.215 2.965 2.520 ;
-      RECT 3.165 0.860 3.405 1.220 ;
-      RECT 3.165 1.420 3.335 2.820 ;
-      RECT 3.535 1.830 3.735 2.545 ;
-      RECT 3.935 2.610 4.305 2.970 ;
-      RECT 3.965 1.190 4.165 2.000 ;
-      RECT 4.365 1.660 4.535 2.410 ;
-      RECT 5.105 1.100 5.345 1.460 ;
-      RECT 5.105 1.660 5.275 2.820 ;
-      RECT 5.475 1.830 5.675 2.545 ;
-      RECT 6.025 1.190 6.225 2.820 ;
-      RECT 6.425 1.420 6.625 2.410 ;
-      RECT 6.545 0.000 6.745 1.195 ;
-      RECT 6.545 2.890 6.745 4.080 ;
-      RECT 7.315 1.010 7.605 2.545 ;
-      RECT 7.805 1.830 8.005 2.545 ;
-      RECT 7.830 0.860 8.085 1.220 ;
-      RECT 8.205 1.420 8.375 2.020 ;
-      RECT 8.945 1.660 9.115 2.820 ;
-      RECT 9.315 1.190 9.515 2.000 ;
-      RECT 9.315 2.200 9.515 2.560 ;
+      RECT 0.145 0.325 0.345 3.640 ;
+      RECT 0.665 0.000 0.865 1.010 ;
+      RECT 0.665 2.675 0.865 4.080 ;
+      RECT 1.365 0.325 1.895 3.010 ;
+      RECT 2.085 0.315 2.255 2.475 ;
+      RECT 2.085 2.675 2.255 3.375 ;
+      RECT 2.425 1.660 2.595 3.640 ;
+      RECT 2.765 0.340 2.935 3.010 ;
+      RECT 3.105 1.210 3.275 3.635 ;
+      RECT 3.135 0.310 3.375 1.010 ;
+      RECT 3.445 1.945 3.645 3.035 ;
+      RECT 3.845 3.095 4.215 3.795 ;
+      RECT 3.875 0.765 4.045 2.490 ;
+      RECT 4.215 1.660 4.385 2.895 ;
+      RECT 4.895 1.660 5.065 3.635 ;
+      RECT 4.925 0.760 5.455 1.460 ;
+      RECT 5.235 1.960 5.435 3.455 ;
+      RECT 5.725 0.315 5.925 3.635 ;
+      RECT 6.095 1.200 6.625 2.895 ;
+      RECT 6.215 0.000 6.415 1.000 ;
+      RECT 6.215 3.095 6.415 4.080 ;
+      RECT 7.255 0.315 7.785 3.430 ;
+      RECT 7.955 1.960 8.125 3.050 ;
+      RECT 8.010 0.300 8.210 1.000 ;
+      RECT 8.295 1.200 8.465 2.020 ;
+      RECT 8.975 1.660 9.145 3.635 ;
+      RECT 9.315 0.305 9.515 2.490 ;
+      RECT 9.315 2.690 9.515 3.390 ;
     LAYER met1 ;
-      RECT 0.140 2.615 2.670 2.855 ;
-      RECT 0.540 1.255 5.350 1.625 ;
-      RECT 1.030 1.795 3.765 2.035 ;
-      RECT 1.555 0.845 3.410 1.085 ;
-      RECT 1.555 2.205 2.270 2.445 ;
-      RECT 2.720 2.205 6.670 2.445 ;
-      RECT 3.090 2.615 4.180 2.855 ;
-      RECT 3.935 1.795 9.560 2.035 ;
-      RECT 5.030 2.615 9.190 2.855 ;
-      RECT 6.380 1.385 8.450 1.625 ;
-      RECT 7.360 0.975 8.075 1.215 ;
-      RECT 7.360 2.205 9.560 2.445 ;
+      RECT 0.100 3.080 2.670 3.670 ;
+      RECT 0.500 1.180 5.530 1.770 ;
+      RECT 0.950 1.910 3.675 2.510 ;
+      RECT 1.290 2.680 2.330 2.910 ;
+      RECT 1.650 0.410 3.380 1.010 ;
+      RECT 2.690 2.695 6.700 2.935 ;
+      RECT 3.030 3.075 4.090 3.665 ;
+      RECT 3.815 1.930 9.560 2.525 ;
+      RECT 4.820 3.075 9.220 3.665 ;
+      RECT 6.380 1.170 8.540 1.760 ;
+      RECT 7.180 2.665 9.560 2.905 ;
+      RECT 7.540 0.410 8.255 1.000 ;
   END
 END mt_12t__fa_gdi_1
 

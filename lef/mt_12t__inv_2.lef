@@ -15,7 +15,7 @@ MACRO mt_12t__inv_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.265 1.660 0.465 2.020 ;
+        RECT 0.185 1.660 0.695 2.020 ;
     END
   END A
   PIN VGND
@@ -57,17 +57,17 @@ MACRO mt_12t__inv_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.665 1.215 0.865 2.520 ;
+        RECT 0.895 0.790 1.095 2.860 ;
     END
   END Y
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 1.840 0.085 ;
       RECT 0.000 3.995 1.840 4.165 ;
-      RECT 0.185 0.000 0.385 1.220 ;
-      RECT 0.185 2.865 0.385 4.080 ;
-      RECT 1.075 0.000 1.275 1.220 ;
-      RECT 1.075 2.865 1.275 4.080 ;
+      RECT 0.415 0.000 0.615 1.460 ;
+      RECT 0.415 2.525 0.615 4.080 ;
+      RECT 1.305 0.000 1.505 1.460 ;
+      RECT 1.305 2.525 1.505 4.080 ;
   END
 END mt_12t__inv_2
 

@@ -48,8 +48,8 @@ MACRO mt_12t__tap_1
     LAYER li1 ;
       RECT 0.000 -0.085 0.920 0.085 ;
       RECT 0.000 3.995 0.920 4.165 ;
-      RECT 0.135 0.000 0.335 0.745 ;
-      RECT 0.135 3.335 0.335 4.080 ;
+      RECT 0.135 0.000 0.335 1.085 ;
+      RECT 0.135 2.995 0.335 4.080 ;
   END
 END mt_12t__tap_1
 

@@ -152,7 +152,15 @@ class _Axis:
         return {node: -distance[node] for node in self.graph}
 
     def _cycle_error(self, anchor) -> CompactError:
-        nodes = nx.find_negative_cycle(self.graph, anchor, weight="weight")
+        # networkx 3.6 sometimes detects a negative cycle that find_negative_cycle cannot trace
+        # ("detected but not found"); trace it with a plain Bellman-Ford then.
+        # It may also return a cycle of zero weight; the plain trace stands in for both.
+        try:
+            nodes = nx.find_negative_cycle(self.graph, anchor, weight="weight")
+        except nx.NetworkXError:
+            nodes = self._trace_cycle(anchor)
+        if sum(self.graph[a][b]["weight"] for a, b in zip(nodes, nodes[1:])) >= 0:
+            nodes = self._trace_cycle(anchor)
         indices = [self.graph[a][b]["arc"] for a, b in zip(nodes, nodes[1:])]
         arcs, weights = self.arcs, self.weights
         parts = [f"{arcs[i].rule} ({arcs[i].u} -> {arcs[i].v} {weights[i]:+d})" for i in indices]
@@ -161,6 +169,38 @@ class _Axis:
         return CompactError(
             f"positive cycle of {total:+d} nm through {rules}: " + ", ".join(parts), cycle=indices
         )
+
+
+    def _trace_cycle(self, anchor) -> list:
+        """A negative cycle on negated weights, first node repeated at the end, by Bellman-Ford's predecessors."""
+        names = list(self.graph)
+        index = {name: k for k, name in enumerate(names)}
+        edges = [(index[u], index[v], data["weight"]) for u, v, data in self.graph.edges(data=True)]
+        distance = [math.inf] * len(names)
+        before = [None] * len(names)
+        distance[index[anchor]] = 0
+        changed = None
+        for _ in range(len(names)):
+            changed = None
+            for u, v, w in edges:
+                if distance[u] + w < distance[v]:
+                    distance[v], before[v], changed = distance[u] + w, u, v
+            if changed is None:
+                raise CompactError("a positive cycle was detected but Bellman-Ford finds none")
+
+        # step back into the cycle, then walk it once
+        node = changed
+        for _ in range(len(names)):
+            if before[node] is None:
+                raise CompactError("a positive cycle was detected but its trace reaches the anchor")
+            node = before[node]
+        cycle = [node]
+        step = before[node]
+        while step != node:
+            cycle.append(step)
+            step = before[step]
+        cycle.append(node)
+        return [names[k] for k in reversed(cycle)]
 
 
 def solve(nodes, arcs, weights, anchor) -> dict:
@@ -211,7 +251,7 @@ def _critical(arcs, weights, positions, right, raised: set[int]) -> int:
     return min(raised)
 
 
-def compact(nodes, arcs, anchor, right, pitch: int, order) -> Compaction:
+def compact(nodes, arcs, anchor, right, pitch: int, order, most_sites: int | None = None) -> Compaction:
     """Compact one axis: kit weights first, then push rules to relaxed in `order`.
 
     The width W0 is the right edge at kit weights rounded up to whole sites of `pitch`; relaxed
@@ -221,7 +261,8 @@ def compact(nodes, arcs, anchor, right, pitch: int, order) -> Compaction:
     path to the right edge nearest that edge, ties by insertion order. A push that closes a
     positive cycle backs off the raised arc of the cycle first in insertion order the same way.
     Rules absent from `order` and fixed arcs are never pushed. A positive cycle at kit weights
-    raises CompactError.
+    raises CompactError. `most_sites` replaces W0 + pitch as the limit (the retargeter passes the
+    limit of the cell before its contacts were paired); kit weights past it raise CompactError.
 
     Solves: 1 + rules pushed + back-offs, where a rule is pushed when it has at least one
     non-fixed arc whose relaxed weight exceeds its kit weight.
@@ -241,7 +282,10 @@ def compact(nodes, arcs, anchor, right, pitch: int, order) -> Compaction:
     solves = 1
     positions = axis.solve(anchor)
     kit_sites = _sites(positions[right], pitch)
-    limit = (kit_sites + 1) * pitch
+    limit_sites = kit_sites + 1 if most_sites is None else most_sites
+    limit = limit_sites * pitch
+    if positions[right] > limit:
+        raise CompactError(f"the right edge at kit weights lies at {positions[right]} nm, past {limit_sites} sites")
 
     # group pushable arcs by rule
     by_rule: dict[str, list[int]] = {}
@@ -277,7 +321,7 @@ def compact(nodes, arcs, anchor, right, pitch: int, order) -> Compaction:
                     positions = trial
                     break
                 index = _critical(arcs, weights, trial, right, raised)
-                reasons[index] = f"no slack: moves the right edge past {kit_sites + 1} sites"
+                reasons[index] = f"no slack: moves the right edge past {limit_sites} sites"
 
             # back off one arc
             axis.set(index, arcs[index].kit)

@@ -55,8 +55,9 @@ def _where(r) -> str:
 
 
 class _Builder:
-    def __init__(self, extracted, rules, axis: str):
+    def __init__(self, extracted, rules, axis: str, sizes=None):
         self.ex = extracted
+        self.sizes = sizes or {}
         self.rules = rules
         self.axis = axis
         self.low_anchor, self.high_anchor = ANCHORS[axis]
@@ -169,7 +170,11 @@ class _Builder:
                 low, high = self.edge(layer, r, 0), self.edge(layer, r, 1)
                 if layer in CUT_SIZE:
                     self.weights(CUT_SIZE[layer])
-                    self.add_fixed(low, high, self.hi(r) - self.lo(r), CUT_SIZE[layer], f"{layer} cut")
+                    size = self.sizes.get((layer, self.where[(layer, r)], self.axis))
+                    if size is None:
+                        self.add_fixed(low, high, self.hi(r) - self.lo(r), CUT_SIZE[layer], f"{layer} cut")
+                    else:
+                        self.add_fixed(low, high, size, CUT_SIZE[layer], f"{layer} pair")
                 elif (low, high) not in self.fixed_edges:
                     self.add_rule(low, high, WIDTH[layer])
 
@@ -356,7 +361,7 @@ def gate_edges(extracted, device, axis: str) -> tuple:
     return node(layer, low[0], axis, 0), node(layer, high[0], axis, 1)
 
 
-def build(extracted, rules, axis: str) -> tuple:
+def build(extracted, rules, axis: str, sizes=None) -> tuple:
     """The constraint graph of one axis: (nodes, arcs, anchors).
 
     Nodes are the anchors and two edges of each shape on a moved layer (see `node`). Arcs are
@@ -364,10 +369,12 @@ def build(extracted, rules, axis: str) -> tuple:
     kept touches, enclosures, extensions and contact spacings, each with its rule ID and kit and
     relaxed weights. Anchors are the cell edges (left, right or bottom, top) and then the rail
     edges fixed to them. The high cell edge is free: the caller fixes it where the template does.
+    `sizes` maps (cut layer, index, axis) to a cut's length along that axis where it stands for a
+    pair (magtrack.retarget.contacts); other cuts keep their source size.
     """
     if axis not in ANCHORS:
         raise GraphError(f"axis {axis!r}: the graph is built along 'x' or 'y'")
-    builder = _Builder(extracted, rules, axis)
+    builder = _Builder(extracted, rules, axis, sizes)
     builder.check_layers()
 
     # add arcs, fixed sizes first

@@ -15,9 +15,10 @@ from magtrack import circuits
 from magtrack.gds import write_gds
 from magtrack.geometry import GRID_NM, Cell, Label, Port, Rect
 from magtrack.library import CELLS, full_name
+from magtrack.retarget import contacts
 from magtrack.retarget.compact import Arc, CompactError, compact, fixed_size
 from magtrack.retarget.extract import ExtractError, extract
-from magtrack.retarget.graph import MOVED, SPACING, GraphError, build, node
+from magtrack.retarget.graph import CONTEXT, MOVED, SPACING, GraphError, build, node
 from magtrack.retarget.place_template import TemplateError, anchors, fixed_layers, is_tap, strip
 from magtrack.rules import load_rules
 from magtrack.views.lef import write_lef
@@ -54,8 +55,10 @@ class Result:
     y: object
     x: object
     rounds: int = 1              # solves of both axes, corner repairs included
-    earlier_solves: int = 0      # solves of the rounds before the last
+    earlier_solves: int = 0      # solves before the last round: the unpaired cell, pair trials, repairs
     earlier_seconds: float = 0.0
+    least_sites: int = 0         # least whole sites of the cell before its contacts were paired
+    doubled: object = None       # contacts.Doubled
 
     @property
     def solves(self) -> int:
@@ -194,8 +197,8 @@ def _nearest(value: int, references) -> int:
     return target + value - source
 
 
-def _rebuild(extracted, trimmed, target, rules, y, x, sites: int) -> Cell:
-    """The target cell: template layers, moved shapes, pins and labels."""
+def _rebuild(extracted, trimmed, target, rules, y, x, sites: int, pairs=None) -> Cell:
+    """The target cell: template layers, moved shapes, pins and labels; each pair's box drawn as two cuts."""
     width = sites * target.site_width
     name = full_name(TARGET, extracted.name.split("__", 1)[-1])
     cell = Cell(name, width, target.height, site=target.site)
@@ -212,7 +215,11 @@ def _rebuild(extracted, trimmed, target, rules, y, x, sites: int) -> Cell:
             new = Rect(layer, x.positions[node(layer, index, "x", 0)], y.positions[node(layer, index, "y", 0)],
                        x.positions[node(layer, index, "x", 1)], y.positions[node(layer, index, "y", 1)])
             moved[(layer, r)] = new
-            cell.add(new)
+            if pairs and (layer, index) in pairs:
+                for cut in contacts.split(new, pairs[(layer, index)], rules):
+                    cell.add(cut)
+            else:
+                cell.add(new)
 
     # move tap implants with the template in y and the nearest tap or cell edge in x
     if tap_cell:
@@ -277,19 +284,23 @@ def _ports(circuit, spec) -> list:
     return ports
 
 
-def _solve(extracted, trimmed, target, rules, extra: dict) -> tuple:
-    """Compact y with the 12-track template held, then x within one site of the least width."""
+def _solve(extracted, trimmed, target, rules, extra: dict, sizes=None, order=ORDER, most_sites=None) -> tuple:
+    """Compact y with the 12-track template held, then x within one site of the least width.
+
+    `sizes` holds the pairs' cut sizes, `order` the rules to push (none for a trial at kit), and
+    `most_sites` the width limit in sites (one more than the unpaired cell's least width).
+    """
     # solve y
-    nodes, arcs, _ = build(trimmed, rules, "y")
+    nodes, arcs, _ = build(trimmed, rules, "y", sizes)
     arcs += extra["y"]
     _hold_template(extracted, trimmed, target, nodes, arcs, rules)
-    y = compact(nodes, arcs, "bottom", "top", target.height, ORDER)
+    y = compact(nodes, arcs, "bottom", "top", target.height, order)
     y.positions = _settle(nodes, arcs, y.weights, y.positions, "bottom", target.height)
 
     # solve x
-    nodes, arcs, _ = build(trimmed, rules, "x")
+    nodes, arcs, _ = build(trimmed, rules, "x", sizes)
     arcs += extra["x"]
-    x = compact(nodes, arcs, "left", "right", target.site_width, ORDER)
+    x = compact(nodes, arcs, "left", "right", target.site_width, order, most_sites)
 
     # hold the right edge inside the solved width while shapes settle
     width = Arc("right", "left", -x.width, -x.width, TEMPLATE_RULE, True, "cell width")
@@ -297,39 +308,105 @@ def _solve(extracted, trimmed, target, rules, extra: dict) -> tuple:
     return y, x
 
 
-def _too_close(trimmed, rules, y, x) -> list:
-    """Arcs for pairs of one layer that no source arc saw and that now lie closer than their spacing.
+def _watched(trimmed) -> list:
+    """(layer, index, layer, index, rule, any net) of every pair that _too_close checks.
+
+    Same-layer pairs of poly, li1 and met1 on different nets, every pair of cuts of one layer, diff
+    contacts against gates (licon.11) and poly contacts against diff (licon.14, or licon.9 + psdm.5a
+    for p diffusion). Pairs are judged on their solved edges, so a contact pair's box counts whole.
+    """
+    layers = trimmed.layers
+    poly, diff = layers.get("poly", ()), layers.get("diff", ())
+    gates = [d.gate for d in trimmed.devices]
+    p_gates = [d.gate for d in trimmed.devices if d.kind.startswith("p")]
+    inside = lambda outer, inner: outer.x0 <= inner.x0 and outer.y0 <= inner.y0 and outer.x1 >= inner.x1 \
+        and outer.y1 >= inner.y1  # noqa: E731
+    pairs = []
+
+    # pair shapes of one layer
+    for layer in ("poly", "li1", "met1", "licon1", "mcon"):
+        shapes = layers.get(layer, ())
+        for i in range(len(shapes)):
+            for j in range(i + 1, len(shapes)):
+                pairs.append((layer, i, layer, j, SPACING[layer], layer in ("licon1", "mcon")))
+
+    # pair contacts with gates and diffusion
+    licons = layers.get("licon1", ())
+    gate_polys = [k for k, p in enumerate(poly) if any(p.overlaps(g) for g in gates)]
+    for i, c in enumerate(licons):
+        if any(inside(d, c) for d in diff):
+            pairs += [("licon1", i, "poly", k, "licon.11", True) for k in gate_polys]
+        elif any(inside(p, c) for p in poly):
+            for k, d in enumerate(diff):
+                rule = "licon.9 + psdm.5a" if any(d.overlaps(g) for g in p_gates) else "licon.14"
+                pairs.append(("licon1", i, "diff", k, rule, True))
+    return pairs
+
+
+def _too_close(trimmed, rules, y, x, watched=None) -> list:
+    """Arcs for watched pairs that no source arc saw and that now lie closer than their rule.
 
     The graphs judge visibility in the source, so two shapes apart on both axes there may meet
-    across a corner once moved. Each such pair gets a spacing arc on an axis where the source
-    keeps them apart, y first, as the 12-track height leaves slack in y.
+    across a corner once moved, and a contact pair's box may reach past the window its single
+    cut saw. Each such pair gets an arc on an axis where the source keeps them apart, y first,
+    as the 12-track height leaves slack in y.
     """
     found = []
-    for layer in ("poly", "li1", "met1"):
-        shapes = list(trimmed.layers.get(layer, ()))
-        rule = SPACING[layer]
-        kit, relaxed = rules.rule(rule).kit, rules.rule(rule).relaxed
-        moved = [(x.positions[node(layer, i, "x", 0)], y.positions[node(layer, i, "y", 0)],
-                  x.positions[node(layer, i, "x", 1)], y.positions[node(layer, i, "y", 1)]) for i in range(len(shapes))]
-        for i, a in enumerate(shapes):
-            for j in range(i + 1, len(shapes)):
-                b = shapes[j]
-                if a.touches(b) or trimmed.net_of.get(a) == trimmed.net_of.get(b) is not None:
-                    continue
-                gap_x = max(moved[j][0] - moved[i][2], moved[i][0] - moved[j][2])
-                gap_y = max(moved[j][1] - moved[i][3], moved[i][1] - moved[j][3])
-                if max(gap_x, gap_y) >= kit:
-                    continue
-                note = f"{layer}#{i} and {layer}#{j} across a corner"
-                if b.y0 >= a.y1 or a.y0 >= b.y1:
-                    low, high = (i, j) if a.y1 <= b.y0 else (j, i)
-                    found.append(("y", Arc(node(layer, low, "y", 1), node(layer, high, "y", 0), kit, relaxed, rule,
-                                           note=note)))
-                else:
-                    low, high = (i, j) if a.x1 <= b.x0 else (j, i)
-                    found.append(("x", Arc(node(layer, low, "x", 1), node(layer, high, "x", 0), kit, relaxed, rule,
-                                           note=note)))
+    watched = _watched(trimmed) if watched is None else watched
+    layers = trimmed.layers
+
+    def moved(layer, i):
+        return (x.positions[node(layer, i, "x", 0)], y.positions[node(layer, i, "y", 0)],
+                x.positions[node(layer, i, "x", 1)], y.positions[node(layer, i, "y", 1)])
+
+    for first, i, second, j, rule, any_net in watched:
+        a, b = layers[first][i], layers[second][j]
+        if not any_net and (a.touches(b) or trimmed.net_of.get(a) == trimmed.net_of.get(b) is not None):
+            continue
+        item = rules.rule(rule, CONTEXT.get(rule))
+        kit, relaxed = item.kit, item.relaxed or item.kit
+        m, n = moved(first, i), moved(second, j)
+        gap_x = max(n[0] - m[2], m[0] - n[2])
+        gap_y = max(n[1] - m[3], m[1] - n[3])
+        if max(gap_x, gap_y) >= kit:
+            continue
+        note = f"{first}#{i} and {second}#{j} across a corner"
+        if b.y0 >= a.y1 or a.y0 >= b.y1:
+            low, high = ((first, i), (second, j)) if a.y1 <= b.y0 else ((second, j), (first, i))
+            found.append(("y", Arc(node(*low, "y", 1), node(*high, "y", 0), kit, relaxed, rule, note=note)))
+        elif b.x0 >= a.x1 or a.x0 >= b.x1:
+            low, high = ((first, i), (second, j)) if a.x1 <= b.x0 else ((second, j), (first, i))
+            found.append(("x", Arc(node(*low, "x", 1), node(*high, "x", 0), kit, relaxed, rule, note=note)))
+        else:
+            raise RetargetError(f"{trimmed.name}: {first}#{i} and {second}#{j} overlap in the source yet "
+                                f"must keep {rule}")
     return found
+
+
+def _rounds(extracted, trimmed, target, rules, extra: dict, watched, sizes=None, order=ORDER,
+            most_sites=None) -> tuple:
+    """Solve both axes, adding an arc for each watched pair that met, until none meets.
+
+    Returns y, x, rounds and the solves and seconds of the rounds before the last; `extra` keeps
+    the arcs added.
+    """
+    solves, seconds = 0, 0.0
+    for rounds in range(1, REPAIRS + 1):
+        y, x = _solve(extracted, trimmed, target, rules, extra, sizes, order, most_sites)
+        close = _too_close(trimmed, rules, y, x, watched)
+        if not close:
+            return y, x, rounds, solves, seconds
+        solves += y.solves + x.solves
+        seconds += y.seconds + x.seconds
+        for axis, arc in close:
+            extra[axis].append(arc)
+    raise RetargetError(f"{extracted.name}: {len(close)} pairs still closer than their rule after "
+                        f"{REPAIRS} solves: {', '.join(arc.note for _, arc in close[:4])}")
+
+
+def _short(error: Exception) -> str:
+    """The head of a compaction error: the cycle's length and rules, or the width it needs."""
+    return str(error).split(": ", 1)[0] if "cycle" in str(error) else str(error)
 
 
 def retarget(cell: str, rules, source_dir: str = "build/gds") -> Result:
@@ -342,27 +419,43 @@ def retarget(cell: str, rules, source_dir: str = "build/gds") -> Result:
         raise RetargetError(f"{path}: height {extracted.height} nm, template {source.name} is {source.height} nm")
     trimmed = _trimmed(extracted)
 
-    # solve both axes; space pairs that met across a corner, then solve again
+    watched = _watched(trimmed)
+
+    # solve the unpaired cell at kit: its least width sets the limit, one site more
     extra = {"y": [], "x": []}
-    solves, seconds = 0, 0.0
-    for rounds in range(1, REPAIRS + 1):
-        y, x = _solve(extracted, trimmed, target, rules, extra)
-        close = _too_close(trimmed, rules, y, x)
-        if not close:
-            break
-        solves += y.solves + x.solves
-        seconds += y.seconds + x.seconds
-        for axis, arc in close:
-            extra[axis].append(arc)
-    else:
-        raise RetargetError(f"{extracted.name}: {len(close)} pairs still closer than their spacing after "
-                            f"{REPAIRS} solves: {', '.join(arc.note for _, arc in close[:4])}")
+    start = time.perf_counter()
+    first = _rounds(extracted, trimmed, target, rules, extra, watched, order=())
+    least = first[1].kit_sites
+    most = least + 1
+    solves = first[3] + first[0].solves + first[1].solves
+
+    # pair single cuts one site at a time, each trial solved at kit within the limit
+    def fits(pairs: dict) -> tuple:
+        nonlocal solves
+        trial = {axis: list(arcs) for axis, arcs in extra.items()}
+        try:
+            y, x, _, earlier, _ = _rounds(extracted, trimmed, target, rules, trial, watched,
+                                          contacts.sizes(pairs, rules), (), most)
+        except CompactError as exc:
+            return _short(exc), None
+        except RetargetError:
+            return "shapes still meet across corners", None
+        solves += earlier + y.solves + x.solves
+        return "", x.positions["right"]
+
+    doubled = contacts.double(trimmed, fits)
+    sizes = contacts.sizes(doubled.pairs, rules)
+
+    # solve with the pairs and push relaxed rules
+    y, x, rounds, earlier, _ = _rounds(extracted, trimmed, target, rules, extra, watched, sizes, ORDER, most)
+    solves += earlier
+    seconds = time.perf_counter() - start - y.seconds - x.seconds
 
     spec = CELLS[cell]
     circuit = circuits.load(cell)
-    layout = _rebuild(extracted, trimmed, target, rules, y, x, x.sites)
+    layout = _rebuild(extracted, trimmed, target, rules, y, x, x.sites, doubled.pairs)
     layout.ports = _ports(circuit, spec)
-    return Result(layout.name, layout, spec, circuit, y, x, rounds, solves, seconds)
+    return Result(layout.name, layout, spec, circuit, y, x, rounds, solves, seconds, least, doubled)
 
 
 def write(result: Result, out: str) -> None:
@@ -380,9 +473,12 @@ def write(result: Result, out: str) -> None:
 
 def report(result: Result) -> str:
     misses = ", ".join(f"{rule} {count}" for rule, count in sorted(result.misses.items())) or "none"
+    doubled = result.doubled
     return (f"{result.name}: {result.solves} solves in {result.seconds:.3f} s ({result.rounds} round(s), "
-            f"last y {result.y.solves}, x {result.x.solves}); {result.x.sites} sites (least {result.x.kit_sites}, "
-            f"+{result.x.added_sites}); {result.share:.1%} of constrained edges at relaxed; misses: {misses}")
+            f"last y {result.y.solves}, x {result.x.solves}, {doubled.trials} pair trials); {result.x.sites} sites "
+            f"(least {result.least_sites} unpaired, +{result.x.sites - result.least_sites}); "
+            f"contact sites doubled {doubled.doubled} of {len(doubled.sites)}; "
+            f"{result.share:.1%} of constrained edges at relaxed; misses: {misses}")
 
 
 # python3 -m magtrack.retarget mt_dense mt_12t inv_2 tap_1

@@ -1,0 +1,175 @@
+"""Contact pairs."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from magtrack.geometry import Rect
+from magtrack.report_contacts import components, subtract
+
+# cut layer -> (layers below it, layer above it)
+CUTS = {"licon1": (("diff", "tap", "poly"), "li1"), "mcon": (("li1",), "met1")}
+SIZE_RULE = {"licon1": "licon.1", "mcon": "mcon.1"}
+SPACE_RULE = {"licon1": "licon.2", "mcon": "mcon.2"}
+
+# kinds in the order the doubler tries them: small pads first, poly contacts last, as they need the most room
+KINDS = ("tap licon", "diff licon", "mcon", "poly licon")
+
+
+class ContactError(ValueError):
+    """A cut that joins no conductor below or above it, or joins two kinds of conductor."""
+
+
+@dataclass(frozen=True)
+class Site:
+    """Cuts of one layer joining the same two conductors: indices into the extraction's layer list."""
+
+    kind: str
+    layer: str
+    indices: tuple
+    cut: Rect          # the first cut, for places in reports
+
+
+@dataclass(frozen=True)
+class Miss:
+    """A single cut that stays single, with the reason of each axis tried."""
+
+    site: Site
+    reason: str
+
+
+@dataclass
+class Doubled:
+    """The doubler's result: (layer, index) -> pair axis, the misses, every site and the trials run."""
+
+    pairs: dict = field(default_factory=dict)
+    misses: list = field(default_factory=list)
+    sites: list = field(default_factory=list)
+    trials: int = 0
+
+    @property
+    def doubled(self) -> int:
+        return sum(1 for s in self.sites if len(s.indices) > 1 or (s.layer, s.indices[0]) in self.pairs)
+
+
+def pair_length(rules, layer: str) -> int:
+    """Length of two cuts at the kit's cut spacing: 170 + 170 + 170 nm for licon1, 170 + 190 + 170 for mcon."""
+    return 2 * rules.kit(SIZE_RULE[layer]) + rules.kit(SPACE_RULE[layer])
+
+
+def sizes(pairs: dict, rules) -> dict:
+    """The graph's cut sizes: (layer, index, axis) -> length of the pair along its axis."""
+    return {(layer, index, axis): pair_length(rules, layer) for (layer, index), axis in pairs.items()}
+
+
+def split(box: Rect, axis: str, rules) -> list[Rect]:
+    """The two cuts of a pair at the ends of its solved box."""
+    cut = rules.kit(SIZE_RULE[box.layer])
+    if axis == "y":
+        return [Rect(box.layer, box.x0, box.y0, box.x1, box.y0 + cut), Rect(box.layer, box.x0, box.y1 - cut, box.x1, box.y1)]
+    return [Rect(box.layer, box.x0, box.y0, box.x0 + cut, box.y1), Rect(box.layer, box.x1 - cut, box.y0, box.x1, box.y1)]
+
+
+def _where(r: Rect) -> str:
+    return f"({r.x0},{r.y0})-({r.x1},{r.y1})"
+
+
+def find_sites(extracted) -> list[Site]:
+    """Contact sites of an extraction, in the order the doubler tries them.
+
+    A gate splits diff into two conductors; other layers join where their shapes touch.
+    """
+    layers = extracted.layers
+    poly = list(layers.get("poly", ()))
+
+    # label conductors: diff pieces between gates, touching shapes of the other layers
+    conductors = {"diff": [p for r in layers.get("diff", ()) for p in subtract(r, poly)]}
+    for layer in ("tap", "poly", "li1", "met1"):
+        conductors[layer] = list(layers.get(layer, ()))
+    labels = {layer: components(shapes) for layer, shapes in conductors.items()}
+
+    def joined(cut, names) -> set:
+        return {(name, labels[name][k]) for name in names for k, r in enumerate(conductors[name]) if r.overlaps(cut)}
+
+    # group cuts by the two conductors they join
+    groups: dict = {}
+    for layer, (below, above) in CUTS.items():
+        for index, cut in enumerate(layers.get(layer, ())):
+            lower, upper = joined(cut, below), joined(cut, (above,))
+            kinds = {name for name, _ in lower}
+            if not lower or not upper:
+                raise ContactError(f"{extracted.name}: {layer} {_where(cut)} joins no "
+                                   f"{'/'.join(below) if not lower else above}")
+            if len(kinds) > 1:
+                raise ContactError(f"{extracted.name}: {layer} {_where(cut)} sits on {' and '.join(sorted(kinds))}")
+            kind = "mcon" if layer == "mcon" else f"{kinds.pop()} licon"
+            groups.setdefault((kind, layer, frozenset(lower), frozenset(upper)), []).append(index)
+
+    # order by kind, then place
+    sites = [Site(kind, layer, tuple(indices), layers[layer][indices[0]])
+             for (kind, layer, _, _), indices in groups.items()]
+    return sorted(sites, key=lambda s: (KINDS.index(s.kind), s.cut.x0, s.cut.y0))
+
+
+def axes(extracted, site: Site) -> tuple:
+    """Axes a pair may run along: diff contacts along W, poly contacts along x (the npc band fixes y)."""
+    if site.kind == "poly licon":
+        return ("x",)
+    if site.kind == "diff licon":
+        currents = {d.current for d in extracted.devices for piece in d.source_drain for r in piece
+                    if r.overlaps(site.cut)}
+        if len(currents) == 1:
+            return ("y",) if currents.pop() == "x" else ("x",)
+    return ("y", "x")
+
+
+def double(extracted, fits) -> Doubled:
+    """Pair single cuts where `fits` finds room, cheapest first.
+
+    `fits(pairs)` takes (layer, index) -> axis for every pair so far plus the one tried and
+    returns (reason, width): reason "" and the cell's least width in nm when the cell still
+    compacts with all of them, else the reason it does not. First each site in order takes the
+    first axis that leaves the least width as it is; then, while any pair still fits, the one
+    that widens the cell least is taken (ties by site order). A pair once taken stays; a site it
+    blocks stays single with its reason.
+    """
+    result = Doubled(sites=find_sites(extracted))
+    singles = [s for s in result.sites if len(s.indices) == 1]
+
+    def trial(site, axis):
+        result.trials += 1
+        return fits({**result.pairs, (site.layer, site.indices[0]): axis})
+
+    # take pairs that cost no width
+    _, width = fits(dict(result.pairs))
+    waiting = []
+    for site in singles:
+        for axis in axes(extracted, site):
+            reason, new = trial(site, axis)
+            if not reason and new <= width:
+                result.pairs[(site.layer, site.indices[0])] = axis
+                break
+        else:
+            waiting.append(site)
+
+    # take the pair that widens the cell least, until none fits
+    reasons = {}
+    while waiting:
+        best = None
+        for rank, site in enumerate(waiting):
+            for axis in axes(extracted, site):
+                reason, new = trial(site, axis)
+                if reason:
+                    reasons[(site, axis)] = reason
+                elif best is None or new < best[0]:
+                    best = (new, rank, site, axis)
+        if best is None:
+            break
+        _, _, site, axis = best
+        result.pairs[(site.layer, site.indices[0])] = axis
+        waiting.remove(site)
+
+    # list the sites left single
+    for site in waiting:
+        text = "; ".join(f"along {axis}: {reasons[(site, axis)]}" for axis in axes(extracted, site))
+        result.misses.append(Miss(site, text))
+    return result
