@@ -264,8 +264,11 @@ def compact(nodes, arcs, anchor, right, pitch: int, order, most_sites: int | Non
     raises CompactError. `most_sites` replaces W0 + pitch as the limit (the retargeter passes the
     limit of the cell before its contacts were paired); kit weights past it raise CompactError.
 
-    Solves: 1 + rules pushed + back-offs, where a rule is pushed when it has at least one
-    non-fixed arc whose relaxed weight exceeds its kit weight.
+    Last, each arc still under relaxed is raised alone once more, in rule order, and kept where
+    it fits: a back-off after its own may have freed room.
+
+    Solves: 1 + rules pushed + back-offs + retries, where a rule is pushed when it has at least
+    one non-fixed arc whose relaxed weight exceeds its kit weight.
     """
     start = time.perf_counter()
 
@@ -326,6 +329,23 @@ def compact(nodes, arcs, anchor, right, pitch: int, order, most_sites: int | Non
             # back off one arc
             axis.set(index, arcs[index].kit)
             raised.discard(index)
+
+    # retry each arc left under relaxed alone, in rule order: later back-offs may have freed room
+    for rule in dict.fromkeys(order):
+        for index in by_rule.get(rule, ()):
+            if weights[index] >= arcs[index].relaxed:
+                continue
+            axis.set(index, arcs[index].relaxed)
+            solves += 1
+            try:
+                trial = axis.solve(anchor)
+            except CompactError:
+                trial = None
+            if trial is not None and trial[right] <= limit:
+                positions = trial
+                reasons.pop(index, None)
+            else:
+                axis.set(index, arcs[index].kit)
 
     # list pushes and misses
     pushed = []
