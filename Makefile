@@ -10,7 +10,7 @@ DENSE_MAG := $(patsubst %,mag/mt_dense__%.mag,$(DENSE_CELLS))
 SOURCES := $(wildcard magtrack/*.py magtrack/draw/*.py magtrack/views/*.py circuits/*.cdl) rules/sky130.toml
 
 .PHONY: all test dense-cells dense-views dense-reports signoff-dense tools clean thresholds fa-study \
-	12t-cells 12t-views signoff-12t
+	12t-cells 12t-views 12t-reports signoff-12t
 
 all: signoff-dense signoff-12t
 
@@ -69,7 +69,15 @@ build/12t.stamp: build/dense.stamp $(RETARGET_SOURCES)
 build/reports/area_12t.md: build/12t.stamp magtrack/report_area.py | tools
 	$(PYTHON) -m magtrack.report_area mt_12t --out $@
 
-signoff-12t: tools build/12t.stamp build/reports/area_12t.md
+# contact pairs and edges at relaxed, judged from mt_12t's GDS alone by the yield gate; held to reports/ the same way
+build/reports/yield_12t.md: build/12t.stamp magtrack/yieldreport.py | tools
+	$(PYTHON) -m magtrack.yieldreport --out $@
+
+12t-reports: build/reports/area_12t.md build/reports/yield_12t.md
+	mkdir -p reports
+	cp build/reports/area_12t.md build/reports/yield_12t.md reports/
+
+signoff-12t: tools build/12t.stamp build/reports/area_12t.md build/reports/yield_12t.md
 	signoff run signoff/mt_12t.toml
 
 # receivers' thresholds, INV_1 and INV_2 at each corner

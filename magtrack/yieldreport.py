@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import argparse
 import dataclasses
+import math
 import os
 import sys
 from dataclasses import dataclass, field
@@ -13,7 +14,7 @@ import networkx as nx
 from magtrack.geometry import Rect
 from magtrack.retarget.compact import Arc, fixed_size
 from magtrack.retarget.extract import ExtractError, extract
-from magtrack.retarget.graph import CONTEXT, GraphError, build, node
+from magtrack.retarget.graph import CONTEXT, SPACING, GraphError, build, node
 from magtrack.retarget.place_template import TemplateError, strip
 from magtrack.rules import RulesError, load_rules
 
@@ -26,6 +27,13 @@ CUTS = {"licon1": (("diff", "tap", "poly"), "li1"), "mcon": (("li1",), "met1")}
 CUT_RULES = {"licon1": ("licon.1", "licon.2"), "mcon": ("mcon.1", "mcon.2")}
 KINDS = ("diff licon", "tap licon", "poly licon", "mcon")
 DIRECTIONS = {"left": (-1, 0), "right": (1, 0), "down": (0, -1), "up": (0, 1)}
+
+# Shapes apart on both axes keep their spacing across the corner, which no single-axis arc of the
+# graphs holds. The gate holds each such pair within this distance of its rule's relaxed value on
+# the axis that parts it most, as the retargeter does, so that a move it counts as slack does not
+# bring a corner under relaxed. The margin is larger than any rule's relaxed less kit value (60 nm).
+CORNER_MARGIN = 100
+CORNER_LAYERS = ("poly", "li1", "met1", "licon1", "mcon")
 
 
 class GateError(ValueError):
@@ -401,18 +409,46 @@ def _template_arcs(layout: Layout, trimmed, rules) -> tuple:
     return anchors, arcs
 
 
+def corner_arcs(trimmed, rules) -> dict:
+    """Axis -> arcs holding pairs of one layer that stand apart on both axes.
+
+    Pairs of poly, li1 and met1 on different nets and every pair of cuts of one layer, whose
+    larger gap is under relaxed + CORNER_MARGIN, get one arc on the axis of the larger gap (y on a tie).
+    """
+    out = {"x": [], "y": []}
+    for layer in CORNER_LAYERS:
+        shapes = trimmed.layers.get(layer, ())
+        rule = rules.rule(SPACING[layer], CONTEXT.get(SPACING[layer]))
+        relaxed = rule.relaxed or rule.kit
+        for i, a in enumerate(shapes):
+            for j in range(i + 1, len(shapes)):
+                b = shapes[j]
+                if layer not in ("licon1", "mcon") and trimmed.net_of.get(a) == trimmed.net_of.get(b) is not None:
+                    continue
+                gap_x, gap_y = max(a.x0 - b.x1, b.x0 - a.x1), max(a.y0 - b.y1, b.y0 - a.y1)
+                if gap_x <= 0 or gap_y <= 0 or max(gap_x, gap_y) >= relaxed + CORNER_MARGIN:
+                    continue
+                axis = "y" if gap_y >= gap_x else "x"
+                low, high = (i, j) if (a.y1 <= b.y0 if axis == "y" else a.x1 <= b.x0) else (j, i)
+                out[axis].append(Arc(node(layer, low, axis, 1), node(layer, high, axis, 0), rule.kit, relaxed,
+                                     rule.id, note="across a corner"))
+    return out
+
+
 def edge_check(layout: Layout, rules, pair_cuts: dict) -> tuple:
     """(constrained edges, edges at or above relaxed, misses) over both axes of one cell.
 
     Rebuilds each axis graph from the layout, reads every edge's value off it and, for each free
     arc under its relaxed weight, asks how far the other arcs let it grow: the arc had slack when
     relaxed + longest path(v -> u) <= 0, with every other free arc at min(value, relaxed), fixed
-    arcs at their size, and the cell's outline and template edges where the GDS draws them. The
-    spacing between the two cuts of one site is the kit's by the specification and is left out.
+    arcs at their size, and the cell's outline and template edges where the GDS draws them. Pairs
+    across a corner count as in corner_arcs. The spacing between the two cuts of one site is the
+    kit's by the specification and is left out.
     """
     trimmed = _trimmed(layout.extracted)
     o = layout.outline
     total, relaxed_count, misses = 0, 0, []
+    corners = corner_arcs(trimmed, rules)
     for axis, (low, high), size in (("y", ("bottom", "top"), o.height), ("x", ("left", "right"), o.width)):
         try:
             nodes, arcs, _ = build(trimmed, rules, axis)
@@ -420,6 +456,7 @@ def edge_check(layout: Layout, rules, pair_cuts: dict) -> tuple:
             raise GateError(f"{layout.name}: {exc}") from None
         anchors = {low: 0, high: size}
         arcs += fixed_size(low, high, size, "outline", "cell size")
+        arcs += corners[axis]
         if axis == "y":
             more, template = _template_arcs(layout, trimmed, rules)
             anchors |= more
@@ -615,7 +652,8 @@ def main(argv=None) -> int:
         for m in r.edge_failures:
             print(f"yieldreport: gate failure {r.name}: {m.axis} {m.rule} {m.place} is {m.value} nm under relaxed "
                   f"{m.relaxed} nm and could reach {m.most if m.most is not None else 'any value'}")
-    print(f"doubled_pct = {percent(doubled, sites):.2f}")
+    # Floor the share to the printed digits: a share just under the target must not print as the target.
+    print(f"doubled_pct = {math.floor(percent(doubled, sites) * 100) / 100:.2f}")
     print(f"gate_failures = {sum(r.failures for r in results)}")
     return 0
 

@@ -2,6 +2,7 @@
 
 import random
 
+import networkx as nx
 import pytest
 
 from magtrack.retarget.compact import (
@@ -125,9 +126,23 @@ def test_slack_arc_pushed_and_tight_arc_missed(order, flip):
     assert result.misses[0].reason == "no slack: moves the right edge past 3 sites"
     assert result.fixed_count == 3 and result.free_count == 2 and result.share == 0.5
 
-    # count solves: kit, two rules pushed, one back-off
-    assert result.solves == 1 + 2 + 1
+    # count solves: kit, two rules pushed, one back-off, one retry of the missed arc
+    assert result.solves == 1 + 2 + 1 + 1
     assert solve_count() - before == result.solves
+
+
+def test_retry_raises_an_arc_backed_off_too_early():
+    # two li.3 arcs in series between edges 40 nm apart: both raised close a cycle, the first is backed off by
+    # insertion order, the second still closes one and is backed off too; alone the first fits
+    first = Arc("L", "x", 10, 20, "li.3", note="first")
+    second = Arc("x", "R", 10, 40, "li.3", note="second")
+    frame = fixed_size("L", "R", 40, "template", "fixed width")
+    for arcs in ([first, second, *frame], [second, first, *frame]):
+        result = compact(["L", "x", "R"], arcs, "L", "R", SITE, ["li.3"])
+        raised = [a.note for a, w in zip(arcs, result.weights) if not a.fixed and w == a.relaxed]
+        print(f"order {[a.note for a in arcs[:2]]}: raised {raised}, {result.solves} solves")
+        assert raised == ["first"]
+        assert [m.arc for m in result.misses] == [second]
 
 
 def test_fixed_arc_in_order_is_never_pushed():
@@ -313,3 +328,26 @@ def test_same_input_same_result():
     second = compact(names, arcs, "L", "R", SITE, ids)
     print(f"repeat: {first.solves} solves, {len(first.misses)} misses both times")
     assert first.positions == second.positions and first.misses == second.misses
+
+
+def test_cycle_traced_where_networkx_cannot(monkeypatch):
+    # networkx 3.6 may detect a negative cycle that find_negative_cycle then fails to trace, or trace a
+    # zero-weight one; both routes must still name the positive cycle's rules
+    loop = [Arc("a", "b", 30, 30, "li.3"), Arc("b", "c", 40, 40, "met1.2"), Arc("c", "a", -60, -60, "template")]
+    zero = fixed_size("a", "d", 10, "diff/tap.2")
+    arcs = [*zero, *loop]
+    nodes = ["a", "b", "c", "d"]
+
+    def cannot(*args, **kwargs):
+        raise nx.NetworkXError("Negative cycle is detected but not found")
+
+    def zero_cycle(*args, **kwargs):
+        return ["a", "d", "a"]
+
+    for fake in (cannot, zero_cycle):
+        monkeypatch.setattr(nx, "find_negative_cycle", fake)
+        with pytest.raises(CompactError) as caught:
+            solve(nodes, arcs, [arc.kit for arc in arcs], "a")
+        print(f"{fake.__name__}: {caught.value}")
+        assert sorted(caught.value.cycle) == [2, 3, 4]
+        assert str(caught.value).startswith("positive cycle of +10 nm through")

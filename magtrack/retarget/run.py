@@ -296,11 +296,15 @@ def _solve(extracted, trimmed, target, rules, extra: dict, sizes=None, order=ORD
     _hold_template(extracted, trimmed, target, nodes, arcs, rules)
     y = compact(nodes, arcs, "bottom", "top", target.height, order)
     y.positions = _settle(nodes, arcs, y.weights, y.positions, "bottom", target.height)
+    y.arcs = list(arcs)
+    y.ends = {(arc.u, arc.v) for arc in arcs}
 
     # solve x
     nodes, arcs, _ = build(trimmed, rules, "x", sizes)
     arcs += extra["x"]
     x = compact(nodes, arcs, "left", "right", target.site_width, order, most_sites)
+    x.arcs = list(arcs)
+    x.ends = {(arc.u, arc.v) for arc in arcs}
 
     # hold the right edge inside the solved width while shapes settle
     width = Arc("right", "left", -x.width, -x.width, TEMPLATE_RULE, True, "cell width")
@@ -344,20 +348,27 @@ def _watched(trimmed) -> list:
 
 
 def _too_close(trimmed, rules, y, x, watched=None) -> list:
-    """Arcs for watched pairs that no source arc saw and that now lie closer than their rule.
+    """Arcs for watched pairs that no arc holds and that now lie closer than their rule allows.
 
     The graphs judge visibility in the source, so two shapes apart on both axes there may meet
     across a corner once moved, and a contact pair's box may reach past the window its single
-    cut saw. Each such pair gets an arc on an axis where the source keeps them apart, y first,
-    as the 12-track height leaves slack in y.
+    cut saw. A pair closer than the kit's value gets an arc on an axis where the source keeps
+    them apart, y first, as the 12-track height leaves slack in y. A pair that stands apart on
+    an axis with no arc between them there, closer than relaxed, gets an arc on that axis, so
+    that the push to relaxed sees it as the yield gate's graphs, built on the target, do.
     """
     found = []
     watched = _watched(trimmed) if watched is None else watched
     layers = trimmed.layers
+    solved = {"x": x, "y": y}
 
     def moved(layer, i):
         return (x.positions[node(layer, i, "x", 0)], y.positions[node(layer, i, "y", 0)],
                 x.positions[node(layer, i, "x", 1)], y.positions[node(layer, i, "y", 1)])
+
+    def arc(axis, low, high, kit, relaxed, rule, note):
+        ends = (node(*low, axis, 1), node(*high, axis, 0))
+        return axis, Arc(*ends, kit, relaxed, rule, note=note)
 
     for first, i, second, j, rule, any_net in watched:
         a, b = layers[first][i], layers[second][j]
@@ -368,18 +379,30 @@ def _too_close(trimmed, rules, y, x, watched=None) -> list:
         m, n = moved(first, i), moved(second, j)
         gap_x = max(n[0] - m[2], m[0] - n[2])
         gap_y = max(n[1] - m[3], m[1] - n[3])
-        if max(gap_x, gap_y) >= kit:
+        if max(gap_x, gap_y) >= relaxed:
             continue
         note = f"{first}#{i} and {second}#{j} across a corner"
-        if b.y0 >= a.y1 or a.y0 >= b.y1:
-            low, high = ((first, i), (second, j)) if a.y1 <= b.y0 else ((second, j), (first, i))
-            found.append(("y", Arc(node(*low, "y", 1), node(*high, "y", 0), kit, relaxed, rule, note=note)))
-        elif b.x0 >= a.x1 or a.x0 >= b.x1:
-            low, high = ((first, i), (second, j)) if a.x1 <= b.x0 else ((second, j), (first, i))
-            found.append(("x", Arc(node(*low, "x", 1), node(*high, "x", 0), kit, relaxed, rule, note=note)))
-        else:
-            raise RetargetError(f"{trimmed.name}: {first}#{i} and {second}#{j} overlap in the source yet "
-                                f"must keep {rule}")
+
+        # space a pair under kit on an axis the source keeps
+        if max(gap_x, gap_y) < kit:
+            if b.y0 >= a.y1 or a.y0 >= b.y1:
+                low, high = ((first, i), (second, j)) if a.y1 <= b.y0 else ((second, j), (first, i))
+                found.append(arc("y", low, high, kit, relaxed, rule, note))
+            elif b.x0 >= a.x1 or a.x0 >= b.x1:
+                low, high = ((first, i), (second, j)) if a.x1 <= b.x0 else ((second, j), (first, i))
+                found.append(arc("x", low, high, kit, relaxed, rule, note))
+            else:
+                raise RetargetError(f"{trimmed.name}: {first}#{i} and {second}#{j} overlap in the source yet "
+                                    f"must keep {rule}")
+            continue
+
+        # hold a pair under relaxed that no arc sees, on the axis that parts them now
+        axis, (lo_a, hi_a, lo_b, hi_b) = ("y", (m[1], m[3], n[1], n[3])) if gap_y >= gap_x else \
+            ("x", (m[0], m[2], n[0], n[2]))
+        low, high = ((first, i), (second, j)) if hi_a <= lo_b else ((second, j), (first, i))
+        axis_arc = arc(axis, low, high, kit, relaxed, rule, f"{first}#{i} and {second}#{j} under relaxed")
+        if (axis_arc[1].u, axis_arc[1].v) not in solved[axis].ends:
+            found.append(axis_arc)
     return found
 
 
@@ -446,8 +469,10 @@ def retarget(cell: str, rules, source_dir: str = "build/gds") -> Result:
     doubled = contacts.double(trimmed, fits)
     sizes = contacts.sizes(doubled.pairs, rules)
 
-    # solve with the pairs and push relaxed rules
-    y, x, rounds, earlier, _ = _rounds(extracted, trimmed, target, rules, extra, watched, sizes, ORDER, most)
+    # Solve with the pairs and push relaxed rules, with no arcs added for the unpaired cell: those
+    # held pairs that met where the cell stood then, and would keep edges under relaxed for nothing.
+    final = {"y": [], "x": []}
+    y, x, rounds, earlier, _ = _rounds(extracted, trimmed, target, rules, final, watched, sizes, ORDER, most)
     solves += earlier
     seconds = time.perf_counter() - start - y.seconds - x.seconds
 

@@ -1,0 +1,158 @@
+"""Contact doubler tests."""
+from __future__ import annotations
+
+from functools import partial
+
+import pytest
+
+from magtrack.gds import write_gds
+from magtrack.geometry import Rect
+from magtrack.library import CELLS, full_name
+from magtrack.retarget.contacts import ContactError, find_sites, pair_length, split
+from magtrack.retarget.extract import extract
+from magtrack.retarget.run import SOURCE, retarget
+from magtrack.rules import load_rules
+from magtrack.template import new_cell
+
+RULES = load_rules()
+DENSE = RULES.template("dense")
+CUT = 170
+
+
+def retargeted(folder, wn: int):
+    """inv_2 as the library draws it but with nfet W `wn`, written as the dense source and retargeted."""
+    draw = partial(CELLS["inv_2"].draw, wn=wn)
+    cell = draw(full_name(SOURCE, "inv_2"), RULES, DENSE)
+    gds = folder / f"w{wn}" / "gds"
+    write_gds(str(gds / f"{full_name(SOURCE, 'inv_2')}.gds"), cell, libname=SOURCE)
+    print(f"retargeting inv_2 with nfet W {wn} nm from {gds}")
+    return retarget("inv_2", RULES, str(gds))
+
+
+def nfet_sites(result) -> list:
+    """The diff licon sites of the nfet strip, left to right: the lowest row of diff contacts."""
+    diff = [s for s in result.doubled.sites if s.kind == "diff licon"]
+    lowest = min(s.cut.y0 for s in diff)
+    return sorted((s for s in diff if s.cut.y0 == lowest), key=lambda s: s.cut.x0)
+
+
+def outcome(result) -> dict:
+    """Site index -> True where the doubler took a pair, else the reason it left the cut single."""
+    doubled = result.doubled
+    reasons = {m.site: m.reason for m in doubled.misses}
+    out = {}
+    for site in doubled.sites:
+        key = (site.layer, site.indices[0])
+        out[key] = True if key in doubled.pairs else reasons[site]
+        print(f"  {site.kind} {key} at ({site.cut.x0},{site.cut.y0}): {out[key]}")
+    return out
+
+
+def nfet_cuts(result, wn: int) -> tuple:
+    """The target cell's nfet diff, the one diff of height `wn`, and the licon1 cuts on it."""
+    diff, = [d for d in result.cell.on("diff") if d.height == wn]
+    return diff, sorted(c for c in result.cell.on("licon1") if c.overlaps(diff))
+
+
+def test_strip_end_pairs_at_630_and_not_at_625(tmp_path):
+    # Draw W 630 nm, then 625: an end column's cut has 40 nm of diff along x and more along W, so the
+    # graph gives licon.5c (60) to W: 60 + 170 + 170 + 170 + 60 = 630 nm.
+    fit = retargeted(tmp_path, 630)
+    fit_outcome = outcome(fit)
+    short = retargeted(tmp_path, 625)
+    short_outcome = outcome(short)
+
+    # check the two end columns of the nfet strip
+    ends = [nfet_sites(fit)[0], nfet_sites(fit)[-1]]
+    for site in ends:
+        key = (site.layer, site.indices[0])
+        print(f"end column {key}: W 630 -> {fit_outcome[key]}; W 625 -> {short_outcome[key]}")
+        assert fit.doubled.pairs[key] == "y"
+        assert key not in short.doubled.pairs
+        assert "licon.5c" in short_outcome[key] and "+5 nm" in short_outcome[key]
+    assert {m.site.indices[0] for m in short.doubled.misses} == {s.indices[0] for s in ends}
+
+    # check the written pairs: kit spacing, licon.5c at both ends of W
+    diff, cuts = nfet_cuts(fit, 630)
+    for x0 in (min(c.x0 for c in cuts), max(c.x0 for c in cuts)):
+        low, high = [c for c in cuts if c.x0 == x0]
+        print(f"pair at x {x0}: enclosures {low.y0 - diff.y0} and {diff.y1 - high.y1} nm, gap {high.y0 - low.y1} nm")
+        assert (low.y0 - diff.y0, high.y0 - low.y1, diff.y1 - high.y1) == (60, 170, 60)
+    print(f"nfet cuts: {len(cuts)} at W 630, {len(nfet_cuts(short, 625)[1])} at W 625")
+    assert len(cuts) == 6 and len(nfet_cuts(short, 625)[1]) == 4
+
+    # check every other site keeps its outcome
+    others = set(fit_outcome) - {(s.layer, s.indices[0]) for s in ends}
+    assert all(fit_outcome[key] is True and short_outcome[key] is True for key in others)
+
+
+def test_middle_column_pairs_at_590_and_not_at_585(tmp_path):
+    # Draw W 590 nm, then 585: the middle column's cut has more diff along x than along W, so W takes
+    # licon.5a (40) at both ends: 40 + 170 + 170 + 170 + 40 = 590 nm. The end columns need 630 nm and
+    # stay single at both widths.
+    fit = retargeted(tmp_path, 590)
+    fit_outcome = outcome(fit)
+    short = retargeted(tmp_path, 585)
+    short_outcome = outcome(short)
+
+    # check the middle column
+    middle = nfet_sites(fit)[1]
+    key = (middle.layer, middle.indices[0])
+    print(f"middle column {key}: W 590 -> {fit_outcome[key]}; W 585 -> {short_outcome[key]}")
+    assert fit.doubled.pairs[key] == "y"
+    assert key not in short.doubled.pairs
+    assert "licon.5a" in short_outcome[key] and "+5 nm" in short_outcome[key]
+
+    # check every other site keeps its outcome
+    for other in set(fit_outcome) - {key}:
+        assert (fit_outcome[other] is True) == (short_outcome[other] is True), other
+
+
+def test_split_puts_cuts_at_both_ends_on_both_axes():
+    for layer, space in (("licon1", 170), ("mcon", 190)):
+        length = pair_length(RULES, layer)
+        print(f"{layer}: pair length {length} nm")
+        assert length == 2 * CUT + space
+
+        # split a pair along y, then along x
+        low, high = split(Rect(layer, 100, 200, 100 + CUT, 200 + length), "y", RULES)
+        print(f"  along y: {low} {high}")
+        assert low == Rect(layer, 100, 200, 100 + CUT, 200 + CUT)
+        assert high == Rect(layer, 100, 200 + length - CUT, 100 + CUT, 200 + length)
+        assert high.y0 - low.y1 == space
+        left, right = split(Rect(layer, 100, 200, 100 + length, 200 + CUT), "x", RULES)
+        print(f"  along x: {left} {right}")
+        assert left == Rect(layer, 100, 200, 100 + CUT, 200 + CUT)
+        assert right == Rect(layer, 100 + length - CUT, 200, 100 + length, 200 + CUT)
+        assert right.x0 - left.x1 == space
+
+
+def probe(tmp_path, *shapes):
+    """A 3-site cell of the dense template holding `shapes`, written to GDS and extracted."""
+    cell = new_cell("mt_dense__probe", 3, DENSE, RULES)
+    cell.add(*shapes)
+    path = tmp_path / "mt_dense__probe.gds"
+    write_gds(str(path), cell, libname=SOURCE)
+    return extract(path)
+
+
+def test_sites_split_at_a_gate(tmp_path):
+    # put two cuts on one diff piece and one li1 (one site) and a third beyond a gate (a second site)
+    extracted = probe(tmp_path, Rect("diff", 100, 300, 1200, 800), Rect("poly", 800, 200, 950, 900),
+                      Rect("licon1", 200, 400, 370, 570), Rect("licon1", 540, 400, 710, 570),
+                      Rect("licon1", 1000, 400, 1170, 570), Rect("li1", 200, 320, 1170, 650))
+    sites = [s for s in find_sites(extracted) if s.kind == "diff licon"]
+    print("diff licon sites:", [(s.indices, s.cut.x0) for s in sites])
+    assert sorted(len(s.indices) for s in sites) == [1, 2]
+
+
+@pytest.mark.parametrize("shapes, message", [
+    ((Rect("licon1", 300, 400, 470, 570), Rect("li1", 300, 320, 470, 650)), "joins no diff/tap/poly"),
+    ((Rect("diff", 200, 300, 600, 800), Rect("licon1", 300, 400, 470, 570)), "joins no li1"),
+    ((Rect("li1", 300, 1000, 470, 1400), Rect("mcon", 300, 1100, 470, 1270)), "joins no met1"),
+])
+def test_cut_on_no_conductor_fails(tmp_path, shapes, message):
+    extracted = probe(tmp_path, *shapes)
+    with pytest.raises(ContactError, match=message) as caught:
+        find_sites(extracted)
+    print(f"raised: {caught.value}")
