@@ -71,7 +71,7 @@ MACRO mt_12t__clkbuf_8
       RECT 1.295 0.000 1.495 1.450 ;
       RECT 1.295 2.550 1.495 4.080 ;
       RECT 1.715 0.790 1.915 2.860 ;
-      RECT 2.115 1.630 2.315 1.830 ;
+      RECT 2.115 1.650 2.315 1.850 ;
       RECT 2.145 0.000 2.345 1.450 ;
       RECT 2.145 2.550 2.345 4.080 ;
       RECT 3.125 0.790 3.325 2.860 ;

@@ -15,7 +15,7 @@ MACRO mt_12t__fa_gdi_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.545 1.210 0.745 2.020 ;
+        RECT 0.555 1.210 0.755 2.020 ;
     END
   END A
   PIN B
@@ -23,7 +23,7 @@ MACRO mt_12t__fa_gdi_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.995 1.660 1.195 2.475 ;
+        RECT 1.005 1.660 1.205 2.480 ;
     END
   END B
   PIN CIN
@@ -31,7 +31,7 @@ MACRO mt_12t__fa_gdi_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 6.885 1.660 7.085 2.490 ;
+        RECT 7.065 1.660 7.265 2.490 ;
     END
   END CIN
   PIN COUT
@@ -39,7 +39,7 @@ MACRO mt_12t__fa_gdi_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.555 0.790 4.725 3.430 ;
+        RECT 4.725 0.790 4.895 3.430 ;
     END
   END COUT
   PIN SUM
@@ -88,47 +88,55 @@ MACRO mt_12t__fa_gdi_1
     LAYER li1 ;
       RECT 0.000 -0.085 9.660 0.085 ;
       RECT 0.000 3.995 9.660 4.165 ;
-      RECT 0.145 0.325 0.345 3.640 ;
-      RECT 0.665 0.000 0.865 1.010 ;
-      RECT 0.665 2.675 0.865 4.080 ;
-      RECT 1.365 0.325 1.895 3.010 ;
-      RECT 2.085 0.315 2.255 2.475 ;
-      RECT 2.085 2.675 2.255 3.375 ;
-      RECT 2.425 1.660 2.595 3.640 ;
-      RECT 2.765 0.340 2.935 3.010 ;
-      RECT 3.105 1.210 3.275 3.635 ;
-      RECT 3.135 0.310 3.375 1.010 ;
-      RECT 3.445 1.945 3.645 3.035 ;
-      RECT 3.845 3.095 4.215 3.795 ;
-      RECT 3.875 0.765 4.045 2.490 ;
-      RECT 4.215 1.660 4.385 2.895 ;
-      RECT 4.895 1.660 5.065 3.635 ;
-      RECT 4.925 0.760 5.455 1.460 ;
-      RECT 5.235 1.960 5.435 3.455 ;
-      RECT 5.725 0.315 5.925 3.635 ;
-      RECT 6.095 1.200 6.625 2.895 ;
-      RECT 6.215 0.000 6.415 1.000 ;
-      RECT 6.215 3.095 6.415 4.080 ;
-      RECT 7.255 0.315 7.785 3.430 ;
-      RECT 7.955 1.960 8.125 3.050 ;
-      RECT 8.010 0.300 8.210 1.000 ;
+      RECT 0.155 0.325 0.355 3.665 ;
+      RECT 0.675 0.000 0.875 1.010 ;
+      RECT 0.675 3.100 0.875 4.080 ;
+      RECT 1.020 2.700 1.575 2.900 ;
+      RECT 1.405 0.325 1.575 3.435 ;
+      RECT 1.775 2.680 2.305 3.380 ;
+      RECT 2.105 0.310 2.305 2.480 ;
+      RECT 2.505 1.660 2.675 3.665 ;
+      RECT 2.875 0.335 3.045 3.015 ;
+      RECT 3.245 0.305 3.485 1.005 ;
+      RECT 3.245 1.205 3.415 3.665 ;
+      RECT 3.615 1.960 3.815 3.040 ;
+      RECT 4.015 0.765 4.215 2.490 ;
+      RECT 4.015 3.095 4.385 3.795 ;
+      RECT 4.025 2.690 4.555 2.895 ;
+      RECT 4.385 1.660 4.555 2.860 ;
+      RECT 5.065 1.660 5.235 3.640 ;
+      RECT 5.095 0.760 5.625 1.460 ;
+      RECT 5.405 1.960 5.605 3.455 ;
+      RECT 5.905 0.315 6.105 3.640 ;
+      RECT 6.275 1.200 6.785 2.020 ;
+      RECT 6.305 1.850 6.835 2.870 ;
+      RECT 6.395 0.000 6.595 1.000 ;
+      RECT 6.395 3.070 6.595 4.080 ;
+      RECT 7.195 2.690 7.725 2.890 ;
+      RECT 7.435 0.315 7.635 3.405 ;
+      RECT 7.860 0.300 8.205 1.000 ;
+      RECT 7.925 1.960 8.125 3.050 ;
       RECT 8.295 1.200 8.465 2.020 ;
       RECT 8.975 1.660 9.145 3.635 ;
       RECT 9.315 0.305 9.515 2.490 ;
       RECT 9.315 2.690 9.515 3.390 ;
     LAYER met1 ;
-      RECT 0.100 3.080 2.670 3.670 ;
-      RECT 0.500 1.180 5.530 1.770 ;
-      RECT 0.950 1.910 3.675 2.510 ;
-      RECT 1.290 2.680 2.330 2.910 ;
-      RECT 1.650 0.410 3.380 1.010 ;
-      RECT 2.690 2.695 6.700 2.935 ;
-      RECT 3.030 3.075 4.090 3.665 ;
-      RECT 3.815 1.930 9.560 2.525 ;
-      RECT 4.820 3.075 9.220 3.665 ;
-      RECT 6.380 1.170 8.540 1.760 ;
-      RECT 7.180 2.665 9.560 2.905 ;
-      RECT 7.540 0.410 8.255 1.000 ;
+      RECT 0.110 3.100 2.750 3.700 ;
+      RECT 0.510 1.175 5.700 1.775 ;
+      RECT 0.945 2.695 1.625 2.930 ;
+      RECT 0.960 1.915 3.845 2.525 ;
+      RECT 1.330 0.410 3.490 1.005 ;
+      RECT 1.485 2.695 2.380 2.930 ;
+      RECT 2.800 2.695 4.940 2.930 ;
+      RECT 3.170 3.100 4.260 3.700 ;
+      RECT 3.950 2.695 4.630 2.930 ;
+      RECT 3.985 1.930 9.560 2.525 ;
+      RECT 4.800 2.665 6.910 2.905 ;
+      RECT 4.990 3.075 9.220 3.670 ;
+      RECT 6.540 1.170 8.540 1.760 ;
+      RECT 7.120 2.665 7.800 2.905 ;
+      RECT 7.390 0.410 8.105 1.000 ;
+      RECT 7.660 2.665 9.560 2.905 ;
   END
 END mt_12t__fa_gdi_1
 

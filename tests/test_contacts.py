@@ -67,7 +67,7 @@ def test_strip_end_pairs_at_630_and_not_at_625(tmp_path):
     for site in ends:
         key = (site.layer, site.indices[0])
         print(f"end column {key}: W 630 -> {fit_outcome[key]}; W 625 -> {short_outcome[key]}")
-        assert fit.doubled.pairs[key] == "y"
+        assert fit.doubled.pairs[key].axis == "y"
         assert key not in short.doubled.pairs
         assert "licon.5c" in short_outcome[key] and "+5 nm" in short_outcome[key]
     assert {m.site.indices[0] for m in short.doubled.misses} == {s.indices[0] for s in ends}
@@ -99,7 +99,7 @@ def test_middle_column_pairs_at_590_and_not_at_585(tmp_path):
     middle = nfet_sites(fit)[1]
     key = (middle.layer, middle.indices[0])
     print(f"middle column {key}: W 590 -> {fit_outcome[key]}; W 585 -> {short_outcome[key]}")
-    assert fit.doubled.pairs[key] == "y"
+    assert fit.doubled.pairs[key].axis == "y"
     assert key not in short.doubled.pairs
     assert "licon.5a" in short_outcome[key] and "+5 nm" in short_outcome[key]
 

@@ -71,6 +71,8 @@ class Compaction:
     relaxed_count: int
     free_count: int
     fixed_count: int
+    backoffs: int = 0     # solves after a push that left an arc to back off
+    retries: int = 0      # solves of the last pass, one per arc then under relaxed
 
     @property
     def share(self) -> float:
@@ -298,6 +300,7 @@ def compact(nodes, arcs, anchor, right, pitch: int, order, most_sites: int | Non
 
     # push rule by rule
     reasons: dict[int, str] = {}
+    backoffs = retries = 0
     for rule in dict.fromkeys(order):
         indices = by_rule.get(rule)
         if not indices:
@@ -329,6 +332,7 @@ def compact(nodes, arcs, anchor, right, pitch: int, order, most_sites: int | Non
             # back off one arc
             axis.set(index, arcs[index].kit)
             raised.discard(index)
+            backoffs += 1
 
     # retry each arc left under relaxed alone, in rule order: later back-offs may have freed room
     for rule in dict.fromkeys(order):
@@ -337,6 +341,7 @@ def compact(nodes, arcs, anchor, right, pitch: int, order, most_sites: int | Non
                 continue
             axis.set(index, arcs[index].relaxed)
             solves += 1
+            retries += 1
             try:
                 trial = axis.solve(anchor)
             except CompactError:
@@ -380,4 +385,6 @@ def compact(nodes, arcs, anchor, right, pitch: int, order, most_sites: int | Non
         relaxed_count=relaxed_count,
         free_count=free_count,
         fixed_count=fixed_count,
+        backoffs=backoffs,
+        retries=retries,
     )

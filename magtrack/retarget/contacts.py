@@ -1,6 +1,7 @@
 """Contact pairs."""
 from __future__ import annotations
 
+import dataclasses
 from dataclasses import dataclass, field
 
 from magtrack.geometry import Rect
@@ -13,6 +14,10 @@ SPACE_RULE = {"licon1": "licon.2", "mcon": "mcon.2"}
 
 # kinds in the order the doubler tries them: small pads first, poly contacts last, as they need the most room
 KINDS = ("tap licon", "diff licon", "mcon", "poly licon")
+
+# layers a pair may grow a patch on, and each one's enclosure of a cut: (all sides, one direction)
+PATCHED = {"licon1": ("li1",), "mcon": ("li1", "met1")}
+PATCH_ENCLOSURE = {("licon1", "li1"): (None, "li.5"), ("mcon", "li1"): (None, None), ("mcon", "met1"): ("met1.4", "met1.5")}
 
 
 class ContactError(ValueError):
@@ -30,6 +35,21 @@ class Site:
 
 
 @dataclass(frozen=True)
+class Choice:
+    """How a cut is paired: the pair's axis, and whether li1 and met1 grow a patch around it.
+
+    Without a patch the shapes that hold the cut grow whole; a patch is a new shape of the same
+    net, held on them, that encloses the pair alone.
+    """
+
+    axis: str
+    patched: bool = False
+
+    def __str__(self) -> str:
+        return f"along {self.axis}{' with a patch' if self.patched else ''}"
+
+
+@dataclass(frozen=True)
 class Miss:
     """A single cut that stays single, with the reason of each axis tried."""
 
@@ -39,7 +59,7 @@ class Miss:
 
 @dataclass
 class Doubled:
-    """The doubler's result: (layer, index) -> pair axis, the misses, every site and the trials run."""
+    """The doubler's result: (layer, index) -> Choice, the misses, every site and the trials run."""
 
     pairs: dict = field(default_factory=dict)
     misses: list = field(default_factory=list)
@@ -50,6 +70,10 @@ class Doubled:
     def doubled(self) -> int:
         return sum(1 for s in self.sites if len(s.indices) > 1 or (s.layer, s.indices[0]) in self.pairs)
 
+    @property
+    def patched(self) -> int:
+        return sum(1 for choice in self.pairs.values() if choice.patched)
+
 
 def pair_length(rules, layer: str) -> int:
     """Length of two cuts at the kit's cut spacing: 170 + 170 + 170 nm for licon1, 170 + 190 + 170 for mcon."""
@@ -58,7 +82,41 @@ def pair_length(rules, layer: str) -> int:
 
 def sizes(pairs: dict, rules) -> dict:
     """The graph's cut sizes: (layer, index, axis) -> length of the pair along its axis."""
-    return {(layer, index, axis): pair_length(rules, layer) for (layer, index), axis in pairs.items()}
+    return {(layer, index, choice.axis): pair_length(rules, layer) for (layer, index), choice in pairs.items()}
+
+
+def patched(extracted, pairs: dict, rules) -> tuple:
+    """The extraction with a patch for each patched pair, and the graph's holders for those cuts.
+
+    A patch starts as the cut grown by its enclosures, the one-direction rule along the pair's
+    axis, and joins the net of the shape it lies on; patches follow the layer's other shapes, so
+    no index moves. Returns (extraction, {(cut layer, index, layer): patch}, set of patches).
+    """
+    layers = {key: list(shapes) for key, shapes in extracted.layers.items()}
+    net_of = dict(extracted.net_of)
+    holders, patches = {}, set()
+    for (layer, index), choice in sorted(pairs.items()):
+        if not choice.patched:
+            continue
+        cut = extracted.layers[layer][index]
+        for grown in PATCHED[layer]:
+            all_sides, one_way = PATCH_ENCLOSURE[(layer, grown)]
+            across = rules.kit(all_sides) if all_sides else 0
+            along = rules.kit(one_way) if one_way else 0
+            dx, dy = (along, across) if choice.axis == "x" else (across, along)
+            patch = Rect(grown, cut.x0 - dx, cut.y0 - dy, cut.x1 + dx, cut.y1 + dy)
+
+            # join the net of the shape under the cut
+            on = [r for r in layers.get(grown, ()) if r not in patches and r.x0 <= cut.x0 and r.y0 <= cut.y0
+                  and cut.x1 <= r.x1 and cut.y1 <= r.y1]
+            if not on or patch in layers[grown]:
+                raise ContactError(f"{extracted.name}: {layer} {_where(cut)} has no {grown} shape to patch")
+            net_of[patch] = net_of.get(on[0])
+            layers[grown].append(patch)
+            holders[(layer, index, grown)] = patch
+            patches.add(patch)
+    out = dataclasses.replace(extracted, layers={key: tuple(v) for key, v in layers.items()}, net_of=net_of)
+    return out, holders, patches
 
 
 def split(box: Rect, axis: str, rules) -> list[Rect]:
@@ -122,31 +180,36 @@ def axes(extracted, site: Site) -> tuple:
     return ("y", "x")
 
 
+def choices(extracted, site: Site) -> tuple:
+    """Each axis with the holding shapes grown whole, then with a patch."""
+    return tuple(Choice(axis, patch) for axis in axes(extracted, site) for patch in (False, True))
+
+
 def double(extracted, fits) -> Doubled:
     """Pair single cuts where `fits` finds room, cheapest first.
 
-    `fits(pairs)` takes (layer, index) -> axis for every pair so far plus the one tried and
+    `fits(pairs)` takes (layer, index) -> Choice for every pair so far plus the one tried and
     returns (reason, width): reason "" and the cell's least width in nm when the cell still
     compacts with all of them, else the reason it does not. First each site in order takes the
-    first axis that leaves the least width as it is; then, while any pair still fits, the one
+    first choice (see `choices`) that leaves the least width as it is; then, while any pair still fits, the one
     that widens the cell least is taken (ties by site order). A pair once taken stays; a site it
     blocks stays single with its reason.
     """
     result = Doubled(sites=find_sites(extracted))
     singles = [s for s in result.sites if len(s.indices) == 1]
 
-    def trial(site, axis):
+    def trial(site, choice):
         result.trials += 1
-        return fits({**result.pairs, (site.layer, site.indices[0]): axis})
+        return fits({**result.pairs, (site.layer, site.indices[0]): choice})
 
     # take pairs that cost no width
     _, width = fits(dict(result.pairs))
     waiting = []
     for site in singles:
-        for axis in axes(extracted, site):
-            reason, new = trial(site, axis)
+        for choice in choices(extracted, site):
+            reason, new = trial(site, choice)
             if not reason and new <= width:
-                result.pairs[(site.layer, site.indices[0])] = axis
+                result.pairs[(site.layer, site.indices[0])] = choice
                 break
         else:
             waiting.append(site)
@@ -156,20 +219,20 @@ def double(extracted, fits) -> Doubled:
     while waiting:
         best = None
         for rank, site in enumerate(waiting):
-            for axis in axes(extracted, site):
-                reason, new = trial(site, axis)
+            for choice in choices(extracted, site):
+                reason, new = trial(site, choice)
                 if reason:
-                    reasons[(site, axis)] = reason
+                    reasons[(site, choice)] = reason
                 elif best is None or new < best[0]:
-                    best = (new, rank, site, axis)
+                    best = (new, rank, site, choice)
         if best is None:
             break
-        _, _, site, axis = best
-        result.pairs[(site.layer, site.indices[0])] = axis
+        _, _, site, choice = best
+        result.pairs[(site.layer, site.indices[0])] = choice
         waiting.remove(site)
 
     # list the sites left single
     for site in waiting:
-        text = "; ".join(f"along {axis}: {reasons[(site, axis)]}" for axis in axes(extracted, site))
+        text = "; ".join(f"{choice}: {reasons[(site, choice)]}" for choice in choices(extracted, site))
         result.misses.append(Miss(site, text))
     return result

@@ -55,9 +55,10 @@ def _where(r) -> str:
 
 
 class _Builder:
-    def __init__(self, extracted, rules, axis: str, sizes=None):
+    def __init__(self, extracted, rules, axis: str, sizes=None, holders=None):
         self.ex = extracted
         self.sizes = sizes or {}
+        self.holders = holders or {}
         self.rules = rules
         self.axis = axis
         self.low_anchor, self.high_anchor = ANCHORS[axis]
@@ -276,8 +277,10 @@ class _Builder:
                 if not holders:
                     continue
 
-                # take the holder with the widest source enclosure
-                holder = max(holders, key=lambda r: min(_enclosure(r, c, "x"), _enclosure(r, c, "y")))
+                # take the cut's own patch, else the holder with the widest source enclosure
+                holder = self.holders.get((cut, self.where[(cut, c)], layer))
+                if holder is None:
+                    holder = max(holders, key=lambda r: min(_enclosure(r, c, "x"), _enclosure(r, c, "y")))
 
                 # give the one-direction rule to the axis of the larger source enclosure, y on a tie
                 wide = "x" if _enclosure(holder, c, "x") > _enclosure(holder, c, "y") else "y"
@@ -361,7 +364,7 @@ def gate_edges(extracted, device, axis: str) -> tuple:
     return node(layer, low[0], axis, 0), node(layer, high[0], axis, 1)
 
 
-def build(extracted, rules, axis: str, sizes=None) -> tuple:
+def build(extracted, rules, axis: str, sizes=None, holders=None) -> tuple:
     """The constraint graph of one axis: (nodes, arcs, anchors).
 
     Nodes are the anchors and two edges of each shape on a moved layer (see `node`). Arcs are
@@ -370,11 +373,12 @@ def build(extracted, rules, axis: str, sizes=None) -> tuple:
     relaxed weights. Anchors are the cell edges (left, right or bottom, top) and then the rail
     edges fixed to them. The high cell edge is free: the caller fixes it where the template does.
     `sizes` maps (cut layer, index, axis) to a cut's length along that axis where it stands for a
-    pair (magtrack.retarget.contacts); other cuts keep their source size.
+    pair (magtrack.retarget.contacts); other cuts keep their source size. `holders` maps (cut layer,
+    index, enclosing layer) to the shape that must enclose that cut, a pair's own patch.
     """
     if axis not in ANCHORS:
         raise GraphError(f"axis {axis!r}: the graph is built along 'x' or 'y'")
-    builder = _Builder(extracted, rules, axis, sizes)
+    builder = _Builder(extracted, rules, axis, sizes, holders)
     builder.check_layers()
 
     # add arcs, fixed sizes first

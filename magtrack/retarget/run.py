@@ -197,7 +197,7 @@ def _nearest(value: int, references) -> int:
     return target + value - source
 
 
-def _rebuild(extracted, trimmed, target, rules, y, x, sites: int, pairs=None) -> Cell:
+def _rebuild(extracted, trimmed, target, rules, y, x, sites: int, pairs=None, patches=frozenset()) -> Cell:
     """The target cell: template layers, moved shapes, pins and labels; each pair's box drawn as two cuts."""
     width = sites * target.site_width
     name = full_name(TARGET, extracted.name.split("__", 1)[-1])
@@ -216,7 +216,7 @@ def _rebuild(extracted, trimmed, target, rules, y, x, sites: int, pairs=None) ->
                        x.positions[node(layer, index, "x", 1)], y.positions[node(layer, index, "y", 1)])
             moved[(layer, r)] = new
             if pairs and (layer, index) in pairs:
-                for cut in contacts.split(new, pairs[(layer, index)], rules):
+                for cut in contacts.split(new, pairs[(layer, index)].axis, rules):
                     cell.add(cut)
             else:
                 cell.add(new)
@@ -234,8 +234,8 @@ def _rebuild(extracted, trimmed, target, rules, y, x, sites: int, pairs=None) ->
     # move pin shapes with their drawing shapes
     pins = {}
     for r in trimmed.layers.get("li1.pin", ()) + trimmed.layers.get("met1.pin", ()):
-        holders = [d for (layer, d) in moved if layer == r.layer and d.x0 <= r.x0 and d.y0 <= r.y0
-                   and r.x1 <= d.x1 and r.y1 <= d.y1]
+        holders = [d for (layer, d) in moved if layer == r.layer and d not in patches and d.x0 <= r.x0
+                   and d.y0 <= r.y0 and r.x1 <= d.x1 and r.y1 <= d.y1]
         if not holders:
             raise RetargetError(f"{extracted.name}: {r.layer} pin ({r.x0},{r.y0})-({r.x1},{r.y1}) lies on no "
                                 f"{r.layer} shape")
@@ -284,14 +284,16 @@ def _ports(circuit, spec) -> list:
     return ports
 
 
-def _solve(extracted, trimmed, target, rules, extra: dict, sizes=None, order=ORDER, most_sites=None) -> tuple:
+def _solve(extracted, trimmed, target, rules, extra: dict, sizes=None, order=ORDER, most_sites=None,
+           holders=None) -> tuple:
     """Compact y with the 12-track template held, then x within one site of the least width.
 
-    `sizes` holds the pairs' cut sizes, `order` the rules to push (none for a trial at kit), and
-    `most_sites` the width limit in sites (one more than the unpaired cell's least width).
+    `sizes` holds the pairs' cut sizes and `holders` their patches, `order` the rules to push (none
+    for a trial at kit), and `most_sites` the width limit in sites (one more than the unpaired
+    cell's least width).
     """
     # solve y
-    nodes, arcs, _ = build(trimmed, rules, "y", sizes)
+    nodes, arcs, _ = build(trimmed, rules, "y", sizes, holders)
     arcs += extra["y"]
     _hold_template(extracted, trimmed, target, nodes, arcs, rules)
     y = compact(nodes, arcs, "bottom", "top", target.height, order)
@@ -300,7 +302,7 @@ def _solve(extracted, trimmed, target, rules, extra: dict, sizes=None, order=ORD
     y.ends = {(arc.u, arc.v) for arc in arcs}
 
     # solve x
-    nodes, arcs, _ = build(trimmed, rules, "x", sizes)
+    nodes, arcs, _ = build(trimmed, rules, "x", sizes, holders)
     arcs += extra["x"]
     x = compact(nodes, arcs, "left", "right", target.site_width, order, most_sites)
     x.arcs = list(arcs)
@@ -407,7 +409,7 @@ def _too_close(trimmed, rules, y, x, watched=None) -> list:
 
 
 def _rounds(extracted, trimmed, target, rules, extra: dict, watched, sizes=None, order=ORDER,
-            most_sites=None) -> tuple:
+            most_sites=None, holders=None) -> tuple:
     """Solve both axes, adding an arc for each watched pair that met, until none meets.
 
     Returns y, x, rounds and the solves and seconds of the rounds before the last; `extra` keeps
@@ -415,7 +417,7 @@ def _rounds(extracted, trimmed, target, rules, extra: dict, watched, sizes=None,
     """
     solves, seconds = 0, 0.0
     for rounds in range(1, REPAIRS + 1):
-        y, x = _solve(extracted, trimmed, target, rules, extra, sizes, order, most_sites)
+        y, x = _solve(extracted, trimmed, target, rules, extra, sizes, order, most_sites, holders)
         close = _too_close(trimmed, rules, y, x, watched)
         if not close:
             return y, x, rounds, solves, seconds
@@ -456,9 +458,11 @@ def retarget(cell: str, rules, source_dir: str = "build/gds") -> Result:
     def fits(pairs: dict) -> tuple:
         nonlocal solves
         trial = {axis: list(arcs) for axis, arcs in extra.items()}
+        grown, holders, patches = contacts.patched(trimmed, pairs, rules)
         try:
-            y, x, _, earlier, _ = _rounds(extracted, trimmed, target, rules, trial, watched,
-                                          contacts.sizes(pairs, rules), (), most)
+            y, x, _, earlier, _ = _rounds(extracted, grown, target, rules, trial,
+                                          _watched(grown) if patches else watched,
+                                          contacts.sizes(pairs, rules), (), most, holders)
         except CompactError as exc:
             return _short(exc), None
         except RetargetError:
@@ -468,17 +472,19 @@ def retarget(cell: str, rules, source_dir: str = "build/gds") -> Result:
 
     doubled = contacts.double(trimmed, fits)
     sizes = contacts.sizes(doubled.pairs, rules)
+    grown, holders, patches = contacts.patched(trimmed, doubled.pairs, rules)
 
     # Solve with the pairs and push relaxed rules, with no arcs added for the unpaired cell: those
     # held pairs that met where the cell stood then, and would keep edges under relaxed for nothing.
     final = {"y": [], "x": []}
-    y, x, rounds, earlier, _ = _rounds(extracted, trimmed, target, rules, final, watched, sizes, ORDER, most)
+    y, x, rounds, earlier, _ = _rounds(extracted, grown, target, rules, final, _watched(grown), sizes, ORDER,
+                                       most, holders)
     solves += earlier
     seconds = time.perf_counter() - start - y.seconds - x.seconds
 
     spec = CELLS[cell]
     circuit = circuits.load(cell)
-    layout = _rebuild(extracted, trimmed, target, rules, y, x, x.sites, doubled.pairs)
+    layout = _rebuild(extracted, grown, target, rules, y, x, x.sites, doubled.pairs, patches)
     layout.ports = _ports(circuit, spec)
     return Result(layout.name, layout, spec, circuit, y, x, rounds, solves, seconds, least, doubled)
 
@@ -502,7 +508,7 @@ def report(result: Result) -> str:
     return (f"{result.name}: {result.solves} solves in {result.seconds:.3f} s ({result.rounds} round(s), "
             f"last y {result.y.solves}, x {result.x.solves}, {doubled.trials} pair trials); {result.x.sites} sites "
             f"(least {result.least_sites} unpaired, +{result.x.sites - result.least_sites}); "
-            f"contact sites doubled {doubled.doubled} of {len(doubled.sites)}; "
+            f"contact sites doubled {doubled.doubled} of {len(doubled.sites)} ({doubled.patched} with a patch); "
             f"{result.share:.1%} of constrained edges at relaxed; misses: {misses}")
 
 
