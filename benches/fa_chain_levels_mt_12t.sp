@@ -14,8 +14,8 @@
 * and the highest VIH count. A margin is VIL less a 0, or a 1 less VIH.
 * Prints, as name = number: each stage's highest 0 and lowest 1 of CIN, SUM and COUT (V);
 * margin_low_mv, margin_high_mv, margin_mv; cin_lowest_v, the lowest 1 on CIN of stage 6;
-* cin_drive_margin_mv, that less CIN's stated drive 2.527 * vdd - 2.894 (reports/fa_topology.md,
-* section "For the datasheet and signoff").
+* cin_drive_margin_mv, that less CIN's stated drive 2.545 * vdd - 2.965, the 1 of CIN's levels in
+* signoff/mt_12t.toml.
 
 * inv_1 is not drawn yet, so its schematic (circuits/inv_1.cdl) stands here; signoff keeps it, being
 * no library cell. Once mt_12t__inv_1 is drawn, name that cell here and drop this copy.
@@ -1171,7 +1171,7 @@ end
 
 * CIN of stage 6 against its stated drive
 let cin_lowest_v = cin6_low1_v
-let cin_drive_v = 2.527 * vdd_v - 2.894
+let cin_drive_v = 2.545 * vdd_v - 2.965
 let cin_drive_margin_mv = 1000 * (cin_lowest_v - cin_drive_v)
 
 print vdd_v vil_v vih_v

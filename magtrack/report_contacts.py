@@ -405,9 +405,10 @@ def report(lib: str, counted: dict, rules) -> str:
         f"The {lib} cells draw one licon1 on each source/drain region, tap and gate contact, one mcon at each "
         "li1-to-met1 joint and one mcon per track on each rail. The retargeter to the 12-track template "
         f"([template.{target.name}] in rules/sky130.toml) is to double contacts wherever the rules allow, on at "
-        f"least {TARGET_SHARE * 100:.0f} % of the sites. Use this report to check that target before the "
-        "retargeter exists: it counts, on the drawn source cells and not on retargeted cells, the sites that can "
-        "hold a pair.",
+        f"least {TARGET_SHARE * 100:.0f} % of the sites. This report counts, on the drawn source cells with "
+        "their width kept and nothing compacted, the sites that can hold a pair; the retargeter compacts and may "
+        "add a site, so its share is the one in the report \"Yield of mt_12t\", which counts the retargeted "
+        "cells.",
         "",
         "## What the count assumes",
         "",

@@ -482,12 +482,7 @@ def edge_check(layout: Layout, rules, pair_cuts: dict) -> tuple:
             free.append((index, value))
 
         # solve longest paths back from each arc's head
-        graph = nx.DiGraph()
-        graph.add_nodes_from(positions)
-        for arc, weight in zip(arcs, weights):
-            if graph.has_edge(arc.u, arc.v) and graph[arc.u][arc.v]["weight"] <= -weight:
-                continue
-            graph.add_edge(arc.u, arc.v, weight=-weight)
+        graph = negated(positions, arcs, weights)
         back = {}
         for index, value in free:
             arc = arcs[index]
@@ -504,6 +499,17 @@ def edge_check(layout: Layout, rules, pair_cuts: dict) -> tuple:
             where = f"{_name(shapes, arc.u, o)} to {_name(shapes, arc.v, o)}"
             misses.append(EdgeMiss(axis, arc.rule, where, value, arc.relaxed, most, slack))
     return total, relaxed_count, misses
+
+
+def negated(nodes, arcs, weights) -> nx.DiGraph:
+    """The graph on negated weights; of parallel arcs the heaviest binds."""
+    graph = nx.DiGraph()
+    graph.add_nodes_from(nodes)
+    for arc, weight in zip(arcs, weights):
+        if graph.has_edge(arc.u, arc.v) and graph[arc.u][arc.v]["weight"] <= -weight:
+            continue
+        graph.add_edge(arc.u, arc.v, weight=-weight)
+    return graph
 
 
 def _same_site(a, b, pair_cuts: dict) -> bool:
@@ -609,6 +615,44 @@ def report(results: list, library: str = LIBRARY) -> str:
     return "\n".join(lines) + "\n"
 
 
+def netlist_devices(path: str, cell: str) -> list:
+    """Sorted (model, W nm, L nm) of the transistors of `cell` in a SPICE netlist; GateError if it has none."""
+    if not path or not os.path.isfile(path):
+        raise GateError(f"{path or 'no netlist given'}: the yield bench needs signoff's netlist ($SIGNOFF_NETLIST)")
+    with open(path) as fh:
+        lines = fh.read().splitlines()
+    inside, devices = False, []
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "XxMm":
+            model = next((w for w in words if w.startswith("sky130_fd_pr__")), None)
+            sizes = dict(w.split("=", 1) for w in words if "=" in w)
+            if model and "w" in sizes and "l" in sizes:
+                devices.append((model, round(float(sizes["w"]) * 1000), round(float(sizes["l"]) * 1000)))
+    if not devices:
+        raise GateError(f"{path}: no transistor of {cell}")
+    return sorted(devices)
+
+
+def same_cell(path: str, gds_dir: str, cell: str) -> str:
+    """"" when the netlist's transistors of `cell` are those the gate reads from its GDS, else what differs."""
+    path_gds = os.path.join(gds_dir, f"{cell}.gds")
+    if not os.path.isfile(path_gds):
+        raise GateError(f"{path_gds}: no such GDS; build the mt_12t cells first (make 12t-cells)")
+    layout = Layout(path_gds)
+    drawn = sorted((d.model, d.w, d.l) for d in layout.extracted.devices)
+    listed = netlist_devices(path, cell)
+    if drawn != listed:
+        return f"{cell}: {len(listed)} transistors in {path}, {len(drawn)} in its GDS, or their sizes differ"
+    return ""
+
+
 def judge_library(gds_dir: str, cells, rules) -> list:
     results = []
     for cell in cells:
@@ -625,6 +669,8 @@ def main(argv=None) -> int:
     parser.add_argument("--gds-dir", default="build/gds")
     parser.add_argument("--out", help="write the Markdown report here")
     parser.add_argument("--bench", action="store_true", help="print the figures for signoff's yield bench")
+    parser.add_argument("--netlist", help="signoff's netlist of the bench's cell (default $SIGNOFF_NETLIST)")
+    parser.add_argument("--cell", default=f"{LIBRARY}__inv_2", help="the bench's cell, as signoff/mt_12t.toml names it")
     parser.add_argument("cells", nargs="*", default=list(CELLS))
     args = parser.parse_args(argv)
     if not args.out and not args.bench:
@@ -633,6 +679,15 @@ def main(argv=None) -> int:
     # judge every cell; any that cannot be judged fails the run
     try:
         results = judge_library(args.gds_dir, args.cells, load_rules())
+
+        # Check that signoff extracted the layout the gate reads: signoff takes a bench's figures only
+        # from a command that reads its netlist, and the gate itself needs nothing from it.
+        if args.bench:
+            netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST", "")
+            differs = same_cell(netlist, args.gds_dir, args.cell)
+            if differs:
+                raise GateError(differs)
+            print(f"yieldreport: {args.cell} in {netlist} matches its GDS", file=sys.stderr)
     except GateError as exc:
         print(f"yieldreport: {exc}", file=sys.stderr)
         return 1

@@ -27,7 +27,7 @@ def _unity(vm, vdd):
 
 VIL = _unity(VM["inv_1"], TT["vdd"])[0]
 VIH = _unity(VM["mt_dense__inv_2"], TT["vdd"])[1]
-DRIVE = bench.CIN_DRIVE_LOW1[0] * TT["vdd"] + bench.CIN_DRIVE_LOW1[1]
+DRIVE = bench.CIN_DRIVE_LOW1["mt_dense"][0] * TT["vdd"] + bench.CIN_DRIVE_LOW1["mt_dense"][1]
 
 
 def _count(a, b, cin):
@@ -92,11 +92,16 @@ def test_each_librarys_bench_is_the_generators(library):
     assert bench.read_bench(path) == bench.deck(library=library), f"run {bench.write_command(library)}"
 
 
-def test_mt_12t_bench_differs_in_cell_names_only():
-    # Rename mt_12t's cells to mt_dense's: the two decks then differ only in the write command.
+def test_mt_12t_bench_differs_in_cell_names_and_cin_drive_only():
+    # Rename mt_12t's cells to mt_dense's: the two decks then differ only in the write command and CIN's drive.
     dense = bench.read_bench()
     twelve = bench.read_bench(bench.bench_path("mt_12t")).replace("mt_12t__", "mt_dense__")
     twelve = twelve.replace(bench.write_command("mt_12t"), bench.write_command())
+    twelve = twelve.replace("signoff/mt_12t.toml", "signoff/mt_dense.toml")
+    slope, offset = bench.CIN_DRIVE_LOW1["mt_12t"]
+    dense_slope, dense_offset = bench.CIN_DRIVE_LOW1["mt_dense"]
+    twelve = twelve.replace(f"{slope:g} * vdd", f"{dense_slope:g} * vdd")
+    twelve = twelve.replace(f"- {-offset:g}", f"- {-dense_offset:g}")
     print(f"mt_12t bench: {len(twelve.splitlines())} lines")
     assert twelve == dense
 
@@ -201,6 +206,20 @@ def test_levels_are_the_reports_and_the_benchs():
     stated = tomllib.loads(f"levels = {line}")["levels"]
     print("report:", stated, "configuration:", cell["levels"])
     assert cell["levels"]["SUM"] == stated["SUM"] and cell["levels"]["COUT"] == stated["COUT"]
-    slope, offset = bench.CIN_DRIVE_LOW1
+    slope, offset = bench.CIN_DRIVE_LOW1["mt_dense"]
     assert cell["levels"]["CIN"][1] == f"{slope:.3f} * vdd - {-offset:.3f}"
     assert cell["step_ns"] == bench.SETTLE_NS
+
+
+def test_mt_12t_states_its_own_cin_drive():
+    import tomllib
+
+    # check the retargeted library's CIN 1 against its own chain's drive
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    with open(os.path.join(root, "signoff", "mt_12t.toml"), "rb") as fh:
+        config = tomllib.load(fh)
+    cell = next(c for c in config["cell"] if c["name"] == "mt_12t__fa_gdi_1")
+    slope, offset = bench.CIN_DRIVE_LOW1["mt_12t"]
+    print("mt_12t CIN levels:", cell["levels"]["CIN"])
+    assert cell["levels"]["CIN"][1] == f"{slope:.3f} * vdd - {-offset:.3f}"
+    assert f"{slope:g} * vdd - {-offset:g}" in bench.deck(library="mt_12t")

@@ -17,6 +17,7 @@ from magtrack.geometry import Cell, Label, Rect
 from magtrack.retarget import run
 from magtrack.rules import load_rules
 from magtrack.template import new_cell
+from magtrack.retarget.compact import Arc
 from magtrack.yieldreport import CellYield, Layout, PairTest, Site, contact_sites, judge, main, report
 
 RULES = load_rules()
@@ -125,6 +126,7 @@ def library(doubled: int, total: int) -> list:
 def test_share_just_under_and_at_90(monkeypatch, capsys, doubled, figure, word):
     results = library(doubled, 1000)
     monkeypatch.setattr(yieldreport, "judge_library", lambda gds_dir, cells, rules: results)
+    monkeypatch.setattr(yieldreport, "same_cell", lambda netlist, gds_dir, cell: "")
     code, out, _ = bench(capsys, "unused")
     lines = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
     print(f"{doubled} of 1000: doubled_pct = {lines['doubled_pct']}")
@@ -260,3 +262,37 @@ def test_largest_value_takes_the_tighter_path(tmp_path, tight_low):
     miss, _ = gap_miss(tmp_path, 1195, Rect("li1", 895, tight[0], 1095, tight[1]),
                        Rect("li1", 895, loose[0], 1075, loose[1]))
     assert (miss.value, miss.most, miss.slack) == (195, 195, False)
+
+
+def netlist_of(gds, tmp_path, change=None) -> str:
+    """A netlist of mt_12t__inv_2's transistors as its GDS draws them; `change` scales the first W."""
+    devices = sorted((d.model, d.w, d.l) for d in Layout(str(gds / "mt_12t__inv_2.gds")).extracted.devices)
+    lines = ["* inv_2 transistors", ".subckt mt_12t__inv_2 A Y VGND VNB VPB VPWR"]
+    for k, (model, w, l) in enumerate(devices):
+        w = w * change if change and k == 0 else w
+        lines.append(f"X{k} a b c d {model} w={w / 1000:g} l={l / 1000:g}")
+    path = tmp_path / "cells.spice"
+    path.write_text("\n".join(lines + [".ends", ""]))
+    return str(path)
+
+
+def test_bench_reads_signoff_netlist(tmp_path, capsys, gds):
+    # check a matching netlist, then one W off by 5 %, then none
+    shutil.copy(gds / "mt_12t__inv_2.gds", tmp_path)
+    for change, passes in ((None, True), (1.05, False)):
+        netlist = netlist_of(gds, tmp_path, change)
+        code = main(["--bench", "--gds-dir", str(tmp_path), "--netlist", netlist, "inv_2"])
+        out, err = capsys.readouterr()
+        print(f"W scaled by {change}: exit {code}; {err.strip().splitlines()[-1]}")
+        assert (code == 0) == passes and no_figures(out) != passes
+    code, out, err = bench(capsys, tmp_path, "inv_2")
+    assert code != 0 and no_figures(out) and "SIGNOFF_NETLIST" in err
+
+
+def test_heaviest_parallel_arc_binds_in_both_orders():
+    # keep the heavier of two arcs between the same edges, whichever comes first
+    light, heavy = Arc("a", "b", 170, 200, "li.3"), Arc("a", "b", 140, 170, "met1.2")
+    for arcs, weights in (([light, heavy], [170, 185]), ([heavy, light], [185, 170])):
+        graph = yieldreport.negated(["a", "b"], arcs, weights)
+        print(f"weights {weights}: a -> b at {-graph['a']['b']['weight']}")
+        assert -graph["a"]["b"]["weight"] == 185

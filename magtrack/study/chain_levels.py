@@ -44,9 +44,11 @@ DC_STEP_V = 0.002
 # stages 5 and 6: 25 s a run under signoff, where all 13 of the study's take 41 s.
 EXPERIMENTS = ("prop", "gen1", "kill1", "kill5", "kill6")
 PORTS = ("CIN", "SUM", "COUT")
-# CIN of stage 6 driven at its lowest 1 on the extracted chain at 7 ns, rounded down at both corners:
-# the levels in signoff/mt_dense.toml (review R14).
-CIN_DRIVE_LOW1 = (2.527, -2.894)
+# CIN of stage 6 driven at its lowest 1 on each library's extracted chain at 7 ns, rounded down at both
+# corners: the CIN levels in signoff/LIBRARY.toml (review R14). mt_12t's chain, with its doubled contacts
+# and their patches, settles 38 mV (tt) and 41 mV (ss) under mt_dense's drive in signoff's run of this
+# bench on the cells of commit b0cd684, so it takes its own: 1.616 V at 1.8 V and 1.107 V at 1.6 V.
+CIN_DRIVE_LOW1 = {"mt_dense": (2.527, -2.894), "mt_12t": (2.545, -2.965)}
 AGREE_MV = 20.0
 
 
@@ -134,7 +136,8 @@ def deck(names=EXPERIMENTS, m: int = M, settle_ns: float = SETTLE_NS, library: s
     fa, inv_2 = f"{library}__fa_gdi_1", f"{library}__inv_2"
     chosen = _chosen(names, m)
     stop_ns = FIRST_EDGE_NS + PERIOD_NS + settle_ns + STOP_AFTER_NS
-    drive = f"{CIN_DRIVE_LOW1[0]:g} * vdd - {-CIN_DRIVE_LOW1[1]:g}"
+    slope, offset = CIN_DRIVE_LOW1[library]
+    drive = f"{slope:g} * vdd - {-offset:g}"
     text = [
         f"* fa_chain_levels: {fa} chain of {m}, levels at {settle_ns:g} ns",
         "* Corner: each corner of the configuration (tt_025C_1v80, ss_100C_1v60); signoff sets models, temp,",
@@ -153,8 +156,8 @@ def deck(names=EXPERIMENTS, m: int = M, settle_ns: float = SETTLE_NS, library: s
         "* and the highest VIH count. A margin is VIL less a 0, or a 1 less VIH.",
         "* Prints, as name = number: each stage's highest 0 and lowest 1 of CIN, SUM and COUT (V);",
         f"* margin_low_mv, margin_high_mv, margin_mv; cin_lowest_v, the lowest 1 on CIN of stage {m};",
-        f"* cin_drive_margin_mv, that less CIN's stated drive {drive} (reports/fa_topology.md,",
-        "* section \"For the datasheet and signoff\").",
+        f"* cin_drive_margin_mv, that less CIN's stated drive {drive}, the 1 of CIN's levels in",
+        f"* signoff/{library}.toml.",
         "",
         "* inv_1 is not drawn yet, so its schematic (circuits/inv_1.cdl) stands here; signoff keeps it, being",
         f"* no library cell. Once {library}__inv_1 is drawn, name that cell here and drop this copy.",

@@ -2,7 +2,7 @@
 
 Written by `python3 -m magtrack.report_contacts mt_dense --out reports/contacts_dense.md` (magtrack/report_contacts.py).
 
-The mt_dense cells draw one licon1 on each source/drain region, tap and gate contact, one mcon at each li1-to-met1 joint and one mcon per track on each rail. The retargeter to the 12-track template ([template.12t] in rules/sky130.toml) is to double contacts wherever the rules allow, on at least 90 % of the sites. Use this report to check that target before the retargeter exists: it counts, on the drawn source cells and not on retargeted cells, the sites that can hold a pair.
+The mt_dense cells draw one licon1 on each source/drain region, tap and gate contact, one mcon at each li1-to-met1 joint and one mcon per track on each rail. The retargeter to the 12-track template ([template.12t] in rules/sky130.toml) is to double contacts wherever the rules allow, on at least 90 % of the sites. This report counts, on the drawn source cells with their width kept and nothing compacted, the sites that can hold a pair; the retargeter compacts and may add a site, so its share is the one in the report "Yield of mt_12t", which counts the retargeted cells.
 
 ## What the count assumes
 
