@@ -5,6 +5,7 @@ import pathlib
 import random
 import shutil
 import tomllib
+from types import SimpleNamespace
 
 import numpy
 import pytest
@@ -15,9 +16,9 @@ from magtrack.build import build_cell
 from magtrack.gds import read_gds, write_gds
 from magtrack.geometry import Cell, Label, Rect
 from magtrack.retarget import run
+from magtrack.retarget.compact import Arc
 from magtrack.rules import load_rules
 from magtrack.template import new_cell
-from magtrack.retarget.compact import Arc
 from magtrack.yieldreport import CellYield, Layout, PairTest, Site, contact_sites, judge, main, report
 
 RULES = load_rules()
@@ -122,21 +123,22 @@ def library(doubled: int, total: int) -> list:
     return [CellYield("mt_12t__probe", sites=[pair] * doubled + [single] * (total - doubled))]
 
 
-@pytest.mark.parametrize("doubled, figure, word", [(899, "89.90", "misses"), (900, "90.00", "meets")])
-def test_share_just_under_and_at_90(monkeypatch, capsys, doubled, figure, word):
-    results = library(doubled, 1000)
+@pytest.mark.parametrize("doubled, total, figure, word", [(899, 1000, "89.90", "misses"), (900, 1000, "90.00", "meets"),
+                                                          (17999, 20000, "89.99", "misses")])
+def test_share_just_under_and_at_90(monkeypatch, capsys, doubled, total, figure, word):
+    results = library(doubled, total)
     monkeypatch.setattr(yieldreport, "judge_library", lambda gds_dir, cells, rules: results)
     monkeypatch.setattr(yieldreport, "same_cell", lambda netlist, gds_dir, cell: "")
     code, out, _ = bench(capsys, "unused")
     lines = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
-    print(f"{doubled} of 1000: doubled_pct = {lines['doubled_pct']}")
+    print(f"{doubled} of {total}: doubled_pct = {lines['doubled_pct']}")
     assert code == 0 and lines["doubled_pct"] == figure
     assert (float(lines["doubled_pct"]) >= 90) == (word == "meets")
 
     # check the report's sentence
     sentence, = [line for line in report(results).splitlines() if line.startswith("The library ")]
     print(sentence)
-    assert sentence.startswith(f"The library {word} the 90 % target: {doubled} of 1000 sites")
+    assert sentence.startswith(f"The library {word} the 90 % target: {doubled} of {total} sites")
 
 
 def test_signoff_row_holds_90():
@@ -296,3 +298,31 @@ def test_heaviest_parallel_arc_binds_in_both_orders():
         graph = yieldreport.negated(["a", "b"], arcs, weights)
         print(f"weights {weights}: a -> b at {-graph['a']['b']['weight']}")
         assert -graph["a"]["b"]["weight"] == 185
+
+
+def corner_case(first, second, nets=("X", "Y")):
+    """A trimmed cell holding two li1 shapes only."""
+    a, b = Rect("li1", *first), Rect("li1", *second)
+    return SimpleNamespace(layers={"li1": (a, b)}, net_of={a: nets[0], b: nets[1]})
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_corner_pair_held_on_its_larger_gap(flip):
+    # li1 apart by 150 nm in x and 190 nm in y: under li.3's relaxed 200 + 100, held in y
+    low, high = (0, 0, 200, 200), (350, 390, 550, 590)
+    cell = corner_case(*((high, low) if flip else (low, high)))
+    arcs = yieldreport.corner_arcs(cell, RULES)
+    print(f"flip {flip}: {arcs}")
+    assert arcs["x"] == []
+    (arc,) = arcs["y"]
+    assert (arc.rule, arc.kit, arc.relaxed) == ("li.3", 170, 200)
+    assert (arc.u, arc.v) == (("li1#1.y1", "li1#0.y0") if flip else ("li1#0.y1", "li1#1.y0"))
+
+
+def test_corner_pair_far_apart_or_on_one_net_is_free():
+    # a gap of 300 nm (relaxed 200 + 100) holds nothing, 295 nm does; one net holds nothing
+    far = yieldreport.corner_arcs(corner_case((0, 0, 200, 200), (350, 500, 550, 700)), RULES)
+    near = yieldreport.corner_arcs(corner_case((0, 0, 200, 200), (350, 495, 550, 695)), RULES)
+    same = yieldreport.corner_arcs(corner_case((0, 0, 200, 200), (350, 390, 550, 590), ("X", "X")), RULES)
+    print(f"far {far}, near {near}, same net {same}")
+    assert far == {"x": [], "y": []} and len(near["y"]) == 1 and same == {"x": [], "y": []}

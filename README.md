@@ -26,24 +26,33 @@ the rules allow. The users are a shuttle team whose arithmetic blocks want yield
 - `magtrack/retarget/`, part built: `extract.py` (shapes, nets, devices, rails and pins from a source GDS),
   `compact.py` (longest paths with fixed sizes, rule-at-a-time pushes to the relaxed values),
   `place_template.py` (the 12-track template's fixed layers and the anchors the compactor holds),
-  `graph.py` (one constraint graph per axis from the extracted cell and the rule file) and
-  `equivalence.py` (netgen compares a source and a target netlist, transistors with W and L), and `run.py`:
+  `graph.py` (one constraint graph per axis from the extracted cell and the rule file), `contacts.py` (each
+  single licon1 and mcon becomes a pair of cuts at the kit's spacing where the cell still compacts within
+  one added site, the holding li1 and met1 grown whole or by a patch of their own) and `equivalence.py`
+  (netgen compares a source and a target netlist, transistors with W and L), and `run.py`:
   `python3 -m magtrack.retarget mt_dense mt_12t CELL...` moves each dense cell from its GDS into the 12-track
-  template and prints its solves, time, width in sites and misses. The site LEF is `lef/mt12t_site.lef`
-  (`magtrack/views/site_lef.py`).
+  template and prints its solves, time, width in sites, contact sites doubled and misses. The site LEF is
+  `lef/mt12t_site.lef` (`magtrack/views/site_lef.py`).
+- `magtrack/yieldreport.py`, the yield report and gate: from the mt_12t GDS and the rule file alone it counts
+  contact sites with two or more cuts and edges at their relaxed values, and counts as failures each edge
+  under relaxed that could have reached it and each single cut beside which a pair fits.
+  `reports/yield_12t.md` is its report; signoff runs it as the bench `yield` with the rows
+  `contacts_doubled` (at least 90 %) and `yield_gate_failures` (none).
 - mt_12t, the five central cells made by the retargeter, signed off by `signoff/mt_12t.toml` with the chain
   level bench on the target cells (`benches/fa_chain_levels_mt_12t.sp`) and the retarget equivalence of each
-  cell (`magtrack/retarget/equivalence_bench.py`); committed LEF and Verilog views under `lef/` and
-  `verilog/`, and `reports/area_12t.md` beside the dense cells and the kit's hd cells.
+  cell (`magtrack/retarget/equivalence_bench.py`), the yield gate, and faults 1 and 2 of the specification
+  and the yield gate's planted case (`tests/faults/`, `tests/cases/make_yield_gate_case.py`); committed LEF
+  and Verilog views under `lef/` and `verilog/`, `reports/area_12t.md` beside the dense cells and the kit's
+  hd cells, and `reports/yield_12t.md`.
 - `reports/contacts_dense.md` (`magtrack/report_contacts.py`): the contact sites of the drawn cells that
-  can hold a pair in the 12-track template.
+  can hold a pair in the 12-track template with the cell's width kept and nothing compacted.
 - The FA_GDI_1 topology study (`magtrack/study/`): the receivers' thresholds (`thresholds.py`), the
   candidates in `circuits/fa_candidates/`, chains of m = 1 to 6 stages at tt and ss (`fa_topology.py`)
   and its report `reports/fa_topology.md`, which names the run and commit behind its figures.
 - Committed views: `lef/`, `mag/`, `verilog/` (functional models), `reports/area_dense.md`. Each names its
   generator; `signoff`'s rebuilt check holds each to a fresh build.
-- `signoff/mt_dense.toml` and `signoff/pending`, the list of every item not met and every part of the
-  specification not built yet.
+- `signoff/mt_dense.toml`, `signoff/mt_12t.toml` and `signoff/pending`, the list of every item not met and
+  every part of the specification not built yet.
 
 The plan is in the document "magtrack architecture"; its review and the project's answers are in
 `doc/design_review.rst`.
@@ -65,5 +74,5 @@ Other targets: `make thresholds` (VIL, VM and VIH of INV_1 and INV_2), `make fa-
 study: about 25 minutes on 8 cores, so CI does not run it; it rewrites `reports/fa_topology.md`),
 `make dense-cells` (GDS, LEF, Verilog and CDL into build/), `make dense-views` and
 `make dense-reports` (refresh the committed views and reports from the build), `make signoff-dense`;
-`make 12t-cells`, `make 12t-views` and `make signoff-12t` for the retargeted library.
+`make 12t-cells`, `make 12t-views`, `make 12t-reports` and `make signoff-12t` for the retargeted library.
 CI runs `.ci/run`: it installs what it uses, runs `make test`, prints `signoff/pending`, then `make`.
