@@ -2,8 +2,9 @@ Design review
 =============
 
 This table is the design review of the plan, one row per finding: R1 to R15 of "Design review of the
-magtrack plan" (R11 to R15 from its section "Review of the revised FA plan") and cases 1 to 3 of the
-second review of the plan, filed as an issue. Plan sections are those of "magtrack architecture". Each row
+magtrack plan" (R11 to R15 from its section "Review of the revised FA plan"), cases 1 to 3 of the
+second review of the plan, filed as an issue, and Y1 to Y9, found while the contact doubler and the yield
+gate were built. Plan sections are those of "magtrack architecture". Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 A test is named only if it is in ``tests/`` and passes. A part that is not built yet is said so, with its
 row in ``signoff/pending``; the row stays there until the part and its test exist. Severity is high when
@@ -13,7 +14,7 @@ low otherwise.
 The figures in the failing cases are those of "Design review of the magtrack plan" and, for cases 1 to 3,
 the plan's own ("magtrack architecture", section 5); none is a run of this project. A row that names
 ``make fa-study`` points to the report "FA_GDI_1 topology study", which names its run and commit. The tests
-named below pass in one run of ``python3 -m pytest -q`` (606 passed, 2 listed misses as strict xfail, no
+named below pass in one run of ``python3 -m pytest -q`` (647 passed, 2 listed misses as strict xfail, no
 skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck under ``$PDK_ROOT``.
 
 .. list-table::
@@ -48,19 +49,23 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
      - high
      - Sections 4, 5 and 6: contacted source/drain regions 0.59 um or more across W (0.63 um where a
        column ends its strip, licon.5c); at most one extra site per cell, area reported. The five dense
-       central cells are drawn so, and every diffusion licon1 can pair; the count before retargeting
-       still falls short, because no gate contact can pair in the 12-track npc band and some of
-       fa_gdi_1's inner mcons cannot.
+       central cells are drawn so, and every diffusion licon1 can pair. The count on the drawn cells,
+       width kept and nothing compacted, finds 98 of 124 sites (79.0 %); the retargeter compacts, adds
+       at most one site and grows li1 and met1 patches (Y5), and doubles 113 of 124 (91.1 %). Nine of
+       fa_gdi_1's ten gate contacts stay single: each pair along x needs 340 nm more of a row the
+       added site has spent.
      - ``tests/test_cells.py::test_contacted_diffusion_wide_enough``, ``::test_planted_narrow_ndiff``;
-       ``tests/test_report_contacts.py``; report "Contact pairs in mt_dense before retargeting". The
-       shortfall is a listed miss (pending row ``magtrack:case:contacts_dense_share``); the library
-       share after retargeting is not built yet (pending rows ``magtrack:library:mt_12t``,
-       ``magtrack:study:yield``).
+       ``tests/test_report_contacts.py``; ``tests/test_contacts.py``. Run: ``signoff run
+       signoff/mt_12t.toml`` at commit 0ada87e, spec row ``contacts_doubled`` (91.12 %) and report "Yield of mt_12t".
    * - R4: the yield gate trusts the compactor's own miss list, so a compactor that skips li.3 passes.
      - high
-     - Section 9: the gate rebuilds and solves the graphs from the target GDS. Not built yet.
-     - None: not built yet (pending rows ``magtrack:study:yield``,
-       ``magtrack:fault:compactor_ignores_rule``).
+     - Section 9: ``magtrack/yieldreport.py`` rebuilds the graphs from the target GDS with graph.py,
+       reads each edge off the layout and fails on an edge under relaxed whose arc had slack, and on a
+       single cut beside which its own fit test places a pair; it never reads the retargeter's lists.
+     - ``tests/test_yieldreport.py``, ``tests/test_yield_gate_case.py``. Run: ``signoff run
+       signoff/mt_12t.toml`` at commit 0ada87e, its faults check: ``compactor_ignores_rule`` caught by ``yield_gate_failures``
+       (34), ``contact_pair_merged`` by ``contacts_doubled`` (8.06 %), ``yield_gate_case`` by
+       ``yield_gate_failures`` (1).
    * - R5: fault 3 (A and CIN swapped) cannot fail two checks from one entry, and its capacitance half
        fails only when C(A)/C(CIN) exceeds 1.35.
      - high
@@ -106,10 +111,11 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
        ``magtrack:view:liberty``, ``magtrack:study:chain``).
    * - R10: one re-solve per pushed arc costs about 25 s per adder against 1 s per cell.
      - medium
-     - Section 6, step 4: ``compact`` pushes a rule at a time with one solve each, plus one per back-off;
-       the retarget command prints solves and time per cell. fa_gdi_1 takes 204 solves (0.3 s), over the
-       plan's about 20, because the command adds spacing arcs found after each solve (graph.py judges
-       visibility on the source layout) and backs off arcs one at a time.
+     - Section 6, step 4: ``compact`` pushes a rule at a time with one solve each, plus one per back-off
+       and one retry per arc left under relaxed (Y2); the retarget command prints solves and time per
+       cell. fa_gdi_1 takes 1536 solves (45 s), over the plan's about 20: the contact doubler solves
+       both axes at kit for each of its 226 trials, and the command adds arcs found after each solve
+       (graph.py judges visibility on the source layout).
      - ``tests/test_compact.py::test_large_graph_compacts_in_few_solves``; ``tests/test_retarget.py``;
        run: ``make`` (the retarget step prints each cell's solves and time). The solve count over budget
        stands in pending row ``magtrack:library:mt_12t``.
@@ -182,3 +188,64 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
      - ``make``: signoff's logic item ``mt_dense__fa_gdi_1`` and spec rows ``fa_chain_margin_tt``,
        ``fa_chain_margin_ss``; ``tests/test_fa_report.py::test_linear_bound_strict_at_both_corners``,
        ``tests/test_chain_levels.py::test_levels_are_the_reports_and_the_benchs``.
+   * - Y1: networkx 3.6 detects a positive cycle that ``find_negative_cycle`` cannot trace ("detected but
+       not found"), or traces one of zero weight, so the compactor crashed or named the wrong rules.
+     - medium
+     - ``magtrack/retarget/compact.py``: where networkx raises or returns a cycle that is not positive, a
+       plain Bellman-Ford walk of the predecessors traces it.
+     - ``tests/test_compact.py::test_cycle_traced_where_networkx_cannot``.
+   * - Y2: arcs of one rule are backed off in insertion order, so an arc backed off early keeps its kit
+       value where a later back-off left it room; the gate found fa_gdi_1's met1.4 edges at 30 nm that
+       could reach 35 nm.
+     - medium
+     - ``compact``: after the last rule, each arc still under relaxed is raised alone once more and kept
+       where it fits.
+     - ``tests/test_compact.py::test_retry_raises_an_arc_backed_off_too_early``; run: the yield gate,
+       no failure in ``signoff run signoff/mt_12t.toml`` at commit 0ada87e.
+   * - Y3: graph.py judges visibility on the source, so two shapes side by side there can face each
+       other once moved with no arc between them: clkbuf_8 had two li1 180 nm apart that could stand at
+       200 nm.
+     - medium
+     - ``magtrack/retarget/run.py``: after each solve, a watched pair closer than relaxed with no arc on
+       the axis that parts it gets one, and the cell is solved again.
+     - Run: the yield gate, no failure in ``signoff run signoff/mt_12t.toml`` at commit 0ada87e.
+   * - Y4: arcs added for the unpaired cell's solve held pairs that no longer met in the paired cell,
+       and kept fa_gdi_1's met1 stack under relaxed.
+     - medium
+     - ``run.py``: the final solve starts with no added arc and adds its own.
+     - Run: the yield gate, no failure in ``signoff run signoff/mt_12t.toml`` at commit 0ada87e.
+   * - Y5: a pair grows the whole shape that holds it: a pair in a met1 track makes the whole track
+       590 nm tall, so fa_gdi_1's five tracks no longer stack between the rails, and a pair on an li1
+       riser widens the whole riser into its neighbour. The library reached 111 of 124 (89.5 %), and
+       the gate found a single mcon beside which a pair fits.
+     - high
+     - ``magtrack/retarget/contacts.py``: where a pair does not fit with its holders grown whole, li1
+       and met1 each grow a patch of their own, held on the holder and enclosing the pair alone.
+     - ``tests/test_contacts.py``; run: ``signoff run signoff/mt_12t.toml`` at commit 0ada87e: 113 of
+       124 sites (91.12 %), 4 with a patch (the retarget command's count), drc and lvs passing.
+   * - Y6: the gate's slack ignored corners: a move it counted as slack could bring two shapes apart on
+       both axes under relaxed.
+     - medium
+     - ``yieldreport.corner_arcs``: each pair apart on both axes within 100 nm of its relaxed value is
+       held on the axis of the larger gap, as the retargeter holds it.
+     - ``tests/test_yieldreport.py::test_corner_pair_held_on_its_larger_gap``,
+       ``::test_corner_pair_far_apart_or_on_one_net_is_free``.
+   * - Y7: the bench printed the share to two digits, so 89.995 % printed as 90.00 and passed the row.
+     - low
+     - ``yieldreport``: the printed share is floored to its digits.
+     - ``tests/test_yieldreport.py::test_share_just_under_and_at_90``.
+   * - Y8: signoff takes a command bench's figures only from a command that reads ``$SIGNOFF_NETLIST``;
+       the gate needs no netlist, so both yield rows gave no value.
+     - high
+     - ``yieldreport --bench`` compares the transistors of the bench's cell in signoff's netlist with
+       those of its GDS and fails where they differ.
+     - ``tests/test_yieldreport.py::test_bench_reads_signoff_netlist``.
+   * - Y9: with its contacts doubled, mt_12t's chain of six fa_gdi_1 gives stage 6's CIN a lowest 1 of
+       1.616 V (tt) and 1.108 V (ss), 38 and 41 mV under the drive that mt_dense's chain sets, so
+       ``fa_chain_cin`` failed.
+     - high
+     - mt_12t drives CIN at its own chain's stage-6 levels (2.545 * vdd - 2.965, rounded down at both
+       corners); the logic item runs fa_gdi_1 with that weaker 1, and ``fa_chain_cin`` holds the chain
+       to it.
+     - ``tests/test_chain_levels.py::test_mt_12t_states_its_own_cin_drive``; run: ``signoff run
+       signoff/mt_12t.toml`` at commit 0ada87e, ``fa_chain_cin`` 0.45 mV, ``fa_chain_margin_ss`` 126.9 mV (at least 17).

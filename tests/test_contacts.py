@@ -156,3 +156,20 @@ def test_cut_on_no_conductor_fails(tmp_path, shapes, message):
     with pytest.raises(ContactError, match=message) as caught:
         find_sites(extracted)
     print(f"raised: {caught.value}")
+
+
+def test_command_prints_each_single_cut_with_its_reason(tmp_path, capsys):
+    # draw W 625 nm so the end columns stay single, then run the command on it
+    from magtrack.retarget.run import main
+
+    draw = partial(CELLS["inv_2"].draw, wn=625)
+    out = tmp_path / "build"
+    write_gds(str(out / "gds" / f"{full_name(SOURCE, 'inv_2')}.gds"), draw(full_name(SOURCE, "inv_2"), RULES, DENSE),
+              libname=SOURCE)
+    assert main(["mt_dense", "mt_12t", "inv_2", "--out", str(out)]) == 0
+    printed = capsys.readouterr().out
+    singles = [line.strip() for line in printed.splitlines() if line.strip().startswith("single ")]
+    print("\n".join(singles))
+    assert len(singles) == 2
+    assert all("diff licon" in line and "licon.5c" in line for line in singles)
+    assert "contact sites doubled 5 of 7" in printed

@@ -547,6 +547,10 @@ def main(argv=None) -> int:
             print(f"retarget: {cell}: {exc}", file=sys.stderr)
             return 1
         print(f"  {report(results[-1])}", flush=True)
+        for miss in results[-1].doubled.misses:
+            cut = miss.site.cut
+            print(f"    single {miss.site.kind} at ({(cut.x0 + cut.x1) / 2000:g}, {(cut.y0 + cut.y1) / 2000:g}) um in "
+                  f"{full_name(SOURCE, cell)}: {miss.reason}", flush=True)
     for result in results:
         write(result, args.out)
         print(f"wrote {result.name}: gds, lef, verilog, cdl under {args.out}")
