@@ -173,3 +173,28 @@ def test_command_prints_each_single_cut_with_its_reason(tmp_path, capsys):
     assert len(singles) == 2
     assert all("diff licon" in line and "licon.5c" in line for line in singles)
     assert "contact sites doubled 5 of 7" in printed
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_cheapest_pair_taken_first_in_both_orders(monkeypatch, flip):
+    # two single cuts that each widen the cell, 50 and 20 nm, and do not fit together: the cheaper one wins
+    from magtrack.retarget import contacts
+
+    first = contacts.Site("mcon", "mcon", (0,), Rect("mcon", 0, 0, 170, 170))
+    second = contacts.Site("mcon", "mcon", (1,), Rect("mcon", 1000, 0, 1170, 170))
+    sites = [second, first] if flip else [first, second]
+    cost = {0: 50, 1: 20}
+    monkeypatch.setattr(contacts, "find_sites", lambda extracted: sites)
+    monkeypatch.setattr(contacts, "choices", lambda extracted, site: (contacts.Choice("x"),))
+
+    def fits(pairs):
+        if len(pairs) > 1:
+            return "past the limit", None
+        return "", 100 + sum(cost[index] for _, index in pairs)
+
+    result = contacts.double(None, fits)
+    print(f"sites in order {[s.indices[0] for s in sites]}: pairs {result.pairs}, misses "
+          f"{[(m.site.indices[0], m.reason) for m in result.misses]}")
+    assert list(result.pairs) == [("mcon", 1)]
+    assert [m.site.indices[0] for m in result.misses] == [0]
+    assert result.misses[0].reason == "along x: past the limit"
