@@ -12,7 +12,8 @@ a clean cell fails sign-off or a fault is never caught, medium when a requiremen
 low otherwise.
 
 The figures in the failing cases are those of "Design review of the magtrack plan" and, for cases 1 to 3,
-the plan's own ("magtrack architecture", section 5); none is a run of this project. A row that names
+the plan's own ("magtrack architecture", section 5); none is a run of this project. Rows Y1 to Y9 give
+figures of this project's own runs, each with the commit it ran on. A row that names
 ``make fa-study`` points to the report "FA_GDI_1 topology study", which names its run and commit. The tests
 named below pass in one run of ``python3 -m pytest -q`` (649 passed, 2 listed misses as strict xfail, no
 skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck under ``$PDK_ROOT``.
@@ -196,7 +197,7 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
      - ``tests/test_compact.py::test_cycle_traced_where_networkx_cannot``.
    * - Y2: arcs of one rule are backed off in insertion order, so an arc backed off early keeps its kit
        value where a later back-off left it room; the gate found fa_gdi_1's met1.4 edges at 30 nm that
-       could reach 35 nm.
+       could reach 35 nm (``python3 -m magtrack.yieldreport --bench`` on the cells of commit e5d7ddf).
      - medium
      - ``compact``: after the last rule, each arc still under relaxed is raised alone once more and kept
        where it fits.
@@ -204,7 +205,7 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
        no failure in ``signoff run signoff/mt_12t.toml`` at commit 0ada87e.
    * - Y3: graph.py judges visibility on the source, so two shapes side by side there can face each
        other once moved with no arc between them: clkbuf_8 had two li1 180 nm apart that could stand at
-       200 nm.
+       200 nm (the gate on the cells of commit e5d7ddf with the retry of Y2).
      - medium
      - ``magtrack/retarget/run.py``: after each solve, a watched pair closer than relaxed with no arc on
        the axis that parts it gets one, and the cell is solved again.
@@ -217,7 +218,7 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
    * - Y5: a pair grows the whole shape that holds it: a pair in a met1 track makes the whole track
        590 nm tall, so fa_gdi_1's five tracks no longer stack between the rails, and a pair on an li1
        riser widens the whole riser into its neighbour. The library reached 111 of 124 (89.5 %), and
-       the gate found a single mcon beside which a pair fits.
+       the gate found a single mcon beside which a pair fits (the gate on the cells of commit 680bab9).
      - high
      - ``magtrack/retarget/contacts.py``: where a pair does not fit with its holders grown whole, li1
        and met1 each grow a patch of their own, held on the holder and enclosing the pair alone.
@@ -242,7 +243,7 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
      - ``tests/test_yieldreport.py::test_bench_reads_signoff_netlist``.
    * - Y9: with its contacts doubled, mt_12t's chain of six fa_gdi_1 gives stage 6's CIN a lowest 1 of
        1.616 V (tt) and 1.108 V (ss), 38 and 41 mV under the drive that mt_dense's chain sets, so
-       ``fa_chain_cin`` failed.
+       ``fa_chain_cin`` failed (``signoff run signoff/mt_12t.toml`` on the cells of commit b0cd684).
      - high
      - mt_12t drives CIN at its own chain's stage-6 levels (2.545 * vdd - 2.965, rounded down at both
        corners); the logic item runs fa_gdi_1 with that weaker 1, and ``fa_chain_cin`` holds the chain
