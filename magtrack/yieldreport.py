@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import argparse
-import dataclasses
 import math
 import os
 import sys
@@ -12,10 +11,13 @@ import klayout.db as kdb
 import networkx as nx
 
 from magtrack.geometry import Rect
+from magtrack.report_contacts import bbox, gap
+from magtrack.report_contacts import grown as grow
 from magtrack.retarget.compact import Arc, fixed_size
 from magtrack.retarget.extract import ExtractError, extract
 from magtrack.retarget.graph import CONTEXT, SPACING, GraphError, build, node
-from magtrack.retarget.place_template import TemplateError, strip
+from magtrack.retarget.place_template import TemplateError
+from magtrack.retarget.place_template import trimmed as without_template
 from magtrack.rules import RulesError, load_rules
 
 LIBRARY = "mt_12t"
@@ -116,19 +118,6 @@ def _region(rects) -> kdb.Region:
     for r in rects:
         region.insert(_box(r))
     return region.merged()
-
-
-def gap(a: Rect, b: Rect) -> int:
-    """Separation of two rectangles, the larger of the x and y gaps; negative where they overlap."""
-    return max(a.x0 - b.x1, b.x0 - a.x1, a.y0 - b.y1, b.y0 - a.y1)
-
-
-def grow(r: Rect, dx: int, dy: int, layer: str | None = None) -> Rect:
-    return Rect(layer or r.layer, r.x0 - dx, r.y0 - dy, r.x1 + dx, r.y1 + dy)
-
-
-def span(a: Rect, b: Rect, layer: str) -> Rect:
-    return Rect(layer, min(a.x0, b.x0), min(a.y0, b.y0), max(a.x1, b.x1), max(a.y1, b.y1))
 
 
 class Layout:
@@ -296,7 +285,7 @@ class PairTest:
         all_sides, one_way = self.kit("licon.8"), self.kit("licon.8a")
         stops = []
         for dx, dy in ((one_way, all_sides), (all_sides, one_way)):
-            pad = grow(span(first, cut, "poly"), dx, dy)
+            pad = grow(bbox([first, cut], "poly"), dx, dy)
             stop = self.clear(pad, layout.others("poly", site.below[1]), "poly.2")
             if not stop:
                 for diff in layout.on("diff"):
@@ -314,7 +303,7 @@ class PairTest:
         own = site.above[1] if own is None else own
         stops = []
         for dx, dy in ((one_way, all_sides), (all_sides, one_way)):
-            pad = grow(span(site.cuts[0], cut, layer), dx, dy)
+            pad = grow(bbox([site.cuts[0], cut], layer), dx, dy)
             stop = self.clear(pad, self.layout.others(layer, own), rule)
             if not stop:
                 return ""
@@ -331,14 +320,6 @@ class PairTest:
             if gap(pad, other) < space:
                 return f"{rule} to the {place(other)}"
         return ""
-
-
-def _trimmed(extracted):
-    """The extraction less the template's shapes, rails kept, as the compactor's graphs take it."""
-    layers = {key: list(shapes) for key, shapes in strip(extracted.layers).items()}
-    for rail in extracted.rails:
-        layers.setdefault(rail.layer, []).append(rail.shape)
-    return dataclasses.replace(extracted, layers={key: tuple(v) for key, v in layers.items()})
 
 
 def _positions(trimmed, axis: str, anchors: dict) -> dict:
@@ -445,7 +426,7 @@ def edge_check(layout: Layout, rules, pair_cuts: dict) -> tuple:
     across a corner count as in corner_arcs. The spacing between the two cuts of one site is the
     kit's by the specification and is left out.
     """
-    trimmed = _trimmed(layout.extracted)
+    trimmed = without_template(layout.extracted)
     o = layout.outline
     total, relaxed_count, misses = 0, 0, []
     corners = corner_arcs(trimmed, rules)

@@ -1,6 +1,7 @@
 """Template layers of a target cell."""
 from __future__ import annotations
 
+import dataclasses
 from dataclasses import fields
 
 from magtrack.geometry import GRID_NM, Rect
@@ -122,6 +123,14 @@ def strip(layers: dict) -> dict:
         if left:
             kept[key] = tuple(left)
     return kept
+
+
+def trimmed(extracted):
+    """An extraction less the template's shapes, rails kept so a constraint graph can hold them."""
+    layers = {key: list(shapes) for key, shapes in strip(extracted.layers).items()}
+    for rail in extracted.rails:
+        layers.setdefault(rail.layer, []).append(rail.shape)
+    return dataclasses.replace(extracted, layers={key: tuple(v) for key, v in layers.items()})
 
 
 def removed(layers: dict) -> dict:

@@ -19,7 +19,7 @@ from magtrack.retarget import contacts
 from magtrack.retarget.compact import Arc, CompactError, compact, fixed_size
 from magtrack.retarget.extract import ExtractError, extract
 from magtrack.retarget.graph import CONTEXT, MOVED, SPACING, GraphError, build, node
-from magtrack.retarget.place_template import TemplateError, anchors, fixed_layers, is_tap, strip
+from magtrack.retarget.place_template import TemplateError, anchors, fixed_layers, is_tap, trimmed as _trimmed
 from magtrack.rules import load_rules
 from magtrack.views.lef import write_lef
 from magtrack.views.verilog import write_verilog
@@ -76,14 +76,6 @@ class Result:
     @property
     def misses(self) -> Counter:
         return Counter(m.rule for m in self.y.misses + self.x.misses)
-
-
-def _trimmed(extracted):
-    """The extraction less the template's shapes, rails kept so the graph can hold them."""
-    layers = {key: list(shapes) for key, shapes in strip(extracted.layers).items()}
-    for rail in extracted.rails:
-        layers.setdefault(rail.layer, []).append(rail.shape)
-    return dataclasses.replace(extracted, layers={key: tuple(v) for key, v in layers.items()})
 
 
 def _in_well(extracted, r) -> bool:
@@ -449,10 +441,10 @@ def retarget(cell: str, rules, source_dir: str = "build/gds") -> Result:
     # solve the unpaired cell at kit: its least width sets the limit, one site more
     extra = {"y": [], "x": []}
     start = time.perf_counter()
-    first = _rounds(extracted, trimmed, target, rules, extra, watched, order=())
-    least = first[1].kit_sites
+    y, x, _, earlier, _ = _rounds(extracted, trimmed, target, rules, extra, watched, order=())
+    least = x.kit_sites
     most = least + 1
-    solves = first[3] + first[0].solves + first[1].solves
+    solves = earlier + y.solves + x.solves
 
     # pair single cuts one site at a time, each trial solved at kit within the limit
     def fits(pairs: dict) -> tuple:
