@@ -7,7 +7,7 @@ MACRO mt_12t__clkbuf_8
   CLASS CORE ;
   FOREIGN mt_12t__clkbuf_8 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 6.440 BY 4.080 ;
+  SIZE 5.980 BY 4.080 ;
   SYMMETRY X Y R90 ;
   SITE mt12t ;
   PIN A
@@ -16,7 +16,7 @@ MACRO mt_12t__clkbuf_8
     PORT
       LAYER li1 ;
         RECT 0.115 1.660 0.315 1.860 ;
-        RECT 0.145 1.660 0.665 2.020 ;
+        RECT 0.145 1.660 0.355 2.360 ;
     END
   END A
   PIN VGND
@@ -25,16 +25,16 @@ MACRO mt_12t__clkbuf_8
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 -0.085 6.440 0.085 ;
-        RECT 0.355 0.000 0.555 1.460 ;
-        RECT 1.235 0.000 1.435 1.450 ;
-        RECT 2.085 0.000 2.285 1.450 ;
-        RECT 3.425 0.000 3.625 1.450 ;
-        RECT 4.305 0.000 4.505 1.450 ;
-        RECT 5.185 0.000 5.385 1.450 ;
-        RECT 6.035 0.000 6.235 1.460 ;
+        RECT 0.000 -0.085 5.980 0.085 ;
+        RECT 0.145 0.000 0.345 1.460 ;
+        RECT 0.995 0.000 1.195 1.450 ;
+        RECT 1.845 0.000 2.045 1.450 ;
+        RECT 2.855 0.000 3.055 1.450 ;
+        RECT 3.735 0.000 3.935 1.450 ;
+        RECT 4.615 0.000 4.815 1.450 ;
+        RECT 5.495 0.000 5.695 1.460 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 6.440 0.240 ;
+        RECT 0.000 -0.240 5.980 0.240 ;
     END
   END VGND
   PIN VNB
@@ -42,7 +42,7 @@ MACRO mt_12t__clkbuf_8
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 6.440 1.985 ;
+        RECT 0.000 0.000 5.980 1.985 ;
     END
   END VNB
   PIN VPB
@@ -50,7 +50,7 @@ MACRO mt_12t__clkbuf_8
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.985 6.630 4.270 ;
+        RECT -0.190 1.985 6.170 4.270 ;
     END
   END VPB
   PIN VPWR
@@ -59,16 +59,16 @@ MACRO mt_12t__clkbuf_8
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 3.995 6.440 4.165 ;
-        RECT 0.355 2.525 0.555 4.080 ;
-        RECT 1.235 2.550 1.435 4.080 ;
-        RECT 2.085 2.550 2.285 4.080 ;
-        RECT 3.425 2.550 3.625 4.080 ;
-        RECT 4.305 2.550 4.505 4.080 ;
-        RECT 5.185 2.550 5.385 4.080 ;
-        RECT 6.035 2.525 6.235 4.080 ;
+        RECT 0.000 3.995 5.980 4.165 ;
+        RECT 0.145 2.865 0.345 4.080 ;
+        RECT 0.995 2.890 1.195 4.080 ;
+        RECT 1.845 2.890 2.045 4.080 ;
+        RECT 2.855 2.890 3.055 4.080 ;
+        RECT 3.735 2.890 3.935 4.080 ;
+        RECT 4.615 2.890 4.815 4.080 ;
+        RECT 5.495 2.865 5.695 4.080 ;
       LAYER met1 ;
-        RECT 0.000 3.840 6.440 4.320 ;
+        RECT 0.000 3.840 5.980 4.320 ;
     END
   END VPWR
   PIN X
@@ -76,20 +76,20 @@ MACRO mt_12t__clkbuf_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.025 0.790 3.225 2.860 ;
-        RECT 3.025 1.620 3.225 1.820 ;
-        RECT 3.055 1.650 5.755 1.850 ;
-        RECT 3.825 0.790 4.065 2.860 ;
-        RECT 4.745 0.790 4.945 2.860 ;
-        RECT 5.585 0.790 5.815 2.860 ;
+        RECT 2.445 0.790 2.645 3.200 ;
+        RECT 2.445 1.620 2.645 1.820 ;
+        RECT 2.475 1.650 5.185 1.850 ;
+        RECT 3.295 0.790 3.495 3.200 ;
+        RECT 4.175 0.790 4.375 3.200 ;
+        RECT 5.015 0.790 5.255 3.200 ;
     END
   END X
   OBS
     LAYER li1 ;
-      RECT 0.835 0.790 1.035 2.860 ;
-      RECT 0.865 1.660 2.825 2.020 ;
-      RECT 1.655 0.790 1.855 2.860 ;
-      RECT 2.055 1.650 2.255 1.850 ;
+      RECT 0.595 0.790 0.795 3.200 ;
+      RECT 0.625 1.650 1.985 1.850 ;
+      RECT 1.415 0.790 1.615 3.200 ;
+      RECT 1.815 1.660 2.245 2.360 ;
   END
 END mt_12t__clkbuf_8
 

@@ -16,9 +16,9 @@ MACRO mt_12t__conb_1
     PORT
       LAYER li1 ;
         RECT 0.115 1.660 0.315 1.860 ;
-        RECT 0.145 1.660 0.695 2.390 ;
-        RECT 0.525 2.220 1.065 2.420 ;
-        RECT 0.895 2.220 1.095 2.920 ;
+        RECT 0.145 1.660 0.385 2.730 ;
+        RECT 0.215 2.560 0.755 2.760 ;
+        RECT 0.585 2.560 0.785 3.260 ;
     END
   END HI
   PIN LO
@@ -26,8 +26,8 @@ MACRO mt_12t__conb_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.895 0.765 1.095 1.465 ;
-        RECT 0.925 1.295 1.575 2.020 ;
+        RECT 0.605 1.295 1.085 2.360 ;
+        RECT 0.635 0.765 0.835 1.465 ;
     END
   END LO
   PIN VGND
@@ -37,7 +37,7 @@ MACRO mt_12t__conb_1
     PORT
       LAYER li1 ;
         RECT 0.000 -0.085 1.840 0.085 ;
-        RECT 0.335 0.000 0.535 1.460 ;
+        RECT 0.185 0.000 0.385 1.460 ;
       LAYER met1 ;
         RECT 0.000 -0.240 1.840 0.240 ;
     END
@@ -65,7 +65,7 @@ MACRO mt_12t__conb_1
     PORT
       LAYER li1 ;
         RECT 0.000 3.995 1.840 4.165 ;
-        RECT 1.305 2.525 1.505 4.080 ;
+        RECT 1.035 2.865 1.235 4.080 ;
       LAYER met1 ;
         RECT 0.000 3.840 1.840 4.320 ;
     END

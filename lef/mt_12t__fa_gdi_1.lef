@@ -15,16 +15,16 @@ MACRO mt_12t__fa_gdi_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.515 0.445 0.775 2.020 ;
-        RECT 0.545 0.415 0.745 0.615 ;
-        RECT 0.545 0.815 0.745 1.015 ;
-        RECT 0.545 1.215 0.745 1.415 ;
-        RECT 3.535 0.445 3.705 2.895 ;
-        RECT 3.930 2.335 4.265 3.035 ;
-        RECT 5.445 0.445 5.685 1.400 ;
+        RECT 0.545 0.410 0.745 0.610 ;
+        RECT 0.545 0.440 0.775 2.360 ;
+        RECT 0.545 0.810 0.745 1.010 ;
+        RECT 0.545 1.210 0.745 1.410 ;
+        RECT 3.535 0.440 3.705 2.925 ;
+        RECT 4.005 2.400 4.415 3.225 ;
+        RECT 5.445 0.440 5.685 1.415 ;
       LAYER met1 ;
-        RECT 0.530 0.410 5.690 1.010 ;
-        RECT 3.460 2.335 4.175 2.935 ;
+        RECT 0.530 0.410 5.690 1.005 ;
+        RECT 3.460 2.365 4.250 2.965 ;
     END
   END A
   PIN B
@@ -32,18 +32,14 @@ MACRO mt_12t__fa_gdi_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.975 1.180 1.175 1.380 ;
-        RECT 0.975 1.180 1.505 2.020 ;
-        RECT 1.275 1.850 1.475 3.610 ;
-        RECT 2.015 1.150 2.545 1.350 ;
-        RECT 2.375 0.685 2.575 1.385 ;
-        RECT 3.445 3.095 3.645 3.295 ;
-        RECT 3.445 3.095 3.655 3.795 ;
+        RECT 1.005 1.230 1.205 1.430 ;
+        RECT 1.035 1.230 1.235 3.670 ;
+        RECT 2.135 0.850 2.335 1.740 ;
+        RECT 3.565 3.125 3.765 3.325 ;
+        RECT 3.565 3.125 3.805 3.795 ;
       LAYER met1 ;
-        RECT 0.900 1.150 1.580 1.385 ;
-        RECT 1.270 3.020 1.510 3.670 ;
-        RECT 1.370 3.105 3.690 3.700 ;
-        RECT 1.440 1.150 2.605 1.385 ;
+        RECT 0.990 1.175 2.380 1.795 ;
+        RECT 0.990 3.105 3.810 3.700 ;
     END
   END B
   PIN CIN
@@ -51,16 +47,16 @@ MACRO mt_12t__fa_gdi_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.365 0.705 4.565 2.135 ;
-        RECT 5.725 3.070 5.925 3.270 ;
-        RECT 5.755 1.600 5.955 3.240 ;
-        RECT 7.045 1.600 7.265 2.130 ;
-        RECT 7.925 0.305 8.125 2.130 ;
-        RECT 9.285 2.220 9.485 2.420 ;
-        RECT 9.285 2.620 9.485 2.820 ;
-        RECT 9.315 1.600 9.515 3.430 ;
+        RECT 4.365 0.720 4.565 2.145 ;
+        RECT 5.725 3.080 5.925 3.280 ;
+        RECT 5.755 1.615 5.955 3.250 ;
+        RECT 7.045 1.615 7.265 2.360 ;
+        RECT 7.925 0.310 8.125 2.145 ;
+        RECT 9.285 2.560 9.485 2.760 ;
+        RECT 9.285 2.960 9.485 3.160 ;
+        RECT 9.315 1.615 9.515 3.440 ;
       LAYER met1 ;
-        RECT 4.320 1.570 9.560 2.165 ;
+        RECT 4.320 1.580 9.560 2.180 ;
     END
   END CIN
   PIN COUT
@@ -68,9 +64,9 @@ MACRO mt_12t__fa_gdi_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.745 2.435 5.245 2.635 ;
-        RECT 5.045 2.835 5.245 3.035 ;
-        RECT 5.075 0.730 5.245 3.005 ;
+        RECT 5.045 2.560 5.245 2.760 ;
+        RECT 5.075 0.745 5.245 3.250 ;
+        RECT 5.075 3.080 5.375 3.315 ;
     END
   END COUT
   PIN SUM
@@ -78,9 +74,9 @@ MACRO mt_12t__fa_gdi_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 8.605 3.070 8.805 3.270 ;
-        RECT 8.635 0.330 8.805 3.405 ;
-        RECT 8.635 2.435 9.055 2.635 ;
+        RECT 8.425 3.115 8.805 3.315 ;
+        RECT 8.635 0.335 8.805 3.415 ;
+        RECT 8.635 2.560 8.835 2.760 ;
     END
   END SUM
   PIN VGND
@@ -90,8 +86,8 @@ MACRO mt_12t__fa_gdi_1
     PORT
       LAYER li1 ;
         RECT 0.000 -0.085 9.660 0.085 ;
-        RECT 0.975 0.000 1.175 0.980 ;
-        RECT 6.735 0.000 6.935 0.995 ;
+        RECT 0.975 0.000 1.175 1.030 ;
+        RECT 6.985 0.000 7.185 1.415 ;
       LAYER met1 ;
         RECT 0.000 -0.240 9.660 0.240 ;
     END
@@ -119,42 +115,44 @@ MACRO mt_12t__fa_gdi_1
     PORT
       LAYER li1 ;
         RECT 0.000 3.995 9.660 4.165 ;
-        RECT 0.635 2.550 0.835 4.080 ;
-        RECT 6.735 2.550 6.935 4.080 ;
+        RECT 0.635 2.890 0.835 4.080 ;
+        RECT 6.735 2.890 6.935 4.080 ;
       LAYER met1 ;
         RECT 0.000 3.840 9.660 4.320 ;
     END
   END VPWR
   OBS
     LAYER li1 ;
-      RECT 0.145 0.295 0.345 2.885 ;
-      RECT 1.675 0.295 1.845 2.885 ;
-      RECT 2.245 1.585 2.445 3.455 ;
-      RECT 2.645 1.660 2.845 2.850 ;
-      RECT 2.805 1.150 3.335 1.350 ;
-      RECT 3.045 0.715 3.245 3.430 ;
-      RECT 3.875 0.690 4.075 2.115 ;
-      RECT 4.735 1.210 4.905 2.020 ;
-      RECT 5.415 1.660 5.585 2.870 ;
-      RECT 6.245 0.310 6.445 2.885 ;
-      RECT 6.615 1.225 6.815 2.020 ;
-      RECT 6.645 1.195 7.175 1.395 ;
-      RECT 7.435 0.310 7.725 3.635 ;
-      RECT 7.950 3.070 8.205 3.770 ;
-      RECT 8.295 1.660 8.465 2.870 ;
-      RECT 8.975 1.200 9.505 1.400 ;
-      RECT 8.975 1.230 9.145 2.020 ;
-      RECT 9.005 0.300 9.245 1.000 ;
+      RECT 0.145 0.345 0.345 3.225 ;
+      RECT 1.405 0.345 1.935 3.225 ;
+      RECT 2.125 1.995 2.655 3.470 ;
+      RECT 2.825 1.660 2.995 2.930 ;
+      RECT 3.195 0.875 3.365 3.445 ;
+      RECT 3.195 1.205 3.365 1.735 ;
+      RECT 3.875 0.850 4.075 1.550 ;
+      RECT 3.905 1.380 4.105 2.135 ;
+      RECT 4.735 1.205 4.905 2.360 ;
+      RECT 5.415 1.660 5.585 2.880 ;
+      RECT 6.245 0.730 6.445 3.225 ;
+      RECT 6.615 0.805 6.785 1.785 ;
+      RECT 6.615 1.615 6.815 2.360 ;
+      RECT 7.435 0.440 7.725 3.640 ;
+      RECT 7.950 3.080 8.205 3.780 ;
+      RECT 8.295 1.660 8.465 2.880 ;
+      RECT 8.975 1.205 9.505 1.405 ;
+      RECT 8.975 1.235 9.145 2.360 ;
+      RECT 9.005 0.305 9.245 1.005 ;
     LAYER met1 ;
-      RECT 0.100 2.290 2.890 2.880 ;
-      RECT 1.600 1.555 4.120 2.150 ;
-      RECT 2.745 1.150 3.410 1.385 ;
-      RECT 3.270 1.180 7.560 1.415 ;
-      RECT 5.340 2.305 8.540 2.905 ;
-      RECT 6.570 1.160 7.250 1.400 ;
-      RECT 7.420 1.170 9.565 1.400 ;
-      RECT 7.480 0.410 9.250 1.000 ;
-      RECT 7.480 3.075 8.195 3.670 ;
+      RECT 0.100 2.365 3.070 2.965 ;
+      RECT 1.330 1.965 3.710 2.195 ;
+      RECT 3.160 1.145 3.400 1.795 ;
+      RECT 3.260 1.175 7.130 1.405 ;
+      RECT 3.570 1.545 4.110 2.195 ;
+      RECT 5.340 2.320 8.540 2.910 ;
+      RECT 6.580 0.730 6.820 1.410 ;
+      RECT 6.990 1.175 9.565 1.410 ;
+      RECT 7.480 0.410 9.250 1.005 ;
+      RECT 7.480 3.080 8.195 3.670 ;
   END
 END mt_12t__fa_gdi_1
 

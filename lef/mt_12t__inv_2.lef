@@ -16,7 +16,7 @@ MACRO mt_12t__inv_2
     PORT
       LAYER li1 ;
         RECT 0.115 1.660 0.315 1.860 ;
-        RECT 0.145 1.660 0.695 2.020 ;
+        RECT 0.145 1.660 0.355 2.360 ;
     END
   END A
   PIN VGND
@@ -26,8 +26,8 @@ MACRO mt_12t__inv_2
     PORT
       LAYER li1 ;
         RECT 0.000 -0.085 1.840 0.085 ;
-        RECT 0.505 0.000 0.705 1.460 ;
-        RECT 1.435 0.000 1.635 1.460 ;
+        RECT 0.185 0.000 0.385 1.460 ;
+        RECT 1.075 0.000 1.275 1.460 ;
       LAYER met1 ;
         RECT 0.000 -0.240 1.840 0.240 ;
     END
@@ -55,8 +55,8 @@ MACRO mt_12t__inv_2
     PORT
       LAYER li1 ;
         RECT 0.000 3.995 1.840 4.165 ;
-        RECT 0.505 2.525 0.705 4.080 ;
-        RECT 1.435 2.525 1.635 4.080 ;
+        RECT 0.185 2.865 0.385 4.080 ;
+        RECT 1.075 2.865 1.275 4.080 ;
       LAYER met1 ;
         RECT 0.000 3.840 1.840 4.320 ;
     END
@@ -66,8 +66,8 @@ MACRO mt_12t__inv_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.955 0.760 1.155 0.960 ;
-        RECT 0.985 0.790 1.235 2.860 ;
+        RECT 0.585 0.760 0.785 0.960 ;
+        RECT 0.605 0.790 0.835 3.200 ;
     END
   END Y
 END mt_12t__inv_2

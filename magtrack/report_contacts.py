@@ -120,16 +120,20 @@ def place(r: Rect) -> str:
 
 
 class Frame:
-    """The drawn cell with the target template's extra height put between each rail and the body.
+    """The drawn cell with the target template's extra height put where the target template puts it.
 
-    Half the extra height goes below the body and half above it; shapes that cross the rails' inner li1 edges
-    stretch, the rails' own met1, li1 and mcons keep their width. The frame places the shapes that a grown
-    pad must clear; W is read from the drawn cell.
+    Shapes up to the dense npc band's top move up as the npc band's bottom edge does, shapes above it as
+    its top edge does, and the rest of the extra height lies between the body and the top rail; shapes
+    that cross those lines or the rails' inner li1 edges stretch, the rails' own met1, li1 and mcons keep
+    their width. The frame places the shapes that a grown pad must clear; W is read from the drawn cell.
     """
 
     def __init__(self, cell, dense, target):
         self.width = cell.width
-        self.extra = (target.height - dense.height) // 2
+        self.total = target.height - dense.height
+        self.below = target.npc_bottom - dense.npc_bottom
+        self.band = target.npc_top - dense.npc_top
+        self.split = dense.npc_top
         self.low = dense.rail_li1_width // 2
         self.high = dense.height - dense.rail_li1_width // 2
         self.height = dense.height
@@ -139,12 +143,25 @@ class Frame:
         return r.layer in ("met1", "li1", "mcon") and r.y0 + r.y1 in (0, 2 * self.height) and (
             r.layer == "mcon" or (r.x0 <= 0 and r.x1 >= self.width))
 
+    def shift(self, v: int) -> int:
+        """How far a drawn y moves in the frame."""
+        if v <= self.low:
+            return 0
+        if v <= self.split:
+            return self.below
+        return self.band if v <= self.high else self.total
+
     def y(self, v: int) -> int:
-        return v if v <= self.low else v + self.extra if v <= self.high else v + 2 * self.extra
+        return v + self.shift(v)
+
+    def growth(self, r: Rect) -> int:
+        """How much taller the frame makes the room on the side of the body where `r` lies."""
+        below = self.below
+        return below if (r.y0 + r.y1) // 2 <= self.split else self.total - self.band
 
     def map(self, r: Rect) -> Rect:
         if self.rail(r):
-            shift = 0 if r.y0 + r.y1 == 0 else 2 * self.extra
+            shift = 0 if r.y0 + r.y1 == 0 else self.total
             return r.moved(0, shift)
         return Rect(r.layer, r.x0, self.y(r.y0), r.x1, self.y(r.y1), r.purpose)
 
@@ -166,6 +183,7 @@ class Counter:
     def __init__(self, cell, rules, dense, target):
         self.cell, self.rules = cell, rules
         self.frame = Frame(cell, dense, target)
+        self.target = target
         self.shapes = [s for s in cell.shapes if s.purpose == "drawing"]
         self.mapped = [self.frame.map(s) for s in self.shapes]
         # Split diff at each gate: the two sides of a gate are different conductors.
@@ -255,17 +273,17 @@ class Counter:
         return f"W {w} nm < 2 x {end_rule} + 2 x licon.1 + licon.2 = {need} nm"
 
     def tap_pair(self, cut: Rect) -> str:
-        """Pair along y: the tap grows by the template's extra height on its side and needs licon.7 at both ends."""
+        """Pair along y: the tap grows by the frame's extra height on its side and needs licon.7 at both ends."""
         r = self.rules
         along_y = run(self.on("tap"), cut, "y")
         if along_y is None:
             raise ContactError(f"{self.cell.name}: licon1 at {place(cut)} is not wholly on tap")
         lo, hi = along_y
         need = 2 * r.kit("licon.7") + 2 * r.kit("licon.1") + r.kit("licon.2")
-        room = hi - lo + self.frame.extra
-        if room >= need:
+        extra = self.frame.growth(cut)
+        if hi - lo + extra >= need:
             return ""
-        return f"tap {hi - lo} nm + {self.frame.extra} nm < 2 x licon.7 + 2 x licon.1 + licon.2 = {need} nm"
+        return f"tap {hi - lo} nm + {extra} nm < 2 x licon.7 + 2 x licon.1 + licon.2 = {need} nm"
 
     def rail_single(self, cut: Rect) -> str:
         r = self.rules
@@ -286,18 +304,24 @@ class Counter:
                 if s.layer == layer and self.labels[i] not in own]
 
     def poly_pair(self, cut: Rect) -> str:
-        """Pair along x, in the npc band: the pad and the li1 over it grow along x, clear of other nets."""
+        """Pair along y in the npc band, else along x: the pad and the li1 over it grow, clear of other nets."""
         r = self.rules
         w = self.cell.width
+        tpl = self.target
         cut_m = self.frame.map(cut)
         poly, li1 = self.others("poly", cut), self.others("li1", cut)
         licons, diff = self.pairs("licon1", (cut,)), self.pairs("diff")
         stops = []
-        for d, second in self.seconds(cut_m, r.kit("licon.2"), ("left", "right")):
+        for d, second in self.seconds(cut_m, r.kit("licon.2"), ("up", "down", "left", "right")):
             pair = [cut_m, second]
 
-            # check the new cut, then the pad, then its li1
-            stop = first_clash(second, licons, r.kit("licon.2"), "licon.2", w, None)
+            # check the new cut in the band, then against cuts and diff, then the pad, then its li1
+            stop = ""
+            if second.y0 - tpl.npc_enclosure < tpl.npc_bottom or second.y1 + tpl.npc_enclosure > tpl.npc_top:
+                stop = (f"licon.15: the npc band {tpl.npc_bottom}..{tpl.npc_top} nm does not enclose it by "
+                        f"{tpl.npc_enclosure} nm")
+            if not stop:
+                stop = first_clash(second, licons, r.kit("licon.2"), "licon.2", w, None)
             if not stop:
                 stop = first_clash(second, diff, r.kit("licon.14"), "licon.14", w, None)
             if not stop:
@@ -383,6 +407,7 @@ def report(lib: str, counted: dict, rules) -> str:
     need_a = 2 * rules.kit("licon.5a") + 2 * cut + space
     need_c = 2 * rules.kit("licon.5c") + 2 * cut + space
     extra = target.height - dense.height
+    below, band = target.npc_bottom - dense.npc_bottom, target.npc_top - dense.npc_top
 
     # tabulate each cell, then the library
     rows = ["| cell | " + " | ".join(KINDS) + " | sites | can pair | share |",
@@ -414,19 +439,20 @@ def report(lib: str, counted: dict, rules) -> str:
         "",
         "- A site is the group of cuts of one layer (licon1 on diff, on tap or on poly; mcon) that join the same "
         "two conductors; a gate splits diff into two conductors. A site of two or more cuts holds a pair.",
-        f"- The cell keeps its width. The 12-track template is {um(extra)} um taller; half of that lies "
-        "between each rail and the devices. W and L keep their values, and shapes between the rails keep their "
-        "places relative to the devices.",
+        f"- The cell keeps its width. The 12-track template is {um(extra)} um taller: shapes up to the dense "
+        f"npc band's top move up {um(below)} um with the band's bottom edge, shapes above it {um(band)} um with "
+        f"its top edge, and the last {um(extra - band)} um lies between the body and the top rail (shapes across "
+        "those lines stretch). W and L keep their values.",
         f"- Diff licon1: the pair runs along W. W needs {need_a} nm (licon.5a at both ends), or {need_c} nm "
         "(licon.5c at both ends) at a strip's end, where the diff runs less than licon.5c past the cut along x. "
         "The li1 and met1 above grow along the column.",
-        f"- Tap licon1: the tap is no device and grows along y by {um(extra // 2)} um; the pair needs licon.7 "
-        "at both ends.",
-        f"- Poly licon1: the pair runs along x. The 12-track npc band, {target.npc_bottom} to "
-        f"{target.npc_top} nm, is {target.npc_top - target.npc_bottom} nm high, under the {2 * cut + space} nm "
-        "of two cuts across it, and spans the cell's width. The pad grows by licon.8 and licon.8a and its li1 by "
-        "li.5, clear of other nets' poly (poly.2), li1 (li.3), licon1 (licon.2) and diff (licon.14, poly.4). The "
-        "rule file holds no npc enclosure rule; npc.1 and npc.2 do not limit the band along x.",
+        f"- Tap licon1: the tap is no device and grows along y by the room its side gains ({um(below)} um below "
+        f"the band, {um(extra - band)} um above it); the pair needs licon.7 at both ends.",
+        f"- Poly licon1: the pair runs along y in the 12-track npc band, {target.npc_bottom} to "
+        f"{target.npc_top} nm ({target.npc_top - target.npc_bottom} nm high), which encloses each cut by "
+        f"licon.15 ({target.npc_enclosure} nm, the template's value), else along x. The pad grows by licon.8 and "
+        "licon.8a and its li1 by li.5, clear of other nets' poly (poly.2), li1 (li.3), licon1 (licon.2) and diff "
+        "(licon.14, poly.4). npc.1 and npc.2 do not limit the band along x.",
         "- mcon off the rails: the pair runs along x or y in the 12-track heights; the li1 covers both cuts and "
         "the met1 encloses them by met1.4 and met1.5, clear of other nets' li1 (li.3), met1 (met1.2) and mcons "
         "(mcon.2).",

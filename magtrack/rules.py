@@ -40,6 +40,7 @@ TEMPLATE_KEYS = {
     "hvtp_bottom_nm": int,
     "npc_bottom_nm": int,
     "npc_top_nm": int,
+    "npc_enclosure_nm": int,
 }
 
 RULE_KEYS = {
@@ -88,6 +89,7 @@ class Template:
     hvtp_bottom: int
     npc_bottom: int
     npc_top: int
+    npc_enclosure: int
 
 
 @dataclass(frozen=True)

@@ -198,3 +198,104 @@ def test_cheapest_pair_taken_first_in_both_orders(monkeypatch, flip):
     assert list(result.pairs) == [("mcon", 1)]
     assert [m.site.indices[0] for m in result.misses] == [0]
     assert result.misses[0].reason == "along x: past the limit"
+
+
+def short_band_rules(tmp_path):
+    """The rule file with the 12-track npc band one grid step short of a gate contact pair in y."""
+    text = (RULES.path).read_text()
+    line = "npc_top_nm = 2365"
+    assert text.count(line) == 1
+    path = tmp_path / "short_band.toml"
+    path.write_text(text.replace(line, "npc_top_nm = 2360"))
+    return load_rules(path)
+
+
+def test_band_holds_a_pair_at_710_and_not_at_705(tmp_path):
+    # 100 + 170 + 170 + 170 + 100 = 710 nm: licon.15, two cuts at the kit's licon.2, licon.15
+    from magtrack.retarget.contacts import band_reason
+
+    target = RULES.template("12t")
+    print(f"band {target.npc_bottom}..{target.npc_top} nm: {band_reason(target, RULES)!r}")
+    assert target.npc_top - target.npc_bottom == 710 and band_reason(target, RULES) == ""
+    short = short_band_rules(tmp_path).template("12t")
+    reason = band_reason(short, RULES)
+    print(f"band {short.npc_bottom}..{short.npc_top} nm: {reason!r}")
+    assert reason.startswith("the npc band 1655..2360 nm is 705 nm high, under the 710 nm of a pair in y")
+
+
+def poly_site(index: int, x0: int) -> object:
+    from magtrack.retarget import contacts
+
+    return contacts.Site("poly licon", "licon1", (index,), Rect("licon1", x0, 1075, x0 + CUT, 1245))
+
+
+@pytest.mark.parametrize("y_widens", [False, True])
+def test_gate_contact_tries_x_only_where_y_fails(monkeypatch, y_widens):
+    # A gate contact whose y pair fits takes it, even where it widens the cell and x would not: x is
+    # never tried. One whose y pair fails pairs along x and keeps y's reason.
+    from magtrack.retarget import contacts
+
+    held, failed = poly_site(0, 0), poly_site(1, 1000)
+    monkeypatch.setattr(contacts, "find_sites", lambda extracted: [held, failed])
+    tried = []
+
+    def fits(pairs):
+        axes = {index: choice.axis for (_, index), choice in pairs.items()}
+        tried.append(dict(axes))
+        if axes.get(1) == "y":
+            return "licon.15 to npc_top", None
+        return "", 1000 + (200 if y_widens and axes.get(0) == "y" else 0)
+
+    result = contacts.double(None, fits)
+    print(f"pairs {result.pairs}, fallbacks {result.fallbacks}, widths {result.widths}")
+    assert result.pairs[("licon1", 0)].axis == "y"
+    assert not any(axes.get(0) == "x" for axes in tried)
+    assert result.pairs[("licon1", 1)].axis == "x"
+    assert result.fallbacks[("licon1", 1)] == ("along y: licon.15 to npc_top; along y with a patch: licon.15 to "
+                                               "npc_top")
+    assert result.widths == ({("licon1", 0): (1000, 1200)} if y_widens else {})
+
+
+def test_band_one_step_short_leaves_a_gate_contact_single(tmp_path, monkeypatch):
+    # The retargeter's trial refuses a y pair in a short band with the band's reason; where x has no room
+    # either, the cut stays single and its miss gives both reasons.
+    from magtrack.retarget import contacts
+
+    short = short_band_rules(tmp_path).template("12t")
+    band = contacts.band_reason(short, RULES)
+    site = poly_site(0, 0)
+    monkeypatch.setattr(contacts, "find_sites", lambda extracted: [site])
+
+    def fits(pairs):
+        if any(choice.axis == "y" for choice in pairs.values()):
+            return band, None
+        return ("the right edge at kit weights lies at 1900 nm, past 4 sites", None) if pairs else ("", 1800)
+
+    result = contacts.double(None, fits)
+    miss, = result.misses
+    print(miss.reason)
+    assert not result.pairs
+    assert miss.reason.startswith("along y: the npc band 1655..2360 nm is 705 nm high")
+    assert "along x: the right edge at kit weights lies at 1900 nm, past 4 sites" in miss.reason
+
+
+def test_inv_2_gate_contact_pairs_along_y_in_the_band_and_along_x_in_a_short_one(tmp_path):
+    # Retarget inv_2 with the rule file's band, then with one 5 nm short: y, then x with the band's reason.
+    cell = CELLS["inv_2"].draw(full_name(SOURCE, "inv_2"), RULES, DENSE)
+    gds = tmp_path / "gds"
+    write_gds(str(gds / f"{full_name(SOURCE, 'inv_2')}.gds"), cell, libname=SOURCE)
+    for rules, axis in ((RULES, "y"), (short_band_rules(tmp_path), "x")):
+        target = rules.template("12t")
+        print(f"retargeting inv_2 with the npc band {target.npc_bottom}..{target.npc_top} nm")
+        result = retarget("inv_2", rules, str(gds))
+        gate, = [site for site in result.doubled.sites if site.kind == "poly licon"]
+        key = (gate.layer, gate.indices[0])
+        print(f"  gate contact {result.doubled.pairs[key]}; {result.doubled.fallbacks.get(key, '')}")
+        assert result.doubled.pairs[key].axis == axis
+        assert (key in result.doubled.fallbacks) is (axis == "x")
+        polys = result.cell.on("poly")
+        cuts = sorted((c.y0, c.y1) for c in result.cell.on("licon1") if any(p.x0 <= c.x0 and c.x1 <= p.x1
+                      and p.y0 <= c.y0 and c.y1 <= p.y1 for p in polys))
+        print(f"  poly cuts at y {cuts}")
+        assert cuts == ([(1755, 1925), (2095, 2265)] if axis == "y" else [(1755, 1925), (1755, 1925)])
+    assert "the npc band 1655..2360 nm is 705 nm high" in result.doubled.fallbacks[key]

@@ -170,6 +170,24 @@ def test_touching_strips_keep_touching():
     assert kept == [(100, 200, 70, 70), (200, 100, 70, 70)]
 
 
+@pytest.mark.parametrize("order", ["tab first", "column first"])
+def test_cut_enclosure_goes_to_the_column_not_the_tab(order):
+    # A licon1 under an li1 column (95 nm past it in y, 0 in x) and an li1 tab that only reaches it
+    # (5 nm below, 25 above, 0 on its right): both enclose it by 0 on x, so the larger enclosure on the
+    # other axis decides, and li.5 holds the column, in either order of the shapes.
+    cut = Rect("licon1", 300, 400, 470, 570)
+    column = (Rect("li1", 300, 305, 470, 665), "A")
+    tab = (Rect("li1", 90, 395, 470, 595), "A")
+    shapes = (tab, column) if order == "tab first" else (column, tab)
+    cell = tiny(*shapes, layers={"licon1": (cut,), "poly": (Rect("poly", 220, 320, 550, 650),)})
+    _, arcs, _ = build(cell, RULES, "y")
+    held = sorted((a.u, a.v, a.kit) for a in arcs if a.rule == "li.5")
+    column_index = [r for r, _ in shapes].index(column[0])
+    print(f"{order}: li.5 arcs {held}")
+    assert held == [(node("li1", column_index, "y", 0), node("licon1", 0, "y", 0), 80),
+                    (node("licon1", 0, "y", 1), node("li1", column_index, "y", 1), 80)]
+
+
 # errors
 
 def test_unknown_layer_fails():

@@ -31,8 +31,8 @@ LIB = "mt_dense"
 
 # the template's numbers as the rule file states them, in nm
 NUMBERS = {
-    "12t": {"height": 4080, "nwell_bottom": 1985, "nsdm_top": 1695, "psdm_bottom": 2035,
-            "npc": (1655, 2025), "hvtp_bottom": 1930},
+    "12t": {"height": 4080, "nwell_bottom": 1985, "nsdm_top": 1695, "psdm_bottom": 2375,
+            "npc": (1655, 2365), "hvtp_bottom": 1930},
     "dense": {"height": 2720, "nwell_bottom": 1305, "nsdm_top": 1015, "psdm_bottom": 1355,
               "npc": (975, 1345), "hvtp_bottom": 1250},
 }
@@ -113,7 +113,7 @@ def test_anchors_of_the_12_track_template():
     assert points == {
         "vgnd_met1_bottom": -240, "vgnd_li1_bottom": -85, "cell_bottom": 0, "vgnd_li1_top": 85,
         "vgnd_met1_top": 240, "npc_bottom": 1655, "nsdm_top": 1695, "hvtp_bottom": 1930,
-        "nwell_bottom": 1985, "npc_top": 2025, "psdm_bottom": 2035, "vpwr_met1_bottom": 3840,
+        "nwell_bottom": 1985, "npc_top": 2365, "psdm_bottom": 2375, "vpwr_met1_bottom": 3840,
         "vpwr_li1_bottom": 3995, "cell_top": 4080, "vpwr_li1_top": 4165, "vpwr_met1_top": 4320,
     }
     assert list(points.values()) == sorted(points.values())

@@ -1,4 +1,6 @@
 """Contact pair count tests."""
+import dataclasses
+
 import pytest
 
 from magtrack.geometry import Cell, Rect
@@ -51,10 +53,25 @@ def test_inv_2_matches_its_shapes():
     assert sorted(len(s.cuts) for s in by_kind["mcon"]) == [3, 3]
     assert all(s.rail for s in by_kind["mcon"])
     assert all(s.pair for s in by_kind["diff licon"] + by_kind["mcon"])
-    # the gate contact: the cell edge on its left, the Y drain column's li1 on its right
+    # the gate contact pairs up the npc band
     poly = by_kind["poly licon"][0]
-    assert not poly.pair and "left: poly.2 to the cell edge" in poly.reason and "right: li.3" in poly.reason
-    assert sum(s.pair for s in sites) == 8
+    assert poly.pair and poly.reason == ""
+    assert sum(s.pair for s in sites) == 9
+
+
+def test_gate_contact_band_one_step_short():
+    # The band 1655..2360 nm is 705 nm high: 100 + 510 + 100 = 710 do not fit, so up and down fail on
+    # licon.15 and the reason of each direction is listed.
+    short = dataclasses.replace(TARGET, npc_top=TARGET.npc_top - 5)
+    cell = CELLS["inv_2"].draw(full_name("mt_dense", "inv_2"), RULES, DENSE)
+    for target, pairs in ((TARGET, True), (short, False)):
+        print(f"inv_2's gate contact in the npc band {target.npc_bottom}..{target.npc_top} nm")
+        sites = Counter(cell, RULES, DENSE, target).sites(("licon1",))
+        poly, = [site for site in sites if site.kind == "poly licon"]
+        assert poly.pair is pairs
+    assert "up: licon.15: the npc band 1655..2360 nm does not enclose it by 100 nm" in poly.reason
+    assert "down: licon.15" in poly.reason
+    assert "left: poly.2 to the cell edge" in poly.reason and "right: li.3" in poly.reason
 
 
 def test_590_holds_a_pair_and_585_does_not():

@@ -16,12 +16,13 @@ class CompactError(ValueError):
     """A positive cycle, a node unreachable from the anchor, or an arc on an unknown node.
 
     `cycle` holds the indices (into the solved arc list) of the arcs of a positive cycle; it is
-    empty for the other errors.
+    empty for the other errors. A caller that knows the arc list may put the cycle's arcs in `arcs`.
     """
 
     def __init__(self, message: str, cycle=()):
         super().__init__(message)
         self.cycle = tuple(cycle)
+        self.arcs = []
 
 
 @dataclass(frozen=True)

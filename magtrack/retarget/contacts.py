@@ -15,6 +15,9 @@ SPACE_RULE = {"licon1": "licon.2", "mcon": "mcon.2"}
 # kinds in the order the doubler tries them: small pads first, poly contacts last, as they need the most room
 KINDS = ("tap licon", "diff licon", "mcon", "poly licon")
 
+# kinds that pair along their first axis wherever it holds a pair, and along the next only where it cannot
+FIRST_AXIS_ONLY = ("poly licon",)
+
 # layers a pair may grow a patch on, and each one's enclosure of a cut: (all sides, one direction)
 PATCHED = {"licon1": ("li1",), "mcon": ("li1", "met1")}
 PATCH_ENCLOSURE = {("licon1", "li1"): (None, "li.5"), ("mcon", "li1"): (None, None), ("mcon", "met1"): ("met1.4", "met1.5")}
@@ -65,6 +68,8 @@ class Doubled:
     misses: list = field(default_factory=list)
     sites: list = field(default_factory=list)
     trials: int = 0
+    fallbacks: dict = field(default_factory=dict)   # (layer, index) -> why a FIRST_AXIS_ONLY kind left its first axis
+    widths: dict = field(default_factory=dict)      # (layer, index) -> (least width before, after) in nm
 
     @property
     def doubled(self) -> int:
@@ -78,6 +83,20 @@ class Doubled:
 def pair_length(rules, layer: str) -> int:
     """Length of two cuts at the kit's cut spacing: 170 + 170 + 170 nm for licon1, 170 + 190 + 170 for mcon."""
     return 2 * rules.kit(SIZE_RULE[layer]) + rules.kit(SPACE_RULE[layer])
+
+
+def band_reason(tpl, rules) -> str:
+    """"" when the template's npc band holds two poly cuts stacked in y, else why it does not.
+
+    The pair needs licon.15 (the template's npc enclosure) below and above two cuts at the kit's
+    licon.2, as every other pair.
+    """
+    need = 2 * tpl.npc_enclosure + pair_length(rules, "licon1")
+    have = tpl.npc_top - tpl.npc_bottom
+    if have >= need:
+        return ""
+    return (f"the npc band {tpl.npc_bottom}..{tpl.npc_top} nm is {have} nm high, under the {need} nm of a pair "
+            f"in y (licon.15 {tpl.npc_enclosure} + 2 x licon.1 + licon.2 + licon.15 {tpl.npc_enclosure})")
 
 
 def sizes(pairs: dict, rules) -> dict:
@@ -169,9 +188,9 @@ def find_sites(extracted) -> list[Site]:
 
 
 def axes(extracted, site: Site) -> tuple:
-    """Axes a pair may run along: diff contacts along W, poly contacts along x (the npc band fixes y)."""
+    """Axes a pair may run along: diff contacts along W, poly contacts along y in the npc band, then x."""
     if site.kind == "poly licon":
-        return ("x",)
+        return ("y", "x")
     if site.kind == "diff licon":
         currents = {d.current for d in extracted.devices for piece in d.source_drain for r in piece
                     if r.overlaps(site.cut)}
@@ -192,47 +211,75 @@ def double(extracted, fits) -> Doubled:
     returns (reason, width): reason "" and the cell's least width in nm when the cell still
     compacts with all of them, else the reason it does not. First each site in order takes the
     first choice (see `choices`) that leaves the least width as it is; then, while any pair still fits, the one
-    that widens the cell least is taken (ties by site order). A pair once taken stays; a site it
+    that widens the cell least is taken (ties by site order). A kind in FIRST_AXIS_ONLY tries its
+    next axis only where no choice along its first axis fits. A pair once taken stays; a site it
     blocks stays single with its reason.
     """
     result = Doubled(sites=find_sites(extracted))
     singles = [s for s in result.sites if len(s.indices) == 1]
+    reasons = {}
 
     def trial(site, choice):
         result.trials += 1
-        return fits({**result.pairs, (site.layer, site.indices[0]): choice})
+        reason, new = fits({**result.pairs, (site.layer, site.indices[0]): choice})
+        if reason:
+            reasons[(site, choice)] = reason
+        return reason, new
+
+    def tried(site, fitted) -> bool:
+        """True when the site's next choice waits: its kind keeps to the first axis, which fits."""
+        return site.kind in FIRST_AXIS_ONLY and fitted
+
+    def take(site, choice, before, after):
+        key = (site.layer, site.indices[0])
+        result.pairs[key] = choice
+        first = choices(extracted, site)[0].axis
+        if site.kind in FIRST_AXIS_ONLY and choice.axis != first:
+            result.fallbacks[key] = "; ".join(f"{c}: {reasons[(site, c)]}" for c in choices(extracted, site)
+                                              if c.axis == first)
+        if after > before:
+            result.widths[key] = (before, after)
 
     # take pairs that cost no width
     _, width = fits(dict(result.pairs))
     waiting = []
     for site in singles:
+        fitted = False
         for choice in choices(extracted, site):
+            if choice.axis != choices(extracted, site)[0].axis and tried(site, fitted):
+                waiting.append(site)
+                break
             reason, new = trial(site, choice)
+            fitted |= not reason
             if not reason and new <= width:
-                result.pairs[(site.layer, site.indices[0])] = choice
+                take(site, choice, width, new)
                 break
         else:
             waiting.append(site)
 
     # take the pair that widens the cell least, until none fits
-    reasons = {}
     while waiting:
         best = None
         for rank, site in enumerate(waiting):
+            fitted = False
             for choice in choices(extracted, site):
+                if choice.axis != choices(extracted, site)[0].axis and tried(site, fitted):
+                    break
                 reason, new = trial(site, choice)
-                if reason:
-                    reasons[(site, choice)] = reason
-                elif best is None or new < best[0]:
-                    best = (new, rank, site, choice)
+                if not reason:
+                    fitted = True
+                    if best is None or new < best[0]:
+                        best = (new, rank, site, choice)
         if best is None:
             break
-        _, _, site, choice = best
-        result.pairs[(site.layer, site.indices[0])] = choice
+        new, _, site, choice = best
+        take(site, choice, width, new)
+        width = max(width, new)
         waiting.remove(site)
 
     # list the sites left single
     for site in waiting:
-        text = "; ".join(f"{choice}: {reasons[(site, choice)]}" for choice in choices(extracted, site))
+        text = "; ".join(f"{choice}: {reasons[(site, choice)]}" for choice in choices(extracted, site)
+                         if (site, choice) in reasons)
         result.misses.append(Miss(site, text))
     return result

@@ -277,10 +277,12 @@ class _Builder:
                 if not holders:
                     continue
 
-                # take the cut's own patch, else the holder with the widest source enclosure
+                # Take the cut's own patch, else the holder with the widest source enclosure; on a tie the
+                # larger enclosure on the other axis decides, so a tab that only touches the cut never
+                # stands for the column that holds it.
                 holder = self.holders.get((cut, self.where[(cut, c)], layer))
                 if holder is None:
-                    holder = max(holders, key=lambda r: min(_enclosure(r, c, "x"), _enclosure(r, c, "y")))
+                    holder = max(holders, key=lambda r: sorted((_enclosure(r, c, "x"), _enclosure(r, c, "y"))))
 
                 # give the one-direction rule to the axis of the larger source enclosure, y on a tie
                 wide = "x" if _enclosure(holder, c, "x") > _enclosure(holder, c, "y") else "y"

@@ -144,6 +144,9 @@ def _hold_template(extracted, trimmed, target, nodes, arcs, rules) -> None:
             raise RetargetError(f"{extracted.name}: poly licon1 at y {c.y0}..{c.y1} lies outside the npc band")
         arcs += fixed_size("npc_bottom", node("licon1", index, "y", 0), c.y0 - band[0].y0, TEMPLATE_RULE,
                            "poly contact in the npc band")
+        enclosure = target.npc_enclosure
+        arcs.append(Arc(node("licon1", index, "y", 1), "npc_top", enclosure, enclosure, "licon.15", True,
+                        "npc over the poly contact"))
 
 
 def _settle(nodes, arcs, weights, least: dict, anchor, limit: int) -> dict:
@@ -311,7 +314,11 @@ def _solve(extracted, trimmed, target, rules, extra: dict, sizes=None, order=ORD
     nodes, arcs, _ = build(trimmed, rules, "y", sizes, holders)
     arcs += extra["y"]
     _hold_template(extracted, trimmed, target, nodes, arcs, rules)
-    y = compact(nodes, arcs, "bottom", "top", target.height, order)
+    try:
+        y = compact(nodes, arcs, "bottom", "top", target.height, order)
+    except CompactError as exc:
+        exc.arcs = [arcs[index] for index in exc.cycle]
+        raise
     y.positions = _settle(nodes, arcs, y.weights, y.positions, "bottom", target.height)
     y.arcs = list(arcs)
     y.ends = {(arc.u, arc.v) for arc in arcs}
@@ -382,12 +389,13 @@ def _watched(trimmed) -> list:
 
 
 def _too_close(trimmed, rules, y, x, watched=None) -> list:
-    """Arcs for watched pairs that no arc holds and that now lie closer than their rule allows.
+    """(axis, arc, other choice) for watched pairs that no arc holds and that now lie closer than their rule allows.
 
     The graphs judge visibility in the source, so two shapes apart on both axes there may meet
     across a corner once moved, and a contact pair's box may reach past the window its single
     cut saw. A pair closer than the kit's value gets an arc on an axis where the source keeps
-    them apart, y first, as the 12-track height leaves slack in y. A pair that stands apart on
+    them apart, y first, as the 12-track height leaves slack in y; where the source keeps them
+    apart on x too, the x arc is the other choice, else None. A pair that stands apart on
     an axis with no arc between them there, closer than relaxed, gets an arc on that axis, so
     that the push to relaxed sees it as the yield gate's graphs, built on the target, do.
     """
@@ -417,17 +425,19 @@ def _too_close(trimmed, rules, y, x, watched=None) -> list:
             continue
         note = f"{first}#{i} and {second}#{j} across a corner"
 
-        # space a pair under kit on an axis the source keeps
+        # space a pair under kit on an axis the source keeps, y first; keep x as the other choice
         if max(gap_x, gap_y) < kit:
+            options = []
             if b.y0 >= a.y1 or a.y0 >= b.y1:
                 low, high = ((first, i), (second, j)) if a.y1 <= b.y0 else ((second, j), (first, i))
-                found.append(arc("y", low, high, kit, relaxed, rule, note))
-            elif b.x0 >= a.x1 or a.x0 >= b.x1:
+                options.append(arc("y", low, high, kit, relaxed, rule, note))
+            if b.x0 >= a.x1 or a.x0 >= b.x1:
                 low, high = ((first, i), (second, j)) if a.x1 <= b.x0 else ((second, j), (first, i))
-                found.append(arc("x", low, high, kit, relaxed, rule, note))
-            else:
+                options.append(arc("x", low, high, kit, relaxed, rule, note))
+            if not options:
                 raise RetargetError(f"{trimmed.name}: {first}#{i} and {second}#{j} overlap in the source yet "
                                     f"must keep {rule}")
+            found.append((*options[0], options[1] if len(options) > 1 else None))
             continue
 
         # hold a pair under relaxed that no arc sees, on the axis that parts them now
@@ -436,7 +446,7 @@ def _too_close(trimmed, rules, y, x, watched=None) -> list:
         low, high = ((first, i), (second, j)) if hi_a <= lo_b else ((second, j), (first, i))
         axis_arc = arc(axis, low, high, kit, relaxed, rule, f"{first}#{i} and {second}#{j} under relaxed")
         if (axis_arc[1].u, axis_arc[1].v) not in solved[axis].ends:
-            found.append(axis_arc)
+            found.append((*axis_arc, None))
     return found
 
 
@@ -448,17 +458,33 @@ def _rounds(extracted, trimmed, target, rules, extra: dict, watched, sizes=None,
     the arcs added.
     """
     solves, seconds = 0, 0.0
+    others, close = {}, []
     for rounds in range(1, REPAIRS + 1):
-        y, x = _solve(extracted, trimmed, target, rules, extra, sizes, order, most_sites, holders)
+        try:
+            y, x = _solve(extracted, trimmed, target, rules, extra, sizes, order, most_sites, holders)
+        except CompactError as exc:
+            # Move an added y arc in the cycle to x where the source parts the pair on x too:
+            # the y arc was the first choice, and the cell's height cannot hold it.
+            moved = [arc for arc in exc.arcs if arc in others]
+            if not moved:
+                raise
+            for arc in moved:
+                extra["y"].remove(arc)
+                extra["x"].append(others.pop(arc))
+            continue
         close = _too_close(trimmed, rules, y, x, watched)
         if not close:
             return y, x, rounds, solves, seconds
         solves += y.solves + x.solves
         seconds += y.seconds + x.seconds
-        for axis, arc in close:
+        for axis, arc, other in close:
             extra[axis].append(arc)
+            if other is not None and axis == "y":
+                others[arc] = other[1]
+    if not close:
+        raise RetargetError(f"{extracted.name}: the solve still fails after {REPAIRS} rounds of moved arcs")
     raise RetargetError(f"{extracted.name}: {len(close)} pairs still closer than their rule after "
-                        f"{REPAIRS} solves: {', '.join(arc.note for _, arc in close[:4])}")
+                        f"{REPAIRS} solves: {', '.join(arc.note for _, arc, _ in close[:4])}")
 
 
 def _pin_arcs(index: int, x: int, y: int, half: int) -> dict:
@@ -577,9 +603,15 @@ def retarget(cell: str, rules, source_dir: str = "build/gds") -> Result:
     least = x.kit_sites
     most = least + 1
 
+    # read whether the npc band holds a gate contact pair in y
+    band = contacts.band_reason(target, rules)
+    poly_cuts = {(site.layer, site.indices[0]) for site in contacts.find_sites(trimmed) if site.kind == "poly licon"}
+
     # pair single cuts one site at a time, each trial solved at kit within the limit
     def fits(pairs: dict) -> tuple:
         nonlocal solves
+        if band and any(choice.axis == "y" and (layer, index) in poly_cuts for (layer, index), choice in pairs.items()):
+            return band, None
         trial = {axis: list(arcs) for axis, arcs in extra.items()}
         grown, holders, patches = contacts.patched(trimmed, pairs, rules)
         try:
@@ -657,6 +689,26 @@ def report(result: Result) -> str:
             f"{result.share:.1%} of constrained edges at relaxed; misses: {misses}")
 
 
+def widened(result: Result, rules) -> list:
+    """A line for each pair that widened the cell's least width, and each gate contact paired along x."""
+    doubled = result.doubled
+    sites = {(site.layer, site.indices[0]): site for site in doubled.sites}
+    lines = []
+    for key in sorted(set(doubled.widths) | set(doubled.fallbacks)):
+        site, choice = sites[key], doubled.pairs[key]
+        cut = site.cut
+        text = f"{site.kind} at ({(cut.x0 + cut.x1) / 2000:g}, {(cut.y0 + cut.y1) / 2000:g}) um paired {choice}"
+        if key in doubled.widths:
+            before, after = doubled.widths[key]
+            text += f", least width {before} -> {after} nm (+{after - before})"
+        else:
+            text += ", least width kept"
+        if key in doubled.fallbacks:
+            text += f"; {doubled.fallbacks[key]}"
+        lines.append(text)
+    return lines
+
+
 # python3 -m magtrack.retarget mt_dense mt_12t inv_2 tap_1
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m magtrack.retarget", description=__doc__.splitlines()[0])
@@ -692,6 +744,8 @@ def main(argv=None) -> int:
             print(f"retarget: {cell}: {exc}", file=sys.stderr)
             return 1
         print(f"  {report(results[-1])}", flush=True)
+        for line in widened(results[-1], rules):
+            print(f"    {line}", flush=True)
         for miss in results[-1].doubled.misses:
             cut = miss.site.cut
             print(f"    single {miss.site.kind} at ({(cut.x0 + cut.x1) / 2000:g}, {(cut.y0 + cut.y1) / 2000:g}) um in "

@@ -7,10 +7,10 @@ The mt_dense cells draw one licon1 on each source/drain region, tap and gate con
 ## What the count assumes
 
 - A site is the group of cuts of one layer (licon1 on diff, on tap or on poly; mcon) that join the same two conductors; a gate splits diff into two conductors. A site of two or more cuts holds a pair.
-- The cell keeps its width. The 12-track template is 1.36 um taller; half of that lies between each rail and the devices. W and L keep their values, and shapes between the rails keep their places relative to the devices.
+- The cell keeps its width. The 12-track template is 1.36 um taller: shapes up to the dense npc band's top move up 0.68 um with the band's bottom edge, shapes above it 1.02 um with its top edge, and the last 0.34 um lies between the body and the top rail (shapes across those lines stretch). W and L keep their values.
 - Diff licon1: the pair runs along W. W needs 590 nm (licon.5a at both ends), or 630 nm (licon.5c at both ends) at a strip's end, where the diff runs less than licon.5c past the cut along x. The li1 and met1 above grow along the column.
-- Tap licon1: the tap is no device and grows along y by 0.68 um; the pair needs licon.7 at both ends.
-- Poly licon1: the pair runs along x. The 12-track npc band, 1655 to 2025 nm, is 370 nm high, under the 510 nm of two cuts across it, and spans the cell's width. The pad grows by licon.8 and licon.8a and its li1 by li.5, clear of other nets' poly (poly.2), li1 (li.3), licon1 (licon.2) and diff (licon.14, poly.4). The rule file holds no npc enclosure rule; npc.1 and npc.2 do not limit the band along x.
+- Tap licon1: the tap is no device and grows along y by the room its side gains (0.68 um below the band, 0.34 um above it); the pair needs licon.7 at both ends.
+- Poly licon1: the pair runs along y in the 12-track npc band, 1655 to 2365 nm (710 nm high), which encloses each cut by licon.15 (100 nm, the template's value), else along x. The pad grows by licon.8 and licon.8a and its li1 by li.5, clear of other nets' poly (poly.2), li1 (li.3), licon1 (licon.2) and diff (licon.14, poly.4). npc.1 and npc.2 do not limit the band along x.
 - mcon off the rails: the pair runs along x or y in the 12-track heights; the li1 covers both cuts and the met1 encloses them by met1.4 and met1.5, clear of other nets' li1 (li.3), met1 (met1.2) and mcons (mcon.2).
 - Rail mcons: two in one 460 nm track need 530 nm along the rail, and the rails keep their widths, so a rail mcon pairs with the next track's on the same rail. A rail of a cell two or more sites wide is one site that holds a pair; no cell is one site wide.
 - Values are the kit's (rules/sky130.toml, column kit), not the relaxed ones. Grown shapes keep half a spacing from the cell's left and right edges.
@@ -21,12 +21,12 @@ Each kind reads: sites that can hold a pair / sites.
 
 | cell | diff licon | tap licon | poly licon | mcon | sites | can pair | share |
 |---|---|---|---|---|---|---|---|
-| mt_dense__inv_2 | 6 / 6 | - | 0 / 1 | 2 / 2 | 9 | 8 | 88.9 % |
-| mt_dense__conb_1 | 4 / 4 | - | 0 / 2 | 2 / 2 | 8 | 6 | 75.0 % |
+| mt_dense__inv_2 | 6 / 6 | - | 1 / 1 | 2 / 2 | 9 | 9 | 100.0 % |
+| mt_dense__conb_1 | 4 / 4 | - | 2 / 2 | 2 / 2 | 8 | 8 | 100.0 % |
 | mt_dense__tap_1 | - | 2 / 2 | - | 2 / 2 | 4 | 4 | 100.0 % |
-| mt_dense__fa_gdi_1 | 30 / 30 | - | 0 / 10 | 17 / 32 | 72 | 47 | 65.3 % |
-| mt_dense__clkbuf_8 | 26 / 26 | - | 0 / 2 | 2 / 2 | 30 | 28 | 93.3 % |
-| library | 66 / 66 | 2 / 2 | 0 / 15 | 25 / 40 | 123 | 93 | 75.6 % |
+| mt_dense__fa_gdi_1 | 30 / 30 | - | 10 / 10 | 17 / 32 | 72 | 57 | 79.2 % |
+| mt_dense__clkbuf_8 | 26 / 26 | - | 2 / 2 | 2 / 2 | 30 | 30 | 100.0 % |
+| library | 66 / 66 | 2 / 2 | 15 / 15 | 25 / 40 | 123 | 108 | 87.8 % |
 
 The library misses the 90 % target.
 
@@ -34,19 +34,6 @@ The library misses the 90 % target.
 
 | cell | kind | place um | what stops it |
 |---|---|---|---|
-| mt_dense__inv_2 | poly licon | (0.26, 1.16) | left: poly.2 to the cell edge (half of 210 nm); right: li.3 to the li1 at (0.68, 1.272) um |
-| mt_dense__conb_1 | poly licon | (0.26, 1.16) | left: poly.2 to the cell edge (half of 210 nm); right: poly.2 to the poly at (0.91, 1.805) um |
-| mt_dense__conb_1 | poly licon | (1.12, 1.16) | left: poly.2 to the poly at (0.47, 0.715) um; right: poly.2 to the cell edge (half of 210 nm) |
-| mt_dense__fa_gdi_1 | poly licon | (0.7, 1.16) | left: li.3 to the li1 at (0.34, 1.272) um; right: poly.2 to the poly at (1.42, 1.36) um |
-| mt_dense__fa_gdi_1 | poly licon | (1.42, 1.16) | left: poly.2 to the poly at (0.7, 1.36) um; right: li.3 to the li1 at (1.78, 1.272) um |
-| mt_dense__fa_gdi_1 | poly licon | (2.74, 1.16) | left: li.3 to the li1 at (2.38, 0.672) um; right: poly.2 to the poly at (3.46, 1.36) um |
-| mt_dense__fa_gdi_1 | poly licon | (3.46, 1.16) | left: poly.2 to the poly at (2.74, 1.36) um; right: li.3 to the li1 at (3.82, 0.857) um |
-| mt_dense__fa_gdi_1 | poly licon | (4.74, 1.16) | left: li.3 to the li1 at (4.38, 0.857) um; right: poly.2 to the poly at (5.46, 1.36) um |
-| mt_dense__fa_gdi_1 | poly licon | (5.46, 1.16) | left: poly.2 to the poly at (4.74, 1.36) um; right: li.3 to the li1 at (5.82, 1.722) um |
-| mt_dense__fa_gdi_1 | poly licon | (6.7, 1.16) | left: li.3 to the li1 at (6.34, 1.272) um; right: poly.2 to the poly at (7.42, 1.36) um |
-| mt_dense__fa_gdi_1 | poly licon | (7.42, 1.16) | left: poly.2 to the poly at (6.7, 1.36) um; right: li.3 to the li1 at (7.78, 1.272) um |
-| mt_dense__fa_gdi_1 | poly licon | (8.7, 1.16) | left: li.3 to the li1 at (8.34, 0.857) um; right: poly.2 to the poly at (9.42, 1.36) um |
-| mt_dense__fa_gdi_1 | poly licon | (9.42, 1.16) | left: poly.2 to the poly at (8.7, 1.36) um; right: li.3 to the li1 at (9.78, 1.722) um |
 | mt_dense__fa_gdi_1 | mcon | (1.42, 0.865) | left: li.3 to the li1 at (1.06, 0.362) um; right: li.3 to the li1 at (1.78, 1.272) um; down: met1.2 to the met1 at (3.26, 0.495) um; up: met1.2 to the met1 at (2.8, 1.235) um |
 | mt_dense__fa_gdi_1 | mcon | (1.78, 1.235) | left: li.3 to the li1 at (1.42, 1.42) um; right: mcon.2 to the mcon at (2.38, 1.235) um; down: met1.2 to the met1 at (1.9, 0.865) um; up: met1.2 to the met1 at (1.54, 1.605) um |
 | mt_dense__fa_gdi_1 | mcon | (2.38, 0.865) | left: li.3 to the li1 at (1.78, 1.272) um; right: li.3 to the li1 at (2.74, 1.342) um; down: met1.2 to the met1 at (3.26, 0.495) um; up: mcon.2 to the mcon at (2.38, 1.235) um |
@@ -54,13 +41,11 @@ The library misses the 90 % target.
 | mt_dense__fa_gdi_1 | mcon | (2.74, 1.605) | left: li.3 to the li1 at (2.38, 1.65) um; right: li.3 to the li1 at (3.1, 1.272) um; down: met1.2 to the met1 at (2.8, 1.235) um; up: met1.2 to the met1 at (2.62, 1.975) um |
 | mt_dense__fa_gdi_1 | mcon | (3.1, 0.865) | left: li.3 to the li1 at (2.74, 1.342) um; right: li.3 to the li1 at (3.46, 1.05) um; down: met1.2 to the met1 at (3.26, 0.495) um; up: met1.2 to the met1 at (2.8, 1.235) um |
 | mt_dense__fa_gdi_1 | mcon | (3.46, 1.605) | left: li.3 to the li1 at (3.1, 1.272) um; right: li.3 to the li1 at (3.82, 2.057) um; down: met1.2 to the met1 at (2.8, 1.235) um; up: li.3 to the li1 at (3.68, 2.21) um |
-| mt_dense__fa_gdi_1 | mcon | (3.82, 1.235) | left: li.3 to the li1 at (3.46, 1.05) um; right: mcon.2 to the mcon at (4.38, 1.235) um; down: met1.2 to the met1 at (6.26, 0.865) um; up: li.3 to the li1 at (3.82, 2.057) um |
+| mt_dense__fa_gdi_1 | mcon | (3.82, 1.235) | left: li.3 to the li1 at (3.46, 1.05) um; right: mcon.2 to the mcon at (4.38, 1.235) um; down: met1.2 to the met1 at (6.26, 0.865) um; up: met1.2 to the met1 at (3.92, 1.605) um |
 | mt_dense__fa_gdi_1 | mcon | (4.38, 1.235) | left: mcon.2 to the mcon at (3.82, 1.235) um; right: li.3 to the li1 at (4.74, 1.052) um; down: met1.2 to the met1 at (6.26, 0.865) um; up: mcon.2 to the mcon at (4.38, 1.605) um |
 | mt_dense__fa_gdi_1 | mcon | (4.74, 0.865) | left: li.3 to the li1 at (4.38, 0.857) um; right: li.3 to the li1 at (5.1, 1.345) um; down: met1.2 to the met1 at (3.26, 0.495) um; up: met1.2 to the met1 at (7.08, 1.235) um |
 | mt_dense__fa_gdi_1 | mcon | (5.46, 1.605) | left: li.3 to the li1 at (5.1, 1.345) um; right: li.3 to the li1 at (5.82, 1.722) um; down: met1.2 to the met1 at (7.08, 1.235) um; up: li.3 to the li1 at (5.785, 2.21) um |
 | mt_dense__fa_gdi_1 | mcon | (5.82, 1.235) | left: li.3 to the li1 at (5.46, 1.342) um; right: li.3 to the li1 at (6.34, 1.272) um; down: li.3 to the li1 at (5.82, 0.56) um; up: met1.2 to the met1 at (7.08, 1.605) um |
-| mt_dense__fa_gdi_1 | mcon | (8.34, 1.235) | left: li.3 to the li1 at (7.78, 1.272) um; right: li.3 to the li1 at (8.7, 1.342) um; down: met1.2 to the met1 at (6.26, 0.865) um; up: li.3 to the li1 at (8.34, 1.985) um |
+| mt_dense__fa_gdi_1 | mcon | (8.34, 1.235) | left: li.3 to the li1 at (7.78, 1.272) um; right: li.3 to the li1 at (8.7, 1.342) um; down: met1.2 to the met1 at (6.26, 0.865) um; up: met1.2 to the met1 at (7.08, 1.605) um |
 | mt_dense__fa_gdi_1 | mcon | (8.7, 1.605) | left: li.3 to the li1 at (8.34, 1.985) um; right: li.3 to the li1 at (9.06, 1.345) um; down: met1.2 to the met1 at (7.08, 1.235) um; up: li.3 to the li1 at (9.2, 2.21) um |
 | mt_dense__fa_gdi_1 | mcon | (9.42, 0.865) | left: li.3 to the li1 at (9.06, 1.345) um; right: li.3 to the li1 at (9.78, 0.56) um; down: met1.2 to the met1 at (8.78, 0.495) um; up: met1.2 to the met1 at (7.08, 1.235) um |
-| mt_dense__clkbuf_8 | poly licon | (0.26, 1.16) | left: poly.2 to the cell edge (half of 210 nm); right: li.3 to the li1 at (0.68, 1.272) um |
-| mt_dense__clkbuf_8 | poly licon | (2.15, 1.16) | left: poly.2 to the poly at (1.73, 1.36) um; right: li.3 to the li1 at (2.49, 1.272) um |
