@@ -195,12 +195,14 @@ class PairTest:
 
     The second cut sits one cut spacing from the first along a direction. Diff and tap keep their
     shapes (W and L stay); poly, li1 and met1 may grow by a patch that covers both cuts with their
-    enclosures and keeps its spacing from other conductors and half of it from the cell's sides.
+    enclosures and keeps its spacing from other conductors and half of it from the cell's sides. A
+    gate contact's second cut stays inside npc by licon.15, the 12-track template's npc enclosure.
     """
 
     def __init__(self, layout: Layout, rules):
         self.layout = layout
         self.kit = lambda rule: rules.kit(rule, CONTEXT.get(rule))
+        self.npc = rules.template("12t").npc_enclosure
 
     def judge(self, site: Site) -> SingleCut:
         reasons = []
@@ -264,16 +266,13 @@ class PairTest:
     def on_poly(self, site: Site, cut: Rect) -> str:
         layout = self.layout
 
-        # keep the second cut in the npc band and clear of diffusion
+        # keep the second cut in the npc band by licon.15 and clear of diffusion
         first = site.cuts[0]
-        bands = [n for n in layout.on("npc") if n.x0 <= first.x0 and n.y0 <= first.y0 and first.x1 <= n.x1
-                 and first.y1 <= n.y1]
-        if not bands:
+        if not any(n.x0 <= first.x0 and n.y0 <= first.y0 and first.x1 <= n.x1 and first.y1 <= n.y1
+                   for n in layout.on("npc")):
             return "the first cut lies in no npc"
-        band = bands[0]
-        margin = min(first.y0 - band.y0, band.y1 - first.y1, first.x0 - band.x0, band.x1 - first.x1)
-        if not layout.covered("npc", grow(cut, margin, margin)):
-            return f"npc: the band covers it by less than the first cut's {margin} nm"
+        if not layout.covered("npc", grow(cut, self.npc, self.npc)):
+            return f"licon.15: the npc band covers it by less than {self.npc} nm"
         p_diff = _region(layout.on("psdm"))
         for diff in layout.on("diff"):
             p = not (kdb.Region(_box(diff)) & p_diff).is_empty()
@@ -558,8 +557,8 @@ def percent(part: int, whole: int) -> float:
     return 100.0 * part / whole if whole else 0.0
 
 
-def report(results: list, library: str = LIBRARY) -> str:
-    """The Markdown yield report of the judged cells."""
+def report(results: list, npc: int, library: str = LIBRARY) -> str:
+    """The Markdown yield report of the judged cells; `npc` is the template's npc enclosure of a poly contact."""
     sites = [s for r in results for s in r.sites]
     doubled = sum(r.doubled for r in results)
     edges, relaxed = sum(r.edges for r in results), sum(r.relaxed_edges for r in results)
@@ -594,7 +593,9 @@ def report(results: list, library: str = LIBRARY) -> str:
         "relaxed, whichever is less, and the cell's outline let it reach relaxed.",
         "- A single cut is a gate failure when a second cut fits beside it at the kit's spacing with nothing else "
         "moved: diff and tap keep their shapes; poly, li1 and met1 may grow a patch with the kit's enclosures, "
-        "clear of other conductors by the kit's spacing and of the cell's sides by half of it.",
+        "clear of other conductors by the kit's spacing and of the cell's sides by half of it. A gate contact's "
+        f"second cut, above, below or beside it, stays inside npc by licon.15 ({npc} nm, [template.12t] in "
+        "rules/sky130.toml).",
         "",
         "## Per cell",
         "",
@@ -692,7 +693,8 @@ def main(argv=None) -> int:
 
     # judge every cell; any that cannot be judged fails the run
     try:
-        results = judge_library(args.gds_dir, args.cells, load_rules())
+        rules = load_rules()
+        results = judge_library(args.gds_dir, args.cells, rules)
 
         # Check that signoff extracted the layout the gate reads: signoff takes a bench's figures only
         # from a command that reads its netlist, and the gate itself needs nothing from it.
@@ -710,7 +712,7 @@ def main(argv=None) -> int:
     if args.out:
         os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
         with open(args.out, "w") as fh:
-            fh.write(report(results))
+            fh.write(report(results, rules.template("12t").npc_enclosure))
         print(f"yieldreport: wrote {args.out}", file=sys.stderr)
     sites = sum(len(r.sites) for r in results)
     doubled = sum(r.doubled for r in results)

@@ -75,3 +75,53 @@ def test_unknown_cell_writes_nothing(tmp_path):
     assert done.returncode != 0
     assert "nand_9" in done.stderr
     assert written(tmp_path) == before == []
+
+
+def test_repair_arc_moves_to_x_when_y_cannot_hold_it(monkeypatch):
+    # Round 1 finds a pair meeting across a corner and adds its y arc; round 2's y solve has that arc in a
+    # positive cycle, so the arc moves to x, the source parting the pair on x too; round 3 solves clean.
+    from magtrack.retarget import run as retarget_run
+    from magtrack.retarget.compact import Arc, CompactError
+
+    y_arc = Arc("li1#1.y1", "li1#2.y0", 170, 200, "li.3", note="li1#1 and li1#2 across a corner")
+    x_arc = Arc("li1#1.x1", "li1#2.x0", 170, 200, "li.3", note="li1#1 and li1#2 across a corner")
+    rounds = []
+
+    def solve(extracted, trimmed, target, rules, extra, *rest):
+        rounds.append({axis: list(arcs) for axis, arcs in extra.items()})
+        if y_arc in extra["y"]:
+            error = CompactError("positive cycle of +30 nm through li.3", cycle=(0,))
+            error.arcs = [y_arc]
+            raise error
+        return type("Solved", (), {"solves": 1, "seconds": 0.0})(), type("Solved", (), {"solves": 1, "seconds": 0.0})()
+
+    monkeypatch.setattr(retarget_run, "_solve", solve)
+    monkeypatch.setattr(retarget_run, "_too_close",
+                        lambda trimmed, rules, y, x, watched: [] if len(rounds) > 1 else [("y", y_arc, ("x", x_arc))])
+    extra = {"y": [], "x": []}
+    _, _, count, _, _ = retarget_run._rounds(type("Cell", (), {"name": "probe"})(), None, None, None, extra, [])
+    print(f"rounds {len(rounds)}: {[{a: [arc.u for arc in v] for a, v in r.items()} for r in rounds]}")
+    assert extra == {"y": [], "x": [x_arc]} and count == 3
+
+
+def test_repair_arc_with_no_other_axis_fails(monkeypatch):
+    # The same cycle with no x choice: the compaction error stands.
+    from magtrack.retarget import run as retarget_run
+    from magtrack.retarget.compact import Arc, CompactError
+
+    y_arc = Arc("li1#1.y1", "li1#2.y0", 170, 200, "li.3", note="li1#1 and li1#2 across a corner")
+    calls = []
+
+    def solve(extracted, trimmed, target, rules, extra, *rest):
+        calls.append(1)
+        if y_arc in extra["y"]:
+            error = CompactError("positive cycle of +30 nm through li.3", cycle=(0,))
+            error.arcs = [y_arc]
+            raise error
+        return type("Solved", (), {"solves": 1, "seconds": 0.0})(), type("Solved", (), {"solves": 1, "seconds": 0.0})()
+
+    monkeypatch.setattr(retarget_run, "_solve", solve)
+    monkeypatch.setattr(retarget_run, "_too_close", lambda trimmed, rules, y, x, watched: [("y", y_arc, None)])
+    with pytest.raises(CompactError, match="positive cycle"):
+        retarget_run._rounds(type("Cell", (), {"name": "probe"})(), None, None, None, {"y": [], "x": []}, [])
+    assert len(calls) == 2

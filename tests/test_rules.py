@@ -130,6 +130,46 @@ def test_templates():
         RULES.template("nokit")
 
 
+def test_twelve_track_band_heights_follow_their_arithmetic():
+    # Each 12-track edge against the sums its comment in rules/sky130.toml states.
+    dense, t12 = RULES.template("dense"), RULES.template("12t")
+    kit, relaxed = RULES.kit, RULES.relaxed
+    track = t12.y_track_pitch
+    moved = {name: (getattr(t12, name) - getattr(dense, name)) / track
+             for name in ("nwell_bottom", "nsdm_top", "psdm_bottom", "hvtp_bottom", "npc_bottom", "npc_top")}
+    print(f"edges moved by tracks: {moved}")
+    assert moved == {"nwell_bottom": 2, "nsdm_top": 2, "psdm_bottom": 3, "hvtp_bottom": 2, "npc_bottom": 2,
+                     "npc_top": 3}
+
+    # place the gate contact pair in the band
+    enclosure = t12.npc_enclosure
+    lower = (t12.npc_bottom + enclosure, t12.npc_bottom + enclosure + kit("licon.1"))
+    upper = (lower[1] + kit("licon.2"), lower[1] + kit("licon.2") + kit("licon.1"))
+    print(f"cuts at {lower} and {upper}, npc {t12.npc_bottom}..{t12.npc_top}")
+    assert (lower, upper) == ((1755, 1925), (2095, 2265))
+    assert t12.npc_top == upper[1] + enclosure and enclosure == dense.npc_enclosure == 100
+    licon_9 = kit("licon.9 + psdm.5a") - kit("psd.5a")
+    assert t12.psdm_bottom == upper[1] + licon_9 == 2375
+
+    # check the diffusion limits at relaxed values, R21's li1 stack included
+    stack = -relaxed("licon.5c") + relaxed("li.5") + relaxed("li.3") + relaxed("li.5")
+    assert stack == 315
+    ndiff_top = min(lower[0] - relaxed("licon.14"), lower[0] - stack, t12.nsdm_top - relaxed("nsd.5a"),
+                    t12.nwell_bottom - relaxed("diff/tap.9"))
+    pdiff_bottom = max(upper[1] + relaxed("licon.9 + psdm.5a"), upper[1] + stack,
+                       t12.psdm_bottom + relaxed("psd.5a"), t12.nwell_bottom + relaxed("diff/tap.8"))
+    print(f"ndiff up to {ndiff_top}, pdiff from {pdiff_bottom}")
+    assert (ndiff_top, pdiff_bottom) == (1440, 2580)
+
+    # keep at least hd's device room, taken at the kit's values
+    dense_cut = dense.npc_bottom + dense.npc_enclosure
+    dense_ndiff_top = dense_cut - kit("licon.14")
+    dense_pdiff_bottom = dense.nwell_bottom + kit("diff/tap.8")
+    assert (dense_ndiff_top, dense_pdiff_bottom) == (885, 1485)
+    assert ndiff_top - dense_ndiff_top == 555
+    assert (t12.height - pdiff_bottom) - (dense.height - dense_pdiff_bottom) == 265
+
+
 # ---------------------------------------------------------------- loader validation
 
 def test_relaxed_limit(tmp_path):

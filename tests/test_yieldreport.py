@@ -76,6 +76,46 @@ def test_pair_test_li1_spacing_at_kit_and_5_nm_short(tmp_path):
     assert short.fits == "" and "up: li.3 to the li1" in short.reason
 
 
+def gate_probe(tmp_path, npc_top: int, pair: bool = False) -> tuple:
+    """A gate contact in the 12-track npc band, judged by the gate: (its site, SingleCut or None).
+
+    The cut stands at 1755..1925 nm with its poly pad and li1 (li.5 80 nm past it in y), between two li1
+    bars of another net that leave no room beside it; the band runs from 1655 nm up to `npc_top`. With
+    `pair` a second cut stands at 2095..2265 nm, the pad and li1 grown over both.
+    """
+    cell = new_cell("mt_12t__gate_probe", 3, TARGET, RULES)
+    cell.shapes = [r for r in cell.shapes if r.layer != "npc"]
+    top = 2265 if pair else 1925
+    cell.add(Rect("npc", 0, TARGET.npc_bottom, cell.width, npc_top), Rect("poly", 555, 1675, 825, top + 80),
+             Rect("licon1", 605, 1755, 775, 1925), Rect("li1", 605, 1675, 775, top + 80),
+             Rect("li1", 235, 1500, 405, 2500), Rect("li1", 975, 1500, 1145, 2500))
+    if pair:
+        cell.add(Rect("licon1", 605, 2095, 775, 2265))
+    layout = Layout(written(tmp_path, cell))
+    site, = [s for s in contact_sites(layout) if s.kind == "poly licon"]
+    single = None if pair else PairTest(layout, RULES).judge(site)
+    print(f"npc top {npc_top}, {len(site.cuts)} cut(s): fits {single.fits if single else '-'}; "
+          f"{single.reason if single else ''}")
+    return site, single
+
+
+def test_gate_counts_a_y_pair_as_doubled(tmp_path):
+    site, _ = gate_probe(tmp_path, TARGET.npc_top, pair=True)
+    assert len(site.cuts) == 2
+    assert CellYield("probe", sites=[site]).doubled == 1
+
+
+def test_single_gate_cut_in_a_band_that_holds_a_pair_fails(tmp_path):
+    # The template's band (1655..2365) holds the second cut above by licon.15; one 5 nm short does not.
+    _, single = gate_probe(tmp_path, TARGET.npc_top)
+    assert single.fits == "up"
+    assert CellYield("probe", singles=[single]).failures == 1
+    _, short = gate_probe(tmp_path, TARGET.npc_top - 5)
+    assert short.fits == "" and CellYield("probe", singles=[short]).failures == 0
+    assert "up: licon.15: the npc band covers it by less than 100 nm" in short.reason
+    assert "down: licon.15" in short.reason and "left: li.3" in short.reason and "right: li.3" in short.reason
+
+
 def bench(capsys, folder, *cells) -> tuple:
     code = main(["--bench", "--gds-dir", str(folder), *cells])
     out, err = capsys.readouterr()
@@ -136,7 +176,7 @@ def test_share_just_under_and_at_90(monkeypatch, capsys, doubled, total, figure,
     assert (float(lines["doubled_pct"]) >= 90) == (word == "meets")
 
     # check the report's sentence
-    sentence, = [line for line in report(results).splitlines() if line.startswith("The library ")]
+    sentence, = [line for line in report(results, TARGET.npc_enclosure).splitlines() if line.startswith("The library ")]
     print(sentence)
     assert sentence.startswith(f"The library {word} the 90 % target: {doubled} of {total} sites")
 

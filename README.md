@@ -12,7 +12,9 @@ the rules allow. The users are a shuttle team whose arithmetic blocks want yield
   (`template.py`), the cell generators (`draw/`), the views (`views/lef.py`, `views/verilog.py`) and the
   build (`build.py`).
 - `rules/sky130.toml`: both templates and every rule the cells use, by the Magic tech file's rule IDs, each
-  with the kit's value and the project's relaxed value.
+  with the kit's value and the project's relaxed value. The 12-track template's poly-contact band (npc
+  1655 to 2365 nm) holds two gate contacts stacked in y at the kit's licon.2 with licon.15 (100 nm of npc)
+  around them; each edge's arithmetic stands beside it in the file.
 - `circuits/`: library-neutral CDL schematics, written apart from the layouts.
 - Dense cells, the five central cells: `mt_dense__inv_2`, `mt_dense__clkbuf_8` (4 then 8 fingers),
   `mt_dense__fa_gdi_1` (the FA study's transmission-gate adder, 22 sites), `mt_dense__conb_1`, `mt_dense__tap_1`.
@@ -30,10 +32,12 @@ the rules allow. The users are a shuttle team whose arithmetic blocks want yield
   `place_template.py` (the 12-track template's fixed layers and the anchors the compactor holds),
   `graph.py` (one constraint graph per axis from the extracted cell and the rule file), `contacts.py` (each
   single licon1 and mcon becomes a pair of cuts at the kit's spacing where the cell still compacts within
-  one added site, the holding li1 and met1 grown whole or by a patch of their own) and `equivalence.py`
+  one added site, the holding li1 and met1 grown whole or by a patch of their own; a gate contact pairs
+  along y in the npc band, and along x only where y cannot hold the pair) and `equivalence.py`
   (netgen compares a source and a target netlist, transistors with W and L), and `run.py`:
   `python3 -m magtrack.retarget mt_dense mt_12t CELL...` moves each dense cell from its GDS into the 12-track
-  template and prints its solves, time, width in sites, contact sites doubled and misses. The site LEF is
+  template and prints its solves, time, width in sites, contact sites doubled, each pair that widened the
+  cell and each gate contact paired along x with the reason y could not hold it, and misses. The site LEF is
   `lef/mt12t_site.lef` (`magtrack/views/site_lef.py`).
 - `magtrack/yieldreport.py`, the yield report and gate: from the mt_12t GDS and the rule file alone it counts
   contact sites with two or more cuts and edges at their relaxed values, and counts as failures each edge

@@ -7,7 +7,7 @@ Written by `python3 -m magtrack.yieldreport --out reports/yield_12t.md` (magtrac
 - A contact site is the group of licon1 or mcon cuts that join the same two conductors; a gate splits diffusion in two. A rail's mcons are one site. The target is at least 90 % of sites with two or more cuts (magtrack architecture, section 9).
 - A constrained edge is a free arc of the constraint graphs rebuilt from the layout (magtrack architecture, section 6, step 3), with the template's n-well, implant and npc edges where the GDS draws them, and an arc on the larger gap of each pair of shapes apart on both axes within 100 nm of its relaxed spacing. A signal pin's label on a track crossing holds the li1 box under it over that crossing (magtrack architecture, section 6, step 6). The spacing between the two cuts of one site is the kit's by the specification and is not counted.
 - An edge under relaxed is a gate failure when its arc had slack: the other edges, each at its value or relaxed, whichever is less, and the cell's outline let it reach relaxed.
-- A single cut is a gate failure when a second cut fits beside it at the kit's spacing with nothing else moved: diff and tap keep their shapes; poly, li1 and met1 may grow a patch with the kit's enclosures, clear of other conductors by the kit's spacing and of the cell's sides by half of it.
+- A single cut is a gate failure when a second cut fits beside it at the kit's spacing with nothing else moved: diff and tap keep their shapes; poly, li1 and met1 may grow a patch with the kit's enclosures, clear of other conductors by the kit's spacing and of the cell's sides by half of it. A gate contact's second cut, above, below or beside it, stays inside npc by licon.15 (100 nm, [template.12t] in rules/sky130.toml).
 
 ## Per cell
 
