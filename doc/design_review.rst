@@ -3,8 +3,8 @@ Design review
 
 This table is the design review of the plan, one row per finding: R1 to R15 of "Design review of the
 magtrack plan" (R11 to R15 from its section "Review of the revised FA plan"), cases 1 to 3 of the
-second review of the plan, filed as an issue, Y1 to Y10, found while the contact doubler, the yield
-gate and the pin crossings were built, and R16 to R21 of the same document's third turn (sections "Review of the plan for routing
+second review of the plan, filed as an issue, Y1 to Y12, found while the contact doubler, the yield
+gate, the pin crossings and the gate contact band were built, and R16 to R21 of the same document's third turn (sections "Review of the plan for routing
 and characterisation" and "Review of the 12-track poly-contact band"). Plan sections are those of "magtrack architecture". Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 A test is named only if it is in ``tests/`` and passes. A part that is not built yet is said so, with its
@@ -16,7 +16,7 @@ The figures in the failing cases are those of "Design review of the magtrack pla
 the plan's own ("magtrack architecture", section 5); none is a run of this project. Rows Y1 to Y9 give
 figures of this project's own runs, each with the commit it ran on. A row that names
 ``make fa-study`` points to the report "FA_GDI_1 topology study", which names its run and commit. The tests
-named below pass in one run of ``python3 -m pytest -q`` (698 passed, 2 listed misses as strict xfail, no
+named below pass in one run of ``python3 -m pytest -q`` (711 passed, 2 listed misses as strict xfail, no
 skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck under ``$PDK_ROOT``.
 
 .. list-table::
@@ -298,10 +298,45 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
    * - R20: the poly-contact band that holds a vertical gate-contact pair does not give inv_2 back its
        fourth site: its relaxed x pitch needs 1500 nm.
      - low
-     - Section 2: the band buys doubled gate contacts, not width. Not built yet: the band holds one cut.
-     - None: not built yet (pending row ``magtrack:case:gate_contact_band``).
+     - Section 2: the band buys doubled gate contacts, not width. Built: ``[template.12t]`` in
+       ``rules/sky130.toml`` moves npc's top to 2365 nm and psdm's bottom to 2375 nm (one track more than
+       before), so two gate cuts stand at 1755..1925 and 2095..2265 nm; the retargeter pairs gate contacts
+       along y there and along x only where y cannot hold the pair. Widths in sites, before and after:
+       inv_2 4 and 4, conb_1 4 and 4, tap_1 2 and 2, fa_gdi_1 21 and 21, clkbuf_8 14 and 13 (its gate
+       contacts no longer pair along x).
+     - ``tests/test_rules.py::test_twelve_track_band_heights_follow_their_arithmetic``,
+       ``tests/test_contacts.py::test_inv_2_gate_contact_pairs_along_y_in_the_band_and_along_x_in_a_short_one``,
+       ``::test_gate_contact_tries_x_only_where_y_fails``,
+       ``::test_band_one_step_short_leaves_a_gate_contact_single``,
+       ``tests/test_yieldreport.py::test_single_gate_cut_in_a_band_that_holds_a_pair_fails``; run: CI on a
+       clean clone at commit 6c961ef: 122 of 123 sites doubled (99.18 %), every gate contact paired along
+       y, the yield gate with 0 failures.
    * - R21: the band's sizing leaves out li.3 beside a source column whose contact pairs along W
        (325 nm from the diffusion's edge at relaxed values, not licon.14's 225).
      - medium
-     - Section 2: size the band with 325 nm per side at such contacts. Not built yet.
-     - None: not built yet (pending row ``magtrack:case:gate_contact_band``).
+     - Section 2: the band leaves room for the stack -licon.5c + li.5 + li.3 + li.5 at the rule file's
+       relaxed values (-75 + 95 + 200 + 95 = 315 nm; the review's 325 takes licon.5c at 65): ndiff up to
+       1440 nm and pdiff from 2580 nm, still 555 nm (nfets) and 265 nm (pfets) more than hd's room.
+     - ``tests/test_rules.py::test_twelve_track_band_heights_follow_their_arithmetic``; run: CI on a clean
+       clone at commit 6c961ef, drc and lvs of every mt_12t cell passing.
+   * - Y11: with gate contacts paired in y, fa_gdi_1's final solve stopped on a positive cycle of +195 nm:
+       a repair arc for two li1 that met across a corner went on y, the first choice, and the height
+       cannot hold it over two y-paired mcons and the gate contact's li1 (``python3 -m magtrack.retarget``
+       on the tree of commit 95651e3 before the fix).
+     - high
+     - ``magtrack/retarget/run.py``: a repair arc whose pair the source parts on both axes keeps its x arc
+       as a second choice; when a y solve's cycle holds such an arc, the arc moves to x and the round is
+       solved again. An arc with no second choice leaves the error standing.
+     - ``tests/test_retarget.py::test_repair_arc_moves_to_x_when_y_cannot_hold_it``,
+       ``::test_repair_arc_with_no_other_axis_fails``; run: CI on a clean clone at commit 6c961ef.
+   * - Y12: in fault 1's copy (li.3 never pushed), the yield gate stopped on fa_gdi_1 with "li.5 y arc
+       is 5 nm, under the kit's 80 nm; the layout breaks the rule file", where signoff's drc passes: an
+       li1 tab reaching the cut by 5 nm tied with the li1 column that holds it (both enclose it by 0 on x),
+       and the first shape won. The bench gave no value, so the fault was not caught (``signoff run
+       signoff/mt_12t.toml`` at commit 95651e3 before the fix).
+     - high
+     - ``magtrack/retarget/graph.py``: on a tie of the least enclosure, the holder with the larger
+       enclosure on the other axis holds the cut, in the retargeter's graphs and the gate's alike.
+     - ``tests/test_graph.py::test_cut_enclosure_goes_to_the_column_not_the_tab``; run: ``python3 -m
+       magtrack.yieldreport`` on the cells of fault 1's copy, 52 gate failures; CI on a clean clone at
+       commit 6c961ef, fault ``compactor_ignores_rule`` caught.

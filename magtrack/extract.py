@@ -115,14 +115,16 @@ def _layer_key(layer: str, purpose: str) -> str:
     return layer if purpose == "drawing" else f"{layer}.{purpose}"
 
 
-def _box(r: Rect) -> kdb.Box:
+def kdb_box(r: Rect) -> kdb.Box:
+    """A Rect as a KLayout box."""
     return kdb.Box(r.x0, r.y0, r.x1, r.y1)
 
 
-def _region(rects) -> kdb.Region:
+def kdb_region(rects) -> kdb.Region:
+    """Rects as one KLayout region, not merged."""
     region = kdb.Region()
     for r in rects:
-        region.insert(_box(r))
+        region.insert(kdb_box(r))
     return region
 
 
@@ -167,7 +169,7 @@ def _outline(path: str, cell) -> Rect:
 def _source_drain(diff: list, poly: list) -> list:
     """Diff less poly, one list of Rects per connected piece."""
     pieces = []
-    for polygon in (_region(diff) - _region(poly)).merged().each():
+    for polygon in (kdb_region(diff) - kdb_region(poly)).merged().each():
         parts = []
         # split each piece into rectangles; a Manhattan trapezoid is a box
         for part in polygon.decompose_trapezoids(kdb.Polygon.TD_htrapezoids):
@@ -179,7 +181,7 @@ def _source_drain(diff: list, poly: list) -> list:
 
 def _gates(path: str, diff: list, poly: list) -> list:
     gates = []
-    for polygon in (_region(diff) & _region(poly)).merged().each():
+    for polygon in (kdb_region(diff) & kdb_region(poly)).merged().each():
         box = polygon.bbox()
         if not polygon.is_box():
             raise ExtractError(f"{path}: poly over diff near ({box.left},{box.bottom})-({box.right},{box.top}) "
@@ -189,13 +191,13 @@ def _gates(path: str, diff: list, poly: list) -> list:
 
 
 def _kind(path: str, gate: Rect, layers: dict) -> str:
-    region = _region([gate])
+    region = kdb_region([gate])
 
     def covered(layer: str) -> bool:
-        return (region - _region(layers.get(layer, ()))).is_empty()
+        return (region - kdb_region(layers.get(layer, ()))).is_empty()
 
     def touched(layer: str) -> bool:
-        return not (region & _region(layers.get(layer, ()))).is_empty()
+        return not (region & kdb_region(layers.get(layer, ()))).is_empty()
 
     # name the device by implant, well and threshold layers
     if covered("nsdm") and not touched("psdm") and not touched("nwell"):

@@ -10,6 +10,7 @@ import time
 import klayout.db as kdb
 
 from magtrack.geometry import Cell, GeometryError, Label, Rect
+from magtrack.extract import kdb_region
 from magtrack.layers import LayerError
 
 # One lambda is 10 nm (sky130A.tech cifoutput gdsii: scalefactor 10 nanometers); magscale 1 2 makes
@@ -67,14 +68,6 @@ def _units(value, what: str) -> int:
 def _um(region: kdb.Region) -> str:
     box = region.bbox()
     return f"({box.left / 1000:g}, {box.bottom / 1000:g})-({box.right / 1000:g}, {box.top / 1000:g}) um"
-
-
-def _region(rects) -> kdb.Region:
-    region = kdb.Region()
-    for r in rects:
-        region.insert(kdb.Box(r.x0, r.y0, r.x1, r.y1))
-    region.merge()
-    return region
 
 
 def _strips(region: kdb.Region) -> list[tuple[int, int, int, int]]:
@@ -155,7 +148,7 @@ def _check(cell: Cell, path: str) -> None:
 def magic_types(cell: Cell) -> dict[str, kdb.Region]:
     """The cell's drawn layers as Magic types: type name -> region in nm."""
     name = cell.name
-    drawn = {layer: _region(cell.on(layer)) for layer in TYPED + tuple(HINTS)}
+    drawn = {layer: kdb_region(cell.on(layer)).merged() for layer in TYPED + tuple(HINTS)}
     nwell, diff, tap, poly = drawn["nwell"], drawn["diff"], drawn["tap"], drawn["poly"]
     licon, li, mcon, met1 = drawn["licon1"], drawn["li1"], drawn["mcon"], drawn["met1"]
     via, met2 = drawn["via"], drawn["met2"]
@@ -250,7 +243,7 @@ def _labels(cell: Cell) -> list[tuple[str, str, tuple, bool]]:
     # name each pin rectangle by the one label inside its connected pin region
     owner = {}
     for layer in sorted({s.layer for s in pins}):
-        for poly in _region([s for s in pins if s.layer == layer]).each_merged():
+        for poly in kdb_region([s for s in pins if s.layer == layer]).merged().each_merged():
             area = kdb.Region(poly)
             texts = sorted({l.text for l in cell.labels if l.layer == layer and _inside((l.x, l.y, l.x, l.y), area)})
             if len(texts) != 1:
@@ -301,7 +294,7 @@ def mag_text(cell: Cell, path: str | None = None) -> str:
     for text, layer, rect, _ in labels:
         where = f"{layer} label or pin {text} at {tuple(rect)} nm"
         if layer != "pwell":
-            if not _inside(rect, _region(cell.on(layer))):
+            if not _inside(rect, kdb_region(cell.on(layer)).merged()):
                 raise MagError(f"{name}: {where} lies off {layer}")
             continue
         # Paint pwell under a substrate pin, as the kit does: pwell writes no GDS of its own, but the
@@ -343,7 +336,7 @@ def mag_text(cell: Cell, path: str | None = None) -> str:
     if cell.site:
         props["LEFsite"] = cell.site
     for layer, hint in HINTS.items():
-        strips = _strips(_region(cell.on(layer)))
+        strips = _strips(kdb_region(cell.on(layer)).merged())
         if strips:
             props[f"MASKHINTS_{hint}"] = " ".join(str(v // UNIT_NM) for s in strips for v in s)
     lines.append("<< properties >>")

@@ -14,7 +14,7 @@ from magtrack.geometry import Rect
 from magtrack.report_contacts import bbox, gap
 from magtrack.report_contacts import grown as grow
 from magtrack.retarget.compact import Arc, fixed_size
-from magtrack.extract import ExtractError, extract
+from magtrack.extract import ExtractError, extract, kdb_box, kdb_region
 from magtrack.retarget.graph import CONTEXT, SPACING, GraphError, build, node
 from magtrack.retarget.place_template import TemplateError
 from magtrack.retarget.place_template import trimmed as without_template
@@ -109,17 +109,6 @@ def place(r: Rect) -> str:
     return f"{r.layer} ({um((r.x0 + r.x1) // 2)}, {um((r.y0 + r.y1) // 2)})"
 
 
-def _box(r: Rect) -> kdb.Box:
-    return kdb.Box(r.x0, r.y0, r.x1, r.y1)
-
-
-def _region(rects) -> kdb.Region:
-    region = kdb.Region()
-    for r in rects:
-        region.insert(_box(r))
-    return region.merged()
-
-
 class Layout:
     """A target cell read from its GDS: drawing shapes by layer and conductors as merged polygons."""
 
@@ -134,11 +123,11 @@ class Layout:
         self.layers = {key: list(v) for key, v in ex.layers.items() if "." not in key}
 
         # merge conductors; a gate splits diff in two
-        poly = _region(self.on("poly"))
-        self.gates = (_region(self.on("diff")) & poly).merged()
-        self.conductors = {"diff": list((_region(self.on("diff")) - poly).merged().each())}
+        poly = kdb_region(self.on("poly")).merged()
+        self.gates = (kdb_region(self.on("diff")).merged() & poly).merged()
+        self.conductors = {"diff": list((kdb_region(self.on("diff")).merged() - poly).merged().each())}
         for layer in ("tap", "poly", "li1", "met1"):
-            self.conductors[layer] = list(_region(self.on(layer)).each())
+            self.conductors[layer] = list(kdb_region(self.on(layer)).merged().each())
 
     def on(self, layer: str) -> list:
         return self.layers.get(layer, [])
@@ -165,10 +154,10 @@ class Layout:
     def covered(self, layer: str, r: Rect, own=None) -> bool:
         """True when `r` lies wholly inside the `layer` shapes (one conductor when `own` is given)."""
         if own is None:
-            region = _region(self.on(layer))
+            region = kdb_region(self.on(layer)).merged()
         else:
             region = kdb.Region(self.conductors[layer][own])
-        return (kdb.Region(_box(r)) - region).is_empty()
+        return (kdb.Region(kdb_box(r)) - region).is_empty()
 
 
 def contact_sites(layout: Layout) -> list:
@@ -273,9 +262,9 @@ class PairTest:
             return "the first cut lies in no npc"
         if not layout.covered("npc", grow(cut, self.npc, self.npc)):
             return f"licon.15: the npc band covers it by less than {self.npc} nm"
-        p_diff = _region(layout.on("psdm"))
+        p_diff = kdb_region(layout.on("psdm")).merged()
         for diff in layout.on("diff"):
-            p = not (kdb.Region(_box(diff)) & p_diff).is_empty()
+            p = not (kdb.Region(kdb_box(diff)) & p_diff).is_empty()
             rule = "licon.9 + psdm.5a" if p else "licon.14"
             if gap(cut, diff) < self.kit(rule):
                 return f"{rule} to the {place(diff)}"

@@ -77,25 +77,34 @@ def test_unknown_cell_writes_nothing(tmp_path):
     assert written(tmp_path) == before == []
 
 
+def cycle_on(arc, calls: list):
+    """A stand-in for run._solve: a positive cycle through `arc` while it stands on y, else a clean solve."""
+    from magtrack.retarget.compact import CompactError
+
+    class Solved:
+        solves, seconds = 1, 0.0
+
+    def solve(extracted, trimmed, target, rules, extra, *rest):
+        calls.append({axis: list(arcs) for axis, arcs in extra.items()})
+        if arc in extra["y"]:
+            error = CompactError("positive cycle of +30 nm through li.3", cycle=(0,))
+            error.arcs = [arc]
+            raise error
+        return Solved(), Solved()
+
+    return solve
+
+
 def test_repair_arc_moves_to_x_when_y_cannot_hold_it(monkeypatch):
     # Round 1 finds a pair meeting across a corner and adds its y arc; round 2's y solve has that arc in a
     # positive cycle, so the arc moves to x, the source parting the pair on x too; round 3 solves clean.
     from magtrack.retarget import run as retarget_run
-    from magtrack.retarget.compact import Arc, CompactError
+    from magtrack.retarget.compact import Arc
 
     y_arc = Arc("li1#1.y1", "li1#2.y0", 170, 200, "li.3", note="li1#1 and li1#2 across a corner")
     x_arc = Arc("li1#1.x1", "li1#2.x0", 170, 200, "li.3", note="li1#1 and li1#2 across a corner")
     rounds = []
-
-    def solve(extracted, trimmed, target, rules, extra, *rest):
-        rounds.append({axis: list(arcs) for axis, arcs in extra.items()})
-        if y_arc in extra["y"]:
-            error = CompactError("positive cycle of +30 nm through li.3", cycle=(0,))
-            error.arcs = [y_arc]
-            raise error
-        return type("Solved", (), {"solves": 1, "seconds": 0.0})(), type("Solved", (), {"solves": 1, "seconds": 0.0})()
-
-    monkeypatch.setattr(retarget_run, "_solve", solve)
+    monkeypatch.setattr(retarget_run, "_solve", cycle_on(y_arc, rounds))
     monkeypatch.setattr(retarget_run, "_too_close",
                         lambda trimmed, rules, y, x, watched: [] if len(rounds) > 1 else [("y", y_arc, ("x", x_arc))])
     extra = {"y": [], "x": []}
@@ -111,16 +120,7 @@ def test_repair_arc_with_no_other_axis_fails(monkeypatch):
 
     y_arc = Arc("li1#1.y1", "li1#2.y0", 170, 200, "li.3", note="li1#1 and li1#2 across a corner")
     calls = []
-
-    def solve(extracted, trimmed, target, rules, extra, *rest):
-        calls.append(1)
-        if y_arc in extra["y"]:
-            error = CompactError("positive cycle of +30 nm through li.3", cycle=(0,))
-            error.arcs = [y_arc]
-            raise error
-        return type("Solved", (), {"solves": 1, "seconds": 0.0})(), type("Solved", (), {"solves": 1, "seconds": 0.0})()
-
-    monkeypatch.setattr(retarget_run, "_solve", solve)
+    monkeypatch.setattr(retarget_run, "_solve", cycle_on(y_arc, calls))
     monkeypatch.setattr(retarget_run, "_too_close", lambda trimmed, rules, y, x, watched: [("y", y_arc, None)])
     with pytest.raises(CompactError, match="positive cycle"):
         retarget_run._rounds(type("Cell", (), {"name": "probe"})(), None, None, None, {"y": [], "x": []}, [])
