@@ -310,7 +310,10 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
        ``::test_band_one_step_short_leaves_a_gate_contact_single``,
        ``tests/test_yieldreport.py::test_single_gate_cut_in_a_band_that_holds_a_pair_fails``; run: CI on a
        clean clone at commit 6c961ef: 122 of 123 sites doubled (99.18 %), every gate contact paired along
-       y, the yield gate with 0 failures.
+       y, the yield gate with 0 failures. Chain level bench before (``signoff run signoff/mt_12t.toml
+       --only spec`` at commit 7861dcf) and after (the same CI run): least margin at tt 647.39 and
+       647.41 mV, at ss 166.44 and 145.60 mV (at least 17), CIN drive margin 11.23 and 3.76 mV at tt,
+       14.72 and 7.57 mV at ss; no run parts the second gate cuts from the layout's other moves.
    * - R21: the band's sizing leaves out li.3 beside a source column whose contact pairs along W
        (325 nm from the diffusion's edge at relaxed values, not licon.14's 225).
      - medium
