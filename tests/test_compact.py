@@ -48,6 +48,7 @@ def test_planted_positive_cycle_names_both_rules():
     print(f"positive cycle: {message}")
     assert "li.3" in message and "poly.2" in message
     assert sorted(caught.value.cycle) == [0, 1]
+    assert sorted(arc.rule for arc in caught.value.arcs) == ["li.3", "poly.2"]
 
 
 def test_longest_path_on_five_nodes():

@@ -87,9 +87,7 @@ def cycle_on(arc, calls: list):
     def solve(extracted, trimmed, target, rules, extra, *rest):
         calls.append({axis: list(arcs) for axis, arcs in extra.items()})
         if arc in extra["y"]:
-            error = CompactError("positive cycle of +30 nm through li.3", cycle=(0,))
-            error.arcs = [arc]
-            raise error
+            raise CompactError("positive cycle of +30 nm through li.3", cycle=(0,), arcs=[arc])
         return Solved(), Solved()
 
     return solve

@@ -15,14 +15,14 @@ _solve_total = 0
 class CompactError(ValueError):
     """A positive cycle, a node unreachable from the anchor, or an arc on an unknown node.
 
-    `cycle` holds the indices (into the solved arc list) of the arcs of a positive cycle; it is
-    empty for the other errors. A caller that knows the arc list may put the cycle's arcs in `arcs`.
+    `cycle` holds the indices (into the solved arc list) of the arcs of a positive cycle and `arcs`
+    those arcs; both are empty for the other errors.
     """
 
-    def __init__(self, message: str, cycle=()):
+    def __init__(self, message: str, cycle=(), arcs=()):
         super().__init__(message)
         self.cycle = tuple(cycle)
-        self.arcs = []
+        self.arcs = list(arcs)
 
 
 @dataclass(frozen=True)
@@ -170,7 +170,8 @@ class _Axis:
         total = sum(weights[i] for i in indices)
         rules = ", ".join(dict.fromkeys(arcs[i].rule for i in indices))
         return CompactError(
-            f"positive cycle of {total:+d} nm through {rules}: " + ", ".join(parts), cycle=indices
+            f"positive cycle of {total:+d} nm through {rules}: " + ", ".join(parts), cycle=indices,
+            arcs=[arcs[i] for i in indices]
         )
 
 

@@ -314,11 +314,7 @@ def _solve(extracted, trimmed, target, rules, extra: dict, sizes=None, order=ORD
     nodes, arcs, _ = build(trimmed, rules, "y", sizes, holders)
     arcs += extra["y"]
     _hold_template(extracted, trimmed, target, nodes, arcs, rules)
-    try:
-        y = compact(nodes, arcs, "bottom", "top", target.height, order)
-    except CompactError as exc:
-        exc.arcs = [arcs[index] for index in exc.cycle]
-        raise
+    y = compact(nodes, arcs, "bottom", "top", target.height, order)
     y.positions = _settle(nodes, arcs, y.weights, y.positions, "bottom", target.height)
     y.arcs = list(arcs)
     y.ends = {(arc.u, arc.v) for arc in arcs}
@@ -471,6 +467,7 @@ def _rounds(extracted, trimmed, target, rules, extra: dict, watched, sizes=None,
             for arc in moved:
                 extra["y"].remove(arc)
                 extra["x"].append(others.pop(arc))
+            close = []
             continue
         close = _too_close(trimmed, rules, y, x, watched)
         if not close:
