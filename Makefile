@@ -26,9 +26,19 @@ build/dense.stamp: $(SOURCES) | tools
 
 dense-cells: build/dense.stamp
 
-# the committed LEF, Verilog and Magic views, copied from the build (signoff's rebuilt check compares them)
-dense-views: build/dense.stamp
-	mkdir -p lef verilog mag
+# Liberty at each corner and Verilog with path delays, from ngspice runs on the netlists of signoff extract
+# (magtrack architecture, section 8); fa_gdi_1 is not characterised yet (signoff/pending)
+CHARACTERISED := inv_2 clkbuf_8 conb_1 tap_1 fill_1 fill_2
+CHARACTERISE_SOURCES := $(wildcard magtrack/characterise/*.py) magtrack/spice.py magtrack/views/verilog.py
+
+build/lib/mt_dense.stamp: build/dense.stamp $(CHARACTERISE_SOURCES) signoff/mt_dense.limits.toml | tools
+	$(PYTHON) -m magtrack.characterise mt_dense --cells $(CHARACTERISED) --out build
+	touch $@
+
+# the committed LEF, Liberty, Verilog and Magic views, copied from the build (signoff's rebuilt check compares them)
+dense-views: build/lib/mt_dense.stamp
+	mkdir -p lef lib verilog mag
+	cp build/lib/mt_dense__*.lib lib/
 	cp $(patsubst lef/%,build/lef/%,$(DENSE_LEF)) lef/
 	cp $(patsubst verilog/%,build/verilog/%,$(DENSE_V)) verilog/
 	cp $(patsubst mag/%,build/mag/%,$(DENSE_MAG)) mag/
@@ -51,7 +61,7 @@ dense-reports: build/reports/area_dense.md build/reports/contacts_dense.md build
 	cp build/reports/area_dense.md build/reports/contacts_dense.md build/reports/pins_dense.md \
 		build/reports/pin_access_dense.md reports/
 
-signoff-dense: tools build/dense.stamp build/block/mt_dense/6_final.gds build/reports/area_dense.md build/reports/contacts_dense.md \
+signoff-dense: tools build/dense.stamp build/lib/mt_dense.stamp build/block/mt_dense/6_final.gds build/reports/area_dense.md build/reports/contacts_dense.md \
 		build/reports/pins_dense.md build/reports/pin_access_dense.md
 	signoff run signoff/mt_dense.toml
 
@@ -66,9 +76,14 @@ build/12t.stamp: build/dense.stamp $(RETARGET_SOURCES)
 
 12t-cells: build/12t.stamp
 
+build/lib/mt_12t.stamp: build/12t.stamp $(CHARACTERISE_SOURCES) signoff/mt_12t.limits.toml | tools
+	$(PYTHON) -m magtrack.characterise mt_12t --cells $(CHARACTERISED) --out build
+	touch $@
+
 # the committed mt_12t views, copied from the build (signoff's rebuilt check compares them)
-12t-views: build/12t.stamp
-	mkdir -p lef verilog
+12t-views: build/lib/mt_12t.stamp
+	mkdir -p lef lib verilog
+	cp build/lib/mt_12t__*.lib lib/
 	cp $(patsubst lef/%,build/lef/%,$(TWELVE_LEF)) lef/
 	cp $(patsubst verilog/%,build/verilog/%,$(TWELVE_V)) verilog/
 
@@ -90,7 +105,7 @@ build/reports/pins_12t.md: build/12t.stamp magtrack/pins.py magtrack/crossings.p
 	cp build/reports/area_12t.md build/reports/yield_12t.md build/reports/pins_12t.md \
 		build/reports/pin_access_12t.md reports/
 
-signoff-12t: tools build/12t.stamp build/block/mt_12t/6_final.gds build/reports/area_12t.md build/reports/yield_12t.md build/reports/pins_12t.md \
+signoff-12t: tools build/12t.stamp build/lib/mt_12t.stamp build/block/mt_12t/6_final.gds build/reports/area_12t.md build/reports/yield_12t.md build/reports/pins_12t.md \
 		build/reports/pin_access_12t.md
 	signoff run signoff/mt_12t.toml
 

@@ -1,4 +1,4 @@
-// mt_12t__clkbuf_8: written by magtrack.views.verilog from magtrack/library.py; do not edit.
+// mt_12t__clkbuf_8: written by magtrack.views.verilog from magtrack/library.py and the Liberty tables of magtrack.characterise; do not edit.
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -14,6 +14,10 @@ module mt_12t__clkbuf_8 (
   inout wire VGND, VNB, VPB, VPWR;
 `endif
   assign X = A;
+  // Path delays (rise, fall) in ns: mt_12t__tt_025C_1v80.lib at input slew 0.0531329 ns and load 0.0069204 pF (indices 2 and 2 from 0).
+  specify
+    (A => X) = (0.0713722, 0.09564207);
+  endspecify
 endmodule
 
 `default_nettype wire

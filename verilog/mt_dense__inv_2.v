@@ -1,4 +1,4 @@
-// mt_dense__inv_2: written by magtrack.views.verilog from magtrack/library.py; do not edit.
+// mt_dense__inv_2: written by magtrack.views.verilog from magtrack/library.py and the Liberty tables of magtrack.characterise; do not edit.
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -14,6 +14,10 @@ module mt_dense__inv_2 (
   inout wire VGND, VNB, VPB, VPWR;
 `endif
   assign Y = ~A;
+  // Path delays (rise, fall) in ns: mt_dense__tt_025C_1v80.lib at input slew 0.0531329 ns and load 0.00435958 pF (indices 2 and 2 from 0).
+  specify
+    (A => Y) = (0.052607, 0.03104095);
+  endspecify
 endmodule
 
 `default_nettype wire

@@ -1,0 +1,1 @@
+"""Characterisation: Liberty tables from ngspice runs on extracted cells."""

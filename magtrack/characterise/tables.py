@@ -1,0 +1,91 @@
+"""Tables from characterisation runs."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from magtrack.characterise.plan import CAPACITANCE_POINT, CellPlan, PlanError, input_states, when_of
+
+
+class TableError(ValueError):
+    pass
+
+
+@dataclass
+class ArcTables:
+    pin: str
+    output: str
+    sense: str
+    delay: dict          # output edge -> 7 x 7 rows of ns
+    slew: dict           # output edge -> rows of ns
+    energy: dict         # output edge -> rows of pJ
+    state: dict          # output edge -> rows of the side state index that set each point
+
+
+def worst(values: list) -> int:
+    """Index of the greatest of VALUES, the slowest side state; the first wins a tie."""
+    if not values:
+        raise TableError("no side state to choose from")
+    best = 0
+    for k, value in enumerate(values):
+        if value != value:
+            raise TableError(f"side state {k} has no figure")
+        if value > values[best]:
+            best = k
+    return best
+
+
+def arc_tables(plan: CellPlan, runs: dict) -> list[ArcTables]:
+    """Each arc's tables at the slowest side state of each point."""
+    found = []
+    for a, arc in enumerate(plan.arcs):
+        tables = ArcTables(arc.pin, arc.output, arc.sense, {}, {}, {}, {})
+        for edge in ("rise", "fall"):
+            out_edge = edge if arc.sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
+            rows = {"delay": [], "slew": [], "energy": [], "state": []}
+            for i in range(len(plan.slews)):
+                row = {key: [] for key in rows}
+                for j in range(len(plan.loads)):
+                    keys = [(a, s, edge, i, j) for s in range(len(arc.side_states))]
+                    missing = [k for k in keys if k not in runs]
+                    if missing:
+                        raise TableError(f"{plan.name}: no run for {missing[0]}")
+                    pick = worst([runs[k]["delay"] for k in keys])
+                    chosen = runs[keys[pick]]
+                    row["delay"].append(chosen["delay"] * 1e9)
+                    row["slew"].append(chosen["slew"] * 1e9)
+                    row["energy"].append(chosen["energy"] * 1e12)
+                    row["state"].append(pick)
+                for key in rows:
+                    rows[key].append(row[key])
+            tables.delay[out_edge] = rows["delay"]
+            tables.slew[out_edge] = rows["slew"]
+            tables.energy[out_edge] = rows["energy"]
+            tables.state[out_edge] = rows["state"]
+        found.append(tables)
+    return found
+
+
+def pin_capacitance(plan: CellPlan, runs: dict) -> dict:
+    """Charge over swing of each input in pF, rise and fall, at the capacitance point, greatest over arcs
+    and side states."""
+    i, j = CAPACITANCE_POINT
+    found = {}
+    for pin in plan.inputs:
+        edges = {}
+        for edge in ("rise", "fall"):
+            values = [runs[(a, s, edge, i, j)]["capacitance"] * 1e12
+                      for a, arc in enumerate(plan.arcs) if arc.pin == pin
+                      for s in range(len(arc.side_states))]
+            if not values:
+                raise TableError(f"{plan.name}: input {pin} has no arc to measure its capacitance on")
+            edges[edge] = values[worst(values)]
+        found[pin] = edges
+    return found
+
+
+def leakage(plan: CellPlan, states: list) -> list[tuple[str, float]]:
+    """Each input state's condition and leakage in nW (power from every source)."""
+    conditions = [when_of(s) for s in input_states(plan)]
+    if len(states) != len(conditions):
+        raise PlanError(f"{plan.name}: {len(states)} leakage figures for {len(conditions)} states")
+    return [(when, state["all"] * 1e9) for when, state in zip(conditions, states)]
