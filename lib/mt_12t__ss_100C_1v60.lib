@@ -8,7 +8,8 @@
  * Pin capacitance: charge over swing at slew index 3 and load index 3 (from 0), greatest over arcs,
  * side states and edges for capacitance.
  * Energy: rise plus fall is the energy from VPWR and VPB, less leakage, less the load's CV2 on each
- * output rise, which the supplies charge. Leakage: power from every source at a DC operating point.
+ * output rise, which the supplies charge. Leakage: power from every source at a DC operating point
+ * with gmin 1e-15 S, to 1 fW.
  */
 library ("mt_12t__ss_100C_1v60") {
   technology ("cmos");
@@ -63,14 +64,14 @@ library ("mt_12t__ss_100C_1v60") {
 
   cell ("mt_12t__inv_2") {
     area : 7.5072;
-    cell_leakage_power : 0.01199436;
+    cell_leakage_power : 0.0068795;
     leakage_power () {
       when : "!A";
-      value : 0.01565232;
+      value : 0.010537;
     }
     leakage_power () {
       when : "A";
-      value : 0.008336404;
+      value : 0.003222;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -159,24 +160,24 @@ library ("mt_12t__ss_100C_1v60") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.009865778, 0.01007635, 0.01035424, 0.01057577, 0.01068629, 0.01072874, 0.01074375", \
-            "0.009513741, 0.00968454, 0.01001745, 0.01038343, 0.01060853, 0.01070333, 0.01073927", \
-            "0.009344166, 0.009470547, 0.009723166, 0.01013394, 0.01051196, 0.01071423, 0.01079678", \
-            "0.00932479, 0.009378746, 0.009507316, 0.009816817, 0.01026025, 0.01060956, 0.01078182", \
-            "0.009382195, 0.009398211, 0.00945595, 0.00960056, 0.009935256, 0.01037685, 0.01068357", \
-            "0.009734229, 0.009703588, 0.009657563, 0.009641047, 0.009747141, 0.01007567, 0.01048482", \
-            "0.01082808, 0.01071909, 0.01052007, 0.01025002, 0.01000973, 0.009974693, 0.01024622");
+          values ("0.009865781, 0.01007636, 0.01035425, 0.01057578, 0.01068632, 0.01072881, 0.01074394", \
+            "0.009513744, 0.009684544, 0.01001746, 0.01038344, 0.01060856, 0.01070339, 0.01073945", \
+            "0.009344169, 0.009470551, 0.009723171, 0.01013395, 0.01051198, 0.0107143, 0.01079697", \
+            "0.009324794, 0.009378751, 0.009507322, 0.009816828, 0.01026027, 0.01060963, 0.01078201", \
+            "0.0093822, 0.009398218, 0.009455957, 0.009600572, 0.009935282, 0.01037692, 0.01068376", \
+            "0.009734238, 0.009703597, 0.009657574, 0.009641062, 0.00974717, 0.01007574, 0.01048501", \
+            "0.0108281, 0.01071911, 0.01052009, 0.01025004, 0.01000976, 0.00997477, 0.01024642");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("-0.002381226, -0.002149365, -0.001908107, -0.00172781, -0.001647928, -0.001618586, -0.001608276", \
-            "-0.002740769, -0.002486863, -0.002111732, -0.001821298, -0.001682327, -0.001631148, -0.001613496", \
-            "-0.002915261, -0.002790316, -0.002460576, -0.00203703, -0.001780744, -0.001673491, -0.001634761", \
-            "-0.00321743, -0.003100294, -0.002830878, -0.002375393, -0.001960078, -0.00174668, -0.001662708", \
-            "-0.003245485, -0.00320366, -0.003074637, -0.002745056, -0.002254747, -0.001887969, -0.001717351", \
-            "-0.002917239, -0.002942531, -0.002961833, -0.002882167, -0.002562431, -0.002112575, -0.001818332", \
-            "-0.001761482, -0.001874484, -0.002088861, -0.002356182, -0.002480806, -0.002278792, -0.001946791");
+          values ("-0.002381223, -0.002149361, -0.001908101, -0.0017278, -0.001647905, -0.001618522, -0.001608093", \
+            "-0.002740766, -0.002486859, -0.002111727, -0.001821288, -0.001682303, -0.001631084, -0.001613313", \
+            "-0.002915257, -0.002790312, -0.002460571, -0.00203702, -0.00178072, -0.001673427, -0.001634577", \
+            "-0.003217426, -0.003100289, -0.002830872, -0.002375382, -0.001960053, -0.001746615, -0.001662523", \
+            "-0.003245479, -0.003203654, -0.003074629, -0.002745043, -0.002254721, -0.001887903, -0.001717165", \
+            "-0.002917231, -0.002942522, -0.002961822, -0.002882152, -0.002562402, -0.002112506, -0.001818144", \
+            "-0.001761466, -0.001874468, -0.002088843, -0.00235616, -0.00248077, -0.002278715, -0.001946595");
         }
       }
     }
@@ -184,14 +185,14 @@ library ("mt_12t__ss_100C_1v60") {
 
   cell ("mt_12t__clkbuf_8") {
     area : 24.3984;
-    cell_leakage_power : 0.07240737;
+    cell_leakage_power : 0.041718;
     leakage_power () {
       when : "!A";
-      value : 0.06495917;
+      value : 0.03427;
     }
     leakage_power () {
       when : "A";
-      value : 0.07985557;
+      value : 0.049166;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -280,24 +281,24 @@ library ("mt_12t__ss_100C_1v60") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.03391165, 0.03419532, 0.03502635, 0.03694096, 0.03875413, 0.03942639, 0.03960309", \
-            "0.03373944, 0.03399324, 0.03482822, 0.03668245, 0.03856098, 0.03925177, 0.03940512", \
-            "0.03322833, 0.03348457, 0.03422186, 0.03587918, 0.03784, 0.03873686, 0.03892981", \
-            "0.03204109, 0.03224722, 0.03283077, 0.03422381, 0.0362477, 0.03760554, 0.03801373", \
-            "0.0311576, 0.03129469, 0.03173919, 0.03282507, 0.03471849, 0.0364907, 0.03725101", \
-            "0.03101855, 0.03111242, 0.03139259, 0.03219085, 0.03379257, 0.0357503, 0.03696514", \
-            "0.03263168, 0.0326631, 0.03279019, 0.03325893, 0.03444707, 0.03633264, 0.03795668");
+          values ("0.03391167, 0.03419534, 0.03502638, 0.036941, 0.03875423, 0.03942669, 0.03960419", \
+            "0.03373945, 0.03399326, 0.03482825, 0.03668249, 0.03856107, 0.03925208, 0.03940622", \
+            "0.03322835, 0.03348459, 0.03422188, 0.03587922, 0.03784009, 0.03873717, 0.03893091", \
+            "0.03204111, 0.03224724, 0.0328308, 0.03422386, 0.0362478, 0.03760586, 0.03801483", \
+            "0.03115764, 0.03129472, 0.03173923, 0.03282512, 0.0347186, 0.03649102, 0.03725212", \
+            "0.0310186, 0.03111247, 0.03139265, 0.03219093, 0.0337927, 0.03575064, 0.03696627", \
+            "0.03263177, 0.03266319, 0.03279029, 0.03325904, 0.03444724, 0.03633302, 0.03795786");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.05698171, 0.05723001, 0.05805505, 0.06004414, 0.06190858, 0.0626177, 0.06281569", \
-            "0.0563963, 0.05667867, 0.05753557, 0.0595105, 0.06138255, 0.06208949, 0.06227536", \
-            "0.05580353, 0.05605645, 0.05686086, 0.0587763, 0.06070871, 0.0614427, 0.06163151", \
-            "0.0550494, 0.05525978, 0.05602783, 0.05776168, 0.0597467, 0.06070298, 0.0609768", \
-            "0.05420755, 0.05441214, 0.05496958, 0.05638952, 0.05859665, 0.06003184, 0.06054349", \
-            "0.0542545, 0.05434836, 0.05468033, 0.05575774, 0.05778444, 0.05970157, 0.06057608", \
-            "0.05602112, 0.05603034, 0.05611486, 0.05668439, 0.05829394, 0.06042312, 0.06172903");
+          values ("0.05698173, 0.05723003, 0.05805508, 0.06004418, 0.06190868, 0.06261801, 0.06281679", \
+            "0.05639632, 0.05667869, 0.0575356, 0.05951054, 0.06138264, 0.0620898, 0.06227645", \
+            "0.05580355, 0.05605648, 0.05686089, 0.05877634, 0.06070881, 0.06144301, 0.06163261", \
+            "0.05504942, 0.0552598, 0.05602786, 0.05776173, 0.0597468, 0.0607033, 0.0609779", \
+            "0.05420759, 0.05441218, 0.05496961, 0.05638957, 0.05859676, 0.06003216, 0.0605446", \
+            "0.05425455, 0.05434841, 0.05468039, 0.05575781, 0.05778457, 0.05970191, 0.06057722", \
+            "0.05602121, 0.05603043, 0.05611496, 0.0566845, 0.05829411, 0.0604235, 0.06173021");
         }
       }
     }
@@ -305,7 +306,7 @@ library ("mt_12t__ss_100C_1v60") {
 
   cell ("mt_12t__conb_1") {
     area : 7.5072;
-    cell_leakage_power : 1.387779e-08;
+    cell_leakage_power : 0;
     pg_pin ("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";

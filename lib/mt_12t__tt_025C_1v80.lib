@@ -8,7 +8,8 @@
  * Pin capacitance: charge over swing at slew index 3 and load index 3 (from 0), greatest over arcs,
  * side states and edges for capacitance.
  * Energy: rise plus fall is the energy from VPWR and VPB, less leakage, less the load's CV2 on each
- * output rise, which the supplies charge. Leakage: power from every source at a DC operating point.
+ * output rise, which the supplies charge. Leakage: power from every source at a DC operating point
+ * with gmin 1e-15 S, to 1 fW.
  */
 library ("mt_12t__tt_025C_1v80") {
   technology ("cmos");
@@ -63,14 +64,14 @@ library ("mt_12t__tt_025C_1v80") {
 
   cell ("mt_12t__inv_2") {
     area : 7.5072;
-    cell_leakage_power : 0.009390873;
+    cell_leakage_power : 0.0029175;
     leakage_power () {
       when : "!A";
-      value : 0.006888246;
+      value : 0.000415;
     }
     leakage_power () {
       when : "A";
-      value : 0.0118935;
+      value : 0.00542;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -159,24 +160,24 @@ library ("mt_12t__tt_025C_1v80") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.01195531, 0.01223128, 0.0126761, 0.0131115, 0.01336129, 0.01346469, 0.01350311", \
-            "0.0115588, 0.01176293, 0.0121577, 0.01273376, 0.01318991, 0.01341054, 0.01349804", \
-            "0.01157064, 0.0116147, 0.01188208, 0.01235701, 0.01296348, 0.01338288, 0.01357326", \
-            "0.01170292, 0.01174477, 0.01180186, 0.01204556, 0.01255707, 0.01314504, 0.01350838", \
-            "0.01209452, 0.01206009, 0.01201952, 0.01203031, 0.01224287, 0.01275559, 0.01329001", \
-            "0.01336547, 0.01322661, 0.01298407, 0.01267357, 0.01243815, 0.01251761, 0.01297107", \
-            "0.01693633, 0.01658118, 0.01592888, 0.01502852, 0.01401498, 0.01318705, 0.01293674");
+          values ("0.01195531, 0.01223128, 0.0126761, 0.01311151, 0.0133613, 0.01346473, 0.01350324", \
+            "0.01155881, 0.01176294, 0.01215771, 0.01273377, 0.01318993, 0.01341059, 0.01349817", \
+            "0.01157065, 0.0116147, 0.01188209, 0.01235702, 0.0129635, 0.01338293, 0.01357339", \
+            "0.01170293, 0.01174478, 0.01180187, 0.01204557, 0.01255709, 0.01314508, 0.01350851", \
+            "0.01209452, 0.0120601, 0.01201953, 0.01203032, 0.01224289, 0.01275563, 0.01329013", \
+            "0.01336548, 0.01322662, 0.01298408, 0.01267359, 0.01243818, 0.01251766, 0.0129712", \
+            "0.01693635, 0.0165812, 0.0159289, 0.01502855, 0.01401502, 0.01318712, 0.01293688");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("-0.003650241, -0.003308767, -0.002801528, -0.002487768, -0.002341772, -0.00228877, -0.002270546", \
-            "-0.003711391, -0.003576942, -0.003092896, -0.002632177, -0.002394523, -0.002301455, -0.002268771", \
-            "-0.00416497, -0.003921755, -0.003548418, -0.002986117, -0.002569261, -0.002379243, -0.002307887", \
-            "-0.004283278, -0.004218811, -0.003976467, -0.003460198, -0.002865562, -0.002508081, -0.00235746", \
-            "-0.004036191, -0.004050001, -0.004018269, -0.003792923, -0.003261056, -0.002731857, -0.002449256", \
-            "-0.002798108, -0.002957585, -0.003223821, -0.003465587, -0.003407202, -0.002982497, -0.002585356", \
-            "0.0008576771, 0.0004768315, -0.0002818479, -0.001356985, -0.002323695, -0.002722129, -0.002592684");
+          values ("-0.003650237, -0.003308763, -0.002801522, -0.00248776, -0.002341755, -0.002288726, -0.002270422", \
+            "-0.003711387, -0.003576938, -0.00309289, -0.002632168, -0.002394506, -0.002301411, -0.002268647", \
+            "-0.004164966, -0.00392175, -0.003548413, -0.002986108, -0.002569243, -0.002379198, -0.002307763", \
+            "-0.004283273, -0.004218806, -0.00397646, -0.003460189, -0.002865543, -0.002508035, -0.002357335", \
+            "-0.004036184, -0.004049994, -0.004018261, -0.003792912, -0.003261036, -0.00273181, -0.002449129", \
+            "-0.002798097, -0.002957574, -0.003223809, -0.003465571, -0.003407178, -0.002982446, -0.002585225", \
+            "0.000857697, 0.0004768518, -0.0002818265, -0.00135696, -0.002323661, -0.002722069, -0.002592544");
         }
       }
     }
@@ -184,14 +185,14 @@ library ("mt_12t__tt_025C_1v80") {
 
   cell ("mt_12t__clkbuf_8") {
     area : 24.3984;
-    cell_leakage_power : 0.05634611;
+    cell_leakage_power : 0.017505;
     leakage_power () {
       when : "!A";
-      value : 0.06135128;
+      value : 0.02251;
     }
     leakage_power () {
       when : "A";
-      value : 0.05134093;
+      value : 0.0125;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -280,24 +281,24 @@ library ("mt_12t__tt_025C_1v80") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.04106017, 0.04141177, 0.04237566, 0.04493029, 0.04767615, 0.04882016, 0.04913965", \
-            "0.04099447, 0.04130523, 0.04234317, 0.04463672, 0.04741769, 0.04872823, 0.04907549", \
-            "0.03994893, 0.04028957, 0.04123607, 0.04329052, 0.04612229, 0.04786021, 0.04836355", \
-            "0.03879142, 0.03902749, 0.03943896, 0.04097003, 0.04366355, 0.0460377, 0.04697347", \
-            "0.03816617, 0.03829254, 0.0386656, 0.03978481, 0.04206619, 0.04479022, 0.04629314", \
-            "0.03961529, 0.03962905, 0.03981725, 0.04044047, 0.04216866, 0.04486873, 0.04694714", \
-            "0.0456016, 0.04555066, 0.04546733, 0.04558287, 0.04657262, 0.04885881, 0.05133971");
+          values ("0.04106019, 0.0414118, 0.04237568, 0.04493032, 0.04767623, 0.04882038, 0.0491404", \
+            "0.04099449, 0.04130526, 0.04234319, 0.04463675, 0.04741777, 0.04872844, 0.04907623", \
+            "0.03994895, 0.04028959, 0.0412361, 0.04329056, 0.04612237, 0.04786043, 0.0483643", \
+            "0.03879145, 0.03902752, 0.03943899, 0.04097008, 0.04366364, 0.04603792, 0.04697422", \
+            "0.03816621, 0.03829259, 0.03866565, 0.03978486, 0.04206628, 0.04479046, 0.0462939", \
+            "0.03961535, 0.03962911, 0.03981731, 0.04044055, 0.04216878, 0.04486898, 0.04694793", \
+            "0.04560172, 0.04555078, 0.04546745, 0.04558301, 0.04657279, 0.04885913, 0.05134055");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.07166987, 0.0720254, 0.07305577, 0.07554345, 0.07798514, 0.07897106, 0.07925132", \
-            "0.07083795, 0.07106766, 0.07215193, 0.07451933, 0.07696333, 0.0779774, 0.07825902", \
-            "0.06990677, 0.07024134, 0.07123352, 0.07344901, 0.07599466, 0.07711401, 0.07743123", \
-            "0.06922506, 0.06945483, 0.07009601, 0.07205898, 0.07475049, 0.0763065, 0.07681838", \
-            "0.06898785, 0.06915228, 0.0696134, 0.07111495, 0.07375167, 0.07595098, 0.07682306", \
-            "0.07092692, 0.07092945, 0.07104733, 0.071878, 0.07418908, 0.0767771, 0.07810766", \
-            "0.07779673, 0.07757624, 0.07714426, 0.07707491, 0.07853644, 0.08114101, 0.08293785");
+          values ("0.07166989, 0.07202543, 0.0730558, 0.07554349, 0.07798521, 0.07897128, 0.07925206", \
+            "0.07083797, 0.07106768, 0.07215196, 0.07451937, 0.07696341, 0.07797762, 0.07825976", \
+            "0.0699068, 0.07024136, 0.07123355, 0.07344905, 0.07599474, 0.07711423, 0.07743197", \
+            "0.06922509, 0.06945486, 0.07009605, 0.07205902, 0.07475057, 0.07630672, 0.07681913", \
+            "0.06898789, 0.06915232, 0.06961344, 0.071115, 0.07375176, 0.07595121, 0.07682382", \
+            "0.07092698, 0.07092951, 0.0710474, 0.07187807, 0.07418919, 0.07677736, 0.07810845", \
+            "0.07779685, 0.07757635, 0.07714438, 0.07707504, 0.07853661, 0.08114132, 0.08293869");
         }
       }
     }
@@ -305,7 +306,7 @@ library ("mt_12t__tt_025C_1v80") {
 
   cell ("mt_12t__conb_1") {
     area : 7.5072;
-    cell_leakage_power : -1.249e-08;
+    cell_leakage_power : 0;
     pg_pin ("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";

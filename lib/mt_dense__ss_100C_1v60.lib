@@ -8,7 +8,8 @@
  * Pin capacitance: charge over swing at slew index 3 and load index 3 (from 0), greatest over arcs,
  * side states and edges for capacitance.
  * Energy: rise plus fall is the energy from VPWR and VPB, less leakage, less the load's CV2 on each
- * output rise, which the supplies charge. Leakage: power from every source at a DC operating point.
+ * output rise, which the supplies charge. Leakage: power from every source at a DC operating point
+ * with gmin 1e-15 S, to 1 fW.
  */
 library ("mt_dense__ss_100C_1v60") {
   technology ("cmos");
@@ -63,14 +64,14 @@ library ("mt_dense__ss_100C_1v60") {
 
   cell ("mt_dense__inv_2") {
     area : 3.7536;
-    cell_leakage_power : 0.01190622;
+    cell_leakage_power : 0.0067915;
     leakage_power () {
       when : "!A";
-      value : 0.01554761;
+      value : 0.010433;
     }
     leakage_power () {
       when : "A";
-      value : 0.008264825;
+      value : 0.00315;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -159,24 +160,24 @@ library ("mt_dense__ss_100C_1v60") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.009231373, 0.009442078, 0.009717941, 0.009934526, 0.01004096, 0.01008059, 0.01009721", \
-            "0.008899928, 0.009066609, 0.009394984, 0.009750322, 0.009967009, 0.01005753, 0.01009346", \
-            "0.008746187, 0.008869794, 0.009117042, 0.009514425, 0.009878226, 0.01007188, 0.01015122", \
-            "0.008743398, 0.00879534, 0.008914561, 0.009213439, 0.009639119, 0.009973713, 0.01013797", \
-            "0.008806536, 0.008820796, 0.00887419, 0.009010208, 0.009330179, 0.009752261, 0.01004616", \
-            "0.009167596, 0.009133996, 0.009083491, 0.0090603, 0.009155695, 0.009465502, 0.009857028", \
-            "0.01027721, 0.01016172, 0.009954548, 0.009676802, 0.009428037, 0.009380532, 0.009632845");
+          values ("0.009231376, 0.009442082, 0.009717946, 0.009934535, 0.01004099, 0.01008066, 0.01009739", \
+            "0.008899931, 0.009066613, 0.009394989, 0.009750332, 0.009967032, 0.01005759, 0.01009364", \
+            "0.00874619, 0.008869798, 0.009117048, 0.009514436, 0.009878249, 0.01007194, 0.0101514", \
+            "0.008743402, 0.008795344, 0.008914567, 0.009213449, 0.009639143, 0.009973778, 0.01013815", \
+            "0.008806541, 0.008820802, 0.008874197, 0.00901022, 0.009330205, 0.009752328, 0.01004635", \
+            "0.009167604, 0.009134005, 0.009083502, 0.009060315, 0.009155724, 0.009465572, 0.009857216", \
+            "0.01027722, 0.01016173, 0.009954566, 0.009676824, 0.009428073, 0.009380608, 0.00963304");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("-0.002282596, -0.002033781, -0.001783927, -0.001604085, -0.001526024, -0.001497563, -0.001487576", \
-            "-0.002611396, -0.002359959, -0.001979612, -0.001694151, -0.001558888, -0.001509333, -0.001492271", \
-            "-0.002765418, -0.002639431, -0.00232096, -0.001904472, -0.001654687, -0.001550578, -0.001513038", \
-            "-0.003051949, -0.002943337, -0.002677632, -0.002233147, -0.00182818, -0.001621328, -0.001540055", \
-            "-0.003070821, -0.003032125, -0.0029072, -0.002588348, -0.00211315, -0.001757773, -0.001592801", \
-            "-0.002729127, -0.002757544, -0.002782729, -0.002712551, -0.002406755, -0.001973545, -0.001689823", \
-            "-0.00155688, -0.001675436, -0.001898335, -0.002175369, -0.002311716, -0.002126416, -0.001810547");
+          values ("-0.002282593, -0.002033777, -0.001783922, -0.001604075, -0.001526001, -0.001497499, -0.001487393", \
+            "-0.002611393, -0.002359955, -0.001979607, -0.001694141, -0.001558865, -0.001509269, -0.001492088", \
+            "-0.002765414, -0.002639427, -0.002320955, -0.001904461, -0.001654663, -0.001550514, -0.001512854", \
+            "-0.003051944, -0.002943332, -0.002677626, -0.002233136, -0.001828155, -0.001621263, -0.001539871", \
+            "-0.003070815, -0.003032119, -0.002907192, -0.002588336, -0.002113124, -0.001757707, -0.001592615", \
+            "-0.002729118, -0.002757535, -0.002782718, -0.002712535, -0.002406726, -0.001973476, -0.001689634", \
+            "-0.001556864, -0.00167542, -0.001898317, -0.002175347, -0.00231168, -0.00212634, -0.001810351");
         }
       }
     }
@@ -184,14 +185,14 @@ library ("mt_dense__ss_100C_1v60") {
 
   cell ("mt_dense__clkbuf_8") {
     area : 16.2656;
-    cell_leakage_power : 0.0714372;
+    cell_leakage_power : 0.040748;
     leakage_power () {
       when : "!A";
-      value : 0.06415457;
+      value : 0.033465;
     }
     leakage_power () {
       when : "A";
-      value : 0.07871983;
+      value : 0.048031;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -280,24 +281,24 @@ library ("mt_dense__ss_100C_1v60") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.03194618, 0.03222037, 0.03307955, 0.03498321, 0.03672279, 0.0373531, 0.03752179", \
-            "0.03179026, 0.03204186, 0.03289494, 0.03472492, 0.0365369, 0.03718772, 0.03733452", \
-            "0.03130053, 0.03153027, 0.03230393, 0.03394039, 0.03584646, 0.03670204, 0.03689979", \
-            "0.03015559, 0.03033235, 0.03094001, 0.0323118, 0.03428298, 0.03558625, 0.03597352", \
-            "0.02935897, 0.02947756, 0.02993048, 0.03100379, 0.0328346, 0.03453929, 0.03527421", \
-            "0.02926856, 0.02934376, 0.02962887, 0.03042103, 0.03198192, 0.03387183, 0.03504169", \
-            "0.03094547, 0.0309687, 0.03109116, 0.03154848, 0.03270369, 0.03452894, 0.03608105");
+          values ("0.0319462, 0.03222039, 0.03307957, 0.03498325, 0.03672288, 0.03735341, 0.03752289", \
+            "0.03179028, 0.03204188, 0.03289496, 0.03472496, 0.036537, 0.03718803, 0.03733562", \
+            "0.03130055, 0.03153029, 0.03230395, 0.03394043, 0.03584656, 0.03670235, 0.0369009", \
+            "0.03015562, 0.03033237, 0.03094004, 0.03231185, 0.03428308, 0.03558656, 0.03597463", \
+            "0.029359, 0.02947759, 0.02993051, 0.03100384, 0.0328347, 0.03453961, 0.03527533", \
+            "0.02926861, 0.02934381, 0.02962892, 0.0304211, 0.03198205, 0.03387217, 0.03504282", \
+            "0.03094557, 0.0309688, 0.03109126, 0.0315486, 0.03270386, 0.03452933, 0.03608223");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.05434717, 0.0546358, 0.05549725, 0.05744335, 0.05926221, 0.05994549, 0.06013303", \
-            "0.05381094, 0.05405873, 0.0549731, 0.05696452, 0.05875913, 0.05943222, 0.05961227", \
-            "0.05322064, 0.05350686, 0.05435513, 0.05624276, 0.05811428, 0.05882634, 0.05900714", \
-            "0.05259784, 0.05280327, 0.05350999, 0.05525494, 0.05720886, 0.05813162, 0.05839583", \
-            "0.0516835, 0.05189851, 0.05253471, 0.05397009, 0.05608853, 0.05750895, 0.05800449", \
-            "0.05188514, 0.0519668, 0.05230122, 0.05334857, 0.05536086, 0.05721755, 0.05806568", \
-            "0.05370795, 0.0537052, 0.0537819, 0.05433371, 0.0559179, 0.05799708, 0.05925768");
+          values ("0.05434719, 0.05463582, 0.05549728, 0.05744339, 0.05926231, 0.0599458, 0.06013413", \
+            "0.05381096, 0.05405875, 0.05497313, 0.05696456, 0.05875922, 0.05943253, 0.05961337", \
+            "0.05322066, 0.05350689, 0.05435515, 0.0562428, 0.05811437, 0.05882665, 0.05900824", \
+            "0.05259786, 0.05280329, 0.05351001, 0.05525498, 0.05720896, 0.05813193, 0.05839694", \
+            "0.05168353, 0.05189855, 0.05253474, 0.05397014, 0.05608863, 0.05750927, 0.0580056", \
+            "0.05188519, 0.05196685, 0.05230127, 0.05334864, 0.05536099, 0.05721789, 0.05806681", \
+            "0.05370804, 0.05370529, 0.053782, 0.05433382, 0.05591808, 0.05799747, 0.05925886");
         }
       }
     }
@@ -305,7 +306,7 @@ library ("mt_dense__ss_100C_1v60") {
 
   cell ("mt_dense__conb_1") {
     area : 3.7536;
-    cell_leakage_power : 2.220446e-08;
+    cell_leakage_power : 0;
     pg_pin ("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";

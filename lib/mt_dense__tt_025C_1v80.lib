@@ -8,7 +8,8 @@
  * Pin capacitance: charge over swing at slew index 3 and load index 3 (from 0), greatest over arcs,
  * side states and edges for capacitance.
  * Energy: rise plus fall is the energy from VPWR and VPB, less leakage, less the load's CV2 on each
- * output rise, which the supplies charge. Leakage: power from every source at a DC operating point.
+ * output rise, which the supplies charge. Leakage: power from every source at a DC operating point
+ * with gmin 1e-15 S, to 1 fW.
  */
 library ("mt_dense__tt_025C_1v80") {
   technology ("cmos");
@@ -63,14 +64,14 @@ library ("mt_dense__tt_025C_1v80") {
 
   cell ("mt_dense__inv_2") {
     area : 3.7536;
-    cell_leakage_power : 0.009390885;
+    cell_leakage_power : 0.0029175;
     leakage_power () {
       when : "!A";
-      value : 0.00688817;
+      value : 0.000415;
     }
     leakage_power () {
       when : "A";
-      value : 0.0118936;
+      value : 0.00542;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -159,24 +160,24 @@ library ("mt_dense__tt_025C_1v80") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.01117078, 0.0114555, 0.01189112, 0.01231509, 0.01255714, 0.01265505, 0.01269349", \
-            "0.01080757, 0.01100715, 0.01139653, 0.01195516, 0.0123943, 0.01260545, 0.01268934", \
-            "0.01085651, 0.01088341, 0.01114223, 0.01160018, 0.01218333, 0.01258529, 0.01276846", \
-            "0.0109865, 0.0110238, 0.01108084, 0.01130786, 0.01179796, 0.01236019, 0.01270731", \
-            "0.01138948, 0.0113511, 0.01130342, 0.01130639, 0.01150327, 0.01199059, 0.01250159", \
-            "0.01267968, 0.01253208, 0.01227911, 0.01195883, 0.01171244, 0.01177425, 0.01220068", \
-            "0.01629023, 0.01591702, 0.01524168, 0.01432441, 0.01329936, 0.01245811, 0.01218796");
+          values ("0.01117078, 0.0114555, 0.01189112, 0.01231509, 0.01255716, 0.0126551, 0.01269362", \
+            "0.01080758, 0.01100715, 0.01139654, 0.01195517, 0.01239432, 0.0126055, 0.01268946", \
+            "0.01085651, 0.01088341, 0.01114223, 0.01160019, 0.01218335, 0.01258533, 0.01276859", \
+            "0.01098651, 0.0110238, 0.01108085, 0.01130787, 0.01179798, 0.01236023, 0.01270744", \
+            "0.01138948, 0.01135111, 0.01130343, 0.0113064, 0.01150329, 0.01199064, 0.01250172", \
+            "0.01267969, 0.01253209, 0.01227912, 0.01195884, 0.01171247, 0.0117743, 0.01220082", \
+            "0.01629025, 0.01591704, 0.01524171, 0.01432444, 0.01329939, 0.01245817, 0.0121881");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("-0.003499678, -0.003151737, -0.002636012, -0.002323297, -0.00218089, -0.002129515, -0.002111877", \
-            "-0.003496025, -0.003386578, -0.002918719, -0.002462701, -0.002231204, -0.002140996, -0.002109372", \
-            "-0.003982218, -0.003737827, -0.003355797, -0.002807468, -0.002401025, -0.002216697, -0.002147624", \
-            "-0.004064459, -0.004004944, -0.003768983, -0.003266592, -0.002688238, -0.002341321, -0.002195583", \
-            "-0.003799883, -0.003816217, -0.003793371, -0.003581699, -0.003068066, -0.002556881, -0.002283958", \
-            "-0.00253275, -0.002702438, -0.002982715, -0.003238464, -0.003196467, -0.002793371, -0.002413123", \
-            "0.001160473, 0.000764224, -1.694187e-05, -0.001113801, -0.002097284, -0.00251503, -0.002407983");
+          values ("-0.003499675, -0.003151733, -0.002636007, -0.002323288, -0.002180873, -0.002129471, -0.002111754", \
+            "-0.003496021, -0.003386574, -0.002918713, -0.002462693, -0.002231186, -0.002140952, -0.002109248", \
+            "-0.003982213, -0.003737822, -0.003355791, -0.00280746, -0.002401008, -0.002216652, -0.0021475", \
+            "-0.004064454, -0.004004939, -0.003768976, -0.003266582, -0.002688219, -0.002341276, -0.002195458", \
+            "-0.003799876, -0.00381621, -0.003793363, -0.003581688, -0.003068045, -0.002556834, -0.002283831", \
+            "-0.002532739, -0.002702427, -0.002982703, -0.003238449, -0.003196443, -0.00279332, -0.002412992", \
+            "0.001160493, 0.0007642443, -1.692055e-05, -0.001113777, -0.00209725, -0.00251497, -0.002407843");
         }
       }
     }
@@ -184,14 +185,14 @@ library ("mt_dense__tt_025C_1v80") {
 
   cell ("mt_dense__clkbuf_8") {
     area : 16.2656;
-    cell_leakage_power : 0.05634578;
+    cell_leakage_power : 0.017505;
     leakage_power () {
       when : "!A";
-      value : 0.06135002;
+      value : 0.02251;
     }
     leakage_power () {
       when : "A";
-      value : 0.05134155;
+      value : 0.0125;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -280,24 +281,24 @@ library ("mt_dense__tt_025C_1v80") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.03869355, 0.03906506, 0.04006556, 0.04258793, 0.04520803, 0.04628331, 0.04658273", \
-            "0.0387248, 0.03898963, 0.04007558, 0.04233355, 0.04503535, 0.04629153, 0.04663172", \
-            "0.03757562, 0.03787514, 0.03889099, 0.04087498, 0.04362491, 0.04529384, 0.04577684", \
-            "0.03652935, 0.03674374, 0.03732227, 0.0387181, 0.04135206, 0.04363646, 0.04454179", \
-            "0.03605347, 0.03613197, 0.03656642, 0.03762929, 0.03985442, 0.04248611, 0.0439347", \
-            "0.0375645, 0.0376142, 0.03772678, 0.03836534, 0.04005189, 0.04266524, 0.04465962", \
-            "0.04366643, 0.04359607, 0.04349286, 0.0436026, 0.04456151, 0.04677552, 0.04915879");
+          values ("0.03869358, 0.03906508, 0.04006559, 0.04258796, 0.0452081, 0.04628352, 0.04658347", \
+            "0.03872482, 0.03898965, 0.04007561, 0.04233359, 0.04503542, 0.04629174, 0.04663246", \
+            "0.03757565, 0.03787517, 0.03889102, 0.04087501, 0.04362499, 0.04529406, 0.04577759", \
+            "0.03652938, 0.03674377, 0.03732231, 0.03871814, 0.04135214, 0.04363669, 0.04454254", \
+            "0.03605351, 0.03613201, 0.03656646, 0.03762935, 0.03985451, 0.04248634, 0.04393546", \
+            "0.03756456, 0.03761427, 0.03772685, 0.03836542, 0.04005201, 0.04266549, 0.0446604", \
+            "0.04366655, 0.04359619, 0.04349298, 0.04360273, 0.04456168, 0.04677583, 0.04915963");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.06847017, 0.0687861, 0.06990939, 0.07233463, 0.07472784, 0.07567149, 0.07593875", \
-            "0.06780394, 0.0680392, 0.06898061, 0.07141694, 0.07375045, 0.07471778, 0.07498984", \
-            "0.0669299, 0.06714979, 0.06819401, 0.07036771, 0.07282412, 0.07391564, 0.0742235", \
-            "0.0660871, 0.06636147, 0.06708104, 0.06898571, 0.07164758, 0.07316485, 0.07365963", \
-            "0.06596948, 0.06610224, 0.0666374, 0.06815439, 0.07074586, 0.07286116, 0.07370931", \
-            "0.06810237, 0.06806057, 0.06816435, 0.06896191, 0.07124021, 0.07375946, 0.07504093", \
-            "0.07499974, 0.07477455, 0.07430684, 0.07422491, 0.07564818, 0.07820104, 0.07993431");
+          values ("0.06847019, 0.06878613, 0.06990941, 0.07233466, 0.07472791, 0.0756717, 0.07593949", \
+            "0.06780396, 0.06803923, 0.06898064, 0.07141698, 0.07375053, 0.074718, 0.07499058", \
+            "0.06692993, 0.06714981, 0.06819403, 0.07036774, 0.0728242, 0.07391586, 0.07422424", \
+            "0.06608713, 0.0663615, 0.06708107, 0.06898575, 0.07164766, 0.07316508, 0.07366038", \
+            "0.06596952, 0.06610228, 0.06663744, 0.06815444, 0.07074595, 0.07286139, 0.07371007", \
+            "0.06810243, 0.06806063, 0.06816442, 0.06896199, 0.07124032, 0.07375972, 0.07504171", \
+            "0.07499986, 0.07477467, 0.07430696, 0.07422505, 0.07564835, 0.07820135, 0.07993515");
         }
       }
     }
@@ -305,7 +306,7 @@ library ("mt_dense__tt_025C_1v80") {
 
   cell ("mt_dense__conb_1") {
     area : 3.7536;
-    cell_leakage_power : -2.34188e-08;
+    cell_leakage_power : 0;
     pg_pin ("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";

@@ -11,6 +11,10 @@ from magtrack.spice import corner_header
 LEAD_NS = 0.05
 MAX_STEP_PS = 5.0
 
+# Junction conductance of the leakage operating points, and ngspice's default for the transients.
+LEAKAGE_GMIN = 1e-15
+DEFAULT_GMIN = 1e-12
+
 # An output within this share of the swing of its rail at the run's end counts as settled.
 SETTLED = 0.02
 
@@ -72,11 +76,13 @@ def deck_text(plan: CellPlan, corner: Corner, netlist: str) -> tuple[str, list[R
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)")
     for out in plan.outputs:
         lines.append(f"cload_{out.lower()} {out.lower()} 0 1f")
-    lines += [".option method=gear", "", ".control", "set noaskquit"]
+    lines += [".option method=gear seed=1", "", ".control", "set noaskquit"]
     printed = []
 
     # Measure each input state's leakage at a DC operating point
-    lines.append("* leakage: power from every source, and from the supplies alone")
+    # ngspice's default gmin of 1e-12 S across each junction adds pW to figures of a few pW, so the
+    # operating points run at 1e-15 S and the transients at the default.
+    lines += ["* leakage: power from every source, and from the supplies alone", f"option gmin={LEAKAGE_GMIN:g}"]
     for k, state in enumerate(input_states(plan)):
         for pin, level in state.items():
             lines.append(f"alter @v{pin.lower()}[pwl] = {_pwl([(0, level * vdd), (1, level * vdd)])}")
@@ -88,6 +94,7 @@ def deck_text(plan: CellPlan, corner: Corner, netlist: str) -> tuple[str, list[R
         printed += [f"leak_all_{k}", f"leak_sup_{k}"]
 
     # Run each arc, side state, edge, slew and load
+    lines.append(f"option gmin={DEFAULT_GMIN:g}")
     runs = runs_of(plan, corner)
     low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
     for n, run in enumerate(runs):

@@ -56,7 +56,8 @@ def header(library: str, corner: Corner, netlists: str) -> list[str]:
         f"Pin capacitance: charge over swing at slew index {i} and load index {j} (from 0), greatest over arcs,",
         "side states and edges for capacitance.",
         "Energy: rise plus fall is the energy from VPWR and VPB, less leakage, less the load's CV2 on each",
-        "output rise, which the supplies charge. Leakage: power from every source at a DC operating point."]
+        "output rise, which the supplies charge. Leakage: power from every source at a DC operating point",
+        "with gmin 1e-15 S, to 1 fW."]
     lines = ["/*"] + [f" * {c}" for c in comment] + [" */"]
     lines += [
         f'library ("{library}__{corner.name}") {{',

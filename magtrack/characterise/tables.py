@@ -83,9 +83,22 @@ def pin_capacitance(plan: CellPlan, runs: dict) -> dict:
     return found
 
 
+# Leakage is written to 1 fW (1e-6 nW): an operating point of a cell with no path between the rails
+# gives a few 1e-17 W of either sign, which is the solver's residue and not a figure.
+LEAKAGE_RESOLUTION_NW = 1e-6
+
+
 def leakage(plan: CellPlan, states: list) -> list[tuple[str, float]]:
     """Each input state's condition and leakage in nW (power from every source)."""
     conditions = [when_of(s) for s in input_states(plan)]
     if len(states) != len(conditions):
         raise PlanError(f"{plan.name}: {len(states)} leakage figures for {len(conditions)} states")
-    return [(when, state["all"] * 1e9) for when, state in zip(conditions, states)]
+    found = []
+    for when, state in zip(conditions, states):
+        value = round(state["all"] * 1e9 / LEAKAGE_RESOLUTION_NW) * LEAKAGE_RESOLUTION_NW + 0.0
+
+        # Refuse a state whose sources take in power: a powered cell at rest cannot give any back
+        if value < 0:
+            raise TableError(f"{plan.name}: leakage of state {when or 'at rest'} is {value:g} nW, below zero")
+        found.append((when, value))
+    return found
