@@ -97,8 +97,27 @@ the rules allow. The users are a shuttle team whose arithmetic blocks want yield
   | wirelength (li1 0 um) | 871 um | 887 um |
   | Icarus, `make adder16-sim` | 10,008 vectors checked, 0 errors | 10,008 vectors checked, 0 errors |
   | signoff routed | pass: 562 devices match, no DRC violation | pass: 562 devices match, no DRC violation |
-- Committed views: `lef/`, `mag/`, `verilog/` (functional models), `reports/area_dense.md`. Each names its
-  generator; `signoff`'s rebuilt check holds each to a fresh build.
+- Liberty and Verilog path delays (`magtrack/characterise/`; magtrack architecture, section 8):
+  `python3 -m magtrack.characterise LIB --cells inv_2 clkbuf_8 conb_1 tap_1 fill_1 fill_2 --out build`
+  extracts the cells with `signoff extract` (the netlists that signoff's arcs check simulates), runs one
+  ngspice process per cell and corner on a pool of `nproc` workers, and writes `build/lib/LIB__CORNER.lib`
+  at tt_025C_1v80 and ss_100C_1v60 and the Verilog of each cell with arcs, whose `specify` delays are the
+  typical corner's table at slew index 2 and load index 2. fa_gdi_1 is not in the Liberty yet (its own
+  issue; `signoff/pending`). You read a library into OpenSTA with `read_liberty lib/mt_12t__tt_025C_1v80.lib`.
+
+  | what | how it is measured |
+  |---|---|
+  | tables | 7 input slews (0.01 to 1.5 ns, the kit's hd grid at tt) by 7 loads (0.5 fF to the drive times 0.165716 pF), straight ramps, the slowest side state at each point |
+  | delay, slew | at 50 % of the swing; slew from 20 to 80 % |
+  | pin capacitance | charge over swing at slew index 3 and load index 3, the greater of the two edges |
+  | internal energy | rise plus fall: energy from VPWR and VPB, less leakage, less the load's CV2 on each output rise |
+  | leakage | power from every source at a DC operating point of each input state, gmin 1e-15 S, to 1 fW |
+
+  Each run checks that the output settled within 2 % of its rail and that every `.meas` printed a number;
+  anything else stops the characterisation. `reports/timing_vs_kit.md` sets inv_2 and clkbuf_8 of both
+  libraries beside the kit's `sky130_fd_sc_hd__inv_2` and `__clkbuf_8`.
+- Committed views: `lef/`, `lib/`, `mag/`, `verilog/`, `reports/area_dense.md`. Each names its
+  generator; `signoff`'s rebuilt check holds each to a fresh build (Liberty figures within 1 %).
 - `signoff/mt_dense.toml`, `signoff/mt_12t.toml` and `signoff/pending`, the list of every item not met and
   every part of the specification not built yet.
 
@@ -122,7 +141,8 @@ Other targets: `make blocks` (both routed adder16 blocks), `make adder16-sim` (t
 Icarus), `make pin-access` (OpenROAD's pin access on the committed LEFs of both libraries),
 `make thresholds` (VIL, VM and VIH of INV_1 and INV_2), `make fa-study` (the FA topology
 study: about 25 minutes on 8 cores, so CI does not run it; it rewrites `reports/fa_topology.md`),
-`make dense-cells` (GDS, LEF, Verilog and CDL into build/), `make dense-views` and
+`make dense-cells` (GDS, LEF, Verilog and CDL into build/), `make build/lib/mt_dense.stamp` (the Liberty
+and the Verilog with path delays into build/), `make dense-views` and
 `make dense-reports` (refresh the committed views and reports from the build), `make signoff-dense`;
 `make 12t-cells`, `make 12t-views`, `make 12t-reports` and `make signoff-12t` for the retargeted library.
 CI runs `.ci/run`: it installs what it uses, runs `make test`, prints `signoff/pending`, then `make`.
