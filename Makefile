@@ -99,14 +99,20 @@ build/reports/yield_12t.md: build/12t.stamp magtrack/yieldreport.py | tools
 build/reports/pins_12t.md: build/12t.stamp magtrack/pins.py magtrack/crossings.py | tools
 	$(PYTHON) -m magtrack.pins mt_12t --out $@
 
+# inv_2 and clkbuf_8 of both libraries beside the kit's hd cells from its own Liberty, at each corner, read
+# from build/lib; held to reports/ the same way
+build/reports/timing_vs_kit.md: build/lib/mt_dense.stamp build/lib/mt_12t.stamp magtrack/report_timing.py \
+		magtrack/liberty_read.py | tools
+	$(PYTHON) -m magtrack.report_timing --out $@
+
 12t-reports: build/reports/area_12t.md build/reports/yield_12t.md build/reports/pins_12t.md \
-		build/reports/pin_access_12t.md
+		build/reports/pin_access_12t.md build/reports/timing_vs_kit.md
 	mkdir -p reports
 	cp build/reports/area_12t.md build/reports/yield_12t.md build/reports/pins_12t.md \
-		build/reports/pin_access_12t.md reports/
+		build/reports/pin_access_12t.md build/reports/timing_vs_kit.md reports/
 
 signoff-12t: tools build/12t.stamp build/lib/mt_12t.stamp build/block/mt_12t/6_final.gds build/reports/area_12t.md build/reports/yield_12t.md build/reports/pins_12t.md \
-		build/reports/pin_access_12t.md
+		build/reports/pin_access_12t.md build/reports/timing_vs_kit.md
 	signoff run signoff/mt_12t.toml
 
 # ---- the routed adder16 on each library's site (block/; magtrack architecture, section 10)

@@ -71,6 +71,11 @@ the rules allow. The users are a shuttle team whose arithmetic blocks want yield
   access, and counts the access points that OpenROAD's `pin_access` finds per signal pin; each needs two.
   Its reports are `reports/pin_access_dense.md` and `reports/pin_access_12t.md`; `make pin-access`
   rebuilds both.
+- Timing beside the kit: `python3 -m magtrack.report_timing --out FILE` (`magtrack/report_timing.py`, with
+  the Liberty reader `magtrack/liberty_read.py`) sets delay, slew, internal energy, pin capacitance and
+  leakage of inv_2 and clkbuf_8 of both libraries, from build/lib, beside the kit's hd cells from its own
+  Liberty at tt_025C_1v80 and ss_100C_1v60, reading the kit by bilinear interpolation at our table point.
+  Its report is `reports/timing_vs_kit.md`; `make 12t-reports` copies it there.
 - The routed adder16 (`block/`; magtrack architecture, section 10), the same block on each library's site:
   `block/adder16.py LIB --m 2 --out FILE` writes its structural Verilog (ports `a[15:0] b[15:0] cin sum[15:0]
   cout`): FA_GDI_1 per bit with an INV_2 on the carry after every m stages, the groups after an odd number

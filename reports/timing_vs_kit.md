@@ -1,0 +1,90 @@
+# Timing, energy and leakage of inv_2 and clkbuf_8 beside the kit's hd cells
+
+Written by `python3 -m magtrack.report_timing --out build/reports/timing_vs_kit.md` (magtrack/report_timing.py).
+
+## Design
+
+You compare inv_2 and clkbuf_8 of mt_dense (the dense 2.72 um template) and of mt_12t (the 12-track template that the retargeter makes from mt_dense's GDS) with the kit's sky130_fd_sc_hd__inv_2 and sky130_fd_sc_hd__clkbuf_8, corner by corner, at one table point per cell.
+
+- Ours: build/lib/LIB__CORNER.lib, written by `python3 -m magtrack.characterise LIB` (make target build/lib/LIB.stamp) from ngspice runs on the netlists of signoff extract (magtrack architecture, section 8).
+- The kit's: $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__CORNER.lib, the file of the same corner name.
+- Both put delay at 50 % of the swing and slew from 20 to 80 % (each file's threshold attributes; the report stops if they differ, or if the units, supply or temperature differ).
+
+## Table point
+
+Each point is on our grid: slew index 2 and load index 3 (from 0) of each cell's tables. The kit's grids differ per cell and corner, so you read the kit at the same point by bilinear interpolation in each table's own indices, linear in slew and in load, as timing tools read a table; the last column says whether the point was a grid point of every kit table read or was interpolated.
+
+| corner | VDD V | temperature C | input slew ns | inv_2 load pF | clkbuf_8 load pF | kit read by |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 1.8 | 25 | 0.0531329 | 0.01287307 | 0.02574615 | inv_2: bilinear interpolation; clkbuf_8: bilinear interpolation |
+| ss_100C_1v60 | 1.6 | 100 | 0.0531329 | 0.01287307 | 0.02574615 | inv_2: bilinear interpolation; clkbuf_8: bilinear interpolation |
+
+## Results
+
+The arc is A to the output (Y of inv_2, X of clkbuf_8); each edge named is the output's. Ratios are ours over the kit's.
+
+### inv_2 at tt_025C_1v80
+
+| figure | unit | mt_dense | mt_12t | kit | mt_dense / kit | mt_12t / kit |
+|---|---|---|---|---|---|---|
+| delay, output rise | ps | 84.75 | 85.54 | 76.01 | 1.11 | 1.13 |
+| delay, output fall | ps | 47.52 | 47.90 | 48.70 | 0.976 | 0.983 |
+| slew, output rise | ps | 77.17 | 77.93 | 65.37 | 1.18 | 1.19 |
+| slew, output fall | ps | 33.92 | 34.13 | 33.58 | 1.01 | 1.02 |
+| internal energy, rise + fall | fJ | 8.793 | 9.371 | 8.629 | 1.02 | 1.09 |
+| A rise capacitance | fF | 4.639 | 4.880 | 4.642 | 0.999 | 1.05 |
+| A fall capacitance | fF | 4.638 | 4.880 | 4.276 | 1.08 | 1.14 |
+| leakage, cell | pW | 9.391 | 9.391 | 4.248 | 2.21 | 2.21 |
+| leakage, A = 0 | pW | 6.888 | 6.888 | 0.5535 | 12.4 | 12.4 |
+| leakage, A = 1 | pW | 11.89 | 11.89 | 7.942 | 1.50 | 1.50 |
+
+### clkbuf_8 at tt_025C_1v80
+
+| figure | unit | mt_dense | mt_12t | kit | mt_dense / kit | mt_12t / kit |
+|---|---|---|---|---|---|---|
+| delay, output rise | ps | 88.23 | 90.29 | 142.4 | 0.619 | 0.634 |
+| delay, output fall | ps | 106.1 | 108.8 | 155.2 | 0.684 | 0.701 |
+| slew, output rise | ps | 45.06 | 45.95 | 61.92 | 0.728 | 0.742 |
+| slew, output fall | ps | 27.82 | 28.65 | 46.53 | 0.598 | 0.616 |
+| internal energy, rise + fall | fJ | 111.2 | 116.7 | 89.18 | 1.25 | 1.31 |
+| A rise capacitance | fF | 9.297 | 9.732 | 4.157 | 2.24 | 2.34 |
+| A fall capacitance | fF | 9.296 | 9.727 | 3.677 | 2.53 | 2.65 |
+| leakage, cell | pW | 56.35 | 56.35 | 7.190 | 7.84 | 7.84 |
+| leakage, A = 0 | pW | 61.35 | 61.35 | 6.866 | 8.94 | 8.94 |
+| leakage, A = 1 | pW | 51.34 | 51.34 | 7.514 | 6.83 | 6.83 |
+
+### inv_2 at ss_100C_1v60
+
+| figure | unit | mt_dense | mt_12t | kit | mt_dense / kit | mt_12t / kit |
+|---|---|---|---|---|---|---|
+| delay, output rise | ps | 111.0 | 112.2 | 110.5 | 1.00 | 1.01 |
+| delay, output fall | ps | 64.50 | 65.10 | 78.60 | 0.821 | 0.828 |
+| slew, output rise | ps | 106.1 | 107.2 | 104.5 | 1.02 | 1.03 |
+| slew, output fall | ps | 48.42 | 48.80 | 60.99 | 0.794 | 0.800 |
+| internal energy, rise + fall | fJ | 7.610 | 8.097 | 7.725 | 0.985 | 1.05 |
+| A rise capacitance | fF | 4.537 | 4.779 | 4.609 | 0.984 | 1.04 |
+| A fall capacitance | fF | 4.536 | 4.777 | 4.300 | 1.05 | 1.11 |
+| leakage, cell | pW | 11.91 | 11.99 | 4574 | 0.00260 | 0.00262 |
+| leakage, A = 0 | pW | 15.55 | 15.65 | 1103 | 0.0141 | 0.0142 |
+| leakage, A = 1 | pW | 8.265 | 8.336 | 8046 | 0.00103 | 0.00104 |
+
+### clkbuf_8 at ss_100C_1v60
+
+| figure | unit | mt_dense | mt_12t | kit | mt_dense / kit | mt_12t / kit |
+|---|---|---|---|---|---|---|
+| delay, output rise | ps | 124.7 | 127.8 | 241.4 | 0.517 | 0.530 |
+| delay, output fall | ps | 147.2 | 151.2 | 260.3 | 0.565 | 0.581 |
+| slew, output rise | ps | 63.24 | 64.71 | 99.97 | 0.633 | 0.647 |
+| slew, output fall | ps | 40.51 | 41.74 | 79.04 | 0.513 | 0.528 |
+| internal energy, rise + fall | fJ | 90.18 | 94.66 | 73.40 | 1.23 | 1.29 |
+| A rise capacitance | fF | 9.077 | 9.510 | 4.151 | 2.19 | 2.29 |
+| A fall capacitance | fF | 9.088 | 9.521 | 3.720 | 2.44 | 2.56 |
+| leakage, cell | pW | 71.44 | 72.41 | 10755 | 0.00664 | 0.00673 |
+| leakage, A = 0 | pW | 64.15 | 64.96 | 10958 | 0.00585 | 0.00593 |
+| leakage, A = 1 | pW | 78.72 | 79.86 | 10552 | 0.00746 | 0.00757 |
+
+## What the figures mean
+
+- Internal energy is rise_power plus fall_power of the internal_power group related to A. Ours is the energy from VPWR and VPB, less leakage, less the load's CV2 on each output rise (the header of our Liberty file). The kit's rise plus fall is the kit's own definition: its fall_power is negative at most points, so you compare the sums only, never one edge.
+- Pin capacitance is each file's rise_capacitance and fall_capacitance of A; the capacitance attribute of each file derives from these two and is left out.
+- Leakage is cell_leakage_power and the leakage_power of each state of A. Ours is the power from every source at a DC operating point, and the cell's figure is the mean of the states.
