@@ -220,6 +220,14 @@ def report(out_path: str, ours_folder: str = OURS, kit_pattern: str = KIT_LIB) -
         "attribute of each file derives from these two and is left out.",
         "- Leakage is cell_leakage_power and the leakage_power of each state of A. Ours is the power from "
         "every source at a DC operating point, and the cell's figure is the mean of the states.",
+        "- clkbuf_8 is not the kit's circuit: its first stage has four fingers of nfet_01v8 at 0.65 um and "
+        "pfet_01v8_hvt at 1.0 um (magtrack/library.py), where the kit's SPICE netlist has two of 0.42 and "
+        "1.0 um, and its output nfets are 0.65 um against 0.42. The wider gates on A give its greater pin "
+        "capacitance and energy and its shorter delay and slew.",
+        "- At ss_100C_1v60 the kit's leakage is two to three orders above ours. ngspice with the kit's "
+        "combined models gives ours at the same operating points (signoff's arcs check measures the same), "
+        "so the kit's Liberty leakage comes from another characterisation; the cause is not established "
+        "here.",
         "",
     ]
     return "\n".join(lines)

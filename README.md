@@ -119,8 +119,7 @@ the rules allow. The users are a shuttle team whose arithmetic blocks want yield
   | leakage | power from every source at a DC operating point of each input state, gmin 1e-15 S, to 1 fW |
 
   Each run checks that the output settled within 2 % of its rail and that every `.meas` printed a number;
-  anything else stops the characterisation. `reports/timing_vs_kit.md` sets inv_2 and clkbuf_8 of both
-  libraries beside the kit's `sky130_fd_sc_hd__inv_2` and `__clkbuf_8`.
+  anything else stops the characterisation.
 - Committed views: `lef/`, `lib/`, `mag/`, `verilog/`, `reports/area_dense.md`. Each names its
   generator; `signoff`'s rebuilt check holds each to a fresh build (Liberty figures within 1 %).
 - `signoff/mt_dense.toml`, `signoff/mt_12t.toml` and `signoff/pending`, the list of every item not met and

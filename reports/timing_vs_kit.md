@@ -34,9 +34,9 @@ The arc is A to the output (Y of inv_2, X of clkbuf_8); each edge named is the o
 | internal energy, rise + fall | fJ | 8.793 | 9.371 | 8.629 | 1.02 | 1.09 |
 | A rise capacitance | fF | 4.639 | 4.880 | 4.642 | 0.999 | 1.05 |
 | A fall capacitance | fF | 4.638 | 4.880 | 4.276 | 1.08 | 1.14 |
-| leakage, cell | pW | 9.391 | 9.391 | 4.248 | 2.21 | 2.21 |
-| leakage, A = 0 | pW | 6.888 | 6.888 | 0.5535 | 12.4 | 12.4 |
-| leakage, A = 1 | pW | 11.89 | 11.89 | 7.942 | 1.50 | 1.50 |
+| leakage, cell | pW | 2.917 | 2.917 | 4.248 | 0.687 | 0.687 |
+| leakage, A = 0 | pW | 0.4150 | 0.4150 | 0.5535 | 0.750 | 0.750 |
+| leakage, A = 1 | pW | 5.420 | 5.420 | 7.942 | 0.682 | 0.682 |
 
 ### clkbuf_8 at tt_025C_1v80
 
@@ -49,9 +49,9 @@ The arc is A to the output (Y of inv_2, X of clkbuf_8); each edge named is the o
 | internal energy, rise + fall | fJ | 111.2 | 116.7 | 89.18 | 1.25 | 1.31 |
 | A rise capacitance | fF | 9.297 | 9.732 | 4.157 | 2.24 | 2.34 |
 | A fall capacitance | fF | 9.296 | 9.727 | 3.677 | 2.53 | 2.65 |
-| leakage, cell | pW | 56.35 | 56.35 | 7.190 | 7.84 | 7.84 |
-| leakage, A = 0 | pW | 61.35 | 61.35 | 6.866 | 8.94 | 8.94 |
-| leakage, A = 1 | pW | 51.34 | 51.34 | 7.514 | 6.83 | 6.83 |
+| leakage, cell | pW | 17.50 | 17.50 | 7.190 | 2.43 | 2.43 |
+| leakage, A = 0 | pW | 22.51 | 22.51 | 6.866 | 3.28 | 3.28 |
+| leakage, A = 1 | pW | 12.50 | 12.50 | 7.514 | 1.66 | 1.66 |
 
 ### inv_2 at ss_100C_1v60
 
@@ -64,9 +64,9 @@ The arc is A to the output (Y of inv_2, X of clkbuf_8); each edge named is the o
 | internal energy, rise + fall | fJ | 7.610 | 8.097 | 7.725 | 0.985 | 1.05 |
 | A rise capacitance | fF | 4.537 | 4.779 | 4.609 | 0.984 | 1.04 |
 | A fall capacitance | fF | 4.536 | 4.777 | 4.300 | 1.05 | 1.11 |
-| leakage, cell | pW | 11.91 | 11.99 | 4574 | 0.00260 | 0.00262 |
-| leakage, A = 0 | pW | 15.55 | 15.65 | 1103 | 0.0141 | 0.0142 |
-| leakage, A = 1 | pW | 8.265 | 8.336 | 8046 | 0.00103 | 0.00104 |
+| leakage, cell | pW | 6.792 | 6.880 | 4574 | 0.00148 | 0.00150 |
+| leakage, A = 0 | pW | 10.43 | 10.54 | 1103 | 0.00946 | 0.00956 |
+| leakage, A = 1 | pW | 3.150 | 3.222 | 8046 | 0.000391 | 0.000400 |
 
 ### clkbuf_8 at ss_100C_1v60
 
@@ -79,12 +79,14 @@ The arc is A to the output (Y of inv_2, X of clkbuf_8); each edge named is the o
 | internal energy, rise + fall | fJ | 90.18 | 94.66 | 73.40 | 1.23 | 1.29 |
 | A rise capacitance | fF | 9.077 | 9.510 | 4.151 | 2.19 | 2.29 |
 | A fall capacitance | fF | 9.088 | 9.521 | 3.720 | 2.44 | 2.56 |
-| leakage, cell | pW | 71.44 | 72.41 | 10755 | 0.00664 | 0.00673 |
-| leakage, A = 0 | pW | 64.15 | 64.96 | 10958 | 0.00585 | 0.00593 |
-| leakage, A = 1 | pW | 78.72 | 79.86 | 10552 | 0.00746 | 0.00757 |
+| leakage, cell | pW | 40.75 | 41.72 | 10755 | 0.00379 | 0.00388 |
+| leakage, A = 0 | pW | 33.47 | 34.27 | 10958 | 0.00305 | 0.00313 |
+| leakage, A = 1 | pW | 48.03 | 49.17 | 10552 | 0.00455 | 0.00466 |
 
 ## What the figures mean
 
 - Internal energy is rise_power plus fall_power of the internal_power group related to A. Ours is the energy from VPWR and VPB, less leakage, less the load's CV2 on each output rise (the header of our Liberty file). The kit's rise plus fall is the kit's own definition: its fall_power is negative at most points, so you compare the sums only, never one edge.
 - Pin capacitance is each file's rise_capacitance and fall_capacitance of A; the capacitance attribute of each file derives from these two and is left out.
 - Leakage is cell_leakage_power and the leakage_power of each state of A. Ours is the power from every source at a DC operating point, and the cell's figure is the mean of the states.
+- clkbuf_8 is not the kit's circuit: its first stage has four fingers of nfet_01v8 at 0.65 um and pfet_01v8_hvt at 1.0 um (magtrack/library.py), where the kit's SPICE netlist has two of 0.42 and 1.0 um, and its output nfets are 0.65 um against 0.42. The wider gates on A give its greater pin capacitance and energy and its shorter delay and slew.
+- At ss_100C_1v60 the kit's leakage is two to three orders above ours. ngspice with the kit's combined models gives ours at the same operating points (signoff's arcs check measures the same), so the kit's Liberty leakage comes from another characterisation; the cause is not established here.
