@@ -92,9 +92,9 @@ library ("mt_12t__ss_100C_1v60") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.004778794;
-      rise_capacitance : 0.004778794;
-      fall_capacitance : 0.004777044;
+      capacitance : 0.004777725;
+      rise_capacitance : 0.004777725;
+      fall_capacitance : 0.004777412;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -112,46 +112,46 @@ library ("mt_12t__ss_100C_1v60") {
         cell_rise ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.02600861, 0.03174691, 0.04749638, 0.09173147, 0.2201916, 0.5983134, 1.714362", \
-            "0.03163935, 0.03728936, 0.0532141, 0.09794469, 0.2268053, 0.6051196, 1.721241", \
-            "0.04651905, 0.05182387, 0.06738222, 0.112204, 0.2415936, 0.6202894, 1.736579", \
-            "0.07394405, 0.08256108, 0.1017238, 0.1460596, 0.2756053, 0.6548112, 1.771419", \
-            "0.118069, 0.1327421, 0.1649466, 0.225393, 0.3549902, 0.7344378, 1.851511", \
-            "0.1887662, 0.213624, 0.2684365, 0.3703749, 0.5400963, 0.9189437, 2.036261", \
-            "0.3055805, 0.3457085, 0.4363474, 0.60839, 0.893346, 1.346703, 2.463098");
+          values ("0.02653247, 0.03230969, 0.04819111, 0.09253617, 0.2210345, 0.5991696, 1.715224", \
+            "0.03206929, 0.03769441, 0.05361989, 0.09839851, 0.2273091, 0.6056461, 1.721778", \
+            "0.04665906, 0.0520053, 0.06757502, 0.1124204, 0.2418303, 0.6205397, 1.736836", \
+            "0.07406006, 0.08266337, 0.1017792, 0.1461365, 0.2757036, 0.6549211, 1.771533", \
+            "0.1181308, 0.1327942, 0.1650015, 0.2254253, 0.3550241, 0.7344826, 1.851559", \
+            "0.1888013, 0.2136587, 0.2684682, 0.3703916, 0.5401049, 0.9189603, 2.036282", \
+            "0.3055961, 0.3457244, 0.4363617, 0.608402, 0.8933543, 1.346707, 2.463106");
         }
         cell_fall ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.01542301, 0.0181474, 0.02546034, 0.04650836, 0.1080031, 0.2892733, 0.8244258", \
-            "0.020711, 0.02345339, 0.03099913, 0.05224221, 0.1138503, 0.2951644, 0.8303332", \
-            "0.02998273, 0.03419786, 0.04362881, 0.06509959, 0.1268834, 0.3082952, 0.8434994", \
-            "0.04260402, 0.04941661, 0.06469339, 0.09418452, 0.1566208, 0.3381375, 0.8733955", \
-            "0.05800765, 0.06920874, 0.09421475, 0.142091, 0.2252032, 0.4069102, 0.9421541", \
-            "0.07028315, 0.0891153, 0.1308262, 0.2095594, 0.343846, 0.5663056, 1.100881", \
-            "0.06100408, 0.09238634, 0.1621296, 0.2934332, 0.5139143, 0.8701453, 1.468355");
+          values ("0.01591305, 0.01861823, 0.02608967, 0.04718806, 0.108706, 0.2899884, 0.8251451", \
+            "0.0209714, 0.02370361, 0.03132484, 0.05262655, 0.1142659, 0.2955972, 0.8307715", \
+            "0.03019474, 0.03436627, 0.04374582, 0.06524155, 0.127064, 0.308487, 0.8436964", \
+            "0.04275796, 0.04954353, 0.06479045, 0.09425896, 0.1566855, 0.3382173, 0.8734803", \
+            "0.05807989, 0.06929291, 0.09428691, 0.1421289, 0.2252371, 0.4069412, 0.9421898", \
+            "0.07030983, 0.08915623, 0.1308587, 0.2095864, 0.3438675, 0.5663147, 1.100895", \
+            "0.06102175, 0.09239745, 0.1621451, 0.2934494, 0.5139273, 0.8701545, 1.46836");
         }
         rise_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.01883896, 0.02572698, 0.04632225, 0.1071883, 0.2871847, 0.8188306, 2.388724", \
-            "0.01880301, 0.02567818, 0.04632494, 0.1071946, 0.287192, 0.8188327, 2.388724", \
-            "0.02093721, 0.02665884, 0.04632895, 0.1071771, 0.2871895, 0.8188328, 2.388725", \
-            "0.03439963, 0.03991125, 0.05350644, 0.1075052, 0.2871977, 0.8188327, 2.388725", \
-            "0.05910392, 0.06730784, 0.08594817, 0.1271983, 0.2875411, 0.8188279, 2.388724", \
-            "0.1031613, 0.1172634, 0.1473406, 0.2037494, 0.3272606, 0.8188333, 2.388725", \
-            "0.1766509, 0.2013994, 0.2543169, 0.3480369, 0.5042511, 0.883913, 2.388725");
+          values ("0.01847638, 0.0254644, 0.04612333, 0.1071051, 0.2871615, 0.81882, 2.388721", \
+            "0.01846801, 0.02546849, 0.04612148, 0.107105, 0.2871616, 0.81882, 2.388721", \
+            "0.02045697, 0.0263011, 0.04611927, 0.107105, 0.2871612, 0.8188199, 2.388721", \
+            "0.03394509, 0.03946724, 0.05321358, 0.1073631, 0.2871614, 0.81882, 2.388721", \
+            "0.05871417, 0.06702679, 0.08568312, 0.1270419, 0.2874887, 0.81882, 2.388721", \
+            "0.1030326, 0.1171195, 0.1471944, 0.2036382, 0.3272011, 0.81882, 2.388721", \
+            "0.1765869, 0.2013409, 0.2542519, 0.3479767, 0.5041981, 0.8838895, 2.388721");
         }
         fall_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.008767423, 0.01198253, 0.02121472, 0.048733, 0.1304367, 0.3720471, 1.085671", \
-            "0.009480386, 0.01220972, 0.02117392, 0.048731, 0.1304368, 0.372047, 1.085671", \
-            "0.01497349, 0.01759676, 0.02410881, 0.04880173, 0.1304204, 0.3720555, 1.085674", \
-            "0.02490836, 0.02894226, 0.03808048, 0.05805613, 0.1307691, 0.372046, 1.085671", \
-            "0.04394171, 0.05024426, 0.06414008, 0.09203351, 0.1508155, 0.3720448, 1.085672", \
-            "0.08034498, 0.09061917, 0.1127043, 0.1548439, 0.232103, 0.4076494, 1.085674", \
-            "0.1476784, 0.1652235, 0.2023839, 0.2696158, 0.3858813, 0.5927182, 1.136045");
+          values ("0.008275635, 0.0114258, 0.02080252, 0.04850525, 0.1303456, 0.372022, 1.085662", \
+            "0.008731289, 0.01154991, 0.02079472, 0.04850442, 0.1303444, 0.372022, 1.085662", \
+            "0.01410291, 0.01679447, 0.02357895, 0.04860336, 0.1303451, 0.3720222, 1.085662", \
+            "0.02433087, 0.02833666, 0.03757028, 0.05774609, 0.1306452, 0.3720222, 1.085662", \
+            "0.0437368, 0.04999577, 0.06394403, 0.09182131, 0.1506772, 0.3720223, 1.085662", \
+            "0.08023521, 0.09048722, 0.1125965, 0.154743, 0.2320014, 0.4076019, 1.085662", \
+            "0.1476145, 0.1651773, 0.2023271, 0.2695699, 0.3858359, 0.5926755, 1.136026");
         }
       }
       internal_power () {
@@ -159,24 +159,24 @@ library ("mt_12t__ss_100C_1v60") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.009865778, 0.01007635, 0.01035424, 0.01057577, 0.01068629, 0.01072874, 0.01074375", \
-            "0.009513741, 0.00968454, 0.01001745, 0.01038343, 0.01060853, 0.01070333, 0.01073927", \
-            "0.009344166, 0.009470547, 0.009723166, 0.01013394, 0.01051196, 0.01071423, 0.01079678", \
-            "0.00932479, 0.009378746, 0.009507316, 0.009816817, 0.01026025, 0.01060956, 0.01078182", \
-            "0.009382195, 0.009398211, 0.00945595, 0.00960056, 0.009935256, 0.01037685, 0.01068357", \
-            "0.009734229, 0.009703588, 0.009657563, 0.009641047, 0.009747141, 0.01007567, 0.01048482", \
-            "0.01082808, 0.01071909, 0.01052007, 0.01025002, 0.01000973, 0.009974693, 0.01024622");
+          values ("0.00995853, 0.01016677, 0.01046877, 0.0107096, 0.01082746, 0.01087236, 0.01088865", \
+            "0.009643715, 0.009816802, 0.01014339, 0.01051443, 0.01074888, 0.01084918, 0.01088788", \
+            "0.009427687, 0.009539867, 0.009790556, 0.01019859, 0.01057834, 0.01078234, 0.01086585", \
+            "0.009327526, 0.009388202, 0.009537671, 0.009845553, 0.0102898, 0.01064021, 0.01081172", \
+            "0.009383524, 0.009399272, 0.009454267, 0.009611654, 0.009947593, 0.01038982, 0.01069575", \
+            "0.009734895, 0.009704065, 0.009658, 0.009640241, 0.00975128, 0.0100796, 0.01049118", \
+            "0.01082827, 0.01071919, 0.01051993, 0.01024976, 0.01000946, 0.009977025, 0.01024791");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("-0.002381226, -0.002149365, -0.001908107, -0.00172781, -0.001647928, -0.001618586, -0.001608276", \
-            "-0.002740769, -0.002486863, -0.002111732, -0.001821298, -0.001682327, -0.001631148, -0.001613496", \
-            "-0.002915261, -0.002790316, -0.002460576, -0.00203703, -0.001780744, -0.001673491, -0.001634761", \
-            "-0.00321743, -0.003100294, -0.002830878, -0.002375393, -0.001960078, -0.00174668, -0.001662708", \
-            "-0.003245485, -0.00320366, -0.003074637, -0.002745056, -0.002254747, -0.001887969, -0.001717351", \
-            "-0.002917239, -0.002942531, -0.002961833, -0.002882167, -0.002562431, -0.002112575, -0.001818332", \
-            "-0.001761482, -0.001874484, -0.002088861, -0.002356182, -0.002480806, -0.002278792, -0.001946791");
+          values ("-0.002211052, -0.002047565, -0.001840014, -0.001703575, -0.001645767, -0.001624407, -0.001617728", \
+            "-0.002572444, -0.00237965, -0.002074676, -0.001815756, -0.001690041, -0.001641746, -0.001625506", \
+            "-0.00295319, -0.002780846, -0.002434765, -0.002031329, -0.001781229, -0.001675494, -0.001637764", \
+            "-0.003209638, -0.003100959, -0.002832019, -0.002373499, -0.001960737, -0.00174704, -0.001663504", \
+            "-0.003243993, -0.003202625, -0.003073598, -0.002745595, -0.002254863, -0.001887804, -0.001717296", \
+            "-0.002916361, -0.002941578, -0.002961375, -0.002882423, -0.002562725, -0.002113015, -0.001818496", \
+            "-0.001761165, -0.001874214, -0.002088695, -0.002356264, -0.002481033, -0.002279038, -0.00194689");
         }
       }
     }
@@ -213,9 +213,9 @@ library ("mt_12t__ss_100C_1v60") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.009520625;
-      rise_capacitance : 0.009509813;
-      fall_capacitance : 0.009520625;
+      capacitance : 0.00952275;
+      rise_capacitance : 0.00952275;
+      fall_capacitance : 0.009521312;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -233,46 +233,46 @@ library ("mt_12t__ss_100C_1v60") {
         cell_rise ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.07204737, 0.07449248, 0.082859, 0.1098224, 0.2011603, 0.5336253, 1.767717", \
-            "0.07766657, 0.08011458, 0.08846148, 0.1153935, 0.2067957, 0.5392816, 1.773355", \
-            "0.09034952, 0.09280032, 0.1010638, 0.1278412, 0.2193228, 0.5519875, 1.786101", \
-            "0.1188877, 0.1213293, 0.1295141, 0.1561075, 0.2476234, 0.5807082, 1.815009", \
-            "0.1673301, 0.1700048, 0.1788989, 0.2063807, 0.2981625, 0.6315022, 1.866107", \
-            "0.235912, 0.2392148, 0.2497054, 0.279433, 0.3718594, 0.7056679, 1.94039", \
-            "0.31944, 0.3241389, 0.3385858, 0.3749807, 0.4702604, 0.8035286, 2.038629");
+          values ("0.07253256, 0.0749917, 0.08335874, 0.1103943, 0.201816, 0.5342967, 1.768389", \
+            "0.07785299, 0.0803115, 0.08867002, 0.1156865, 0.2071665, 0.5396568, 1.773727", \
+            "0.09032005, 0.0927651, 0.1010681, 0.1279181, 0.2194443, 0.5521101, 1.786216", \
+            "0.1188133, 0.1212283, 0.1294307, 0.1560777, 0.2476554, 0.5807589, 1.815064", \
+            "0.1672519, 0.169924, 0.1787798, 0.2062685, 0.298106, 0.6314613, 1.866071", \
+            "0.2359325, 0.2392388, 0.2496865, 0.2793533, 0.371808, 0.7056363, 1.940364", \
+            "0.3194748, 0.3241734, 0.3386176, 0.3749697, 0.4702143, 0.8035039, 2.038609");
         }
         cell_fall ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.1030326, 0.1051915, 0.1120907, 0.1311732, 0.1815764, 0.342889, 0.9348489", \
-            "0.1089798, 0.1111378, 0.1180275, 0.137123, 0.18755, 0.3488648, 0.9408218", \
-            "0.1231253, 0.1252531, 0.1321469, 0.1511835, 0.2016258, 0.3629579, 0.9549179", \
-            "0.1570519, 0.1591948, 0.166004, 0.1849695, 0.2354555, 0.3968742, 0.9888668", \
-            "0.2348476, 0.2370511, 0.2440244, 0.2632487, 0.3140772, 0.475733, 1.067821", \
-            "0.3722196, 0.3751762, 0.3842585, 0.407576, 0.4631393, 0.6269057, 1.218718", \
-            "0.5936563, 0.5977744, 0.6104617, 0.6421606, 0.7086391, 0.877561, 1.470368");
+          values ("0.1038086, 0.1059529, 0.112847, 0.131906, 0.1823234, 0.3436693, 0.9356356", \
+            "0.1094227, 0.1115657, 0.1184545, 0.1375215, 0.1879587, 0.3493065, 0.9412702", \
+            "0.1233313, 0.1254665, 0.1323324, 0.1513592, 0.2018087, 0.3631712, 0.9551366", \
+            "0.1571234, 0.1592459, 0.1660647, 0.1850028, 0.2354951, 0.3969453, 0.9889442", \
+            "0.2348678, 0.2370829, 0.244086, 0.2632438, 0.3140577, 0.475745, 1.067841", \
+            "0.3722644, 0.3751936, 0.3843052, 0.4076047, 0.463101, 0.6268772, 1.218699", \
+            "0.5936697, 0.5977801, 0.610499, 0.6421899, 0.7086368, 0.8775415, 1.470356");
         }
         rise_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.02182064, 0.02406642, 0.03234703, 0.06460028, 0.1892125, 0.6557195, 2.391471", \
-            "0.021818, 0.0240426, 0.03237861, 0.06461986, 0.1892102, 0.6557204, 2.391472", \
-            "0.02159449, 0.02395755, 0.03246758, 0.06471235, 0.1892143, 0.6557251, 2.391473", \
-            "0.02220384, 0.02429488, 0.03280959, 0.06485324, 0.1892139, 0.6557245, 2.391473", \
-            "0.02623955, 0.02840867, 0.03628601, 0.06716221, 0.1897131, 0.6557226, 2.391472", \
-            "0.03492922, 0.03688486, 0.04429779, 0.07259349, 0.1918209, 0.6564386, 2.391472", \
-            "0.05244886, 0.05489318, 0.06251218, 0.0873043, 0.1967734, 0.6582686, 2.392047");
+          values ("0.02108979, 0.02343197, 0.03204265, 0.06456434, 0.1891771, 0.6557103, 2.391469", \
+            "0.02110073, 0.0234347, 0.03205246, 0.06456434, 0.1891779, 0.6557101, 2.391469", \
+            "0.02109644, 0.02344583, 0.03206909, 0.06458491, 0.1891784, 0.6557102, 2.391469", \
+            "0.02150098, 0.02381801, 0.03236173, 0.06470777, 0.1891833, 0.6557102, 2.391469", \
+            "0.02539289, 0.02762532, 0.03580606, 0.06699483, 0.1896766, 0.6557101, 2.391469", \
+            "0.03422939, 0.03630639, 0.04374477, 0.07228418, 0.1917725, 0.6564238, 2.391469", \
+            "0.05210728, 0.05450083, 0.06219176, 0.08701839, 0.1966938, 0.6582549, 2.392044");
         }
         fall_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.02064494, 0.02176091, 0.02651335, 0.04177769, 0.09503205, 0.3021038, 1.090507", \
-            "0.02064769, 0.02175128, 0.02650906, 0.04177886, 0.09503369, 0.3021025, 1.090507", \
-            "0.02055593, 0.0218773, 0.02657899, 0.041745, 0.09507398, 0.3021116, 1.090507", \
-            "0.02067866, 0.02177823, 0.02657105, 0.04190064, 0.09507419, 0.3021031, 1.090507", \
-            "0.02263571, 0.02381282, 0.02824718, 0.04303518, 0.09548224, 0.3021387, 1.090506", \
-            "0.03355668, 0.03493052, 0.03963135, 0.0535867, 0.1028895, 0.3040022, 1.090508", \
-            "0.05324143, 0.05500751, 0.06076123, 0.07612128, 0.1206679, 0.3111532, 1.092408");
+          values ("0.01996694, 0.02132306, 0.02599222, 0.04139564, 0.09493065, 0.3020875, 1.090496", \
+            "0.01996504, 0.02131963, 0.02598988, 0.04139331, 0.09492821, 0.3020873, 1.090496", \
+            "0.01996124, 0.02132495, 0.02599248, 0.04141082, 0.09493124, 0.302087, 1.090496", \
+            "0.01999051, 0.02136212, 0.02605651, 0.04150825, 0.09496459, 0.3020881, 1.090496", \
+            "0.02209774, 0.02337787, 0.02777671, 0.04258032, 0.09534197, 0.3021164, 1.090496", \
+            "0.03318352, 0.03461026, 0.03920983, 0.05316329, 0.1026793, 0.3039782, 1.090498", \
+            "0.05308215, 0.0549003, 0.06060626, 0.07586517, 0.1204281, 0.3111071, 1.092397");
         }
       }
       internal_power () {
@@ -280,24 +280,24 @@ library ("mt_12t__ss_100C_1v60") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.03391165, 0.03419532, 0.03502635, 0.03694096, 0.03875413, 0.03942639, 0.03960309", \
-            "0.03373944, 0.03399324, 0.03482822, 0.03668245, 0.03856098, 0.03925177, 0.03940512", \
-            "0.03322833, 0.03348457, 0.03422186, 0.03587918, 0.03784, 0.03873686, 0.03892981", \
-            "0.03204109, 0.03224722, 0.03283077, 0.03422381, 0.0362477, 0.03760554, 0.03801373", \
-            "0.0311576, 0.03129469, 0.03173919, 0.03282507, 0.03471849, 0.0364907, 0.03725101", \
-            "0.03101855, 0.03111242, 0.03139259, 0.03219085, 0.03379257, 0.0357503, 0.03696514", \
-            "0.03263168, 0.0326631, 0.03279019, 0.03325893, 0.03444707, 0.03633264, 0.03795668");
+          values ("0.0342625, 0.03452692, 0.03536002, 0.03723441, 0.03906542, 0.03973664, 0.03990205", \
+            "0.03391924, 0.03418203, 0.03500516, 0.03685532, 0.03874915, 0.0394312, 0.03958368", \
+            "0.03328169, 0.03353024, 0.03428635, 0.03594133, 0.03789472, 0.03877302, 0.03895583", \
+            "0.0321286, 0.03231925, 0.03291001, 0.03429109, 0.03631353, 0.03767396, 0.03807135", \
+            "0.03115229, 0.03128932, 0.03172718, 0.03282993, 0.03471808, 0.03649145, 0.03725308", \
+            "0.03101173, 0.03109633, 0.03138428, 0.03218729, 0.03378602, 0.03574897, 0.03696492", \
+            "0.03262438, 0.03265547, 0.03278502, 0.03325523, 0.03444465, 0.03633239, 0.03795621");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.05698171, 0.05723001, 0.05805505, 0.06004414, 0.06190858, 0.0626177, 0.06281569", \
-            "0.0563963, 0.05667867, 0.05753557, 0.0595105, 0.06138255, 0.06208949, 0.06227536", \
-            "0.05580353, 0.05605645, 0.05686086, 0.0587763, 0.06070871, 0.0614427, 0.06163151", \
-            "0.0550494, 0.05525978, 0.05602783, 0.05776168, 0.0597467, 0.06070298, 0.0609768", \
-            "0.05420755, 0.05441214, 0.05496958, 0.05638952, 0.05859665, 0.06003184, 0.06054349", \
-            "0.0542545, 0.05434836, 0.05468033, 0.05575774, 0.05778444, 0.05970157, 0.06057608", \
-            "0.05602112, 0.05603034, 0.05611486, 0.05668439, 0.05829394, 0.06042312, 0.06172903");
+          values ("0.05706732, 0.0573269, 0.0582037, 0.06020639, 0.06206951, 0.06278302, 0.06297987", \
+            "0.05652698, 0.05679108, 0.05765777, 0.05967566, 0.06156423, 0.0622721, 0.06245889", \
+            "0.05582106, 0.0560779, 0.05691949, 0.05886543, 0.06079446, 0.06153985, 0.06172922", \
+            "0.05507931, 0.05530828, 0.05604204, 0.05777699, 0.05978482, 0.06074858, 0.06101986", \
+            "0.05425439, 0.05441848, 0.05497431, 0.05641999, 0.05859039, 0.06004479, 0.06055738", \
+            "0.05424696, 0.05433672, 0.05467853, 0.05574122, 0.05778688, 0.05970226, 0.06057689", \
+            "0.0560165, 0.05601894, 0.05610877, 0.0566754, 0.05829057, 0.06042466, 0.06172948");
         }
       }
     }

@@ -92,9 +92,9 @@ library ("mt_12t__tt_025C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.004880378;
-      rise_capacitance : 0.004880378;
-      fall_capacitance : 0.004879644;
+      capacitance : 0.004880561;
+      rise_capacitance : 0.004880561;
+      fall_capacitance : 0.004880039;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -112,46 +112,46 @@ library ("mt_12t__tt_025C_1v80") {
         cell_rise ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.01872156, 0.02282092, 0.03430165, 0.06654023, 0.1595899, 0.4329414, 1.239495", \
-            "0.02441106, 0.02833848, 0.03969581, 0.07217797, 0.1656345, 0.439226, 1.245879", \
-            "0.03714342, 0.04208052, 0.05337887, 0.08553913, 0.1792467, 0.4532274, 1.260093", \
-            "0.05745596, 0.06529752, 0.08273681, 0.1175692, 0.2109187, 0.4851886, 1.292392", \
-            "0.09059658, 0.1031758, 0.1312971, 0.185314, 0.285399, 0.5592752, 1.366748", \
-            "0.1476454, 0.1668649, 0.2111105, 0.2978355, 0.4485252, 0.7317352, 1.538638", \
-            "0.2552007, 0.2829281, 0.3485426, 0.4833979, 0.7247689, 1.124527, 1.936902");
+          values ("0.01905404, 0.02322911, 0.0348634, 0.06723941, 0.1603459, 0.4337189, 1.240283", \
+            "0.02466554, 0.02861886, 0.04003, 0.07256419, 0.1660635, 0.4396857, 1.246354", \
+            "0.03728548, 0.04219164, 0.05347623, 0.08569662, 0.1794317, 0.4534331, 1.260309", \
+            "0.05755236, 0.06535724, 0.08279966, 0.1175999, 0.2109882, 0.4852741, 1.292484", \
+            "0.09064004, 0.1032125, 0.1313319, 0.1853411, 0.285413, 0.5593067, 1.366786", \
+            "0.1476602, 0.1668798, 0.2111245, 0.2978528, 0.448535, 0.731743, 1.538653", \
+            "0.2552018, 0.2829259, 0.3485466, 0.4834036, 0.7247759, 1.124531, 1.936908");
         }
         cell_fall ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.01083361, 0.01263706, 0.01750424, 0.03133954, 0.07180062, 0.1910148, 0.54295", \
-            "0.01490543, 0.01709789, 0.02239657, 0.03639494, 0.07694118, 0.1961966, 0.5481447", \
-            "0.01953145, 0.02328002, 0.03155267, 0.04790075, 0.08852915, 0.2078388, 0.5598115", \
-            "0.02386758, 0.02974365, 0.04292132, 0.0686572, 0.115088, 0.23434, 0.586313", \
-            "0.02350055, 0.03285772, 0.05388174, 0.09474134, 0.1667337, 0.2956863, 0.6473584", \
-            "0.006845503, 0.02165696, 0.05511101, 0.1202141, 0.2343271, 0.4261672, 0.7887468", \
-            "-0.05426025, -0.03136482, 0.02089507, 0.1238513, 0.3054567, 0.6085326, 1.110285");
+          values ("0.0111843, 0.0129798, 0.01794885, 0.03188736, 0.07237813, 0.1916073, 0.5435459", \
+            "0.0150889, 0.01741246, 0.02265146, 0.0367134, 0.07730172, 0.1965742, 0.5485287", \
+            "0.01975114, 0.02343286, 0.0317373, 0.04801067, 0.08866856, 0.2079996, 0.5599793", \
+            "0.02400463, 0.02985354, 0.04303981, 0.06874445, 0.1151357, 0.2344052, 0.5863838", \
+            "0.02355986, 0.03290727, 0.05394306, 0.09479489, 0.1667632, 0.2957073, 0.6473875", \
+            "0.006868817, 0.02168294, 0.05512761, 0.1202308, 0.2343466, 0.4261809, 0.7887575", \
+            "-0.05425738, -0.03135967, 0.02090671, 0.1238638, 0.3054694, 0.6085407, 1.110291");
         }
         rise_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.01322095, 0.01847277, 0.03341399, 0.07786367, 0.2096841, 0.5989258, 1.748381", \
-            "0.01325196, 0.01846317, 0.03340735, 0.07787424, 0.2096844, 0.5989242, 1.74838", \
-            "0.01923381, 0.02258228, 0.03463461, 0.07792618, 0.2096763, 0.5989293, 1.748381", \
-            "0.03103557, 0.03611433, 0.04760712, 0.08198635, 0.2096701, 0.598931, 1.748381", \
-            "0.05100012, 0.05911596, 0.07679942, 0.1121095, 0.2167479, 0.598929, 1.748381", \
-            "0.08372909, 0.09700184, 0.1263413, 0.1808985, 0.2798997, 0.6068432, 1.748381", \
-            "0.1405446, 0.1600829, 0.206251, 0.2966866, 0.4480202, 0.7288294, 1.751817");
+          values ("0.01290377, 0.01802356, 0.03314875, 0.07780638, 0.2096413, 0.5989152, 1.748375", \
+            "0.01292716, 0.01802702, 0.03315319, 0.07780404, 0.2096417, 0.5989152, 1.748375", \
+            "0.01864819, 0.02197291, 0.0343422, 0.07780457, 0.209641, 0.5989151, 1.748375", \
+            "0.03039945, 0.03551811, 0.04725214, 0.08179663, 0.2096415, 0.5989151, 1.748375", \
+            "0.05069852, 0.05877827, 0.07650978, 0.1119223, 0.2166876, 0.5989152, 1.748375", \
+            "0.08360002, 0.09687091, 0.1262168, 0.1807664, 0.2798089, 0.6068181, 1.748375", \
+            "0.1404897, 0.160007, 0.2061868, 0.2966354, 0.4479721, 0.7287991, 1.751808");
         }
         fall_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.005870049, 0.007796429, 0.01373941, 0.03157305, 0.08447116, 0.2411668, 0.7040795", \
-            "0.008222892, 0.009342697, 0.01460786, 0.0315678, 0.08444993, 0.2411716, 0.7040794", \
-            "0.01325628, 0.01556032, 0.02079029, 0.03412689, 0.08448544, 0.2411569, 0.7040783", \
-            "0.0217637, 0.02518753, 0.0332426, 0.04929889, 0.08973327, 0.2411699, 0.7040795", \
-            "0.03768124, 0.04334747, 0.05579117, 0.08004155, 0.1249117, 0.2490272, 0.7040745", \
-            "0.06731575, 0.07628753, 0.0960523, 0.1338279, 0.2009486, 0.3217784, 0.7115171", \
-            "0.1234342, 0.1373604, 0.1686117, 0.2285045, 0.3328033, 0.5117707, 0.8486377");
+          values ("0.005183878, 0.007219805, 0.01329982, 0.03125994, 0.08434699, 0.2411213, 0.7040612", \
+            "0.007432361, 0.008830569, 0.01382538, 0.03126065, 0.08434684, 0.2411213, 0.7040612", \
+            "0.01224246, 0.01455824, 0.01996277, 0.03365501, 0.08434506, 0.2411207, 0.704061", \
+            "0.02124379, 0.02480522, 0.03278968, 0.04897899, 0.08957967, 0.2411213, 0.7040612", \
+            "0.03746769, 0.04313741, 0.05561158, 0.07982982, 0.1247526, 0.2489489, 0.7040612", \
+            "0.0671698, 0.07615672, 0.0959564, 0.1337348, 0.2008735, 0.3217046, 0.7114942", \
+            "0.1233619, 0.1372855, 0.1685424, 0.2284576, 0.3327606, 0.5117339, 0.8486101");
         }
       }
       internal_power () {
@@ -159,24 +159,24 @@ library ("mt_12t__tt_025C_1v80") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.01195531, 0.01223128, 0.0126761, 0.0131115, 0.01336129, 0.01346469, 0.01350311", \
-            "0.0115588, 0.01176293, 0.0121577, 0.01273376, 0.01318991, 0.01341054, 0.01349804", \
-            "0.01157064, 0.0116147, 0.01188208, 0.01235701, 0.01296348, 0.01338288, 0.01357326", \
-            "0.01170292, 0.01174477, 0.01180186, 0.01204556, 0.01255707, 0.01314504, 0.01350838", \
-            "0.01209452, 0.01206009, 0.01201952, 0.01203031, 0.01224287, 0.01275559, 0.01329001", \
-            "0.01336547, 0.01322661, 0.01298407, 0.01267357, 0.01243815, 0.01251761, 0.01297107", \
-            "0.01693633, 0.01658118, 0.01592888, 0.01502852, 0.01401498, 0.01318705, 0.01293674");
+          values ("0.01211977, 0.01238997, 0.01286062, 0.01333051, 0.01359754, 0.01370761, 0.01374815", \
+            "0.01181008, 0.01198766, 0.01237345, 0.01294501, 0.01341252, 0.01364377, 0.01373654", \
+            "0.01165867, 0.0117533, 0.01198874, 0.0124578, 0.0130641, 0.01348745, 0.01368102", \
+            "0.01170246, 0.01173176, 0.01182702, 0.01208504, 0.01259904, 0.01318889, 0.01355347", \
+            "0.01209542, 0.01206139, 0.0120182, 0.0120356, 0.01225862, 0.01277212, 0.01330955", \
+            "0.01336543, 0.01322666, 0.01298358, 0.01267256, 0.01244173, 0.0125258, 0.01297694", \
+            "0.0169362, 0.01658098, 0.01592852, 0.01502793, 0.01401411, 0.01318773, 0.01293899");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("-0.003650241, -0.003308767, -0.002801528, -0.002487768, -0.002341772, -0.00228877, -0.002270546", \
-            "-0.003711391, -0.003576942, -0.003092896, -0.002632177, -0.002394523, -0.002301455, -0.002268771", \
-            "-0.00416497, -0.003921755, -0.003548418, -0.002986117, -0.002569261, -0.002379243, -0.002307887", \
-            "-0.004283278, -0.004218811, -0.003976467, -0.003460198, -0.002865562, -0.002508081, -0.00235746", \
-            "-0.004036191, -0.004050001, -0.004018269, -0.003792923, -0.003261056, -0.002731857, -0.002449256", \
-            "-0.002798108, -0.002957585, -0.003223821, -0.003465587, -0.003407202, -0.002982497, -0.002585356", \
-            "0.0008576771, 0.0004768315, -0.0002818479, -0.001356985, -0.002323695, -0.002722129, -0.002592684");
+          values ("-0.003229803, -0.003000919, -0.002677463, -0.002437177, -0.002329887, -0.002290502, -0.002276761", \
+            "-0.003717038, -0.003489855, -0.003055321, -0.002636596, -0.002410884, -0.002321594, -0.002289691", \
+            "-0.004136139, -0.003960771, -0.00355523, -0.002988251, -0.002573879, -0.002383541, -0.002312027", \
+            "-0.004296587, -0.004215152, -0.003974519, -0.003460531, -0.002868029, -0.002509848, -0.002358587", \
+            "-0.004030611, -0.00404752, -0.004019761, -0.003794167, -0.003261505, -0.002732768, -0.002449396", \
+            "-0.002797948, -0.002957142, -0.003223837, -0.003466213, -0.003408281, -0.002983102, -0.002585725", \
+            "0.0008581289, 0.0004770119, -0.0002820603, -0.001357555, -0.002324215, -0.002722466, -0.002593016");
         }
       }
     }
@@ -213,9 +213,9 @@ library ("mt_12t__tt_025C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.009731556;
-      rise_capacitance : 0.009731556;
-      fall_capacitance : 0.009727278;
+      capacitance : 0.009728;
+      rise_capacitance : 0.009728;
+      fall_capacitance : 0.009726889;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -233,46 +233,46 @@ library ("mt_12t__tt_025C_1v80") {
         cell_rise ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.04743136, 0.04912532, 0.05497967, 0.07418649, 0.1402347, 0.3806061, 1.272468", \
-            "0.05241306, 0.05413451, 0.05996526, 0.07907375, 0.1451538, 0.3856104, 1.277489", \
-            "0.06398455, 0.06563793, 0.0713722, 0.09028805, 0.1563385, 0.3970032, 1.288961", \
-            "0.08450262, 0.08632571, 0.09231797, 0.1114231, 0.1773848, 0.4183476, 1.310527", \
-            "0.1111792, 0.113288, 0.1199906, 0.1399278, 0.2060091, 0.447095, 1.339493", \
-            "0.1371732, 0.1399816, 0.1485829, 0.1712607, 0.2376291, 0.4786858, 1.371197", \
-            "0.1406417, 0.1444904, 0.1564057, 0.1861964, 0.2565285, 0.4964082, 1.389129");
+          values ("0.04769212, 0.04940593, 0.05526512, 0.07455721, 0.1407269, 0.3811233, 1.272984", \
+            "0.05244018, 0.05415204, 0.05999946, 0.07923097, 0.1454168, 0.3858724, 1.277737", \
+            "0.06360628, 0.06529493, 0.07106008, 0.09009529, 0.1562721, 0.3969847, 1.288954", \
+            "0.08438449, 0.08615227, 0.09209031, 0.1112565, 0.1772994, 0.4182949, 1.310482", \
+            "0.1112093, 0.1132831, 0.1199237, 0.1397631, 0.2059265, 0.4470437, 1.33945", \
+            "0.1372078, 0.1399971, 0.1486172, 0.1711858, 0.2375516, 0.4786418, 1.371163", \
+            "0.1406461, 0.1445018, 0.1564248, 0.1862104, 0.2564639, 0.4963734, 1.389103");
         }
         cell_fall ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.07041457, 0.07193687, 0.07680424, 0.08998121, 0.1239851, 0.2303856, 0.6196513", \
-            "0.07588057, 0.07742091, 0.082272, 0.09542639, 0.1294457, 0.2358539, 0.62512", \
-            "0.08929097, 0.09082049, 0.09564207, 0.1087685, 0.1427895, 0.2492238, 0.6384974", \
-            "0.1214653, 0.1229605, 0.1277427, 0.1408241, 0.1749069, 0.2814377, 0.6707541", \
-            "0.1848463, 0.1867094, 0.1924324, 0.2071665, 0.2429856, 0.3499154, 0.7391982", \
-            "0.2878589, 0.2903162, 0.2978469, 0.3169551, 0.3582424, 0.4679912, 0.8573306", \
-            "0.4568797, 0.4600417, 0.4700264, 0.4955207, 0.5483168, 0.6647905, 1.054228");
+          values ("0.07107737, 0.07261006, 0.07746969, 0.09061801, 0.124604, 0.2310524, 0.620328", \
+            "0.07627914, 0.077808, 0.08265456, 0.09578665, 0.1297785, 0.2362315, 0.6255075", \
+            "0.0894764, 0.09099881, 0.09582428, 0.1089098, 0.1429042, 0.2493792, 0.6386632", \
+            "0.1214478, 0.1229568, 0.1277447, 0.1407805, 0.1748397, 0.2814105, 0.670736", \
+            "0.1849064, 0.1867459, 0.1924676, 0.2071716, 0.2429318, 0.3498775, 0.7391731", \
+            "0.287874, 0.2903089, 0.2978913, 0.3170099, 0.3582251, 0.4679501, 0.8573031", \
+            "0.4568602, 0.4600379, 0.4700389, 0.4955556, 0.5483359, 0.6647578, 1.054208");
         }
         rise_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.01484632, 0.0167415, 0.02261342, 0.0459583, 0.1373233, 0.478891, 1.749782", \
-            "0.01511499, 0.01662138, 0.02253585, 0.04600745, 0.1373101, 0.4788964, 1.749782", \
-            "0.01471084, 0.01667406, 0.02257274, 0.04595355, 0.1373245, 0.4788895, 1.749782", \
-            "0.01706976, 0.01841037, 0.02396185, 0.04677249, 0.137327, 0.4788967, 1.749782", \
-            "0.02118267, 0.02270115, 0.02800959, 0.04904292, 0.1381574, 0.4789322, 1.749782", \
-            "0.02974437, 0.03129805, 0.03659798, 0.05525145, 0.1395868, 0.4797684, 1.749782", \
-            "0.04384244, 0.04607274, 0.05274291, 0.07122752, 0.1453613, 0.4806557, 1.750561");
+          values ("0.01408197, 0.01575263, 0.02199031, 0.0458385, 0.1372694, 0.4788787, 1.749777", \
+            "0.01408203, 0.01574698, 0.02199362, 0.04584282, 0.1372693, 0.4788786, 1.749777", \
+            "0.01412969, 0.0158014, 0.02204607, 0.04586902, 0.137269, 0.4788786, 1.749777", \
+            "0.0158169, 0.01740874, 0.02340716, 0.04651586, 0.1372939, 0.4788788, 1.749777", \
+            "0.02029405, 0.02175295, 0.0271409, 0.0486838, 0.1381167, 0.4789166, 1.749777", \
+            "0.02915087, 0.03076358, 0.03606341, 0.05479937, 0.1395118, 0.479752, 1.749777", \
+            "0.04356447, 0.04571337, 0.05239948, 0.0708625, 0.1451779, 0.4806433, 1.750556");
         }
         fall_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.01492093, 0.01569838, 0.01854344, 0.02862106, 0.06275437, 0.196135, 0.7073423", \
-            "0.01484983, 0.01576143, 0.01858233, 0.0286579, 0.06276482, 0.1961388, 0.7073409", \
-            "0.01445007, 0.01575886, 0.01881339, 0.02864832, 0.06280731, 0.1961404, 0.7073409", \
-            "0.01473121, 0.01569719, 0.01900492, 0.02868317, 0.06286296, 0.196137, 0.7073425", \
-            "0.02000576, 0.02080251, 0.02397912, 0.03310198, 0.06541482, 0.1964392, 0.707342", \
-            "0.02958794, 0.03075552, 0.03460142, 0.04467374, 0.07429544, 0.2000944, 0.7076216", \
-            "0.04492383, 0.04651601, 0.05139151, 0.06414204, 0.09404386, 0.2078532, 0.7100248");
+          values ("0.01404808, 0.01497541, 0.01806982, 0.02807418, 0.06254697, 0.196094, 0.7073257", \
+            "0.01405615, 0.01498139, 0.01807872, 0.02807929, 0.06254624, 0.1960934, 0.7073258", \
+            "0.01406366, 0.01499182, 0.01809514, 0.02811089, 0.06255714, 0.1960936, 0.7073259", \
+            "0.0142051, 0.01514264, 0.01826205, 0.02827315, 0.06261856, 0.1960974, 0.7073259", \
+            "0.01937426, 0.02033728, 0.02340124, 0.03262375, 0.06507176, 0.1963843, 0.707326", \
+            "0.02926831, 0.03048759, 0.03429427, 0.04429701, 0.07395941, 0.2000167, 0.7076103", \
+            "0.04482615, 0.04634868, 0.05123975, 0.06393622, 0.09379294, 0.2077421, 0.7100135");
         }
       }
       internal_power () {
@@ -280,24 +280,24 @@ library ("mt_12t__tt_025C_1v80") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.04106017, 0.04141177, 0.04237566, 0.04493029, 0.04767615, 0.04882016, 0.04913965", \
-            "0.04099447, 0.04130523, 0.04234317, 0.04463672, 0.04741769, 0.04872823, 0.04907549", \
-            "0.03994893, 0.04028957, 0.04123607, 0.04329052, 0.04612229, 0.04786021, 0.04836355", \
-            "0.03879142, 0.03902749, 0.03943896, 0.04097003, 0.04366355, 0.0460377, 0.04697347", \
-            "0.03816617, 0.03829254, 0.0386656, 0.03978481, 0.04206619, 0.04479022, 0.04629314", \
-            "0.03961529, 0.03962905, 0.03981725, 0.04044047, 0.04216866, 0.04486873, 0.04694714", \
-            "0.0456016, 0.04555066, 0.04546733, 0.04558287, 0.04657262, 0.04885881, 0.05133971");
+          values ("0.04165858, 0.04197741, 0.04300894, 0.04549739, 0.04828422, 0.04942715, 0.04972819", \
+            "0.04108358, 0.04139872, 0.04240354, 0.04475943, 0.04758561, 0.0488469, 0.04915143", \
+            "0.03997545, 0.04023928, 0.04106586, 0.04303059, 0.04588131, 0.04766003, 0.04817523", \
+            "0.03865538, 0.03883742, 0.03943452, 0.04098699, 0.04368827, 0.04607675, 0.04702031", \
+            "0.0381495, 0.03825746, 0.03863606, 0.03975443, 0.04206152, 0.04478959, 0.04630016", \
+            "0.03957101, 0.03960699, 0.03976927, 0.04041688, 0.04215476, 0.0448624, 0.04694717", \
+            "0.04558083, 0.04552538, 0.04544128, 0.04556586, 0.04656173, 0.0488531, 0.0513388");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.07166987, 0.0720254, 0.07305577, 0.07554345, 0.07798514, 0.07897106, 0.07925132", \
-            "0.07083795, 0.07106766, 0.07215193, 0.07451933, 0.07696333, 0.0779774, 0.07825902", \
-            "0.06990677, 0.07024134, 0.07123352, 0.07344901, 0.07599466, 0.07711401, 0.07743123", \
-            "0.06922506, 0.06945483, 0.07009601, 0.07205898, 0.07475049, 0.0763065, 0.07681838", \
-            "0.06898785, 0.06915228, 0.0696134, 0.07111495, 0.07375167, 0.07595098, 0.07682306", \
-            "0.07092692, 0.07092945, 0.07104733, 0.071878, 0.07418908, 0.0767771, 0.07810766", \
-            "0.07779673, 0.07757624, 0.07714426, 0.07707491, 0.07853644, 0.08114101, 0.08293785");
+          values ("0.07190055, 0.07220201, 0.0732642, 0.0757583, 0.07822806, 0.07922218, 0.07950526", \
+            "0.07098247, 0.07127726, 0.07231661, 0.07478485, 0.07728705, 0.07829412, 0.07857552", \
+            "0.07003567, 0.07031447, 0.07127394, 0.07357707, 0.07612374, 0.07725414, 0.0775776", \
+            "0.06909541, 0.06932164, 0.07007097, 0.07205025, 0.07478249, 0.07636913, 0.07688751", \
+            "0.06894223, 0.06906967, 0.06953222, 0.07103634, 0.07375669, 0.07594024, 0.07681451", \
+            "0.07092319, 0.07090877, 0.07102043, 0.07187159, 0.07417415, 0.07677803, 0.0781087", \
+            "0.07778637, 0.07756953, 0.07712991, 0.07705695, 0.07852129, 0.08113964, 0.08293696");
         }
       }
     }

@@ -92,9 +92,9 @@ library ("mt_dense__ss_100C_1v60") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.004537144;
-      rise_capacitance : 0.004537144;
-      fall_capacitance : 0.004535856;
+      capacitance : 0.00453665;
+      rise_capacitance : 0.00453665;
+      fall_capacitance : 0.004536231;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -112,46 +112,46 @@ library ("mt_dense__ss_100C_1v60") {
         cell_rise ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.02481858, 0.03050087, 0.04624606, 0.09046787, 0.2189137, 0.5970239, 1.71307", \
-            "0.03053765, 0.03612239, 0.05200852, 0.09670442, 0.2255408, 0.6038355, 1.719951", \
-            "0.04543193, 0.05074954, 0.0662492, 0.1110221, 0.2403566, 0.6190169, 1.735292", \
-            "0.07210101, 0.08101775, 0.1005488, 0.1449248, 0.2744087, 0.6535622, 1.770142", \
-            "0.1150913, 0.1302565, 0.1631629, 0.2242049, 0.3538505, 0.7332285, 1.850252", \
-            "0.1839954, 0.2096574, 0.265603, 0.3685687, 0.5389757, 0.9177912, 2.035038", \
-            "0.2982432, 0.3395058, 0.4318406, 0.6055543, 0.8916754, 1.345599, 2.461928");
+          values ("0.02531391, 0.03109256, 0.04696082, 0.0912778, 0.2197549, 0.5978805, 1.713931", \
+            "0.03091572, 0.03653391, 0.05243348, 0.09716864, 0.226043, 0.6043623, 1.720487", \
+            "0.04557214, 0.05090285, 0.06644363, 0.1112367, 0.2405911, 0.6192672, 1.735549", \
+            "0.07221837, 0.08110335, 0.1006016, 0.1450079, 0.2745093, 0.6536715, 1.770256", \
+            "0.1151679, 0.1303259, 0.1632112, 0.2242378, 0.3538855, 0.733274, 1.850301", \
+            "0.1840293, 0.2096849, 0.2656266, 0.368592, 0.5389872, 0.9178071, 2.035059", \
+            "0.2982543, 0.3395222, 0.4318529, 0.6055684, 0.8916841, 1.345602, 2.461937");
         }
         cell_fall ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.01483655, 0.0175467, 0.02486211, 0.04588449, 0.1073804, 0.2886493, 0.8238009", \
-            "0.02012046, 0.02282043, 0.03040839, 0.05162524, 0.1132297, 0.2945412, 0.8297084", \
-            "0.02908918, 0.03341576, 0.04299021, 0.06450104, 0.1262703, 0.3076732, 0.8428751", \
-            "0.04123966, 0.04820979, 0.06377038, 0.09353554, 0.1560163, 0.3375206, 0.872773", \
-            "0.05580615, 0.06739816, 0.09287295, 0.141162, 0.2245871, 0.4063029, 0.9415352", \
-            "0.06671517, 0.08616929, 0.1287056, 0.2081895, 0.3429759, 0.5657146, 1.100269", \
-            "0.05527719, 0.08763029, 0.1587411, 0.2913181, 0.5126446, 0.869348, 1.467758");
+          values ("0.01529577, 0.01800528, 0.02547875, 0.04657094, 0.1080841, 0.2893642, 0.82452", \
+            "0.02036864, 0.02310554, 0.03072113, 0.05201524, 0.1136461, 0.2949738, 0.8301467", \
+            "0.02927432, 0.03356505, 0.04311686, 0.06464075, 0.1264495, 0.3078655, 0.8430723", \
+            "0.04137037, 0.048356, 0.06388388, 0.09361551, 0.1560818, 0.3376001, 0.8728577", \
+            "0.05589143, 0.06745478, 0.09293118, 0.1412109, 0.224621, 0.4063332, 0.9415707", \
+            "0.0667581, 0.08620855, 0.128745, 0.2082227, 0.3429987, 0.5657236, 1.100283", \
+            "0.05529642, 0.08764129, 0.1587601, 0.2913352, 0.5126543, 0.8693571, 1.467764");
         }
         rise_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.01773331, 0.02471145, 0.04524092, 0.10611, 0.2861323, 0.8177705, 2.387665", \
-            "0.01776721, 0.02472796, 0.04523586, 0.1060998, 0.286127, 0.8177671, 2.387664", \
-            "0.02032504, 0.02596113, 0.04518042, 0.1061192, 0.2861291, 0.8177666, 2.387664", \
-            "0.03381237, 0.03925185, 0.05285717, 0.1064863, 0.2861235, 0.817772, 2.387664", \
-            "0.05776214, 0.06635882, 0.08525846, 0.1265374, 0.286515, 0.8177723, 2.387665", \
-            "0.1008604, 0.1154544, 0.1462078, 0.2031153, 0.3265452, 0.8177695, 2.387664", \
-            "0.1724633, 0.1980688, 0.2521835, 0.3469239, 0.5036637, 0.8831218, 2.387663");
+          values ("0.01741396, 0.02440701, 0.04506115, 0.1060449, 0.2861007, 0.8177592, 2.38766", \
+            "0.01741423, 0.02440207, 0.04506191, 0.1060449, 0.2861006, 0.8177592, 2.38766", \
+            "0.01972569, 0.02545969, 0.04506096, 0.1060449, 0.2861006, 0.8177591, 2.38766", \
+            "0.03311129, 0.03877367, 0.05252152, 0.1063719, 0.2861007, 0.8177591, 2.38766", \
+            "0.05742131, 0.06600278, 0.08498216, 0.1263834, 0.2864695, 0.8177592, 2.38766", \
+            "0.1007051, 0.1153149, 0.1460486, 0.2029847, 0.3264922, 0.8177592, 2.38766", \
+            "0.1724002, 0.1980079, 0.2521268, 0.346866, 0.5036153, 0.8830997, 2.38766");
         }
         fall_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.008514136, 0.01161498, 0.02062576, 0.0482306, 0.1299526, 0.3715699, 1.08519", \
-            "0.009195595, 0.01193283, 0.02055724, 0.04822481, 0.1299524, 0.3715698, 1.08519", \
-            "0.01477394, 0.01737524, 0.02383001, 0.0484222, 0.1299273, 0.3715717, 1.085192", \
-            "0.02438818, 0.028344, 0.03766714, 0.05773783, 0.1303042, 0.3715692, 1.08519", \
-            "0.04302449, 0.04951729, 0.06366249, 0.09175223, 0.150528, 0.3715674, 1.085188", \
-            "0.07869193, 0.0892874, 0.1118705, 0.1543726, 0.2318527, 0.4073208, 1.085191", \
-            "0.1447131, 0.1629439, 0.2009179, 0.2688357, 0.3854748, 0.5924948, 1.135669");
+          values ("0.007790847, 0.01095095, 0.02031812, 0.04802163, 0.1298629, 0.3715395, 1.08518", \
+            "0.008351244, 0.01114655, 0.02031448, 0.04802257, 0.1298623, 0.3715392, 1.08518", \
+            "0.01369695, 0.01645918, 0.02325849, 0.04815206, 0.129862, 0.3715395, 1.08518", \
+            "0.02372476, 0.02784889, 0.03722876, 0.05746336, 0.1301905, 0.3715395, 1.08518", \
+            "0.04275879, 0.04922287, 0.063429, 0.09151805, 0.1503831, 0.3715397, 1.08518", \
+            "0.07856661, 0.08919232, 0.1117603, 0.1542674, 0.2317425, 0.4072719, 1.08518", \
+            "0.1446642, 0.1628823, 0.200874, 0.26878, 0.3854204, 0.5924526, 1.135653");
         }
       }
       internal_power () {
@@ -159,24 +159,24 @@ library ("mt_dense__ss_100C_1v60") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.009231373, 0.009442078, 0.009717941, 0.009934526, 0.01004096, 0.01008059, 0.01009721", \
-            "0.008899928, 0.009066609, 0.009394984, 0.009750322, 0.009967009, 0.01005753, 0.01009346", \
-            "0.008746187, 0.008869794, 0.009117042, 0.009514425, 0.009878226, 0.01007188, 0.01015122", \
-            "0.008743398, 0.00879534, 0.008914561, 0.009213439, 0.009639119, 0.009973713, 0.01013797", \
-            "0.008806536, 0.008820796, 0.00887419, 0.009010208, 0.009330179, 0.009752261, 0.01004616", \
-            "0.009167596, 0.009133996, 0.009083491, 0.0090603, 0.009155695, 0.009465502, 0.009857028", \
-            "0.01027721, 0.01016172, 0.009954548, 0.009676802, 0.009428037, 0.009380532, 0.009632845");
+          values ("0.009326239, 0.009535382, 0.009834475, 0.01006906, 0.0101824, 0.01022507, 0.01024141", \
+            "0.009030235, 0.009201263, 0.009521598, 0.009882056, 0.01010782, 0.01020365, 0.0102408", \
+            "0.008830371, 0.008940941, 0.009184702, 0.009579409, 0.009944709, 0.01014007, 0.01022043", \
+            "0.008742789, 0.008801447, 0.008945916, 0.009242243, 0.009668691, 0.01000438, 0.01016794", \
+            "0.008807974, 0.008821676, 0.008872422, 0.009021498, 0.009342351, 0.009765226, 0.0100584", \
+            "0.009168404, 0.009134599, 0.009083813, 0.009059487, 0.009159932, 0.009470969, 0.009861789", \
+            "0.01027733, 0.0101618, 0.009954414, 0.009676555, 0.009427914, 0.009382823, 0.009634549");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("-0.002282596, -0.002033781, -0.001783927, -0.001604085, -0.001526024, -0.001497563, -0.001487576", \
-            "-0.002611396, -0.002359959, -0.001979612, -0.001694151, -0.001558888, -0.001509333, -0.001492271", \
-            "-0.002765418, -0.002639431, -0.00232096, -0.001904472, -0.001654687, -0.001550578, -0.001513038", \
-            "-0.003051949, -0.002943337, -0.002677632, -0.002233147, -0.00182818, -0.001621328, -0.001540055", \
-            "-0.003070821, -0.003032125, -0.0029072, -0.002588348, -0.00211315, -0.001757773, -0.001592801", \
-            "-0.002729127, -0.002757544, -0.002782729, -0.002712551, -0.002406755, -0.001973545, -0.001689823", \
-            "-0.00155688, -0.001675436, -0.001898335, -0.002175369, -0.002311716, -0.002126416, -0.001810547");
+          values ("-0.00209266, -0.001924576, -0.001714815, -0.001580175, -0.001523831, -0.001503113, -0.001496656", \
+            "-0.002445428, -0.002250547, -0.001944628, -0.001689386, -0.001566685, -0.001519867, -0.001504143", \
+            "-0.00281104, -0.002638543, -0.002296184, -0.001898763, -0.001655131, -0.001552505, -0.001515984", \
+            "-0.00304872, -0.002942372, -0.00267953, -0.002230713, -0.001829023, -0.001621714, -0.001540863", \
+            "-0.003068689, -0.003030266, -0.002906218, -0.002589179, -0.002113078, -0.001757655, -0.001592761", \
+            "-0.002728063, -0.002756742, -0.002782426, -0.002712396, -0.002407077, -0.001973798, -0.001689883", \
+            "-0.001556499, -0.001675242, -0.001898371, -0.002175547, -0.002311948, -0.002126621, -0.001810681");
         }
       }
     }
@@ -213,9 +213,9 @@ library ("mt_dense__ss_100C_1v60") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.00908775;
-      rise_capacitance : 0.009076562;
-      fall_capacitance : 0.00908775;
+      capacitance : 0.009089188;
+      rise_capacitance : 0.009089188;
+      fall_capacitance : 0.00908875;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -233,46 +233,46 @@ library ("mt_dense__ss_100C_1v60") {
         cell_rise ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.06883194, 0.07132196, 0.07972802, 0.1066675, 0.1979018, 0.5303049, 1.764382", \
-            "0.07446292, 0.07694142, 0.08533923, 0.1122341, 0.2035392, 0.5359636, 1.770024", \
-            "0.08716977, 0.08965031, 0.09797515, 0.124709, 0.2160845, 0.5486983, 1.782797", \
-            "0.1155676, 0.1180251, 0.1263101, 0.1528668, 0.2442853, 0.5773077, 1.811588", \
-            "0.1629739, 0.1657146, 0.1747314, 0.2022454, 0.2939709, 0.6272264, 1.861796", \
-            "0.2297187, 0.233144, 0.2438838, 0.2737691, 0.3661097, 0.6998446, 1.934527", \
-            "0.3099896, 0.3149004, 0.3297987, 0.3666258, 0.4618905, 0.7950993, 2.030164");
+          values ("0.06932147, 0.07181384, 0.08023084, 0.1072381, 0.1985538, 0.5309771, 1.765053", \
+            "0.07464772, 0.07714052, 0.08554833, 0.1125342, 0.2039071, 0.5363407, 1.770396", \
+            "0.08713138, 0.08960982, 0.09795724, 0.1247708, 0.2161977, 0.5488079, 1.782901", \
+            "0.1154943, 0.1179478, 0.126206, 0.1528298, 0.2443164, 0.5773523, 1.811636", \
+            "0.1629059, 0.1656445, 0.1746168, 0.202137, 0.2939107, 0.6271855, 1.861759", \
+            "0.2297468, 0.2331838, 0.2438782, 0.2736875, 0.3660592, 0.6998133, 1.9345", \
+            "0.3100273, 0.3149412, 0.3298405, 0.366614, 0.4618467, 0.7950737, 2.030144");
         }
         cell_fall ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.09883143, 0.1010484, 0.1079964, 0.1270409, 0.1771635, 0.3382788, 0.9302095", \
-            "0.104821, 0.1070336, 0.1139788, 0.1330306, 0.1831758, 0.344293, 0.936221", \
-            "0.1190317, 0.121223, 0.1281541, 0.1471617, 0.1973188, 0.3584533, 0.9503843", \
-            "0.153037, 0.1552207, 0.1620936, 0.1810134, 0.2312266, 0.3924492, 0.9844134", \
-            "0.2303523, 0.2326694, 0.2397995, 0.2590614, 0.309665, 0.4711217, 1.063178", \
-            "0.3655854, 0.3686008, 0.3779418, 0.4014641, 0.4568774, 0.62048, 1.212259", \
-            "0.5832909, 0.5875793, 0.6006348, 0.6326853, 0.6990534, 0.8676408, 1.460443");
+          values ("0.09961885, 0.1018072, 0.108768, 0.1277801, 0.1779115, 0.3390615, 0.9309987", \
+            "0.1052748, 0.1074602, 0.114416, 0.1334353, 0.1835856, 0.3447369, 0.9366717", \
+            "0.1192479, 0.1214264, 0.1283579, 0.1473364, 0.1974999, 0.3586664, 0.9506032", \
+            "0.1531118, 0.1552768, 0.1621597, 0.1810494, 0.2312619, 0.3925173, 0.984488", \
+            "0.2304108, 0.2326902, 0.2398526, 0.2590639, 0.3096424, 0.4711318, 1.063195", \
+            "0.3656066, 0.3686516, 0.3780041, 0.4014903, 0.4568379, 0.6204522, 1.21224", \
+            "0.5832982, 0.5875839, 0.6006729, 0.6327135, 0.6990516, 0.8676205, 1.46043");
         }
         rise_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.02034251, 0.02263666, 0.03091976, 0.06320853, 0.1878048, 0.6543182, 2.39007", \
-            "0.02038186, 0.02262654, 0.0309048, 0.06320014, 0.1878039, 0.6543174, 2.39007", \
-            "0.02035799, 0.0224368, 0.03106835, 0.06324169, 0.1877853, 0.6543214, 2.390071", \
-            "0.02093537, 0.02307765, 0.0314597, 0.06338871, 0.187783, 0.6543199, 2.39007", \
-            "0.02488857, 0.02702769, 0.03492887, 0.06568209, 0.1883092, 0.6543182, 2.39007", \
-            "0.03327797, 0.03531735, 0.04282133, 0.07103682, 0.1902977, 0.6550181, 2.390071", \
-            "0.05034703, 0.05297165, 0.0607341, 0.0855895, 0.1950922, 0.6567337, 2.390627");
+          values ("0.01963455, 0.02197538, 0.0305914, 0.06310781, 0.1877619, 0.6543069, 2.390067", \
+            "0.01964077, 0.02198356, 0.0305962, 0.06310665, 0.1877628, 0.6543067, 2.390067", \
+            "0.01963787, 0.02199217, 0.03061353, 0.06312914, 0.1877634, 0.6543068, 2.390067", \
+            "0.02013188, 0.02243511, 0.03095414, 0.06326148, 0.1877676, 0.6543066, 2.390067", \
+            "0.02400338, 0.02624216, 0.0344087, 0.06552248, 0.1882716, 0.6543067, 2.390067", \
+            "0.0327477, 0.0348608, 0.04230839, 0.07075803, 0.1902464, 0.6550046, 2.390067", \
+            "0.05008597, 0.05258136, 0.06045993, 0.0853255, 0.195002, 0.6567237, 2.390625");
         }
         fall_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.01940597, 0.02040783, 0.02522566, 0.04056569, 0.09381737, 0.3011134, 1.089599", \
-            "0.01940203, 0.02043013, 0.02520922, 0.04057354, 0.09382128, 0.3011117, 1.089599", \
-            "0.01937992, 0.02056161, 0.02534754, 0.04050835, 0.09383463, 0.3011204, 1.089598", \
-            "0.01940232, 0.02053387, 0.02524147, 0.04070232, 0.09386709, 0.3011127, 1.089598", \
-            "0.02151476, 0.02276502, 0.02722209, 0.04194258, 0.09431163, 0.301148, 1.089598", \
-            "0.03202449, 0.03351306, 0.03824344, 0.05229497, 0.1016507, 0.3030329, 1.089598", \
-            "0.05103665, 0.05293426, 0.05883386, 0.07438475, 0.1189499, 0.3097972, 1.091471");
+          values ("0.01866205, 0.02005149, 0.0247449, 0.04016093, 0.09370001, 0.3010962, 1.089588", \
+            "0.01866668, 0.0200502, 0.02475026, 0.04016009, 0.09369816, 0.3010959, 1.089588", \
+            "0.01866924, 0.02005052, 0.0247614, 0.04017716, 0.09370216, 0.3010957, 1.089588", \
+            "0.0186979, 0.02009025, 0.02482854, 0.0402737, 0.09373541, 0.3010968, 1.089588", \
+            "0.0210324, 0.02234451, 0.02676684, 0.04150197, 0.09415128, 0.3011264, 1.089588", \
+            "0.03174559, 0.0332332, 0.03793768, 0.05192852, 0.1014173, 0.3029949, 1.089589", \
+            "0.05085793, 0.05277232, 0.05867837, 0.07412488, 0.11871, 0.3097494, 1.091461");
         }
       }
       internal_power () {
@@ -280,24 +280,24 @@ library ("mt_dense__ss_100C_1v60") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.03194618, 0.03222037, 0.03307955, 0.03498321, 0.03672279, 0.0373531, 0.03752179", \
-            "0.03179026, 0.03204186, 0.03289494, 0.03472492, 0.0365369, 0.03718772, 0.03733452", \
-            "0.03130053, 0.03153027, 0.03230393, 0.03394039, 0.03584646, 0.03670204, 0.03689979", \
-            "0.03015559, 0.03033235, 0.03094001, 0.0323118, 0.03428298, 0.03558625, 0.03597352", \
-            "0.02935897, 0.02947756, 0.02993048, 0.03100379, 0.0328346, 0.03453929, 0.03527421", \
-            "0.02926856, 0.02934376, 0.02962887, 0.03042103, 0.03198192, 0.03387183, 0.03504169", \
-            "0.03094547, 0.0309687, 0.03109116, 0.03154848, 0.03270369, 0.03452894, 0.03608105");
+          values ("0.03229469, 0.03256514, 0.03341013, 0.0352746, 0.03703444, 0.0376641, 0.03781828", \
+            "0.03195766, 0.03222623, 0.03306187, 0.03489892, 0.03672147, 0.03736201, 0.03750012", \
+            "0.03133755, 0.03159071, 0.0323525, 0.03398855, 0.03587913, 0.03671673, 0.03690129", \
+            "0.03022943, 0.03042405, 0.03101831, 0.03238378, 0.03435191, 0.03565772, 0.03604847", \
+            "0.02932888, 0.02946692, 0.02990466, 0.0309944, 0.03283497, 0.03454141, 0.03528081", \
+            "0.02925913, 0.02934262, 0.02962643, 0.0304163, 0.03197579, 0.03387136, 0.03504088", \
+            "0.03093744, 0.03096606, 0.03108855, 0.03154458, 0.03270274, 0.03452807, 0.03608015");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.05434717, 0.0546358, 0.05549725, 0.05744335, 0.05926221, 0.05994549, 0.06013303", \
-            "0.05381094, 0.05405873, 0.0549731, 0.05696452, 0.05875913, 0.05943222, 0.05961227", \
-            "0.05322064, 0.05350686, 0.05435513, 0.05624276, 0.05811428, 0.05882634, 0.05900714", \
-            "0.05259784, 0.05280327, 0.05350999, 0.05525494, 0.05720886, 0.05813162, 0.05839583", \
-            "0.0516835, 0.05189851, 0.05253471, 0.05397009, 0.05608853, 0.05750895, 0.05800449", \
-            "0.05188514, 0.0519668, 0.05230122, 0.05334857, 0.05536086, 0.05721755, 0.05806568", \
-            "0.05370795, 0.0537052, 0.0537819, 0.05433371, 0.0559179, 0.05799708, 0.05925768");
+          values ("0.05446713, 0.05473079, 0.05561569, 0.0576209, 0.05942833, 0.06010972, 0.06029698", \
+            "0.05394763, 0.05421832, 0.05509625, 0.05710848, 0.05894476, 0.05961972, 0.05979757", \
+            "0.05328053, 0.05353988, 0.05439407, 0.0563318, 0.05820749, 0.05892199, 0.05910364", \
+            "0.0525799, 0.05280994, 0.05355155, 0.05527471, 0.0572399, 0.05817404, 0.05843774", \
+            "0.05181179, 0.05197831, 0.05253185, 0.05397068, 0.05610254, 0.05751644, 0.05801388", \
+            "0.05187097, 0.05196143, 0.05229946, 0.05334706, 0.05535559, 0.05722044, 0.05806785", \
+            "0.0537002, 0.05369806, 0.05377646, 0.05433048, 0.05591571, 0.05799592, 0.05925861");
         }
       }
     }

@@ -92,9 +92,9 @@ library ("mt_dense__tt_025C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.004639022;
-      rise_capacitance : 0.004639022;
-      fall_capacitance : 0.004638439;
+      capacitance : 0.004639278;
+      rise_capacitance : 0.004639278;
+      fall_capacitance : 0.004638794;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -112,46 +112,46 @@ library ("mt_dense__tt_025C_1v80") {
         cell_rise ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.017923, 0.02197591, 0.03346258, 0.06565762, 0.1586955, 0.432034, 1.238585", \
-            "0.02363933, 0.02753865, 0.03889812, 0.07133552, 0.164757, 0.4383255, 1.244971", \
-            "0.03610138, 0.04117889, 0.052607, 0.08474515, 0.1783978, 0.4523412, 1.25919", \
-            "0.05594164, 0.06397179, 0.08176271, 0.1168088, 0.2101101, 0.48433, 1.291501", \
-            "0.08826886, 0.1012058, 0.1298426, 0.1843414, 0.2846304, 0.5584567, 1.36588", \
-            "0.1442661, 0.1639671, 0.2089363, 0.2964064, 0.4476141, 0.7309577, 1.537808", \
-            "0.2504913, 0.2788406, 0.3453969, 0.4812601, 0.7234433, 1.123693, 1.936115");
+          values ("0.01823637, 0.02240544, 0.03402352, 0.06636841, 0.1594508, 0.4328122, 1.239371", \
+            "0.0238999, 0.02784152, 0.03922976, 0.07172431, 0.1651854, 0.438786, 1.245445", \
+            "0.03625379, 0.0412972, 0.05271403, 0.08489848, 0.1785839, 0.452548, 1.259406", \
+            "0.05601484, 0.06405849, 0.08182074, 0.1168386, 0.2101821, 0.4844161, 1.291593", \
+            "0.08830508, 0.101245, 0.1298843, 0.1843688, 0.2846449, 0.5584891, 1.365919", \
+            "0.1442752, 0.1639804, 0.2089523, 0.2964214, 0.4476244, 0.730966, 1.537823", \
+            "0.2504919, 0.2788421, 0.345403, 0.4812666, 0.7234491, 1.123696, 1.93612");
         }
         cell_fall ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.01044878, 0.0122169, 0.01710966, 0.03093641, 0.07139806, 0.1906121, 0.5425465", \
-            "0.01442793, 0.01662829, 0.02201875, 0.03600843, 0.07654183, 0.1957952, 0.5477413", \
-            "0.01881576, 0.02259234, 0.03104095, 0.04751992, 0.08813461, 0.2074382, 0.559409", \
-            "0.02274517, 0.02877149, 0.04220633, 0.06814605, 0.1147023, 0.2339448, 0.5859119", \
-            "0.0218119, 0.03141822, 0.0528343, 0.09402439, 0.1662463, 0.2952993, 0.646961", \
-            "0.004236211, 0.01947144, 0.05349452, 0.1191521, 0.2336493, 0.4257198, 0.7883565", \
-            "-0.05818602, -0.03468078, 0.01846715, 0.1222728, 0.304477, 0.6079143, 1.109873");
+          values ("0.01078419, 0.01258836, 0.01755794, 0.03149129, 0.07197713, 0.1912046, 0.5431424", \
+            "0.01457047, 0.0169548, 0.02227015, 0.03632266, 0.07690303, 0.1961722, 0.5481255", \
+            "0.01900673, 0.02278694, 0.03123549, 0.04762949, 0.08827511, 0.2075995, 0.5595768", \
+            "0.02289095, 0.02890629, 0.0423226, 0.06823639, 0.114752, 0.2340094, 0.5859828", \
+            "0.02185522, 0.03147356, 0.05288262, 0.09407677, 0.16628, 0.2953201, 0.6469899", \
+            "0.004254603, 0.01949133, 0.05352454, 0.1191772, 0.2336708, 0.4257318, 0.7883669", \
+            "-0.05818875, -0.0346731, 0.01847652, 0.1222809, 0.3044898, 0.6079212, 1.109879");
         }
         rise_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.01250916, 0.01766276, 0.03262719, 0.07715693, 0.2089227, 0.5981787, 1.747629", \
-            "0.01275709, 0.01762296, 0.0325962, 0.07716166, 0.2089247, 0.5981773, 1.747629", \
-            "0.01895473, 0.02190987, 0.03403899, 0.07717029, 0.2089186, 0.5981793, 1.747629", \
-            "0.03010842, 0.0352412, 0.04721528, 0.08136544, 0.2089311, 0.5981784, 1.747628", \
-            "0.04969507, 0.05796624, 0.07607617, 0.1116835, 0.2160982, 0.5981793, 1.747629", \
-            "0.08156496, 0.09521897, 0.1251287, 0.1801875, 0.2794384, 0.6061619, 1.747629", \
-            "0.1374604, 0.1573751, 0.2042451, 0.2955051, 0.4473955, 0.7283245, 1.751092");
+          values ("0.01215576, 0.0172757, 0.03239915, 0.07705335, 0.2088893, 0.5981626, 1.747623", \
+            "0.01228982, 0.01727094, 0.03239699, 0.07705325, 0.2088893, 0.5981627, 1.747623", \
+            "0.01829999, 0.02149363, 0.03372318, 0.07705273, 0.2088891, 0.5981625, 1.747623", \
+            "0.02959795, 0.03484942, 0.04685163, 0.08117611, 0.2088893, 0.5981624, 1.747623", \
+            "0.04936912, 0.05771994, 0.0757953, 0.111499, 0.2160424, 0.5981627, 1.747623", \
+            "0.08142207, 0.09507717, 0.1250046, 0.1800718, 0.2793514, 0.6061333, 1.747623", \
+            "0.1373831, 0.1573036, 0.2041826, 0.2954465, 0.4473435, 0.7282944, 1.751082");
         }
         fall_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.005611826, 0.007283448, 0.01351291, 0.03126962, 0.084152, 0.2408675, 0.7037761", \
-            "0.008091869, 0.009171569, 0.01438749, 0.03123915, 0.08413608, 0.24087, 0.7037752", \
-            "0.01293776, 0.01517938, 0.02059487, 0.03391623, 0.08417487, 0.2408605, 0.7037759", \
-            "0.0212632, 0.02467585, 0.03294863, 0.0491083, 0.08948409, 0.2408693, 0.7037757", \
-            "0.03682234, 0.04261768, 0.05529354, 0.0797546, 0.1247731, 0.2487743, 0.7037709", \
-            "0.06588095, 0.07513325, 0.09526336, 0.1333741, 0.2007002, 0.3216294, 0.7112468", \
-            "0.1212076, 0.1355155, 0.1673187, 0.2277365, 0.3323922, 0.5115582, 0.8484612");
+          values ("0.004892342, 0.006934153, 0.01299409, 0.03095804, 0.08404225, 0.2408173, 0.7037577", \
+            "0.007193665, 0.008659373, 0.01359125, 0.03095753, 0.08404258, 0.2408172, 0.7037576", \
+            "0.01190138, 0.01426923, 0.01975239, 0.03343778, 0.08404367, 0.2408178, 0.7037578", \
+            "0.02068779, 0.02435876, 0.03249092, 0.04880188, 0.08934671, 0.2408171, 0.7037576", \
+            "0.03655987, 0.04241563, 0.05513071, 0.07954895, 0.1245951, 0.248699, 0.7037577", \
+            "0.06571857, 0.07498658, 0.09516601, 0.133275, 0.2006276, 0.321558, 0.7112216", \
+            "0.1211137, 0.1354323, 0.1672566, 0.2276967, 0.3323503, 0.5115208, 0.8484349");
         }
       }
       internal_power () {
@@ -159,24 +159,24 @@ library ("mt_dense__tt_025C_1v80") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.01117078, 0.0114555, 0.01189112, 0.01231509, 0.01255714, 0.01265505, 0.01269349", \
-            "0.01080757, 0.01100715, 0.01139653, 0.01195516, 0.0123943, 0.01260545, 0.01268934", \
-            "0.01085651, 0.01088341, 0.01114223, 0.01160018, 0.01218333, 0.01258529, 0.01276846", \
-            "0.0109865, 0.0110238, 0.01108084, 0.01130786, 0.01179796, 0.01236019, 0.01270731", \
-            "0.01138948, 0.0113511, 0.01130342, 0.01130639, 0.01150327, 0.01199059, 0.01250159", \
-            "0.01267968, 0.01253208, 0.01227911, 0.01195883, 0.01171244, 0.01177425, 0.01220068", \
-            "0.01629023, 0.01591702, 0.01524168, 0.01432441, 0.01329936, 0.01245811, 0.01218796");
+          values ("0.01134825, 0.01161637, 0.01207983, 0.01253693, 0.01279425, 0.01289907, 0.01293785", \
+            "0.01106285, 0.01123709, 0.01161323, 0.0121673, 0.0126177, 0.01284084, 0.01292824", \
+            "0.01092821, 0.01102044, 0.01124846, 0.01170124, 0.0122845, 0.01269001, 0.01287462", \
+            "0.01098475, 0.01101148, 0.01110099, 0.01134744, 0.01184, 0.01240408, 0.0127525", \
+            "0.01138939, 0.01135147, 0.01130224, 0.01131116, 0.01151906, 0.01200896, 0.01252121", \
+            "0.01267993, 0.01253234, 0.01227856, 0.01195781, 0.01171584, 0.01178241, 0.01220838", \
+            "0.01629006, 0.01591667, 0.01524133, 0.01432382, 0.01329829, 0.01245876, 0.01219025");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("-0.003499678, -0.003151737, -0.002636012, -0.002323297, -0.00218089, -0.002129515, -0.002111877", \
-            "-0.003496025, -0.003386578, -0.002918719, -0.002462701, -0.002231204, -0.002140996, -0.002109372", \
-            "-0.003982218, -0.003737827, -0.003355797, -0.002807468, -0.002401025, -0.002216697, -0.002147624", \
-            "-0.004064459, -0.004004944, -0.003768983, -0.003266592, -0.002688238, -0.002341321, -0.002195583", \
-            "-0.003799883, -0.003816217, -0.003793371, -0.003581699, -0.003068066, -0.002556881, -0.002283958", \
-            "-0.00253275, -0.002702438, -0.002982715, -0.003238464, -0.003196467, -0.002793371, -0.002413123", \
-            "0.001160473, 0.000764224, -1.694187e-05, -0.001113801, -0.002097284, -0.00251503, -0.002407983");
+          values ("-0.003068481, -0.002836309, -0.002511186, -0.002273811, -0.002169113, -0.002131011, -0.002117636", \
+            "-0.003539216, -0.003313615, -0.002881333, -0.002467977, -0.002247732, -0.002161129, -0.002130151", \
+            "-0.003938917, -0.003765425, -0.003366003, -0.002809506, -0.002405678, -0.002221132, -0.002151755", \
+            "-0.004077932, -0.003999874, -0.003768326, -0.003266207, -0.002690665, -0.002343215, -0.002196755", \
+            "-0.003793079, -0.003814779, -0.0037949, -0.003582273, -0.003068678, -0.002557662, -0.002284057", \
+            "-0.002533187, -0.002702098, -0.002982706, -0.003238904, -0.003197492, -0.002794015, -0.002413438", \
+            "0.001160829, 0.0007643842, -1.721547e-05, -0.001114273, -0.002097894, -0.002515464, -0.002408307");
         }
       }
     }
@@ -213,9 +213,9 @@ library ("mt_dense__tt_025C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.009297111;
-      rise_capacitance : 0.009297111;
-      fall_capacitance : 0.009296;
+      capacitance : 0.009294833;
+      rise_capacitance : 0.009294833;
+      fall_capacitance : 0.009293833;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -233,46 +233,46 @@ library ("mt_dense__tt_025C_1v80") {
         cell_rise ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.04533289, 0.04713154, 0.05302518, 0.07218169, 0.1381576, 0.3784808, 1.270328", \
-            "0.05035605, 0.05211147, 0.05800389, 0.07705491, 0.1430858, 0.3835025, 1.275369", \
-            "0.06187788, 0.06363109, 0.06938414, 0.08823158, 0.154223, 0.394839, 1.286781", \
-            "0.08204359, 0.08384966, 0.08991263, 0.109039, 0.1749609, 0.4158727, 1.308027", \
-            "0.1078465, 0.1099778, 0.116828, 0.1368121, 0.202845, 0.4438876, 1.33625", \
-            "0.1323282, 0.1352563, 0.1440802, 0.1669322, 0.2332789, 0.4742838, 1.366769", \
-            "0.1335244, 0.1375386, 0.1497582, 0.1798831, 0.2502692, 0.4901665, 1.382857");
+          values ("0.04565088, 0.04738594, 0.05327444, 0.07254834, 0.1386467, 0.3789969, 1.270843", \
+            "0.05040594, 0.052139, 0.05801493, 0.07722432, 0.1433405, 0.3837509, 1.275602", \
+            "0.06157489, 0.06328315, 0.06907307, 0.08808576, 0.1542027, 0.3948682, 1.286823", \
+            "0.08191454, 0.08371731, 0.08971021, 0.1088846, 0.17488, 0.4158184, 1.30798", \
+            "0.1078618, 0.1100062, 0.1167692, 0.1366569, 0.2027642, 0.4438351, 1.336207", \
+            "0.1323659, 0.1352684, 0.1441157, 0.1668588, 0.2332009, 0.4742396, 1.366734", \
+            "0.13352, 0.1375285, 0.1497839, 0.1799003, 0.2502004, 0.4901301, 1.382831");
         }
         cell_fall ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.0676121, 0.06916115, 0.07407406, 0.0872397, 0.1210251, 0.2272729, 0.6165193", \
-            "0.07314757, 0.07468191, 0.07958148, 0.09273739, 0.1265308, 0.2327857, 0.6220335", \
-            "0.08665987, 0.08817798, 0.09305185, 0.1061335, 0.1399393, 0.2462151, 0.6354734", \
-            "0.118819, 0.1203674, 0.1251939, 0.1382045, 0.1720879, 0.2784611, 0.6677602", \
-            "0.181296, 0.1831961, 0.1890124, 0.2038401, 0.2395655, 0.346369, 0.7356292", \
-            "0.2826346, 0.2851853, 0.2928998, 0.3121639, 0.3533293, 0.4628619, 0.8522092", \
-            "0.4492298, 0.4525364, 0.4627742, 0.4884925, 0.5411258, 0.6572134, 1.046632");
+          values ("0.06830608, 0.06987143, 0.07477607, 0.08787922, 0.1216487, 0.2279424, 0.6172004", \
+            "0.07355421, 0.0751119, 0.08000276, 0.0930908, 0.1268667, 0.2331649, 0.6224233", \
+            "0.08680757, 0.08835871, 0.09322719, 0.1062693, 0.1400502, 0.246371, 0.6356376", \
+            "0.1188, 0.1203408, 0.1251725, 0.1381684, 0.172021, 0.2784381, 0.6677457", \
+            "0.1813421, 0.1832475, 0.1890959, 0.2038724, 0.2395071, 0.3463299, 0.735602", \
+            "0.2826504, 0.2851763, 0.2929481, 0.3122243, 0.3533113, 0.4628203, 0.8521812", \
+            "0.4492167, 0.4525131, 0.4627685, 0.4885214, 0.5411494, 0.657181, 1.046611");
         }
         rise_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.01438935, 0.0155772, 0.02165591, 0.04504967, 0.1363754, 0.4779763, 1.74886", \
-            "0.01427797, 0.01579463, 0.02172198, 0.04500595, 0.1363898, 0.4779736, 1.748862", \
-            "0.01426703, 0.01542489, 0.02156762, 0.04505923, 0.1363728, 0.477977, 1.748859", \
-            "0.01588997, 0.01767222, 0.02314328, 0.04578137, 0.1364277, 0.4779712, 1.748862", \
-            "0.02015014, 0.02186696, 0.02711981, 0.04811283, 0.1372126, 0.4780218, 1.748862", \
-            "0.02849039, 0.03015185, 0.03550881, 0.05415358, 0.1385664, 0.4788102, 1.748862", \
-            "0.04206055, 0.04430189, 0.05120834, 0.06981185, 0.1441555, 0.479657, 1.749602");
+          values ("0.01310508, 0.01480006, 0.02102528, 0.04488118, 0.1363419, 0.4779572, 1.748857", \
+            "0.01311449, 0.01480419, 0.02102559, 0.04488764, 0.1363426, 0.4779572, 1.748857", \
+            "0.01316127, 0.01486051, 0.02108449, 0.04491852, 0.1363434, 0.4779572, 1.748857", \
+            "0.01492189, 0.01650641, 0.02246378, 0.04558546, 0.136369, 0.4779572, 1.748857", \
+            "0.01936274, 0.02082866, 0.02621512, 0.04770442, 0.1371614, 0.4780072, 1.748857", \
+            "0.0279317, 0.02960018, 0.03500418, 0.05373661, 0.138484, 0.4787931, 1.748857", \
+            "0.04176172, 0.04401228, 0.0509033, 0.06953812, 0.1439804, 0.4796391, 1.749598");
         }
         fall_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.01383416, 0.0146195, 0.01800857, 0.02770578, 0.06196395, 0.195486, 0.7067816", \
-            "0.0139405, 0.01450159, 0.01799859, 0.0277442, 0.0619663, 0.1954803, 0.7067818", \
-            "0.01409234, 0.01486223, 0.01778621, 0.02782241, 0.06194797, 0.1954991, 0.7067788", \
-            "0.01408996, 0.01511587, 0.0180046, 0.02801578, 0.06202288, 0.1955042, 0.7067766", \
-            "0.01905915, 0.01977118, 0.02322248, 0.03242205, 0.06460046, 0.1958156, 0.7067751", \
-            "0.02828013, 0.02954, 0.03349278, 0.04365905, 0.0732654, 0.1993274, 0.7070787", \
-            "0.04301459, 0.04458584, 0.0496982, 0.06255695, 0.09245341, 0.2066849, 0.7093757");
+          values ("0.01316974, 0.01411443, 0.01722422, 0.02723186, 0.06171712, 0.1954536, 0.7067636", \
+            "0.0131615, 0.01410468, 0.01723502, 0.02724105, 0.06171711, 0.195454, 0.7067635", \
+            "0.01317248, 0.01411981, 0.01725305, 0.02727364, 0.06172742, 0.1954543, 0.7067634", \
+            "0.01334497, 0.01429916, 0.01744079, 0.02744674, 0.0617895, 0.1954574, 0.7067636", \
+            "0.01849025, 0.01949087, 0.02261898, 0.03185736, 0.06431543, 0.1957524, 0.7067638", \
+            "0.02798235, 0.02925527, 0.03318595, 0.04327415, 0.07293808, 0.1992491, 0.7070656", \
+            "0.04284174, 0.04443517, 0.04949918, 0.06237167, 0.09223188, 0.2065788, 0.7093585");
         }
       }
       internal_power () {
@@ -280,24 +280,24 @@ library ("mt_dense__tt_025C_1v80") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.03869355, 0.03906506, 0.04006556, 0.04258793, 0.04520803, 0.04628331, 0.04658273", \
-            "0.0387248, 0.03898963, 0.04007558, 0.04233355, 0.04503535, 0.04629153, 0.04663172", \
-            "0.03757562, 0.03787514, 0.03889099, 0.04087498, 0.04362491, 0.04529384, 0.04577684", \
-            "0.03652935, 0.03674374, 0.03732227, 0.0387181, 0.04135206, 0.04363646, 0.04454179", \
-            "0.03605347, 0.03613197, 0.03656642, 0.03762929, 0.03985442, 0.04248611, 0.0439347", \
-            "0.0375645, 0.0376142, 0.03772678, 0.03836534, 0.04005189, 0.04266524, 0.04465962", \
-            "0.04366643, 0.04359607, 0.04349286, 0.0436026, 0.04456151, 0.04677552, 0.04915879");
+          values ("0.03931068, 0.03963529, 0.0406778, 0.04315469, 0.04584171, 0.04691617, 0.04720635", \
+            "0.03874718, 0.03906828, 0.04008243, 0.04241965, 0.04514921, 0.04634391, 0.04663038", \
+            "0.03766861, 0.03793396, 0.03876366, 0.0407084, 0.04348183, 0.04518732, 0.04568251", \
+            "0.03643569, 0.03661845, 0.03721638, 0.03874898, 0.04138335, 0.04367918, 0.04458654", \
+            "0.03602047, 0.03612677, 0.03650016, 0.03760127, 0.03985302, 0.04248718, 0.04393888", \
+            "0.03752992, 0.03756168, 0.03771478, 0.03834482, 0.04004002, 0.04266127, 0.04465978", \
+            "0.04364562, 0.04358106, 0.04348176, 0.04358739, 0.04455192, 0.04677142, 0.04915867");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.06847017, 0.0687861, 0.06990939, 0.07233463, 0.07472784, 0.07567149, 0.07593875", \
-            "0.06780394, 0.0680392, 0.06898061, 0.07141694, 0.07375045, 0.07471778, 0.07498984", \
-            "0.0669299, 0.06714979, 0.06819401, 0.07036771, 0.07282412, 0.07391564, 0.0742235", \
-            "0.0660871, 0.06636147, 0.06708104, 0.06898571, 0.07164758, 0.07316485, 0.07365963", \
-            "0.06596948, 0.06610224, 0.0666374, 0.06815439, 0.07074586, 0.07286116, 0.07370931", \
-            "0.06810237, 0.06806057, 0.06816435, 0.06896191, 0.07124021, 0.07375946, 0.07504093", \
-            "0.07499974, 0.07477455, 0.07430684, 0.07422491, 0.07564818, 0.07820104, 0.07993431");
+          values ("0.06870369, 0.06902335, 0.07007346, 0.07256886, 0.07497262, 0.07592662, 0.07619576", \
+            "0.06784045, 0.06814937, 0.06916836, 0.07164007, 0.0740756, 0.07504219, 0.07530898", \
+            "0.06695318, 0.06724117, 0.06817846, 0.07047912, 0.07296588, 0.07405893, 0.07436845", \
+            "0.06607576, 0.06629119, 0.0670355, 0.06900474, 0.07168885, 0.07322737, 0.07373031", \
+            "0.0659952, 0.06611569, 0.06657371, 0.06806028, 0.07073535, 0.07285724, 0.0737021", \
+            "0.06804954, 0.06802902, 0.06812459, 0.06895663, 0.07122303, 0.07375682, 0.07504216", \
+            "0.07498429, 0.07475149, 0.07428797, 0.07420502, 0.07564288, 0.07819688, 0.07993481");
         }
       }
     }

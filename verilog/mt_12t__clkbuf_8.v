@@ -16,7 +16,7 @@ module mt_12t__clkbuf_8 (
   assign X = A;
   // Path delays (rise, fall) in ns: mt_12t__tt_025C_1v80.lib at input slew 0.0531329 ns and load 0.0069204 pF (indices 2 and 2 from 0).
   specify
-    (A => X) = (0.0713722, 0.09564207);
+    (A => X) = (0.07106008, 0.09582428);
   endspecify
 endmodule
 

@@ -16,7 +16,7 @@ module mt_dense__clkbuf_8 (
   assign X = A;
   // Path delays (rise, fall) in ns: mt_dense__tt_025C_1v80.lib at input slew 0.0531329 ns and load 0.0069204 pF (indices 2 and 2 from 0).
   specify
-    (A => X) = (0.06938414, 0.09305185);
+    (A => X) = (0.06907307, 0.09322719);
   endspecify
 endmodule
 

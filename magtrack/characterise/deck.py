@@ -7,9 +7,11 @@ from magtrack.characterise.plan import (DELAY_POINT, SLEW_HIGH, SLEW_LOW, CellPl
                                         evaluate, input_states, ramp_ns, settle_ns)
 from magtrack.spice import corner_header
 
-# Time before each ramp, and the largest time step (checked against 1 ps at one point by a test).
+# Time before each ramp, and the largest time step. At 5 ps the fastest points of inv_2 at tt moved 3 % in
+# delay and 15 % in slew against 1 ps, so the step is 1 ps; tests/test_characterise.py holds the fastest
+# point to 0.5 % in delay against a step of 0.2 ps.
 LEAD_NS = 0.05
-MAX_STEP_PS = 5.0
+MAX_STEP_PS = 1.0
 
 # An output within this share of the swing of its rail at the run's end counts as settled.
 SETTLED = 0.02

@@ -75,12 +75,23 @@ def evaluate(expression: str, levels: dict) -> int:
     text = re.sub(r"~\s*([A-Za-z_]\w*)", r"(1^\1)", text)
     if "~" in text or not re.fullmatch(r"[\w\s()&|^]*", text):
         raise PlanError(f"cannot evaluate {expression!r}")
+
+    # Refuse numbers other than 0 and 1: 2 & A would read as a number, not a bit
+    if any(not re.fullmatch(r"[A-Za-z_]\w*|[01]", word) for word in re.findall(r"\w+", text)):
+        raise PlanError(f"cannot evaluate {expression!r}: a number other than 0 or 1")
     names = set(re.findall(r"[A-Za-z_]\w*", text))
     unknown = names - set(levels)
     if unknown:
         raise PlanError(f"{expression!r} names {sorted(unknown)}, which are not inputs")
-    value = eval(text, {"__builtins__": {}}, dict(levels))  # noqa: S307 - text holds only names, 0, 1 and & | ^
-    return int(value) & 1
+
+    # Refuse text that Python cannot read as one expression of bits (A && B, A B, ())
+    try:
+        value = eval(text, {"__builtins__": {}}, dict(levels))  # noqa: S307 - text holds only names, 0, 1 and & | ^
+    except (SyntaxError, TypeError) as error:
+        raise PlanError(f"cannot evaluate {expression!r}: {error.__class__.__name__}") from None
+    if not isinstance(value, int):
+        raise PlanError(f"cannot evaluate {expression!r}: not one bit")
+    return value & 1
 
 
 def liberty_function(expression: str) -> str:

@@ -1,0 +1,485 @@
+"""Characterisation test points."""
+import dataclasses
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from magtrack import spice
+from magtrack.characterise import deck, liberty, run, tables
+from magtrack.characterise.plan import PlanError, arcs_of, corners, evaluate, plan_cell
+from magtrack.library import CELLS
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+LIB = "mt_dense"
+BUILT = ("inv_2", "clkbuf_8")
+TT = next(c for c in corners(os.path.join(ROOT, "signoff", f"{LIB}.limits.toml")) if c.name == "tt_025C_1v80")
+KIT = os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/combined")
+EPSILON_0 = 8.8541878e-12   # F/m
+
+# Test points: slew and load index (from 0) of the product's grid.
+DELAY_POINT = (3, 3)        # inv_2, the point of tests/cases/inv_2_delay_tt.sp and the capacitance point
+ENERGY_POINT = (2, 2)       # clkbuf_8, the point of tests/cases/clkbuf_8_energy_tt.sp
+FAST_POINT = (0, 0)         # the grid's fastest slew and least load, where the time step tells most
+
+# Tolerances, as shares.
+DELAY_TOLERANCE = 0.02
+CAPACITANCE_TOLERANCE = 0.25
+ENERGY_TOLERANCE = 0.03
+LEAKAGE_TOLERANCE = 0.01
+STEP_TOLERANCE = 0.005
+SETTLED_TOLERANCE = 0.02
+
+# Least share of internal energy in the cycle, so that a factor of 2 in it moves the total by 30 % or more.
+INTERNAL_SHARE = 0.6
+
+
+def full(cell: str) -> str:
+    return f"{LIB}__{cell}"
+
+
+def ports_of(cell: str) -> str:
+    """The ports of CELL as signoff's configuration of the library states them."""
+    with open(os.path.join(ROOT, "signoff", f"{LIB}.toml"), "rb") as fh:
+        config = tomllib.load(fh)
+    return next(c["ports"] for c in config["cell"] if c["name"] == full(cell))
+
+
+def plan_of(netlists, cell: str):
+    path = os.path.join(netlists, f"{full(cell)}.spice")
+    return plan_cell(full(cell), run.subckt_ports(path, full(cell)), CELLS[cell].function)
+
+
+def at_point(plan, i: int, j: int):
+    """PLAN with one slew and one load of its grid."""
+    return dataclasses.replace(plan, slews=(plan.slews[i],), loads=(plan.loads[j],))
+
+
+def deck_point(case: str) -> tuple[float, float]:
+    """Slew in ns and load in pF stated by a second deck's .param line."""
+    with open(os.path.join(CASES, case)) as fh:
+        text = fh.read()
+    slew = re.search(r"^\.param .*\bslew=([\d.]+)p\b", text, re.M)
+    load = re.search(r"^\.param .*\bload=([\d.]+)f\b", text, re.M)
+    assert slew and load, f"{case}: no slew or load on its .param line"
+    return float(slew.group(1)) * 1e-3, float(load.group(1)) * 1e-3
+
+
+# ---- the cells, built and extracted once
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    out = tmp_path_factory.mktemp("characterise")
+
+    # Build the two cells
+    command = [sys.executable, "-m", "magtrack.build", LIB, "--out", str(out), "--cells", *BUILT]
+    print("run: " + " ".join(command))
+    proc = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(proc.stdout + proc.stderr)
+    assert proc.returncode == 0, "magtrack.build failed"
+
+    # Write a signoff configuration of the two cells with absolute paths
+    lines = [f"include = {json.dumps(os.path.join(ROOT, 'signoff', f'{LIB}.limits.toml'))}",
+             f'name = "{LIB}"', "[library]", f"cells = {json.dumps([full(c) for c in BUILT])}",
+             f"layout = {json.dumps(str(out / 'gds' / '{cell}.gds'))}",
+             f"schematic = {json.dumps(str(out / 'cdl' / '{cell}.cdl'))}"]
+    for cell in BUILT:
+        lines += ["[[cell]]", f'name = "{full(cell)}"', f'ports = "{ports_of(cell)}"']
+    config = out / "cells.toml"
+    config.write_text("\n".join(lines) + "\n")
+
+    # Extract with signoff
+    command = ["signoff", "extract", str(config), *[full(c) for c in BUILT], "--out", str(out / "signoff"),
+               "--to", str(out / "extracted")]
+    print("run: " + " ".join(command))
+    proc = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(proc.stdout + proc.stderr)
+    assert proc.returncode == 0, "signoff extract failed"
+    for cell in BUILT:
+        assert (out / "extracted" / f"{full(cell)}.spice").is_file()
+    return out / "extracted"
+
+
+def second_deck(case: str, cell: str, netlists, workdir, expect=()) -> dict:
+    """Run a deck of tests/cases with CELL's extracted netlist beside it."""
+    os.makedirs(workdir, exist_ok=True)
+    shutil.copy(os.path.join(netlists, f"{full(cell)}.spice"), workdir)
+    with open(os.path.join(CASES, case)) as fh:
+        return spice.run(fh.read(), str(workdir), expect=expect)
+
+
+def reduced_job(plan, corner, text: str, runs, printed, workdir) -> dict:
+    """One characterisation deck already written, run and reduced as characterise_job does."""
+    return deck.reduce(plan, corner, runs, spice.run(text, str(workdir), expect=printed))
+
+
+# ---- every ngspice run, one process each, started together
+
+@pytest.fixture(scope="module")
+def simulated(netlists, tmp_path_factory):
+    work = tmp_path_factory.mktemp("runs")
+    inv = plan_of(netlists, "inv_2")
+    clkbuf = plan_of(netlists, "clkbuf_8")
+    inv_net = str(netlists / f"{full('inv_2')}.spice")
+    clkbuf_net = str(netlists / f"{full('clkbuf_8')}.spice")
+
+    # Write the fine-step deck before any worker writes one: the step is the deck module's constant.
+    fast = at_point(inv, *FAST_POINT)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(deck, "MAX_STEP_PS", deck.MAX_STEP_PS / 5)
+        fine = deck.deck_text(fast, TT, os.path.abspath(inv_net))
+
+    # Start each run on its own worker
+    pool = ThreadPoolExecutor(max_workers=os.cpu_count() or 1)
+    jobs = {
+        "inv_2 point": pool.submit(run.characterise_job, at_point(inv, *DELAY_POINT), TT, inv_net, work / "inv_2_point"),
+        "inv_2 fast": pool.submit(run.characterise_job, fast, TT, inv_net, work / "inv_2_fast"),
+        "inv_2 fast fine": pool.submit(reduced_job, fast, TT, *fine, work / "inv_2_fast_fine"),
+        "clkbuf_8 point": pool.submit(run.characterise_job, at_point(clkbuf, *ENERGY_POINT), TT, clkbuf_net,
+                                      work / "clkbuf_8_point"),
+        "inv_2 delay deck": pool.submit(second_deck, "inv_2_delay_tt.sp", "inv_2", netlists, work / "inv_2_delay"),
+        "inv_2 leakage deck": pool.submit(second_deck, "inv_2_leakage_tt.sp", "inv_2", netlists, work / "inv_2_leakage",
+                                          ("leak_a0_w", "leak_a1_w")),
+        "clkbuf_8 energy deck": pool.submit(second_deck, "clkbuf_8_energy_tt.sp", "clkbuf_8", netlists,
+                                            work / "clkbuf_8_energy"),
+    }
+    print(f"run: {len(jobs)} ngspice processes in {work}")
+    yield {"plans": {"inv_2": inv, "clkbuf_8": clkbuf}, "jobs": jobs, "work": work}
+    pool.shutdown(wait=True, cancel_futures=True)
+
+
+# ---- test points against a second deck or a hand calculation
+
+def test_delay_and_slew_against_second_deck(simulated):
+    inv = simulated["plans"]["inv_2"]
+    i, j = DELAY_POINT
+
+    # Check the deck states the same point
+    slew_ns, load_pf = deck_point("inv_2_delay_tt.sp")
+    print(f"point: slew {slew_ns:g} ns, load {load_pf:g} pF; grid {inv.slews[i]:g} ns, {inv.loads[j]:g} pF")
+    assert slew_ns == pytest.approx(inv.slews[i], rel=1e-6) and load_pf == pytest.approx(inv.loads[j], rel=1e-6)
+
+    # Compare each table with the deck, by the output's edge
+    [arc] = tables.arc_tables(at_point(inv, i, j), simulated["jobs"]["inv_2 point"].result()["runs"])
+    second = simulated["jobs"]["inv_2 delay deck"].result()
+    for kind, table in (("delay", arc.delay), ("slew", arc.slew)):
+        for edge in ("rise", "fall"):
+            ours, theirs = table[edge][0][0] * 1e3, second[f"{kind}_{edge}"] * 1e12
+            print(f"inv_2 {kind} {edge} at tt: table {ours:.2f} ps, second deck {theirs:.2f} ps, "
+                  f"{100 * (ours / theirs - 1):+.2f} % (tolerance {100 * DELAY_TOLERANCE:g} %)")
+            assert ours == pytest.approx(theirs, rel=DELAY_TOLERANCE)
+
+        # Rise and fall must differ by more than twice the tolerance, so that a swapped edge fails
+        rise, fall = table["rise"][0][0], table["fall"][0][0]
+        apart = abs(rise - fall) / min(rise, fall)
+        print(f"inv_2 {kind}: rise and fall {100 * apart:.0f} % apart")
+        assert apart > 2 * DELAY_TOLERANCE
+
+
+def model_bin(device: str, w_um: float, l_um: float) -> dict:
+    """Parameters of the kit's model bin of DEVICE at W and L, with the tt oxide."""
+    with open(os.path.join(KIT, "continuous", "models_fet.spice")) as fh:
+        text = fh.read()
+    start = text.index(f".subckt  sky130_fd_pr__{device} ")
+    body = text[start:text.index(".ends", start)]
+
+    # Find the one bin whose ranges hold W and L (the cards give metres)
+    found = []
+    for match in re.finditer(r"^\.model\s+(\S+)\s+\w+\n((?:\+.*\n)+)", body, re.M):
+        card = dict(re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", match.group(2).replace("\n+", " ")))
+        lmin, lmax, wmin, wmax = (float(card[k]) for k in ("lmin", "lmax", "wmin", "wmax"))
+        if lmin <= l_um * 1e-6 < lmax and wmin <= w_um * 1e-6 < wmax:
+            found.append((match.group(1), card))
+    assert len(found) == 1, f"{device} W={w_um} L={l_um}: {len(found)} bins"
+    name, card = found[0]
+
+    # Read each figure: a number, or a number over the oxide ratio, which is 1 at tt (the nominal oxide)
+    with open(os.path.join(KIT, "continuous", "parameters_fet_tt.spice")) as fh:
+        corner = float(re.search(rf"sw_tox_lv_corner\s*=\s*\{{\s*({spice.NUMBER})", fh.read()).group(1))
+    with open(os.path.join(KIT, "continuous", "models_global.spice")) as fh:
+        nominal = float(re.search(rf"sw_tox_lv_nom\s*=\s*({spice.NUMBER})", fh.read()).group(1))
+    values = {"bin": name}
+    for key in ("toxe", "epsrox", "dlc", "dwc", "cgso", "cgdo", "cgsl", "cgdl", "cf"):
+        form = re.fullmatch(rf"\{{?\s*({spice.NUMBER})\s*(/\s*sw_func_tox_lv_ratio)?\s*\}}?", card[key])
+        assert form, f"{name}: {key} = {card[key]} is not a form the hand calculation reads"
+        values[key] = float(form.group(1)) / (corner / nominal if form.group(2) else 1.0)
+    return values
+
+
+def test_pin_capacitance_against_hand_calculation(simulated, netlists):
+    """C(A) = sum over the gates on A of [eps0 * EPSROX / TOXE * (W - 2 DWC) * (L - 2 DLC)
+    + W * (CGSO + CGSL + CGDO + CGDL + 2 CF)] + every extracted wire capacitor on A.
+
+    The channel term takes the whole oxide of each gate over the swing. Left out: the threshold, below
+    which a channel holds no charge, and Y's opposite swing, which doubles the charge on the gate-drain
+    overlaps and on the A to Y wire; they pull opposite ways, so the figure is first order and the
+    tolerance is 25 %, which a factor of 2 either way exceeds."""
+    inv = simulated["plans"]["inv_2"]
+    i, j = DELAY_POINT
+    assert (i, j) == tables.CAPACITANCE_POINT
+
+    # Read the characterised figure through the product's reduction, at the product's indices
+    runs = simulated["jobs"]["inv_2 point"].result()["runs"]
+    measured = tables.pin_capacitance(inv, {(a, s, edge, i, j): v for (a, s, edge, _, _), v in runs.items()})["A"]
+
+    # Sum the gates on A and the wire on A from the extracted netlist
+    with open(netlists / f"{full('inv_2')}.spice") as fh:
+        text = fh.read()
+    channel = overlap = wire = 0.0
+    for line in text.splitlines():
+        words = line.split()
+        if line.startswith("X") and words[2] == "A":
+            device = words[5].replace("sky130_fd_pr__", "")
+            size = dict(re.findall(rf"(\w+)=({spice.NUMBER})", line))
+            w, l = float(size["w"]), float(size["l"])
+            kit = model_bin(device, w, l)
+            oxide = EPSILON_0 * kit["epsrox"] / kit["toxe"]
+            channel += oxide * (w * 1e-6 - 2 * kit["dwc"]) * (l * 1e-6 - 2 * kit["dlc"])
+            overlap += w * 1e-6 * (kit["cgso"] + kit["cgsl"] + kit["cgdo"] + kit["cgdl"] + 2 * kit["cf"])
+            print(f"gate {words[0]}: {device} W {w} L {l} um, {kit['bin']}, Cox {oxide * 1e3:.3f} fF/um2")
+        elif line.startswith("C") and "A" in words[1:3]:
+            wire += float(words[3])
+    hand = channel + overlap + wire
+    print(f"hand: channel {channel * 1e15:.3f} + overlap {overlap * 1e15:.3f} + wire {wire * 1e15:.3f} "
+          f"= {hand * 1e15:.3f} fF")
+
+    # Compare each edge's charge over swing
+    for edge in ("rise", "fall"):
+        print(f"C(A) {edge} at tt: characterised {measured[edge] * 1e3:.3f} fF, hand {hand * 1e15:.3f} fF, "
+              f"ratio {measured[edge] * 1e-12 / hand:.3f} (tolerance {100 * CAPACITANCE_TOLERANCE:g} %)")
+        assert measured[edge] * 1e-12 == pytest.approx(hand, rel=CAPACITANCE_TOLERANCE)
+
+
+def test_energy_against_second_deck(simulated):
+    clkbuf = simulated["plans"]["clkbuf_8"]
+    i, j = ENERGY_POINT
+
+    # Check the deck states the same point, and that X settled at each level
+    slew_ns, load_pf = deck_point("clkbuf_8_energy_tt.sp")
+    print(f"point: slew {slew_ns:g} ns, load {load_pf:g} pF; grid {clkbuf.slews[i]:g} ns, {clkbuf.loads[j]:g} pF")
+    assert slew_ns == pytest.approx(clkbuf.slews[i], rel=1e-6) and load_pf == pytest.approx(clkbuf.loads[j], rel=1e-6)
+    second = simulated["jobs"]["clkbuf_8 energy deck"].result()
+    print(f"second deck: X {second['x_high']:.4f} V after the rise, {second['x_low']:.2e} V after the fall")
+    assert abs(second["x_high"] - TT.vdd) < SETTLED_TOLERANCE * TT.vdd and abs(second["x_low"]) < SETTLED_TOLERANCE * TT.vdd
+
+    # Add the load's C V^2 to the characterised rise and fall internal energy
+    result = simulated["jobs"]["clkbuf_8 point"].result()
+    [arc] = tables.arc_tables(at_point(clkbuf, i, j), result["runs"])
+    rise, fall = arc.energy["rise"][0][0] * 1e3, arc.energy["fall"][0][0] * 1e3
+    load = load_pf * 1e-12 * TT.vdd ** 2 * 1e15
+    hand = load + rise + fall
+    print(f"clkbuf_8 energy at tt: C V2 {load:.3f} fJ + rise {rise:.3f} fJ + fall {fall:.3f} fJ = {hand:.3f} fJ; "
+          f"second deck {second['energy_fj']:.3f} fJ, {100 * (hand / second['energy_fj'] - 1):+.2f} % "
+          f"(tolerance {100 * ENERGY_TOLERANCE:g} %)")
+
+    # Bound the leakage of the deck's cycle, which neither side adds
+    with open(os.path.join(CASES, "clkbuf_8_energy_tt.sp")) as fh:
+        stop_ns = float(re.search(r"q_vpwr integ i\(vpwr\) from=0 to=([\d.]+)n", fh.read()).group(1))
+    leaked = max(state["supplies"] for state in result["leakage"]) * stop_ns * 1e-9 * 1e15
+    print(f"leakage over the deck's {stop_ns} ns: at most {leaked:.2e} fJ")
+    assert leaked < 1e-4 * second["energy_fj"]
+
+    # Hold the internal share, then the sum
+    share = (rise + fall) / hand
+    print(f"internal energy {100 * share:.0f} % of the cycle")
+    assert share > INTERNAL_SHARE
+    assert hand == pytest.approx(second["energy_fj"], rel=ENERGY_TOLERANCE)
+
+
+def test_leakage_against_second_deck(simulated):
+    inv = simulated["plans"]["inv_2"]
+    figures = tables.leakage(inv, simulated["jobs"]["inv_2 point"].result()["leakage"])
+    second = simulated["jobs"]["inv_2 leakage deck"].result()
+    assert [when for when, _ in figures] == ["!A", "A"]
+    for (when, ours), name in zip(figures, ("leak_a0_w", "leak_a1_w")):
+        theirs = second[name] * 1e9
+        print(f"inv_2 leakage {when} at tt: characterised {ours * 1e3:.4f} pW, second deck {theirs * 1e3:.4f} pW "
+              f"(tolerance {100 * LEAKAGE_TOLERANCE:g} %)")
+        assert ours == pytest.approx(theirs, rel=LEAKAGE_TOLERANCE)
+
+
+def test_largest_step_against_a_fifth_of_it(simulated):
+    inv = simulated["plans"]["inv_2"]
+    fast = at_point(inv, *FAST_POINT)
+    product = simulated["jobs"]["inv_2 fast"].result()["runs"]
+    fine = simulated["jobs"]["inv_2 fast fine"].result()["runs"]
+
+    # Read each deck's step from its tran lines
+    steps = {}
+    for name in ("inv_2_fast", "inv_2_fast_fine"):
+        with open(simulated["work"] / name / "deck.sp") as fh:
+            steps[name] = {round(float(line.split()[4]) * 1e12, 6) for line in fh if line.startswith("tran ")}
+    print(f"largest steps: product {steps['inv_2_fast']} ps, fine {steps['inv_2_fast_fine']} ps")
+    assert steps == {"inv_2_fast": {round(deck.MAX_STEP_PS, 6)}, "inv_2_fast_fine": {round(deck.MAX_STEP_PS / 5, 6)}}
+
+    # Compare each edge's delay, and print the slews
+    [ours] = tables.arc_tables(fast, product)
+    [theirs] = tables.arc_tables(fast, fine)
+    for edge in ("rise", "fall"):
+        a, b = ours.delay[edge][0][0] * 1e3, theirs.delay[edge][0][0] * 1e3
+        print(f"inv_2 delay {edge} at slew {fast.slews[0]:g} ns, load {fast.loads[0]:g} pF: "
+              f"{deck.MAX_STEP_PS:g} ps step {a:.3f} ps, {deck.MAX_STEP_PS / 5:g} ps step {b:.3f} ps, "
+              f"{100 * (a / b - 1):+.2f} % (tolerance {100 * STEP_TOLERANCE:g} %); slew "
+              f"{ours.slew[edge][0][0] * 1e3:.3f} and {theirs.slew[edge][0][0] * 1e3:.3f} ps")
+        assert a == pytest.approx(b, rel=STEP_TOLERANCE)
+
+
+# ---- units: no ngspice
+
+def inv_plan(slews=1, loads=1):
+    plan = plan_cell(full("inv_2"), ports_of("inv_2").split(), CELLS["inv_2"].function)
+    return dataclasses.replace(plan, slews=plan.slews[:slews], loads=plan.loads[:loads])
+
+
+@pytest.mark.parametrize("values, picked", [([1.0, 2.0], 1), ([2.0, 1.0], 0), ([3.0, 1.0, 2.0], 0),
+                                             ([1.0, 3.0, 2.0], 1)])
+def test_worst_picks_the_slowest(values, picked):
+    print(f"worst({values}) = {tables.worst(values)}")
+    assert tables.worst(values) == picked
+
+
+@pytest.mark.parametrize("values", [[math.nan, 1.0], [1.0, math.nan], []])
+def test_worst_refuses_a_missing_figure(values):
+    with pytest.raises(tables.TableError) as error:
+        tables.worst(values)
+    print(f"worst({values}): {error.value}")
+
+
+def test_arc_tables_takes_the_slowest_side_state():
+    # A & (B | C): A's arc holds for three side states of B and C
+    plan = plan_cell("example__ao_1", ["A", "B", "C", "X", "VGND", "VNB", "VPB", "VPWR"], {"X": "A & (B | C)"})
+    plan = dataclasses.replace(plan, slews=(0.1,), loads=(0.01,), drive=1)
+    arc = next(a for a, arc in enumerate(plan.arcs) if arc.pin == "A")
+    print(f"side states of A: {plan.arcs[arc].side_states}")
+    assert len(plan.arcs[arc].side_states) == 3
+    for delays, picked in (((1e-10, 3e-10, 2e-10), 1), ((3e-10, 1e-10, 2e-10), 0)):
+        runs = {(a, s, edge, 0, 0): {"delay": 1e-10, "slew": 1e-11, "energy": 1e-15, "capacitance": 1e-15}
+                for a, each in enumerate(plan.arcs) for s in range(len(each.side_states)) for edge in ("rise", "fall")}
+        for s, delay in enumerate(delays):
+            runs[(arc, s, "rise", 0, 0)] = {"delay": delay, "slew": (s + 1) * 1e-11, "energy": 0.0, "capacitance": 0.0}
+        table = tables.arc_tables(plan, runs)[arc]
+        print(f"delays {delays}: state {table.state['rise'][0][0]}, delay {table.delay['rise'][0][0]} ns, "
+              f"slew {table.slew['rise'][0][0]} ns")
+        assert table.state["rise"][0][0] == picked
+        assert table.delay["rise"][0][0] == pytest.approx(delays[picked] * 1e9)
+        assert table.slew["rise"][0][0] == pytest.approx((picked + 1) * 1e-2)
+
+
+def test_arc_tables_refuses_a_missing_run():
+    plan = inv_plan(slews=2, loads=2)
+    runs = {(0, 0, edge, i, j): {"delay": 1e-10, "slew": 1e-11, "energy": 1e-15, "capacitance": 1e-15}
+            for edge in ("rise", "fall") for i in range(2) for j in range(2)}
+    assert len(tables.arc_tables(plan, runs)[0].delay["rise"]) == 2
+    del runs[(0, 0, "fall", 1, 0)]
+    with pytest.raises(tables.TableError, match="no run") as error:
+        tables.arc_tables(plan, runs)
+    print(f"missing run: {error.value}")
+
+
+def reduce_figures(plan, off: float, which: int) -> tuple:
+    """Figures of every run of PLAN at tt; run WHICH ends OFF of the swing short of its rail."""
+    runs = deck.runs_of(plan, TT)
+    figures = {"leak_all_0": 1e-11, "leak_sup_0": 1e-11, "leak_all_1": 2e-11, "leak_sup_1": 2e-11}
+    for n, each in enumerate(runs):
+        gap = off * TT.vdd if n == which else 0.0
+        end = TT.vdd - gap if each.final else gap
+        figures.update({f"delay_{n}": 5e-11, f"slew_{n}": 4e-11, f"qpwr_{n}": -2e-14, f"qpb_{n}": 0.0,
+                        f"qin_{n}": -5e-15 if each.edge == "rise" else 5e-15, f"vend_{n}": end})
+    return runs, figures
+
+
+@pytest.mark.parametrize("which", [0, 1])
+def test_reduce_refuses_an_output_past_the_settling_limit(which):
+    plan = inv_plan()
+    runs, figures = reduce_figures(plan, deck.SETTLED + 0.001, which)
+    with pytest.raises(deck.DeckError, match="not settled") as error:
+        deck.reduce(plan, TT, runs, figures)
+    print(f"run {which} ({runs[which].out_edge}) {100 * (deck.SETTLED + 0.001):.1f} % short: {error.value}")
+
+
+@pytest.mark.parametrize("which", [0, 1])
+def test_reduce_takes_an_output_within_the_settling_limit(which):
+    plan = inv_plan()
+    runs, figures = reduce_figures(plan, deck.SETTLED - 0.001, which)
+    result = deck.reduce(plan, TT, runs, figures)
+    print(f"run {which} ({runs[which].out_edge}) {100 * (deck.SETTLED - 0.001):.1f} % short: {result['runs']}")
+    assert len(result["runs"]) == 2
+
+
+@pytest.mark.parametrize("log, names, text", [
+    ("delay_0 = 1.0e-11\nslew_0 = 2.0e-1x\n", ["delay_0", "slew_0"], "the measure failed"),
+    ("delay_0 = 1.0e-11\n", ["delay_0", "slew_0"], "no figure slew_0"),
+    ("\x00\x17 ngspice log cut here", ["delay_0"], "no figure delay_0"),
+    ("Error: measure  slew_0  trig : out of interval\ndelay_0 = 1e-11\nslew_0 = 1e-11\n", ["delay_0", "slew_0"],
+     "slew_0"),
+    ("delay_0 = failed\n", ["delay_0"], "the measure failed"),
+])
+def test_parse_figures_refuses_a_garbled_log(log, names, text):
+    with pytest.raises(spice.SpiceError, match=text) as error:
+        spice.parse_figures(log, names)
+    print(f"{log[:30]!r}: {error.value}")
+
+
+@pytest.mark.parametrize("case, expect", [("rc_meas_fails.sp", ()), ("rc_meas_fails_control.sp", ("t_half", "t_never"))])
+def test_ngspice_run_with_a_failed_measure_fails(case, expect, tmp_path):
+    with open(os.path.join(CASES, case)) as fh:
+        text = fh.read()
+    with pytest.raises(spice.SpiceError, match="t_never") as error:
+        spice.run(text, str(tmp_path), expect=expect)
+    print(f"{case}: {error.value}")
+
+
+def test_evaluate_reads_verilog_bits():
+    table = {(a, b): evaluate("~A & B | A & ~B", {"A": a, "B": b}) for a in (0, 1) for b in (0, 1)}
+    print(f"~A & B | A & ~B: {table}")
+    assert table == {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 0}
+    assert evaluate("1'b1", {}) == 1 and evaluate("1'b0", {}) == 0
+
+
+@pytest.mark.parametrize("expression", ["A & C", "A and B", "A + B", "A && B", "A B", "2 & A", "A & (B",
+                                        "__import__('os')", "()", "~(A & B)"])
+def test_evaluate_refuses_unknown_names_and_other_text(expression):
+    with pytest.raises(PlanError) as error:
+        evaluate(expression, {"A": 1, "B": 0})
+    print(f"{expression!r}: {error.value}")
+
+
+@pytest.mark.parametrize("function, sense", [({"Y": "~A"}, "negative_unate"), ({"X": "A"}, "positive_unate")])
+def test_arcs_of_gives_the_sense(function, sense):
+    arcs = arcs_of(["A"], function)
+    print(f"{function}: {arcs}")
+    assert [(a.pin, a.sense, a.side_states) for a in arcs] == [("A", sense, ((),))]
+
+
+def test_arcs_of_refuses_a_function_not_unate():
+    with pytest.raises(PlanError, match="not unate") as error:
+        arcs_of(["A", "B"], {"Y": "A ^ B"})
+    print(f"A ^ B: {error.value}")
+
+
+def test_lef_area_reads_size():
+    area = liberty.lef_area(os.path.join(ROOT, "lef", f"{full('inv_2')}.lef"))
+    print(f"inv_2 area {area} um2")
+    assert area == pytest.approx(3 * 0.46 * 2.72)
+
+
+@pytest.mark.parametrize("name, text", [("missing.lef", "no such LEF"), ("mt_dense__inv_2_no_size.lef", "no SIZE")])
+def test_lef_area_refuses_a_missing_or_sizeless_lef(name, text, tmp_path):
+    path = os.path.join(CASES, name) if name != "missing.lef" else str(tmp_path / name)
+    with pytest.raises(liberty.LibertyError, match=text) as error:
+        liberty.lef_area(path)
+    print(f"{os.path.basename(path)}: {error.value}")
+
+
+def test_library_text_refuses_no_cell():
+    with pytest.raises(liberty.LibertyError, match="no cell") as error:
+        liberty.library_text(LIB, TT, "nowhere", [])
+    print(f"no cell: {error.value}")
