@@ -93,9 +93,9 @@ library ("mt_12t__tt_025C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.004880378;
-      rise_capacitance : 0.004880378;
-      fall_capacitance : 0.004879644;
+      capacitance : 0.004879772;
+      rise_capacitance : 0.004878911;
+      fall_capacitance : 0.004879772;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -113,46 +113,46 @@ library ("mt_12t__tt_025C_1v80") {
         cell_rise ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.01872156, 0.02282092, 0.03430165, 0.06654023, 0.1595899, 0.4329414, 1.239495", \
-            "0.02441106, 0.02833848, 0.03969581, 0.07217797, 0.1656345, 0.439226, 1.245879", \
-            "0.03714342, 0.04208052, 0.05337887, 0.08553913, 0.1792467, 0.4532274, 1.260093", \
-            "0.05745596, 0.06529752, 0.08273681, 0.1175692, 0.2109187, 0.4851886, 1.292392", \
-            "0.09059658, 0.1031758, 0.1312971, 0.185314, 0.285399, 0.5592752, 1.366748", \
-            "0.1476454, 0.1668649, 0.2111105, 0.2978355, 0.4485252, 0.7317352, 1.538638", \
-            "0.2552007, 0.2829281, 0.3485426, 0.4833979, 0.7247689, 1.124527, 1.936902");
+          values ("0.01905404, 0.02322911, 0.0348634, 0.06723941, 0.1603459, 0.4337189, 1.240283", \
+            "0.02466554, 0.02861886, 0.04000924, 0.07252047, 0.1660131, 0.4396311, 1.246298", \
+            "0.03728548, 0.04219164, 0.05347264, 0.08557243, 0.1792835, 0.4532728, 1.260141", \
+            "0.05755236, 0.06535724, 0.08279681, 0.1175662, 0.2109187, 0.4851886, 1.292392", \
+            "0.09064004, 0.1032125, 0.1313297, 0.1853235, 0.285399, 0.5592752, 1.366748", \
+            "0.1476602, 0.1668798, 0.2111235, 0.297845, 0.4485252, 0.7317352, 1.538638", \
+            "0.2552018, 0.2829259, 0.3485464, 0.4833986, 0.7247689, 1.124527, 1.936902");
         }
         cell_fall ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.01083361, 0.01263706, 0.01750424, 0.03133954, 0.07180062, 0.1910148, 0.54295", \
-            "0.01490543, 0.01709789, 0.02239657, 0.03639494, 0.07694118, 0.1961966, 0.5481447", \
-            "0.01953145, 0.02328002, 0.03155267, 0.04790075, 0.08852915, 0.2078388, 0.5598115", \
-            "0.02386758, 0.02974365, 0.04292132, 0.0686572, 0.115088, 0.23434, 0.586313", \
-            "0.02350055, 0.03285772, 0.05388174, 0.09474134, 0.1667337, 0.2956863, 0.6473584", \
-            "0.006845503, 0.02165696, 0.05511101, 0.1202141, 0.2343271, 0.4261672, 0.7887468", \
-            "-0.05426025, -0.03136482, 0.02089507, 0.1238513, 0.3054567, 0.6085326, 1.110285");
+          values ("0.0111843, 0.0129798, 0.01794885, 0.03188736, 0.07237813, 0.1916073, 0.5435459", \
+            "0.0150889, 0.01741246, 0.02264197, 0.03668125, 0.07726163, 0.1965313, 0.5484848", \
+            "0.01975114, 0.02343286, 0.03172869, 0.04793045, 0.08856121, 0.2078757, 0.5598487", \
+            "0.02400463, 0.02985354, 0.04303381, 0.06867409, 0.115088, 0.23434, 0.586313", \
+            "0.02355986, 0.03290727, 0.0539418, 0.09475596, 0.1667337, 0.2956863, 0.6473584", \
+            "0.006868817, 0.02168294, 0.05512643, 0.1202072, 0.2343271, 0.4261672, 0.7887468", \
+            "-0.05425738, -0.03135967, 0.02090598, 0.1238526, 0.3054567, 0.6085326, 1.110285");
         }
         rise_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.01322095, 0.01847277, 0.03341399, 0.07786367, 0.2096841, 0.5989258, 1.748381", \
-            "0.01325196, 0.01846317, 0.03340735, 0.07787424, 0.2096844, 0.5989242, 1.74838", \
-            "0.01923381, 0.02258228, 0.03463461, 0.07792618, 0.2096763, 0.5989293, 1.748381", \
-            "0.03103557, 0.03611433, 0.04760712, 0.08198635, 0.2096701, 0.598931, 1.748381", \
-            "0.05100012, 0.05911596, 0.07679942, 0.1121095, 0.2167479, 0.598929, 1.748381", \
-            "0.08372909, 0.09700184, 0.1263413, 0.1808985, 0.2798997, 0.6068432, 1.748381", \
-            "0.1405446, 0.1600829, 0.206251, 0.2966866, 0.4480202, 0.7288294, 1.751817");
+          values ("0.01290377, 0.01802356, 0.03314875, 0.07780638, 0.2096413, 0.5989152, 1.748375", \
+            "0.01292716, 0.01802702, 0.03316843, 0.07781691, 0.2096465, 0.5989163, 1.748376", \
+            "0.01864819, 0.02197291, 0.03435847, 0.07787801, 0.2096713, 0.5989244, 1.74838", \
+            "0.03039945, 0.03551811, 0.04728103, 0.08193812, 0.2096701, 0.598931, 1.748381", \
+            "0.05069852, 0.05877827, 0.07652393, 0.1120767, 0.2167479, 0.598929, 1.748381", \
+            "0.08360002, 0.09687091, 0.1262224, 0.1808679, 0.2798997, 0.6068432, 1.748381", \
+            "0.1404897, 0.160007, 0.20619, 0.2966804, 0.4480202, 0.7288294, 1.751817");
         }
         fall_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.005870049, 0.007796429, 0.01373941, 0.03157305, 0.08447116, 0.2411668, 0.7040795", \
-            "0.008222892, 0.009342697, 0.01460786, 0.0315678, 0.08444993, 0.2411716, 0.7040794", \
-            "0.01325628, 0.01556032, 0.02079029, 0.03412689, 0.08448544, 0.2411569, 0.7040783", \
-            "0.0217637, 0.02518753, 0.0332426, 0.04929889, 0.08973327, 0.2411699, 0.7040795", \
-            "0.03768124, 0.04334747, 0.05579117, 0.08004155, 0.1249117, 0.2490272, 0.7040745", \
-            "0.06731575, 0.07628753, 0.0960523, 0.1338279, 0.2009486, 0.3217784, 0.7115171", \
-            "0.1234342, 0.1373604, 0.1686117, 0.2285045, 0.3328033, 0.5117707, 0.8486377");
+          values ("0.005183878, 0.007219805, 0.01329982, 0.03125994, 0.08434699, 0.2411213, 0.7040612", \
+            "0.007432361, 0.008830569, 0.01389112, 0.03130275, 0.08436092, 0.241126, 0.7040633", \
+            "0.01224246, 0.01455824, 0.02001357, 0.03398713, 0.08444955, 0.2411629, 0.7040737", \
+            "0.02124379, 0.02480522, 0.03281408, 0.04930957, 0.08973327, 0.2411699, 0.7040795", \
+            "0.03746769, 0.04313741, 0.05562365, 0.07999469, 0.1249117, 0.2490272, 0.7040745", \
+            "0.0671698, 0.07615672, 0.09596346, 0.1338146, 0.2009486, 0.3217784, 0.7115171", \
+            "0.1233619, 0.1372855, 0.1685461, 0.228501, 0.3328033, 0.5117707, 0.8486377");
         }
       }
       internal_power () {
@@ -160,24 +160,24 @@ library ("mt_12t__tt_025C_1v80") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.01195531, 0.01223128, 0.0126761, 0.01311151, 0.0133613, 0.01346473, 0.01350324", \
-            "0.01155881, 0.01176294, 0.01215771, 0.01273377, 0.01318993, 0.01341059, 0.01349817", \
-            "0.01157065, 0.0116147, 0.01188209, 0.01235702, 0.0129635, 0.01338293, 0.01357339", \
-            "0.01170293, 0.01174478, 0.01180187, 0.01204557, 0.01255709, 0.01314508, 0.01350851", \
-            "0.01209452, 0.0120601, 0.01201953, 0.01203032, 0.01224289, 0.01275563, 0.01329013", \
-            "0.01336548, 0.01322662, 0.01298408, 0.01267359, 0.01243818, 0.01251766, 0.0129712", \
-            "0.01693635, 0.0165812, 0.0159289, 0.01502855, 0.01401502, 0.01318712, 0.01293688");
+          values ("0.01211977, 0.01238998, 0.01286063, 0.01333052, 0.01359755, 0.01370766, 0.01374827", \
+            "0.01181009, 0.01198767, 0.01236034, 0.01292006, 0.01338624, 0.01361737, 0.01370877", \
+            "0.01165868, 0.0117533, 0.01198318, 0.01238108, 0.01298705, 0.01340703, 0.01359942", \
+            "0.01170246, 0.01173177, 0.01182601, 0.012053, 0.01255709, 0.01314508, 0.01350851", \
+            "0.01209543, 0.0120614, 0.01201849, 0.01203183, 0.01224289, 0.01275563, 0.01329013", \
+            "0.01336544, 0.01322668, 0.01298379, 0.01267343, 0.01243818, 0.01251766, 0.0129712", \
+            "0.01693622, 0.016581, 0.01592856, 0.01502855, 0.01401502, 0.01318712, 0.01293688");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("-0.003650237, -0.003308763, -0.002801522, -0.00248776, -0.002341755, -0.002288726, -0.002270422", \
-            "-0.003711387, -0.003576938, -0.00309289, -0.002632168, -0.002394506, -0.002301411, -0.002268647", \
-            "-0.004164966, -0.00392175, -0.003548413, -0.002986108, -0.002569243, -0.002379198, -0.002307763", \
-            "-0.004283273, -0.004218806, -0.00397646, -0.003460189, -0.002865543, -0.002508035, -0.002357335", \
-            "-0.004036184, -0.004049994, -0.004018261, -0.003792912, -0.003261036, -0.00273181, -0.002449129", \
-            "-0.002798097, -0.002957574, -0.003223809, -0.003465571, -0.003407178, -0.002982446, -0.002585225", \
-            "0.000857697, 0.0004768518, -0.0002818265, -0.00135696, -0.002323661, -0.002722069, -0.002592544");
+          values ("-0.003229799, -0.003000915, -0.002677457, -0.002437169, -0.00232987, -0.002290458, -0.002276637", \
+            "-0.003717034, -0.00348985, -0.003058762, -0.002636096, -0.00240925, -0.002319389, -0.002286667", \
+            "-0.004136135, -0.003960767, -0.003553206, -0.002995392, -0.002573737, -0.002380856, -0.002308762", \
+            "-0.004296582, -0.004215147, -0.003973402, -0.003458065, -0.002865543, -0.002508035, -0.002357335", \
+            "-0.004030604, -0.004047513, -0.00401944, -0.003793342, -0.003261036, -0.00273181, -0.002449129", \
+            "-0.002797937, -0.002957131, -0.003223757, -0.00346519, -0.003407178, -0.002982446, -0.002585225", \
+            "0.0008581488, 0.0004770322, -0.0002820047, -0.00135705, -0.002323661, -0.002722069, -0.002592544");
         }
       }
     }
@@ -214,9 +214,9 @@ library ("mt_12t__tt_025C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.009731556;
-      rise_capacitance : 0.009731556;
-      fall_capacitance : 0.009727278;
+      capacitance : 0.009728944;
+      rise_capacitance : 0.009728944;
+      fall_capacitance : 0.009726833;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -234,46 +234,46 @@ library ("mt_12t__tt_025C_1v80") {
         cell_rise ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.04743136, 0.04912532, 0.05497967, 0.07418649, 0.1402347, 0.3806061, 1.272468", \
-            "0.05241306, 0.05413451, 0.05996526, 0.07907375, 0.1451538, 0.3856104, 1.277489", \
-            "0.06398455, 0.06563793, 0.0713722, 0.09028805, 0.1563385, 0.3970032, 1.288961", \
-            "0.08450262, 0.08632571, 0.09231797, 0.1114231, 0.1773848, 0.4183476, 1.310527", \
-            "0.1111792, 0.113288, 0.1199906, 0.1399278, 0.2060091, 0.447095, 1.339493", \
-            "0.1371732, 0.1399816, 0.1485829, 0.1712607, 0.2376291, 0.4786858, 1.371197", \
-            "0.1406417, 0.1444904, 0.1564057, 0.1861964, 0.2565285, 0.4964082, 1.389129");
+          values ("0.04769212, 0.04940593, 0.05526512, 0.07455721, 0.1407269, 0.3811233, 1.272984", \
+            "0.05244018, 0.05415204, 0.05999946, 0.07921606, 0.1453897, 0.3858436, 1.277708", \
+            "0.06360628, 0.06529493, 0.07106008, 0.09013181, 0.1563417, 0.397015, 1.288974", \
+            "0.08438449, 0.08615227, 0.09209031, 0.1112904, 0.1773848, 0.4183476, 1.310527", \
+            "0.1112093, 0.1132831, 0.1199237, 0.1397905, 0.2060091, 0.447095, 1.339493", \
+            "0.1372078, 0.1399971, 0.1486172, 0.1712012, 0.2376291, 0.4786858, 1.371197", \
+            "0.1406461, 0.1445018, 0.1564248, 0.1862102, 0.2565285, 0.4964082, 1.389129");
         }
         cell_fall ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.07041457, 0.07193687, 0.07680424, 0.08998121, 0.1239851, 0.2303856, 0.6196513", \
-            "0.07588057, 0.07742091, 0.082272, 0.09542639, 0.1294457, 0.2358539, 0.62512", \
-            "0.08929097, 0.09082049, 0.09564207, 0.1087685, 0.1427895, 0.2492238, 0.6384974", \
-            "0.1214653, 0.1229605, 0.1277427, 0.1408241, 0.1749069, 0.2814377, 0.6707541", \
-            "0.1848463, 0.1867094, 0.1924324, 0.2071665, 0.2429856, 0.3499154, 0.7391982", \
-            "0.2878589, 0.2903162, 0.2978469, 0.3169551, 0.3582424, 0.4679912, 0.8573306", \
-            "0.4568797, 0.4600417, 0.4700264, 0.4955207, 0.5483168, 0.6647905, 1.054228");
+          values ("0.07107737, 0.07261006, 0.07746969, 0.09061801, 0.124604, 0.2310524, 0.620328", \
+            "0.07627914, 0.077808, 0.08265456, 0.09574717, 0.12974, 0.2361881, 0.6254627", \
+            "0.0894764, 0.09099881, 0.09582428, 0.1088918, 0.1428154, 0.2492581, 0.6385348", \
+            "0.1214478, 0.1229568, 0.1277447, 0.1407875, 0.1749069, 0.2814377, 0.6707541", \
+            "0.1849064, 0.1867459, 0.1924676, 0.2071721, 0.2429856, 0.3499154, 0.7391982", \
+            "0.287874, 0.2903089, 0.2978913, 0.3170054, 0.3582424, 0.4679912, 0.8573306", \
+            "0.4568602, 0.4600379, 0.4700389, 0.4955479, 0.5483168, 0.6647905, 1.054228");
         }
         rise_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.01484632, 0.0167415, 0.02261342, 0.0459583, 0.1373233, 0.478891, 1.749782", \
-            "0.01511499, 0.01662138, 0.02253585, 0.04600745, 0.1373101, 0.4788964, 1.749782", \
-            "0.01471084, 0.01667406, 0.02257274, 0.04595355, 0.1373245, 0.4788895, 1.749782", \
-            "0.01706976, 0.01841037, 0.02396185, 0.04677249, 0.137327, 0.4788967, 1.749782", \
-            "0.02118267, 0.02270115, 0.02800959, 0.04904292, 0.1381574, 0.4789322, 1.749782", \
-            "0.02974437, 0.03129805, 0.03659798, 0.05525145, 0.1395868, 0.4797684, 1.749782", \
-            "0.04384244, 0.04607274, 0.05274291, 0.07122752, 0.1453613, 0.4806557, 1.750561");
+          values ("0.01408197, 0.01575263, 0.02199031, 0.0458385, 0.1372694, 0.4788787, 1.749777", \
+            "0.01408203, 0.01574698, 0.02199362, 0.04585289, 0.137276, 0.4788801, 1.749778", \
+            "0.01412969, 0.0158014, 0.02204607, 0.04588845, 0.1373073, 0.4788903, 1.749781", \
+            "0.0158169, 0.01740874, 0.02340716, 0.0465393, 0.137327, 0.4788967, 1.749782", \
+            "0.02029405, 0.02175295, 0.0271409, 0.04874768, 0.1381574, 0.4789322, 1.749782", \
+            "0.02915087, 0.03076358, 0.03606341, 0.05488631, 0.1395868, 0.4797684, 1.749782", \
+            "0.04356447, 0.04571337, 0.05239948, 0.07092675, 0.1453613, 0.4806557, 1.750561");
         }
         fall_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.01492093, 0.01569838, 0.01854344, 0.02862106, 0.06275437, 0.196135, 0.7073423", \
-            "0.01484983, 0.01576143, 0.01858233, 0.0286579, 0.06276482, 0.1961388, 0.7073409", \
-            "0.01445007, 0.01575886, 0.01881339, 0.02864832, 0.06280731, 0.1961404, 0.7073409", \
-            "0.01473121, 0.01569719, 0.01900492, 0.02868317, 0.06286296, 0.196137, 0.7073425", \
-            "0.02000576, 0.02080251, 0.02397912, 0.03310198, 0.06541482, 0.1964392, 0.707342", \
-            "0.02958794, 0.03075552, 0.03460142, 0.04467374, 0.07429544, 0.2000944, 0.7076216", \
-            "0.04492383, 0.04651601, 0.05139151, 0.06414204, 0.09404386, 0.2078532, 0.7100248");
+          values ("0.01404808, 0.01497541, 0.01806982, 0.02807418, 0.06254697, 0.196094, 0.7073257", \
+            "0.01405615, 0.01498139, 0.01807872, 0.02814763, 0.06257519, 0.1960985, 0.7073279", \
+            "0.01406366, 0.01499182, 0.01809514, 0.02820862, 0.06271667, 0.19613, 0.7073356", \
+            "0.0142051, 0.01514264, 0.01826205, 0.02836483, 0.06286296, 0.196137, 0.7073425", \
+            "0.01937426, 0.02033728, 0.02340124, 0.03272232, 0.06541482, 0.1964392, 0.707342", \
+            "0.02926831, 0.03048759, 0.03429427, 0.04435209, 0.07429544, 0.2000944, 0.7076216", \
+            "0.04482615, 0.04634868, 0.05123975, 0.0639703, 0.09404386, 0.2078532, 0.7100248");
         }
       }
       internal_power () {
@@ -281,24 +281,24 @@ library ("mt_12t__tt_025C_1v80") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.04106019, 0.0414118, 0.04237568, 0.04493032, 0.04767623, 0.04882038, 0.0491404", \
-            "0.04099449, 0.04130526, 0.04234319, 0.04463675, 0.04741777, 0.04872844, 0.04907623", \
-            "0.03994895, 0.04028959, 0.0412361, 0.04329056, 0.04612237, 0.04786043, 0.0483643", \
-            "0.03879145, 0.03902752, 0.03943899, 0.04097008, 0.04366364, 0.04603792, 0.04697422", \
-            "0.03816621, 0.03829259, 0.03866565, 0.03978486, 0.04206628, 0.04479046, 0.0462939", \
-            "0.03961535, 0.03962911, 0.03981731, 0.04044055, 0.04216878, 0.04486898, 0.04694793", \
-            "0.04560172, 0.04555078, 0.04546745, 0.04558301, 0.04657279, 0.04885913, 0.05134055");
+          values ("0.0416586, 0.04197743, 0.04300897, 0.04549743, 0.0482843, 0.04942737, 0.04972893", \
+            "0.0410836, 0.04139874, 0.04240356, 0.04474139, 0.0475619, 0.04882402, 0.04914329", \
+            "0.03997548, 0.0402393, 0.04106589, 0.04307333, 0.0460098, 0.04775315, 0.0482541", \
+            "0.03865541, 0.03883745, 0.03943455, 0.04099332, 0.04366364, 0.04603792, 0.04697422", \
+            "0.03814954, 0.0382575, 0.0386361, 0.03975534, 0.04206628, 0.04479046, 0.0462939", \
+            "0.03957107, 0.03960705, 0.03976934, 0.04042142, 0.04216878, 0.04486898, 0.04694793", \
+            "0.04558095, 0.0455255, 0.0454414, 0.04556893, 0.04657279, 0.04885913, 0.05134055");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.07166989, 0.07202543, 0.0730558, 0.07554349, 0.07798521, 0.07897128, 0.07925206", \
-            "0.07083797, 0.07106768, 0.07215196, 0.07451937, 0.07696341, 0.07797762, 0.07825976", \
-            "0.0699068, 0.07024136, 0.07123355, 0.07344905, 0.07599474, 0.07711423, 0.07743197", \
-            "0.06922509, 0.06945486, 0.07009605, 0.07205902, 0.07475057, 0.07630672, 0.07681913", \
-            "0.06898789, 0.06915232, 0.06961344, 0.071115, 0.07375176, 0.07595121, 0.07682382", \
-            "0.07092698, 0.07092951, 0.0710474, 0.07187807, 0.07418919, 0.07677736, 0.07810845", \
-            "0.07779685, 0.07757635, 0.07714438, 0.07707504, 0.07853661, 0.08114132, 0.08293869");
+          values ("0.07190057, 0.07220203, 0.07326422, 0.07575833, 0.07822813, 0.0792224, 0.07950601", \
+            "0.07098249, 0.07127729, 0.07231664, 0.07473828, 0.07725016, 0.07825526, 0.07853651", \
+            "0.0700357, 0.0703145, 0.07127397, 0.07354059, 0.07603621, 0.07714533, 0.07746591", \
+            "0.06909544, 0.06932167, 0.07007101, 0.07203671, 0.07475057, 0.07630672, 0.07681913", \
+            "0.06894227, 0.06906971, 0.06953227, 0.07105251, 0.07375176, 0.07595121, 0.07682382", \
+            "0.07092326, 0.07090884, 0.07102049, 0.07186727, 0.07418919, 0.07677736, 0.07810845", \
+            "0.07778649, 0.07756965, 0.07713003, 0.07706256, 0.07853661, 0.08114132, 0.08293869");
         }
       }
     }

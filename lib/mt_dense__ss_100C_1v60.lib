@@ -113,46 +113,46 @@ library ("mt_dense__ss_100C_1v60") {
         cell_rise ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.02481858, 0.03050087, 0.04624606, 0.09046787, 0.2189137, 0.5970239, 1.71307", \
-            "0.03053765, 0.03612239, 0.05200852, 0.09670442, 0.2255408, 0.6038355, 1.719951", \
-            "0.04543193, 0.05074954, 0.0662492, 0.1110221, 0.2403566, 0.6190169, 1.735292", \
-            "0.07210101, 0.08101775, 0.1005488, 0.1449248, 0.2744087, 0.6535622, 1.770142", \
-            "0.1150913, 0.1302565, 0.1631629, 0.2242049, 0.3538505, 0.7332285, 1.850252", \
-            "0.1839954, 0.2096574, 0.265603, 0.3685687, 0.5389757, 0.9177912, 2.035038", \
-            "0.2982432, 0.3395058, 0.4318406, 0.6055543, 0.8916754, 1.345599, 2.461928");
+          values ("0.02531391, 0.03109256, 0.04696082, 0.0912778, 0.2197549, 0.5978805, 1.713931", \
+            "0.03091572, 0.03653391, 0.0523825, 0.09711228, 0.2259818, 0.6042971, 1.720421", \
+            "0.04557214, 0.05090285, 0.06638528, 0.1110741, 0.2404085, 0.6190724, 1.73535", \
+            "0.07221837, 0.08110335, 0.1005808, 0.1449248, 0.2744087, 0.6535622, 1.770142", \
+            "0.1151679, 0.1303259, 0.1631991, 0.2242049, 0.3538505, 0.7332285, 1.850252", \
+            "0.1840293, 0.2096849, 0.2656168, 0.3685687, 0.5389757, 0.9177912, 2.035038", \
+            "0.2982543, 0.3395222, 0.4318495, 0.6055543, 0.8916754, 1.345599, 2.461928");
         }
         cell_fall ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.01483655, 0.0175467, 0.02486211, 0.04588449, 0.1073804, 0.2886493, 0.8238009", \
-            "0.02012046, 0.02282043, 0.03040839, 0.05162524, 0.1132297, 0.2945412, 0.8297084", \
-            "0.02908918, 0.03341576, 0.04299021, 0.06450104, 0.1262703, 0.3076732, 0.8428751", \
-            "0.04123966, 0.04820979, 0.06377038, 0.09353554, 0.1560163, 0.3375206, 0.872773", \
-            "0.05580615, 0.06739816, 0.09287295, 0.141162, 0.2245871, 0.4063029, 0.9415352", \
-            "0.06671517, 0.08616929, 0.1287056, 0.2081895, 0.3429759, 0.5657146, 1.100269", \
-            "0.05527719, 0.08763029, 0.1587411, 0.2913181, 0.5126446, 0.869348, 1.467758");
+          values ("0.01529577, 0.01800528, 0.02547875, 0.04657094, 0.1080841, 0.2893642, 0.82452", \
+            "0.02036864, 0.02310554, 0.03069003, 0.05197271, 0.1135981, 0.2949228, 0.8300957", \
+            "0.02927432, 0.03356505, 0.0430683, 0.06452469, 0.1263095, 0.3077154, 0.8429191", \
+            "0.04137037, 0.048356, 0.06385278, 0.09353554, 0.1560163, 0.3375206, 0.872773", \
+            "0.05589143, 0.06745478, 0.09291177, 0.141162, 0.2245871, 0.4063029, 0.9415352", \
+            "0.0667581, 0.08620855, 0.1287349, 0.2081895, 0.3429759, 0.5657146, 1.100269", \
+            "0.05529642, 0.08764129, 0.1587547, 0.2913181, 0.5126446, 0.869348, 1.467758");
         }
         rise_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.01773331, 0.02471145, 0.04524092, 0.10611, 0.2861323, 0.8177705, 2.387665", \
-            "0.01776721, 0.02472796, 0.04523586, 0.1060998, 0.286127, 0.8177671, 2.387664", \
-            "0.02032504, 0.02596113, 0.04518042, 0.1061192, 0.2861291, 0.8177666, 2.387664", \
-            "0.03381237, 0.03925185, 0.05285717, 0.1064863, 0.2861235, 0.817772, 2.387664", \
-            "0.05776214, 0.06635882, 0.08525846, 0.1265374, 0.286515, 0.8177723, 2.387665", \
-            "0.1008604, 0.1154544, 0.1462078, 0.2031153, 0.3265452, 0.8177695, 2.387664", \
-            "0.1724633, 0.1980688, 0.2521835, 0.3469239, 0.5036637, 0.8831218, 2.387663");
+          values ("0.01741396, 0.02440701, 0.04506115, 0.1060449, 0.2861007, 0.8177592, 2.38766", \
+            "0.01741423, 0.02440207, 0.0450758, 0.1060532, 0.2861049, 0.8177609, 2.38766", \
+            "0.01972569, 0.02545969, 0.04509104, 0.1060939, 0.2861164, 0.8177694, 2.387663", \
+            "0.03311129, 0.03877367, 0.05260487, 0.1064863, 0.2861235, 0.817772, 2.387664", \
+            "0.05742131, 0.06600278, 0.08506922, 0.1265374, 0.286515, 0.8177723, 2.387665", \
+            "0.1007051, 0.1153149, 0.1460902, 0.2031153, 0.3265452, 0.8177695, 2.387664", \
+            "0.1724002, 0.1980079, 0.2521401, 0.3469239, 0.5036637, 0.8831218, 2.387663");
         }
         fall_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.008514136, 0.01161498, 0.02062576, 0.0482306, 0.1299526, 0.3715699, 1.08519", \
-            "0.009195595, 0.01193283, 0.02055724, 0.04822481, 0.1299524, 0.3715698, 1.08519", \
-            "0.01477394, 0.01737524, 0.02383001, 0.0484222, 0.1299273, 0.3715717, 1.085192", \
-            "0.02438818, 0.028344, 0.03766714, 0.05773783, 0.1303042, 0.3715692, 1.08519", \
-            "0.04302449, 0.04951729, 0.06366249, 0.09175223, 0.150528, 0.3715674, 1.085188", \
-            "0.07869193, 0.0892874, 0.1118705, 0.1543726, 0.2318527, 0.4073208, 1.085191", \
-            "0.1447131, 0.1629439, 0.2009179, 0.2688357, 0.3854748, 0.5924948, 1.135669");
+          values ("0.007790847, 0.01095095, 0.02031812, 0.04802163, 0.1298629, 0.3715395, 1.08518", \
+            "0.008351244, 0.01114655, 0.02037432, 0.04804297, 0.1298714, 0.3715434, 1.085181", \
+            "0.01369695, 0.01645918, 0.02339906, 0.04828962, 0.1299159, 0.3715637, 1.085188", \
+            "0.02372476, 0.02784889, 0.03740819, 0.05773783, 0.1303042, 0.3715692, 1.08519", \
+            "0.04275879, 0.04922287, 0.06351786, 0.09175223, 0.150528, 0.3715674, 1.085188", \
+            "0.07856661, 0.08919232, 0.1117932, 0.1543726, 0.2318527, 0.4073208, 1.085191", \
+            "0.1446642, 0.1628823, 0.2008922, 0.2688357, 0.3854748, 0.5924948, 1.135669");
         }
       }
       internal_power () {
@@ -160,24 +160,24 @@ library ("mt_dense__ss_100C_1v60") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.009231376, 0.009442082, 0.009717946, 0.009934535, 0.01004099, 0.01008066, 0.01009739", \
-            "0.008899931, 0.009066613, 0.009394989, 0.009750332, 0.009967032, 0.01005759, 0.01009364", \
-            "0.00874619, 0.008869798, 0.009117048, 0.009514436, 0.009878249, 0.01007194, 0.0101514", \
-            "0.008743402, 0.008795344, 0.008914567, 0.009213449, 0.009639143, 0.009973778, 0.01013815", \
-            "0.008806541, 0.008820802, 0.008874197, 0.00901022, 0.009330205, 0.009752328, 0.01004635", \
-            "0.009167604, 0.009134005, 0.009083502, 0.009060315, 0.009155724, 0.009465572, 0.009857216", \
-            "0.01027722, 0.01016173, 0.009954566, 0.009676824, 0.009428073, 0.009380608, 0.00963304");
+          values ("0.009326242, 0.009535386, 0.009834481, 0.01006907, 0.01018243, 0.01022513, 0.01024159", \
+            "0.009030239, 0.009201267, 0.009505452, 0.009865815, 0.01009026, 0.01018553, 0.01022148", \
+            "0.008830374, 0.008940945, 0.009164102, 0.009528809, 0.009892707, 0.01008684, 0.01016634", \
+            "0.008742793, 0.008801451, 0.008937111, 0.009213449, 0.009639143, 0.009973778, 0.01013815", \
+            "0.00880798, 0.008821682, 0.008872577, 0.00901022, 0.009330205, 0.009752328, 0.01004635", \
+            "0.009168412, 0.009134609, 0.009083901, 0.009060315, 0.009155724, 0.009465572, 0.009857216", \
+            "0.01027735, 0.01016182, 0.009954635, 0.009676824, 0.009428073, 0.009380608, 0.00963304");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("-0.002282593, -0.002033777, -0.001783922, -0.001604075, -0.001526001, -0.001497499, -0.001487393", \
-            "-0.002611393, -0.002359955, -0.001979607, -0.001694141, -0.001558865, -0.001509269, -0.001492088", \
-            "-0.002765414, -0.002639427, -0.002320955, -0.001904461, -0.001654663, -0.001550514, -0.001512854", \
-            "-0.003051944, -0.002943332, -0.002677626, -0.002233136, -0.001828155, -0.001621263, -0.001539871", \
-            "-0.003070815, -0.003032119, -0.002907192, -0.002588336, -0.002113124, -0.001757707, -0.001592615", \
-            "-0.002729118, -0.002757535, -0.002782718, -0.002712535, -0.002406726, -0.001973476, -0.001689634", \
-            "-0.001556864, -0.00167542, -0.001898317, -0.002175347, -0.00231168, -0.00212634, -0.001810351");
+          values ("-0.002092657, -0.001924572, -0.00171481, -0.001580165, -0.001523807, -0.001503049, -0.001496473", \
+            "-0.002445425, -0.002250544, -0.001946324, -0.001688618, -0.001565172, -0.001518618, -0.001501733", \
+            "-0.002811036, -0.002638539, -0.002303027, -0.001899226, -0.001653769, -0.001550895, -0.001513331", \
+            "-0.003048716, -0.002942367, -0.002679075, -0.002233136, -0.001828155, -0.001621263, -0.001539871", \
+            "-0.003068684, -0.00303026, -0.00290704, -0.002588336, -0.002113124, -0.001757707, -0.001592615", \
+            "-0.002728054, -0.002756733, -0.002782448, -0.002712535, -0.002406726, -0.001973476, -0.001689634", \
+            "-0.001556483, -0.001675226, -0.001898264, -0.002175347, -0.00231168, -0.00212634, -0.001810351");
         }
       }
     }
@@ -214,9 +214,9 @@ library ("mt_dense__ss_100C_1v60") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.00908775;
-      rise_capacitance : 0.009076562;
-      fall_capacitance : 0.00908775;
+      capacitance : 0.00908725;
+      rise_capacitance : 0.00908725;
+      fall_capacitance : 0.00908575;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -234,46 +234,46 @@ library ("mt_dense__ss_100C_1v60") {
         cell_rise ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.06883194, 0.07132196, 0.07972802, 0.1066675, 0.1979018, 0.5303049, 1.764382", \
-            "0.07446292, 0.07694142, 0.08533923, 0.1122341, 0.2035392, 0.5359636, 1.770024", \
-            "0.08716977, 0.08965031, 0.09797515, 0.124709, 0.2160845, 0.5486983, 1.782797", \
-            "0.1155676, 0.1180251, 0.1263101, 0.1528668, 0.2442853, 0.5773077, 1.811588", \
-            "0.1629739, 0.1657146, 0.1747314, 0.2022454, 0.2939709, 0.6272264, 1.861796", \
-            "0.2297187, 0.233144, 0.2438838, 0.2737691, 0.3661097, 0.6998446, 1.934527", \
-            "0.3099896, 0.3149004, 0.3297987, 0.3666258, 0.4618905, 0.7950993, 2.030164");
+          values ("0.06932147, 0.07181384, 0.08023084, 0.1072381, 0.1985538, 0.5309771, 1.765053", \
+            "0.07464772, 0.07714052, 0.08554591, 0.1125015, 0.2038673, 0.5362991, 1.770355", \
+            "0.08713138, 0.08960982, 0.09795785, 0.1247234, 0.2161079, 0.5487191, 1.782816", \
+            "0.1154943, 0.1179478, 0.1262087, 0.1528643, 0.2442853, 0.5773077, 1.811588", \
+            "0.1629059, 0.1656445, 0.1746186, 0.2022216, 0.2939709, 0.6272264, 1.861796", \
+            "0.2297468, 0.2331838, 0.2438784, 0.2737484, 0.3661097, 0.6998446, 1.934527", \
+            "0.3100273, 0.3149412, 0.3298403, 0.3666213, 0.4618905, 0.7950993, 2.030164");
         }
         cell_fall ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.09883143, 0.1010484, 0.1079964, 0.1270409, 0.1771635, 0.3382788, 0.9302095", \
-            "0.104821, 0.1070336, 0.1139788, 0.1330306, 0.1831758, 0.344293, 0.936221", \
-            "0.1190317, 0.121223, 0.1281541, 0.1471617, 0.1973188, 0.3584533, 0.9503843", \
-            "0.153037, 0.1552207, 0.1620936, 0.1810134, 0.2312266, 0.3924492, 0.9844134", \
-            "0.2303523, 0.2326694, 0.2397995, 0.2590614, 0.309665, 0.4711217, 1.063178", \
-            "0.3655854, 0.3686008, 0.3779418, 0.4014641, 0.4568774, 0.62048, 1.212259", \
-            "0.5832909, 0.5875793, 0.6006348, 0.6326853, 0.6990534, 0.8676408, 1.460443");
+          values ("0.09961885, 0.1018072, 0.108768, 0.1277801, 0.1779115, 0.3390615, 0.9309987", \
+            "0.1052748, 0.1074602, 0.1144099, 0.1333869, 0.1835351, 0.3446825, 0.9366173", \
+            "0.1192479, 0.1214264, 0.1283558, 0.1472067, 0.197359, 0.3585012, 0.9504332", \
+            "0.1531118, 0.1552768, 0.1621597, 0.1810312, 0.2312266, 0.3924492, 0.9844134", \
+            "0.2304108, 0.2326902, 0.2398518, 0.2590724, 0.309665, 0.4711217, 1.063178", \
+            "0.3656066, 0.3686516, 0.3780043, 0.4014762, 0.4568774, 0.62048, 1.212259", \
+            "0.5832982, 0.5875839, 0.6006714, 0.632682, 0.6990534, 0.8676408, 1.460443");
         }
         rise_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.02034251, 0.02263666, 0.03091976, 0.06320853, 0.1878048, 0.6543182, 2.39007", \
-            "0.02038186, 0.02262654, 0.0309048, 0.06320014, 0.1878039, 0.6543174, 2.39007", \
-            "0.02035799, 0.0224368, 0.03106835, 0.06324169, 0.1877853, 0.6543214, 2.390071", \
-            "0.02093537, 0.02307765, 0.0314597, 0.06338871, 0.187783, 0.6543199, 2.39007", \
-            "0.02488857, 0.02702769, 0.03492887, 0.06568209, 0.1883092, 0.6543182, 2.39007", \
-            "0.03327797, 0.03531735, 0.04282133, 0.07103682, 0.1902977, 0.6550181, 2.390071", \
-            "0.05034703, 0.05297165, 0.0607341, 0.0855895, 0.1950922, 0.6567337, 2.390627");
+          values ("0.01963455, 0.02197538, 0.0305914, 0.06310781, 0.1877619, 0.6543069, 2.390067", \
+            "0.01964077, 0.02198356, 0.03059939, 0.06312303, 0.1877675, 0.6543085, 2.390067", \
+            "0.01963787, 0.02199217, 0.03062054, 0.06322038, 0.1877816, 0.6543155, 2.390069", \
+            "0.02013188, 0.02243511, 0.03095339, 0.06336398, 0.187783, 0.6543199, 2.39007", \
+            "0.02400338, 0.02624216, 0.03441882, 0.06564151, 0.1883092, 0.6543182, 2.39007", \
+            "0.0327477, 0.0348608, 0.04231955, 0.07095447, 0.1902977, 0.6550181, 2.390071", \
+            "0.05008597, 0.05258136, 0.06046516, 0.08554033, 0.1950922, 0.6567337, 2.390627");
         }
         fall_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.01940597, 0.02040783, 0.02522566, 0.04056569, 0.09381737, 0.3011134, 1.089599", \
-            "0.01940203, 0.02043013, 0.02520922, 0.04057354, 0.09382128, 0.3011117, 1.089599", \
-            "0.01937992, 0.02056161, 0.02534754, 0.04050835, 0.09383463, 0.3011204, 1.089598", \
-            "0.01940232, 0.02053387, 0.02524147, 0.04070232, 0.09386709, 0.3011127, 1.089598", \
-            "0.02151476, 0.02276502, 0.02722209, 0.04194258, 0.09431163, 0.301148, 1.089598", \
-            "0.03202449, 0.03351306, 0.03824344, 0.05229497, 0.1016507, 0.3030329, 1.089598", \
-            "0.05103665, 0.05293426, 0.05883386, 0.07438475, 0.1189499, 0.3097972, 1.091471");
+          values ("0.01866205, 0.02005149, 0.0247449, 0.04016093, 0.09370001, 0.3010962, 1.089588", \
+            "0.01866668, 0.0200502, 0.02475788, 0.04020969, 0.09371695, 0.3010992, 1.089589", \
+            "0.01866924, 0.02005052, 0.02476064, 0.04048488, 0.09379665, 0.3011116, 1.089593", \
+            "0.0186979, 0.02009025, 0.02483242, 0.04058849, 0.09386709, 0.3011127, 1.089598", \
+            "0.0210324, 0.02234451, 0.02678184, 0.04179977, 0.09431163, 0.301148, 1.089598", \
+            "0.03174559, 0.0332332, 0.03794237, 0.05223507, 0.1016507, 0.3030329, 1.089598", \
+            "0.05085793, 0.05277232, 0.05867961, 0.07429006, 0.1189499, 0.3097972, 1.091471");
         }
       }
       internal_power () {
@@ -281,24 +281,24 @@ library ("mt_dense__ss_100C_1v60") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.0319462, 0.03222039, 0.03307957, 0.03498325, 0.03672288, 0.03735341, 0.03752289", \
-            "0.03179028, 0.03204188, 0.03289496, 0.03472496, 0.036537, 0.03718803, 0.03733562", \
-            "0.03130055, 0.03153029, 0.03230395, 0.03394043, 0.03584656, 0.03670235, 0.0369009", \
-            "0.03015562, 0.03033237, 0.03094004, 0.03231185, 0.03428308, 0.03558656, 0.03597463", \
-            "0.029359, 0.02947759, 0.02993051, 0.03100384, 0.0328347, 0.03453961, 0.03527533", \
-            "0.02926861, 0.02934381, 0.02962892, 0.0304211, 0.03198205, 0.03387217, 0.03504282", \
-            "0.03094557, 0.0309688, 0.03109126, 0.0315486, 0.03270386, 0.03452933, 0.03608223");
+          values ("0.03229471, 0.03256516, 0.03341015, 0.03527463, 0.03703453, 0.03766441, 0.03781938", \
+            "0.03195768, 0.03222625, 0.03306059, 0.03488159, 0.0367047, 0.0373438, 0.03749099", \
+            "0.03133757, 0.03159073, 0.03234888, 0.03394722, 0.03584545, 0.03669762, 0.03689445", \
+            "0.03022945, 0.03042407, 0.03101768, 0.03232819, 0.03428308, 0.03558656, 0.03597463", \
+            "0.02932891, 0.02946695, 0.02990351, 0.03100006, 0.0328347, 0.03453961, 0.03527533", \
+            "0.02925918, 0.02934267, 0.02962725, 0.03041906, 0.03198205, 0.03387217, 0.03504282", \
+            "0.03093753, 0.03096615, 0.03108884, 0.03154821, 0.03270386, 0.03452933, 0.03608223");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.05434719, 0.05463582, 0.05549728, 0.05744339, 0.05926231, 0.0599458, 0.06013413", \
-            "0.05381096, 0.05405875, 0.05497313, 0.05696456, 0.05875922, 0.05943253, 0.05961337", \
-            "0.05322066, 0.05350689, 0.05435515, 0.0562428, 0.05811437, 0.05882665, 0.05900824", \
-            "0.05259786, 0.05280329, 0.05351001, 0.05525498, 0.05720896, 0.05813193, 0.05839694", \
-            "0.05168353, 0.05189855, 0.05253474, 0.05397014, 0.05608863, 0.05750927, 0.0580056", \
-            "0.05188519, 0.05196685, 0.05230127, 0.05334864, 0.05536099, 0.05721789, 0.05806681", \
-            "0.05370804, 0.05370529, 0.053782, 0.05433382, 0.05591808, 0.05799747, 0.05925886");
+          values ("0.05446715, 0.0547308, 0.05561571, 0.05762094, 0.05942843, 0.06011003, 0.06029807", \
+            "0.05394764, 0.05421834, 0.05509121, 0.0570878, 0.05892438, 0.05959612, 0.05977492", \
+            "0.05328055, 0.0535399, 0.0543887, 0.05629237, 0.05813735, 0.05884365, 0.05902805", \
+            "0.05257993, 0.05280996, 0.05354821, 0.05525884, 0.05720896, 0.05813193, 0.05839694", \
+            "0.05181182, 0.05197835, 0.05253436, 0.05396487, 0.05608863, 0.05750927, 0.0580056", \
+            "0.05187102, 0.05196148, 0.05229604, 0.05335269, 0.05536099, 0.05721789, 0.05806681", \
+            "0.05370029, 0.05369815, 0.05377658, 0.05433378, 0.05591808, 0.05799747, 0.05925886");
         }
       }
     }

@@ -93,9 +93,9 @@ library ("mt_dense__tt_025C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.004639022;
-      rise_capacitance : 0.004639022;
-      fall_capacitance : 0.004638439;
+      capacitance : 0.004638411;
+      rise_capacitance : 0.004638106;
+      fall_capacitance : 0.004638411;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -113,46 +113,46 @@ library ("mt_dense__tt_025C_1v80") {
         cell_rise ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.017923, 0.02197591, 0.03346258, 0.06565762, 0.1586955, 0.432034, 1.238585", \
-            "0.02363933, 0.02753865, 0.03889812, 0.07133552, 0.164757, 0.4383255, 1.244971", \
-            "0.03610138, 0.04117889, 0.052607, 0.08474515, 0.1783978, 0.4523412, 1.25919", \
-            "0.05594164, 0.06397179, 0.08176271, 0.1168088, 0.2101101, 0.48433, 1.291501", \
-            "0.08826886, 0.1012058, 0.1298426, 0.1843414, 0.2846304, 0.5584567, 1.36588", \
-            "0.1442661, 0.1639671, 0.2089363, 0.2964064, 0.4476141, 0.7309577, 1.537808", \
-            "0.2504913, 0.2788406, 0.3453969, 0.4812601, 0.7234433, 1.123693, 1.936115");
+          values ("0.01823637, 0.02240544, 0.03402352, 0.06636841, 0.1594508, 0.4328122, 1.239371", \
+            "0.0238999, 0.02784152, 0.03921075, 0.07168029, 0.1651355, 0.4387311, 1.24539", \
+            "0.03625379, 0.0412972, 0.05270811, 0.08477908, 0.1784385, 0.4523882, 1.259238", \
+            "0.05601484, 0.06405849, 0.08181984, 0.1168115, 0.2101101, 0.48433, 1.291501", \
+            "0.08830508, 0.101245, 0.1298828, 0.1843472, 0.2846304, 0.5584567, 1.36588", \
+            "0.1442752, 0.1639804, 0.2089517, 0.296408, 0.4476141, 0.7309577, 1.537808", \
+            "0.2504919, 0.2788421, 0.345403, 0.4812614, 0.7234433, 1.123693, 1.936115");
         }
         cell_fall ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.01044878, 0.0122169, 0.01710966, 0.03093641, 0.07139806, 0.1906121, 0.5425465", \
-            "0.01442793, 0.01662829, 0.02201875, 0.03600843, 0.07654183, 0.1957952, 0.5477413", \
-            "0.01881576, 0.02259234, 0.03104095, 0.04751992, 0.08813461, 0.2074382, 0.559409", \
-            "0.02274517, 0.02877149, 0.04220633, 0.06814605, 0.1147023, 0.2339448, 0.5859119", \
-            "0.0218119, 0.03141822, 0.0528343, 0.09402439, 0.1662463, 0.2952993, 0.646961", \
-            "0.004236211, 0.01947144, 0.05349452, 0.1191521, 0.2336493, 0.4257198, 0.7883565", \
-            "-0.05818602, -0.03468078, 0.01846715, 0.1222728, 0.304477, 0.6079143, 1.109873");
+          values ("0.01078419, 0.01258836, 0.01755794, 0.03149129, 0.07197713, 0.1912046, 0.5431424", \
+            "0.01457047, 0.0169548, 0.02226056, 0.03628971, 0.07686325, 0.1961294, 0.5480816", \
+            "0.01900673, 0.02278694, 0.03122907, 0.04754591, 0.08816739, 0.2074755, 0.5594463", \
+            "0.02289095, 0.02890629, 0.04231779, 0.06816913, 0.1147023, 0.2339448, 0.5859119", \
+            "0.02185522, 0.03147356, 0.05287942, 0.0940338, 0.1662463, 0.2952993, 0.646961", \
+            "0.004254603, 0.01949133, 0.05352382, 0.1191552, 0.2336493, 0.4257198, 0.7883565", \
+            "-0.05818875, -0.0346731, 0.0184758, 0.1222738, 0.304477, 0.6079143, 1.109873");
         }
         rise_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.01250916, 0.01766276, 0.03262719, 0.07715693, 0.2089227, 0.5981787, 1.747629", \
-            "0.01275709, 0.01762296, 0.0325962, 0.07716166, 0.2089247, 0.5981773, 1.747629", \
-            "0.01895473, 0.02190987, 0.03403899, 0.07717029, 0.2089186, 0.5981793, 1.747629", \
-            "0.03010842, 0.0352412, 0.04721528, 0.08136544, 0.2089311, 0.5981784, 1.747628", \
-            "0.04969507, 0.05796624, 0.07607617, 0.1116835, 0.2160982, 0.5981793, 1.747629", \
-            "0.08156496, 0.09521897, 0.1251287, 0.1801875, 0.2794384, 0.6061619, 1.747629", \
-            "0.1374604, 0.1573751, 0.2042451, 0.2955051, 0.4473955, 0.7283245, 1.751092");
+          values ("0.01215576, 0.0172757, 0.03239915, 0.07705335, 0.2088893, 0.5981626, 1.747623", \
+            "0.01228982, 0.01727094, 0.03241065, 0.07706632, 0.2088925, 0.5981647, 1.747624", \
+            "0.01829999, 0.02149363, 0.03373955, 0.07714655, 0.208923, 0.5981729, 1.747627", \
+            "0.02959795, 0.03484942, 0.04687448, 0.08134801, 0.2089311, 0.5981784, 1.747628", \
+            "0.04936912, 0.05771994, 0.07580767, 0.1116464, 0.2160982, 0.5981793, 1.747629", \
+            "0.08142207, 0.09507717, 0.1250113, 0.1801778, 0.2794384, 0.6061619, 1.747629", \
+            "0.1373831, 0.1573036, 0.204187, 0.2954868, 0.4473955, 0.7283245, 1.751092");
         }
         fall_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.005611826, 0.007283448, 0.01351291, 0.03126962, 0.084152, 0.2408675, 0.7037761", \
-            "0.008091869, 0.009171569, 0.01438749, 0.03123915, 0.08413608, 0.24087, 0.7037752", \
-            "0.01293776, 0.01517938, 0.02059487, 0.03391623, 0.08417487, 0.2408605, 0.7037759", \
-            "0.0212632, 0.02467585, 0.03294863, 0.0491083, 0.08948409, 0.2408693, 0.7037757", \
-            "0.03682234, 0.04261768, 0.05529354, 0.0797546, 0.1247731, 0.2487743, 0.7037709", \
-            "0.06588095, 0.07513325, 0.09526336, 0.1333741, 0.2007002, 0.3216294, 0.7112468", \
-            "0.1212076, 0.1355155, 0.1673187, 0.2277365, 0.3323922, 0.5115582, 0.8484612");
+          values ("0.004892342, 0.006934153, 0.01299409, 0.03095804, 0.08404225, 0.2408173, 0.7037577", \
+            "0.007193665, 0.008659373, 0.01363024, 0.03098384, 0.08405503, 0.2408239, 0.7037599", \
+            "0.01190138, 0.01426923, 0.01978842, 0.03371131, 0.08415287, 0.2408593, 0.7037715", \
+            "0.02068779, 0.02435876, 0.03251864, 0.04909387, 0.08948409, 0.2408693, 0.7037757", \
+            "0.03655987, 0.04241563, 0.05513783, 0.0797162, 0.1247731, 0.2487743, 0.7037709", \
+            "0.06571857, 0.07498658, 0.09517284, 0.1333511, 0.2007002, 0.3216294, 0.7112468", \
+            "0.1211137, 0.1354323, 0.167261, 0.2277361, 0.3323922, 0.5115582, 0.8484612");
         }
       }
       internal_power () {
@@ -160,24 +160,24 @@ library ("mt_dense__tt_025C_1v80") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("0.01117078, 0.0114555, 0.01189112, 0.01231509, 0.01255716, 0.0126551, 0.01269362", \
-            "0.01080758, 0.01100715, 0.01139654, 0.01195517, 0.01239432, 0.0126055, 0.01268946", \
-            "0.01085651, 0.01088341, 0.01114223, 0.01160019, 0.01218335, 0.01258533, 0.01276859", \
-            "0.01098651, 0.0110238, 0.01108085, 0.01130787, 0.01179798, 0.01236023, 0.01270744", \
-            "0.01138948, 0.01135111, 0.01130343, 0.0113064, 0.01150329, 0.01199064, 0.01250172", \
-            "0.01267969, 0.01253209, 0.01227912, 0.01195884, 0.01171247, 0.0117743, 0.01220082", \
-            "0.01629025, 0.01591704, 0.01524171, 0.01432444, 0.01329939, 0.01245817, 0.0121881");
+          values ("0.01134825, 0.01161637, 0.01207984, 0.01253694, 0.01279426, 0.01289911, 0.01293797", \
+            "0.01106285, 0.01123709, 0.01160022, 0.0121424, 0.0125913, 0.0128125, 0.01290033", \
+            "0.01092821, 0.01102045, 0.01124306, 0.01162434, 0.0122071, 0.01260946, 0.01279284", \
+            "0.01098476, 0.01101149, 0.01110025, 0.0113153, 0.01179798, 0.01236023, 0.01270744", \
+            "0.01138939, 0.01135147, 0.01130268, 0.01130771, 0.01150329, 0.01199064, 0.01250172", \
+            "0.01267994, 0.01253235, 0.01227896, 0.01195869, 0.01171247, 0.0117743, 0.01220082", \
+            "0.01629008, 0.01591669, 0.01524137, 0.01432444, 0.01329939, 0.01245817, 0.0121881");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001476411, 0.004359582, 0.01287307, 0.0380119, 0.1122424, 0.331432");
-          values ("-0.003499675, -0.003151733, -0.002636007, -0.002323288, -0.002180873, -0.002129471, -0.002111754", \
-            "-0.003496021, -0.003386574, -0.002918713, -0.002462693, -0.002231186, -0.002140952, -0.002109248", \
-            "-0.003982213, -0.003737822, -0.003355791, -0.00280746, -0.002401008, -0.002216652, -0.0021475", \
-            "-0.004064454, -0.004004939, -0.003768976, -0.003266582, -0.002688219, -0.002341276, -0.002195458", \
-            "-0.003799876, -0.00381621, -0.003793363, -0.003581688, -0.003068045, -0.002556834, -0.002283831", \
-            "-0.002532739, -0.002702427, -0.002982703, -0.003238449, -0.003196443, -0.00279332, -0.002412992", \
-            "0.001160493, 0.0007642443, -1.692055e-05, -0.001113777, -0.00209725, -0.00251497, -0.002407843");
+          values ("-0.003068477, -0.002836305, -0.002511181, -0.002273803, -0.002169095, -0.002130967, -0.002117512", \
+            "-0.003539212, -0.003313611, -0.002884024, -0.002467135, -0.002246067, -0.00215891, -0.00212723", \
+            "-0.003938913, -0.00376542, -0.003364131, -0.002815756, -0.002405722, -0.002218438, -0.002148537", \
+            "-0.004077927, -0.003999868, -0.003766942, -0.003263537, -0.002688219, -0.002341276, -0.002195458", \
+            "-0.003793072, -0.003814772, -0.003795691, -0.003581279, -0.003068045, -0.002556834, -0.002283831", \
+            "-0.002533177, -0.002702087, -0.002982388, -0.003238075, -0.003196443, -0.00279332, -0.002412992", \
+            "0.001160849, 0.0007644045, -1.717795e-05, -0.001113744, -0.00209725, -0.00251497, -0.002407843");
         }
       }
     }
@@ -214,9 +214,9 @@ library ("mt_dense__tt_025C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.009297111;
-      rise_capacitance : 0.009297111;
-      fall_capacitance : 0.009296;
+      capacitance : 0.009296;
+      rise_capacitance : 0.009296;
+      fall_capacitance : 0.009294056;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -234,46 +234,46 @@ library ("mt_dense__tt_025C_1v80") {
         cell_rise ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.04533289, 0.04713154, 0.05302518, 0.07218169, 0.1381576, 0.3784808, 1.270328", \
-            "0.05035605, 0.05211147, 0.05800389, 0.07705491, 0.1430858, 0.3835025, 1.275369", \
-            "0.06187788, 0.06363109, 0.06938414, 0.08823158, 0.154223, 0.394839, 1.286781", \
-            "0.08204359, 0.08384966, 0.08991263, 0.109039, 0.1749609, 0.4158727, 1.308027", \
-            "0.1078465, 0.1099778, 0.116828, 0.1368121, 0.202845, 0.4438876, 1.33625", \
-            "0.1323282, 0.1352563, 0.1440802, 0.1669322, 0.2332789, 0.4742838, 1.366769", \
-            "0.1335244, 0.1375386, 0.1497582, 0.1798831, 0.2502692, 0.4901665, 1.382857");
+          values ("0.04565088, 0.04738594, 0.05327444, 0.07254834, 0.1386467, 0.3789969, 1.270843", \
+            "0.05040594, 0.052139, 0.05801493, 0.07720998, 0.143313, 0.3837223, 1.275575", \
+            "0.06157489, 0.06328315, 0.06907307, 0.08811295, 0.1542348, 0.3948608, 1.286805", \
+            "0.08191454, 0.08371731, 0.08971021, 0.1089189, 0.1749609, 0.4158727, 1.308027", \
+            "0.1078618, 0.1100062, 0.1167692, 0.1366879, 0.202845, 0.4438876, 1.33625", \
+            "0.1323659, 0.1352684, 0.1441157, 0.1668741, 0.2332789, 0.4742838, 1.366769", \
+            "0.13352, 0.1375285, 0.1497839, 0.1798992, 0.2502692, 0.4901665, 1.382857");
         }
         cell_fall ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.0676121, 0.06916115, 0.07407406, 0.0872397, 0.1210251, 0.2272729, 0.6165193", \
-            "0.07314757, 0.07468191, 0.07958148, 0.09273739, 0.1265308, 0.2327857, 0.6220335", \
-            "0.08665987, 0.08817798, 0.09305185, 0.1061335, 0.1399393, 0.2462151, 0.6354734", \
-            "0.118819, 0.1203674, 0.1251939, 0.1382045, 0.1720879, 0.2784611, 0.6677602", \
-            "0.181296, 0.1831961, 0.1890124, 0.2038401, 0.2395655, 0.346369, 0.7356292", \
-            "0.2826346, 0.2851853, 0.2928998, 0.3121639, 0.3533293, 0.4628619, 0.8522092", \
-            "0.4492298, 0.4525364, 0.4627742, 0.4884925, 0.5411258, 0.6572134, 1.046632");
+          values ("0.06830608, 0.06987143, 0.07477607, 0.08787922, 0.1216487, 0.2279424, 0.6172004", \
+            "0.07355421, 0.0751119, 0.08000276, 0.09305347, 0.1268284, 0.2331211, 0.6223784", \
+            "0.08680757, 0.08835871, 0.09322719, 0.1062542, 0.1399645, 0.2462504, 0.63551", \
+            "0.1188, 0.1203408, 0.1251725, 0.1381751, 0.1720879, 0.2784611, 0.6677602", \
+            "0.1813421, 0.1832475, 0.1890959, 0.2038689, 0.2395655, 0.346369, 0.7356292", \
+            "0.2826504, 0.2851763, 0.2929481, 0.3122159, 0.3533293, 0.4628619, 0.8522092", \
+            "0.4492167, 0.4525131, 0.4627685, 0.4885146, 0.5411258, 0.6572134, 1.046632");
         }
         rise_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.01438935, 0.0155772, 0.02165591, 0.04504967, 0.1363754, 0.4779763, 1.74886", \
-            "0.01427797, 0.01579463, 0.02172198, 0.04500595, 0.1363898, 0.4779736, 1.748862", \
-            "0.01426703, 0.01542489, 0.02156762, 0.04505923, 0.1363728, 0.477977, 1.748859", \
-            "0.01588997, 0.01767222, 0.02314328, 0.04578137, 0.1364277, 0.4779712, 1.748862", \
-            "0.02015014, 0.02186696, 0.02711981, 0.04811283, 0.1372126, 0.4780218, 1.748862", \
-            "0.02849039, 0.03015185, 0.03550881, 0.05415358, 0.1385664, 0.4788102, 1.748862", \
-            "0.04206055, 0.04430189, 0.05120834, 0.06981185, 0.1441555, 0.479657, 1.749602");
+          values ("0.01310508, 0.01480006, 0.02102528, 0.04488118, 0.1363419, 0.4779572, 1.748857", \
+            "0.01311449, 0.01480419, 0.02102559, 0.04489658, 0.1363475, 0.4779593, 1.748857", \
+            "0.01316127, 0.01486051, 0.02108449, 0.04493256, 0.136381, 0.4779717, 1.748861", \
+            "0.01492189, 0.01650641, 0.02246378, 0.04561836, 0.1364277, 0.4779712, 1.748862", \
+            "0.01936274, 0.02082866, 0.02621512, 0.04775837, 0.1372126, 0.4780218, 1.748862", \
+            "0.0279317, 0.02960018, 0.03500418, 0.05383026, 0.1385664, 0.4788102, 1.748862", \
+            "0.04176172, 0.04401228, 0.0509033, 0.06960377, 0.1441555, 0.479657, 1.749602");
         }
         fall_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.01383416, 0.0146195, 0.01800857, 0.02770578, 0.06196395, 0.195486, 0.7067816", \
-            "0.0139405, 0.01450159, 0.01799859, 0.0277442, 0.0619663, 0.1954803, 0.7067818", \
-            "0.01409234, 0.01486223, 0.01778621, 0.02782241, 0.06194797, 0.1954991, 0.7067788", \
-            "0.01408996, 0.01511587, 0.0180046, 0.02801578, 0.06202288, 0.1955042, 0.7067766", \
-            "0.01905915, 0.01977118, 0.02322248, 0.03242205, 0.06460046, 0.1958156, 0.7067751", \
-            "0.02828013, 0.02954, 0.03349278, 0.04365905, 0.0732654, 0.1993274, 0.7070787", \
-            "0.04301459, 0.04458584, 0.0496982, 0.06255695, 0.09245341, 0.2066849, 0.7093757");
+          values ("0.01316974, 0.01411443, 0.01722422, 0.02723186, 0.06171712, 0.1954536, 0.7067636", \
+            "0.0131615, 0.01410468, 0.01723502, 0.02730464, 0.06174064, 0.1954564, 0.7067652", \
+            "0.01317248, 0.01411981, 0.01725305, 0.02736172, 0.06192529, 0.1954914, 0.7067757", \
+            "0.01334497, 0.01429916, 0.01744079, 0.02755413, 0.06202288, 0.1955042, 0.7067766", \
+            "0.01849025, 0.01949087, 0.02261898, 0.03193983, 0.06460046, 0.1958156, 0.7067751", \
+            "0.02798235, 0.02925527, 0.03318595, 0.04333481, 0.0732654, 0.1993274, 0.7070787", \
+            "0.04284174, 0.04443517, 0.04949918, 0.06241017, 0.09245341, 0.2066849, 0.7093757");
         }
       }
       internal_power () {
@@ -281,24 +281,24 @@ library ("mt_dense__tt_025C_1v80") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.03869358, 0.03906508, 0.04006559, 0.04258796, 0.0452081, 0.04628352, 0.04658347", \
-            "0.03872482, 0.03898965, 0.04007561, 0.04233359, 0.04503542, 0.04629174, 0.04663246", \
-            "0.03757565, 0.03787517, 0.03889102, 0.04087501, 0.04362499, 0.04529406, 0.04577759", \
-            "0.03652938, 0.03674377, 0.03732231, 0.03871814, 0.04135214, 0.04363669, 0.04454254", \
-            "0.03605351, 0.03613201, 0.03656646, 0.03762935, 0.03985451, 0.04248634, 0.04393546", \
-            "0.03756456, 0.03761427, 0.03772685, 0.03836542, 0.04005201, 0.04266549, 0.0446604", \
-            "0.04366655, 0.04359619, 0.04349298, 0.04360273, 0.04456168, 0.04677583, 0.04915963");
+          values ("0.03931071, 0.03963532, 0.04067783, 0.04315473, 0.04584178, 0.04691638, 0.04720709", \
+            "0.03874721, 0.0390683, 0.04008246, 0.04240306, 0.04512683, 0.04632409, 0.04662196", \
+            "0.03766864, 0.03793399, 0.03876368, 0.04073386, 0.04352882, 0.04520162, 0.04568771", \
+            "0.03643572, 0.03661848, 0.03721641, 0.03875329, 0.04135214, 0.04363669, 0.04454254", \
+            "0.03602051, 0.03612681, 0.0365002, 0.0376052, 0.03985451, 0.04248634, 0.04393546", \
+            "0.03752998, 0.03756174, 0.03771484, 0.0383481, 0.04005201, 0.04266549, 0.0446604", \
+            "0.04364573, 0.04358118, 0.04348189, 0.04359101, 0.04456168, 0.04677583, 0.04915963");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.001860162, 0.006920404, 0.02574615, 0.095784, 0.3563475, 1.325728");
-          values ("0.06847019, 0.06878613, 0.06990941, 0.07233466, 0.07472791, 0.0756717, 0.07593949", \
-            "0.06780396, 0.06803923, 0.06898064, 0.07141698, 0.07375053, 0.074718, 0.07499058", \
-            "0.06692993, 0.06714981, 0.06819403, 0.07036774, 0.0728242, 0.07391586, 0.07422424", \
-            "0.06608713, 0.0663615, 0.06708107, 0.06898575, 0.07164766, 0.07316508, 0.07366038", \
-            "0.06596952, 0.06610228, 0.06663744, 0.06815444, 0.07074595, 0.07286139, 0.07371007", \
-            "0.06810243, 0.06806063, 0.06816442, 0.06896199, 0.07124032, 0.07375972, 0.07504171", \
-            "0.07499986, 0.07477467, 0.07430696, 0.07422505, 0.07564835, 0.07820135, 0.07993515");
+          values ("0.06870372, 0.06902337, 0.07007348, 0.07256889, 0.0749727, 0.07592684, 0.07619651", \
+            "0.06784047, 0.06814939, 0.06916838, 0.07162133, 0.07403859, 0.07500349, 0.0752703", \
+            "0.0669532, 0.0672412, 0.06817849, 0.07047457, 0.07288229, 0.07395423, 0.07426009", \
+            "0.06607579, 0.06629122, 0.06703553, 0.06899889, 0.07164766, 0.07316508, 0.07366038", \
+            "0.06599524, 0.06611573, 0.06657375, 0.06805544, 0.07074595, 0.07286139, 0.07371007", \
+            "0.0680496, 0.06802909, 0.06812466, 0.0689644, 0.07124032, 0.07375972, 0.07504171", \
+            "0.07498441, 0.07475161, 0.07428809, 0.07420718, 0.07564835, 0.07820135, 0.07993515");
         }
       }
     }

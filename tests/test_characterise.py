@@ -28,14 +28,17 @@ EPSILON_0 = 8.8541878e-12   # F/m
 # Test points: slew and load index (from 0) of the product's grid.
 DELAY_POINT = (3, 3)        # inv_2, the point of tests/cases/inv_2_delay_tt.sp and the capacitance point
 ENERGY_POINT = (2, 2)       # clkbuf_8, the point of tests/cases/clkbuf_8_energy_tt.sp
-FAST_POINT = (0, 0)         # the grid's fastest slew and least load, where the time step tells most
+STEP_SLEWS = (0, 3, 6)      # slews and loads of the step test, from the least to the greatest step;
+STEP_LOADS = (0, 3, 5)      # load index 5 takes the 5 ps step and settles in a third of index 6's time
 
 # Tolerances, as shares.
 DELAY_TOLERANCE = 0.02
 CAPACITANCE_TOLERANCE = 0.25
 ENERGY_TOLERANCE = 0.03
 LEAKAGE_TOLERANCE = 0.01
-STEP_TOLERANCE = 0.005
+STEP_TOLERANCE = 0.005     # delay
+STEP_SLEW_TOLERANCE = 0.01  # slew and energy
+STEP_SLEW_FLOOR_NS = 1e-4   # 0.1 ps: the grid's fastest fall (4.8 ps) moves 0.07 ps between 1 and 0.2 ps steps
 SETTLED_TOLERANCE = 0.02
 
 # Least share of internal energy in the cycle, so that a factor of 2 in it moves the total by 30 % or more.
@@ -61,6 +64,12 @@ def plan_of(netlists, cell: str):
 def at_point(plan, i: int, j: int):
     """PLAN with one slew and one load of its grid."""
     return dataclasses.replace(plan, slews=(plan.slews[i],), loads=(plan.loads[j],))
+
+
+def sub_grid(plan):
+    """PLAN on the slews and loads of the step test."""
+    return dataclasses.replace(plan, slews=tuple(plan.slews[k] for k in STEP_SLEWS),
+                               loads=tuple(plan.loads[k] for k in STEP_LOADS))
 
 
 def deck_point(case: str) -> tuple[float, float]:
@@ -131,18 +140,24 @@ def simulated(netlists, tmp_path_factory):
     inv_net = str(netlists / f"{full('inv_2')}.spice")
     clkbuf_net = str(netlists / f"{full('clkbuf_8')}.spice")
 
-    # Write the fine-step deck before any worker writes one: the step is the deck module's constant.
-    fast = at_point(inv, *FAST_POINT)
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(deck, "MAX_STEP_PS", deck.MAX_STEP_PS / 5)
-        fine = deck.deck_text(fast, TT, os.path.abspath(inv_net))
+    # Write the step test's decks: each cell on a 3 x 3 grid, at its own steps and at a fifth of them
+    steps = {}
+    for cell, plan, net in (("inv_2", inv, inv_net), ("clkbuf_8", clkbuf, clkbuf_net)):
+        grid = sub_grid(plan)
+        steps[cell] = (grid, deck.deck_text(grid, TT, os.path.abspath(net)),
+                       deck.deck_text(grid, TT, os.path.abspath(net), scale=0.2))
 
     # Start each run on its own worker
     pool = ThreadPoolExecutor(max_workers=os.cpu_count() or 1)
     jobs = {
         "inv_2 point": pool.submit(run.characterise_job, at_point(inv, *DELAY_POINT), TT, inv_net, work / "inv_2_point"),
-        "inv_2 fast": pool.submit(run.characterise_job, fast, TT, inv_net, work / "inv_2_fast"),
-        "inv_2 fast fine": pool.submit(reduced_job, fast, TT, *fine, work / "inv_2_fast_fine"),
+        "inv_2 steps": pool.submit(reduced_job, steps["inv_2"][0], TT, *steps["inv_2"][1], work / "inv_2_steps"),
+        "inv_2 steps fine": pool.submit(reduced_job, steps["inv_2"][0], TT, *steps["inv_2"][2],
+                                        work / "inv_2_steps_fine"),
+        "clkbuf_8 steps": pool.submit(reduced_job, steps["clkbuf_8"][0], TT, *steps["clkbuf_8"][1],
+                                      work / "clkbuf_8_steps"),
+        "clkbuf_8 steps fine": pool.submit(reduced_job, steps["clkbuf_8"][0], TT, *steps["clkbuf_8"][2],
+                                           work / "clkbuf_8_steps_fine"),
         "clkbuf_8 point": pool.submit(run.characterise_job, at_point(clkbuf, *ENERGY_POINT), TT, clkbuf_net,
                                       work / "clkbuf_8_point"),
         "inv_2 delay deck": pool.submit(second_deck, "inv_2_delay_tt.sp", "inv_2", netlists, work / "inv_2_delay"),
@@ -306,30 +321,35 @@ def test_leakage_against_second_deck(simulated):
         assert ours == pytest.approx(theirs, rel=LEAKAGE_TOLERANCE)
 
 
-def test_largest_step_against_a_fifth_of_it(simulated):
-    inv = simulated["plans"]["inv_2"]
-    fast = at_point(inv, *FAST_POINT)
-    product = simulated["jobs"]["inv_2 fast"].result()["runs"]
-    fine = simulated["jobs"]["inv_2 fast fine"].result()["runs"]
+@pytest.mark.parametrize("cell", ["inv_2", "clkbuf_8"])
+def test_steps_against_a_fifth_of_them(simulated, cell):
+    grid = sub_grid(simulated["plans"][cell])
+    product = simulated["jobs"][f"{cell} steps"].result()["runs"]
+    fine = simulated["jobs"][f"{cell} steps fine"].result()["runs"]
 
-    # Read each deck's step from its tran lines
+    # Read each deck's steps from its tran lines
     steps = {}
-    for name in ("inv_2_fast", "inv_2_fast_fine"):
+    for name in (f"{cell}_steps", f"{cell}_steps_fine"):
         with open(simulated["work"] / name / "deck.sp") as fh:
-            steps[name] = {round(float(line.split()[4]) * 1e12, 6) for line in fh if line.startswith("tran ")}
-    print(f"largest steps: product {steps['inv_2_fast']} ps, fine {steps['inv_2_fast_fine']} ps")
-    assert steps == {"inv_2_fast": {round(deck.MAX_STEP_PS, 6)}, "inv_2_fast_fine": {round(deck.MAX_STEP_PS / 5, 6)}}
+            steps[name] = sorted({round(float(line.split()[4]) * 1e12, 6) for line in fh if line.startswith("tran ")})
+    print(f"{cell} largest steps: product {steps[f'{cell}_steps']} ps, fine {steps[f'{cell}_steps_fine']} ps")
+    assert steps[f"{cell}_steps"][0] == deck.MIN_STEP_PS and steps[f"{cell}_steps"][-1] == deck.MAX_STEP_PS
 
-    # Compare each edge's delay, and print the slews
-    [ours] = tables.arc_tables(fast, product)
-    [theirs] = tables.arc_tables(fast, fine)
+    # Compare each edge's delay, slew and energy at every point
+    [ours] = tables.arc_tables(grid, product)
+    [theirs] = tables.arc_tables(grid, fine)
     for edge in ("rise", "fall"):
-        a, b = ours.delay[edge][0][0] * 1e3, theirs.delay[edge][0][0] * 1e3
-        print(f"inv_2 delay {edge} at slew {fast.slews[0]:g} ns, load {fast.loads[0]:g} pF: "
-              f"{deck.MAX_STEP_PS:g} ps step {a:.3f} ps, {deck.MAX_STEP_PS / 5:g} ps step {b:.3f} ps, "
-              f"{100 * (a / b - 1):+.2f} % (tolerance {100 * STEP_TOLERANCE:g} %); slew "
-              f"{ours.slew[edge][0][0] * 1e3:.3f} and {theirs.slew[edge][0][0] * 1e3:.3f} ps")
-        assert a == pytest.approx(b, rel=STEP_TOLERANCE)
+        for i, slew in enumerate(grid.slews):
+            for j, load in enumerate(grid.loads):
+                pairs = {"delay": (ours.delay[edge][i][j], theirs.delay[edge][i][j]),
+                         "slew": (ours.slew[edge][i][j], theirs.slew[edge][i][j]),
+                         "energy": (ours.energy[edge][i][j], theirs.energy[edge][i][j])}
+                print(f"{cell} {edge} at slew {slew:g} ns, load {load:g} pF: " + ", ".join(
+                    f"{k} {a:.6g} against {b:.6g} ({100 * (a / b - 1):+.2f} %)" for k, (a, b) in pairs.items()))
+                assert pairs["delay"][0] == pytest.approx(pairs["delay"][1], rel=STEP_TOLERANCE)
+                assert pairs["slew"][0] == pytest.approx(pairs["slew"][1], rel=STEP_SLEW_TOLERANCE,
+                                                         abs=STEP_SLEW_FLOOR_NS)
+                assert pairs["energy"][0] == pytest.approx(pairs["energy"][1], rel=STEP_SLEW_TOLERANCE)
 
 
 # ---- units: no ngspice

@@ -16,7 +16,7 @@ module mt_12t__inv_2 (
   assign Y = ~A;
   // Path delays (rise, fall) in ns: mt_12t__tt_025C_1v80.lib at input slew 0.0531329 ns and load 0.00435958 pF (indices 2 and 2 from 0).
   specify
-    (A => Y) = (0.05347623, 0.0317373);
+    (A => Y) = (0.05347264, 0.03172869);
   endspecify
 endmodule
 

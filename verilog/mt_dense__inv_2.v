@@ -16,7 +16,7 @@ module mt_dense__inv_2 (
   assign Y = ~A;
   // Path delays (rise, fall) in ns: mt_dense__tt_025C_1v80.lib at input slew 0.0531329 ns and load 0.00435958 pF (indices 2 and 2 from 0).
   specify
-    (A => Y) = (0.05271403, 0.03123549);
+    (A => Y) = (0.05270811, 0.03122907);
   endspecify
 endmodule
 

@@ -5,7 +5,12 @@ import argparse
 import os
 import sys
 
+from magtrack.characterise.deck import DeckError
+from magtrack.characterise.liberty import LibertyError
+from magtrack.characterise.plan import PlanError
 from magtrack.characterise.run import CharacteriseError, characterise
+from magtrack.characterise.tables import TableError
+from magtrack.spice import SpiceError
 from magtrack.tools import MissingTool, require, require_kit
 
 
@@ -23,7 +28,7 @@ def main(argv=None) -> int:
         require("signoff", "ngspice")
         require_kit()
         characterise(args.library, args.cells, args.out, args.jobs)
-    except (MissingTool, CharacteriseError) as error:
+    except (MissingTool, CharacteriseError, DeckError, LibertyError, PlanError, SpiceError, TableError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     return 0

@@ -4,14 +4,19 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from magtrack.characterise.plan import (DELAY_POINT, SLEW_HIGH, SLEW_LOW, CellPlan, Corner, PlanError,
-                                        evaluate, input_states, ramp_ns, settle_ns)
+                                        evaluate, input_states, pull_ohms, ramp_ns, settle_ns)
 from magtrack.spice import corner_header
 
-# Time before each ramp, and the largest time step. At 5 ps the fastest points of inv_2 at tt moved 3 % in
-# delay and 15 % in slew against 1 ps, so the step is 1 ps; tests/test_characterise.py holds the fastest
-# point to 0.5 % in delay against a step of 0.2 ps.
+# Time before each ramp.
 LEAD_NS = 0.05
-MAX_STEP_PS = 1.0
+
+# Largest time step of a run: a twentieth of the input ramp or of the load's time constant on pull_ohms,
+# whichever is shorter, from 1 to 5 ps.
+# A flat 5 ps moved the fastest points of inv_2 at tt by 3 % in delay and 15 % in slew against 1 ps, and a
+# flat 1 ps costs 17 CPU-minutes for both libraries, most of it waiting for large loads to settle; the
+# steps are held against a fifth of themselves across the grid (tests/test_characterise.py).
+MIN_STEP_PS = 1.0
+MAX_STEP_PS = 5.0
 
 # Junction conductance of the leakage operating points, and ngspice's default for the transients.
 LEAKAGE_GMIN = 1e-15
@@ -37,13 +42,20 @@ class Run:
     start_ns: float      # ramp start
     stop_ns: float       # run end
     final: int           # the output's level after the edge
+    step_ps: float       # largest time step
+
+
+def step_ps(slew_ns: float, load_pf: float, drive: int, corner: Corner, scale: float = 1.0) -> float:
+    """Largest time step of a run at SLEW_NS into LOAD_PF, times SCALE (a test's finer run)."""
+    edge_ps = min(pull_ohms(drive, corner) * load_pf * 1e-12, ramp_ns(slew_ns) * 1e-9) * 1e12
+    return scale * min(max(edge_ps / 20, MIN_STEP_PS), MAX_STEP_PS)
 
 
 def _pwl(points) -> str:
     return "[ " + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + " ]"
 
 
-def runs_of(plan: CellPlan, corner: Corner) -> list[Run]:
+def runs_of(plan: CellPlan, corner: Corner, scale: float = 1.0) -> list[Run]:
     """Every transient of the cell at the corner: each arc, side state, edge, slew and load."""
     planned = []
     for a, arc in enumerate(plan.arcs):
@@ -57,7 +69,7 @@ def runs_of(plan: CellPlan, corner: Corner) -> list[Run]:
                     for j, load in enumerate(plan.loads):
                         stop = LEAD_NS + ramp_ns(slew) + settle_ns(load, plan.drive, corner)
                         planned.append(Run((a, s, edge, i, j), a, state, edge, out_edge, slew, load,
-                                           LEAD_NS, stop, final))
+                                           LEAD_NS, stop, final, step_ps(slew, load, plan.drive, corner, scale)))
     return planned
 
 
@@ -66,8 +78,8 @@ def names(run_index: int) -> dict:
     return {kind: f"{kind}_{run_index}" for kind in ("delay", "slew", "qpwr", "qpb", "qin", "vend")}
 
 
-def deck_text(plan: CellPlan, corner: Corner, netlist: str) -> tuple[str, list[Run], list[str]]:
-    """The deck, its runs and every figure name it prints."""
+def deck_text(plan: CellPlan, corner: Corner, netlist: str, scale: float = 1.0) -> tuple[str, list[Run], list[str]]:
+    """The deck, its runs and every figure name it prints; SCALE multiplies each run's largest step."""
     vdd = corner.vdd
     ports = list(plan.inputs) + list(plan.outputs) + ["VGND", "VNB", "VPB", "VPWR"]
     lines = [f"* {plan.name} characterisation at {corner.name}", corner_header(corner.process, vdd, corner.temp).rstrip(),
@@ -97,7 +109,7 @@ def deck_text(plan: CellPlan, corner: Corner, netlist: str) -> tuple[str, list[R
 
     # Run each arc, side state, edge, slew and load
     lines.append(f"option gmin={DEFAULT_GMIN:g}")
-    runs = runs_of(plan, corner)
+    runs = runs_of(plan, corner, scale)
     low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
     for n, run in enumerate(runs):
         arc = plan.arcs[run.arc]
@@ -113,7 +125,7 @@ def deck_text(plan: CellPlan, corner: Corner, netlist: str) -> tuple[str, list[R
         for other_out in plan.outputs:
             lines.append(f"alter cload_{other_out.lower()} = {run.load_pf * 1e-12 if other_out.lower() == out else 1e-15:.6g}")
         # Run 10 ps past the last measure: ngspice refuses a FIND at the very end of a run
-        lines.append(f"tran 1e-12 {stop + 1e-11:.6g} 0 {MAX_STEP_PS * 1e-12:.6g}")
+        lines.append(f"tran 1e-12 {stop + 1e-11:.6g} 0 {run.step_ps * 1e-12:.6g}")
         f = names(n)
         first, second = (low, high) if run.out_edge == "rise" else (high, low)
         lines += [

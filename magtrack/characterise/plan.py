@@ -165,12 +165,14 @@ def ramp_ns(slew_ns: float) -> float:
     return slew_ns / (SLEW_HIGH - SLEW_LOW)
 
 
+def pull_ohms(drive: int, corner: Corner) -> float:
+    """A generous output resistance: 14 kOhm at drive 1 and 1.8 V (about twice the kit's inv_1 at tt),
+    scaled by (1.8 / vdd)^2 for the slow supply and by 1.5 above 60 C."""
+    return 14e3 / max(drive, 1) * (1.8 / corner.vdd) ** 2 * (1.5 if corner.temp > 60 else 1.0)
+
+
 def settle_ns(load_pf: float, drive: int, corner: Corner) -> float:
-    """Time after the ramp that a run waits for the output to settle.
-
-    The pull-up of an inverter of drive 1 is taken as 14 kOhm at 1.8 V (about twice the kit's inv_1 at
-    tt), scaled by (1.8 / vdd)^2 for the slow supply and by 1.5 above 60 C; eight of those time constants
-    plus 0.5 ns. Each run checks that its output settled, so a short wait fails instead of passing."""
-    ohms = 14e3 / max(drive, 1) * (1.8 / corner.vdd) ** 2 * (1.5 if corner.temp > 60 else 1.0)
-    return 0.5 + 8 * ohms * load_pf * 1e-12 * 1e9
-
+    """Time after the ramp that a run waits for the output to settle: eight time constants of the load on
+    pull_ohms, plus 0.5 ns. Each run checks that its output settled, so a short wait fails instead of
+    passing."""
+    return 0.5 + 8 * pull_ohms(drive, corner) * load_pf * 1e-12 * 1e9

@@ -2,12 +2,14 @@
 * Corner: tt_025C_1v80 (the kit's combined library at tt, 1.8 V, 25 C).
 * tests/test_characterise.py copies signoff extract's netlist of mt_dense__inv_2 beside this deck.
 * Figures: leak_a0_w and leak_a1_w, the power from every source of each cell at its DC operating point,
-* -sum(V * I) with ngspice's current into each source's + terminal.
+* -sum(V * I) with ngspice's current into each source's + terminal, at gmin 1e-15 S as the
+* characteriser states (ngspice's default 1e-12 S across each junction adds pW to figures of a few pW).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 25
 .include mt_dense__inv_2.spice
 
 .param vdd=1.8
+.option gmin=1e-15
 
 * A at 0: supplies, wells and input each a source
 vpwr0 pwr0 0 {vdd}
