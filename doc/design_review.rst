@@ -3,8 +3,9 @@ Design review
 
 This table is the design review of the plan, one row per finding: R1 to R15 of "Design review of the
 magtrack plan" (R11 to R15 from its section "Review of the revised FA plan"), cases 1 to 3 of the
-second review of the plan, filed as an issue, Y1 to Y16, found while the contact doubler, the yield
-gate, the pin crossings, the gate contact band, the routed block and the fill cells were built, and R16 to R21 of the same document's third turn (sections "Review of the plan for routing
+second review of the plan, filed as an issue, Y1 to Y20, found while the contact doubler, the yield
+gate, the pin crossings, the gate contact band, the routed block, the fill cells and the characteriser
+were built, and R16 to R21 of the same document's third turn (sections "Review of the plan for routing
 and characterisation" and "Review of the 12-track poly-contact band"). Plan sections are those of "magtrack architecture". Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 A test is named only if it is in ``tests/`` and passes. A part that is not built yet is said so, with its
@@ -92,18 +93,28 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
        so the energy item fails.
      - high
      - Section 8: subtract the load's charge only for the share the supply delivered, measured per
-       source. Built for the FA study (``magtrack/study/fa_topology.py``, ``energy``); characterisation
-       not built yet.
+       source. Built for the FA study (``magtrack/study/fa_topology.py``, ``energy``). The characteriser
+       (``magtrack/characterise/deck.py``, ``reduce``) has supply-driven outputs only so far (inv_2,
+       clkbuf_8), whose supplies deliver the whole load charge: it subtracts C V2 on each output rise.
+       The share for pass-driven outputs comes with FA_GDI_1's Liberty (pending row
+       ``magtrack:view:liberty_fa_gdi_1``; see Y19).
      - ``tests/test_fa_topology.py::test_energy_of_a_pass_driven_output_is_not_negative``,
        ``::test_energy_of_a_supply_driven_output``, ``::test_energy_less_leakage``;
-       ``tests/test_fa_second_deck.py::test_walk_energy_matches_the_deck`` (a second deck). Liberty not
-       built yet (pending row ``magtrack:view:liberty``).
+       ``tests/test_fa_second_deck.py::test_walk_energy_matches_the_deck`` (a second deck);
+       ``tests/test_characterise.py::test_energy_against_second_deck`` (clkbuf_8 over one cycle: C V2
+       22.42 fJ plus the tables' rise 38.76 and fall 68.18 fJ against 129.38 fJ from the supplies in a
+       second deck). signoff's arcs check passes the energy items of inv_2 and clkbuf_8 in both libraries.
    * - R8: a GDI diffusion input has no single pin capacitance; any condition other than signoff's is
        off by up to 8x.
      - high
      - Section 8: the condition is signoff's, read from its report.json; the datasheet states the load
-       dependence. Not built yet.
-     - None: not built yet (pending rows ``magtrack:view:liberty``, ``magtrack:view:datasheets``).
+       dependence. Not built for FA_GDI_1 yet. The gate inputs of inv_2 and clkbuf_8 take charge over
+       swing at slew index 3 and load index 3, the greater of the two edges, which the Liberty header
+       states; their charge moves by under 0.1 % across signoff's conditions.
+     - ``tests/test_characterise.py::test_pin_capacitance_against_hand_calculation`` (inv_2's A: 4.638 fF
+       against 5.356 fF from the devices' oxide and overlap capacitance and the extracted wire, within
+       25 %). FA_GDI_1 not built yet (pending rows ``magtrack:view:liberty_fa_gdi_1``,
+       ``magtrack:view:datasheets``).
    * - R9: one ngspice process per arc and slew breaks the 2-core budget.
      - medium
      - Sections 8, 11, 13 and 15: one process per (cell, corner) with loops inside. The FA study runs
@@ -390,3 +401,43 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
        libraries with the same checks, lef passing on the fills; ``make blocks`` and ``signoff run
        --only routed`` of both libraries at commit 657b8b7, the adder16 with fill_1 and fill_2 in every
        gap (37 and 236 on unithd, 34 and 247 on mt12t): 562 devices match, no DRC violation.
+   * - Y17: a flat largest step of 5 ps, as section 8 planned, moved the fastest points of inv_2 at tt by
+       3.1 % in delay, 15 % in slew and 14 % in energy against 1 ps (signoff's arcs check still passed:
+       inv_2's energy at slew 10 ps and load 0.5 fF was 7.67 fJ in the Liberty and 8.29 fJ in its
+       ngspice, within its factor of 1.35); a flat 1 ps held them but took 17 CPU-minutes for both
+       libraries, near section 15's 20, most of it waiting for large loads to settle.
+     - medium
+     - ``magtrack/characterise/deck.py``, ``step_ps``: each run's largest step is a twentieth of the
+       input ramp or of the load's time constant, whichever is shorter, from 1 to 5 ps. Section 8's
+       "5 ps, checked against 1 ps" now reads: steps of 1 to 5 ps, checked against a fifth of themselves.
+     - ``tests/test_characterise.py::test_steps_against_a_fifth_of_them`` (inv_2 and clkbuf_8 at tt, three
+       slews by three loads, both edges: delay within 0.5 %, slew and energy within 1 %, slew to 0.1 ps).
+       Run: ``signoff run signoff/mt_dense.toml --only arcs`` at commit ab919f6: that energy item 8.28 fJ
+       against 8.287 fJ.
+   * - Y18: leakage at ngspice's default gmin is mostly the solver's 1e-12 S across each junction: inv_2
+       at tt gave 11.89 and 6.89 pW for A = 1 and 0, against 5.42 and 0.41 pW at 1e-15 S; and conb_1,
+       with no path between the rails, gave a few 1e-17 W of either sign.
+     - low
+     - ``magtrack/characterise/deck.py`` runs the leakage operating points at gmin 1e-15 S and the
+       transients at the default; ``tables.leakage`` writes each state to 1 fW and stops on a state
+       below zero. The Liberty header states both.
+     - ``tests/test_characterise.py::test_leakage_against_second_deck`` (a second deck at gmin 1e-15 S:
+       0.4150 and 5.4200 pW against 0.4148 and 5.4201 pW). signoff's arcs check passes the leakage items.
+   * - Y19: the FA study's energy (``magtrack/study/fa_topology.py``, ``energy``) takes a supply charge
+       below zero as zero. On inv_2's output fall under a 10 ps input into 0.5 fF the supplies take
+       back 1.7 fC (the pull-up returns the charge that A's edge couples onto Y), so that definition
+       would give 0 where the characteriser gives -3.07 fJ, and rise plus fall 11.35 fJ where signoff
+       finds 8.29 fJ.
+     - medium
+     - The characteriser keeps the signed supply charge. FA_GDI_1's Liberty is to use one definition
+       that holds both: the share for pass-driven outputs without the clamp. Not built yet (pending row
+       ``magtrack:view:liberty_fa_gdi_1``).
+     - Run: ``signoff run signoff/mt_dense.toml --only arcs`` at commit ab919f6, inv_2's energy item at
+       tt: 8.28 fJ in the Liberty, 8.287 fJ in signoff's ngspice; the edge figures are those that
+       ``tests/test_characterise.py::test_steps_against_a_fifth_of_them`` prints.
+   * - Y20: ngspice refuses a FIND at the very end of a run ("find(AT) : out of interval"), which
+       stopped the first characterisation of inv_2.
+     - low
+     - ``magtrack/characterise/deck.py`` runs each transient 10 ps past its last measure.
+     - The test points of ``tests/test_characterise.py``, each of whose runs reads its output's level
+       10 ps before the run ends.

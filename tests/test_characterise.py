@@ -82,6 +82,13 @@ def deck_point(case: str) -> tuple[float, float]:
     return float(slew.group(1)) * 1e-3, float(load.group(1)) * 1e-3
 
 
+def check_deck_point(case: str, plan, i: int, j: int) -> None:
+    """A second deck's slew and load are PLAN's grid point (I, J)."""
+    slew_ns, load_pf = deck_point(case)
+    print(f"point: slew {slew_ns:g} ns, load {load_pf:g} pF; grid {plan.slews[i]:g} ns, {plan.loads[j]:g} pF")
+    assert slew_ns == pytest.approx(plan.slews[i], rel=1e-6) and load_pf == pytest.approx(plan.loads[j], rel=1e-6)
+
+
 # ---- the cells, built and extracted once
 
 @pytest.fixture(scope="module")
@@ -178,9 +185,7 @@ def test_delay_and_slew_against_second_deck(simulated):
     i, j = DELAY_POINT
 
     # Check the deck states the same point
-    slew_ns, load_pf = deck_point("inv_2_delay_tt.sp")
-    print(f"point: slew {slew_ns:g} ns, load {load_pf:g} pF; grid {inv.slews[i]:g} ns, {inv.loads[j]:g} pF")
-    assert slew_ns == pytest.approx(inv.slews[i], rel=1e-6) and load_pf == pytest.approx(inv.loads[j], rel=1e-6)
+    check_deck_point("inv_2_delay_tt.sp", inv, i, j)
 
     # Compare each table with the deck, by the output's edge
     [arc] = tables.arc_tables(at_point(inv, i, j), simulated["jobs"]["inv_2 point"].result()["runs"])
@@ -278,9 +283,7 @@ def test_energy_against_second_deck(simulated):
     i, j = ENERGY_POINT
 
     # Check the deck states the same point, and that X settled at each level
-    slew_ns, load_pf = deck_point("clkbuf_8_energy_tt.sp")
-    print(f"point: slew {slew_ns:g} ns, load {load_pf:g} pF; grid {clkbuf.slews[i]:g} ns, {clkbuf.loads[j]:g} pF")
-    assert slew_ns == pytest.approx(clkbuf.slews[i], rel=1e-6) and load_pf == pytest.approx(clkbuf.loads[j], rel=1e-6)
+    check_deck_point("clkbuf_8_energy_tt.sp", clkbuf, i, j)
     second = simulated["jobs"]["clkbuf_8 energy deck"].result()
     print(f"second deck: X {second['x_high']:.4f} V after the rise, {second['x_low']:.2e} V after the fall")
     assert abs(second["x_high"] - TT.vdd) < SETTLED_TOLERANCE * TT.vdd and abs(second["x_low"]) < SETTLED_TOLERANCE * TT.vdd
@@ -503,3 +506,28 @@ def test_library_text_refuses_no_cell():
     with pytest.raises(liberty.LibertyError, match="no cell") as error:
         liberty.library_text(LIB, TT, "nowhere", [])
     print(f"no cell: {error.value}")
+
+
+@pytest.mark.parametrize("watts, written", [(2.3e-17, 0.0), (-2.3e-17, 0.0), (4.15e-13, 0.000415),
+                                            (5.42e-12, 0.00542)])
+def test_leakage_is_written_to_one_femtowatt(watts, written):
+    states = [{"all": watts, "supplies": watts}, {"all": 5.42e-12, "supplies": 5.42e-12}]
+    figures = tables.leakage(inv_plan(), states)
+    print(f"{watts:g} W written as {figures[0][1]:g} nW")
+    assert figures[0] == ("!A", pytest.approx(written, abs=1e-12))
+    assert figures[1][0] == "A"
+
+
+@pytest.mark.parametrize("order", ["first", "second"])
+def test_leakage_refuses_a_state_below_zero(order):
+    # 1.5 fW below zero is past the 1 fW resolution; either state's figure fails
+    states = [{"all": -1.5e-15, "supplies": -1.5e-15}, {"all": 5.42e-12, "supplies": 5.42e-12}]
+    if order == "second":
+        states.reverse()
+    with pytest.raises(tables.TableError, match="below zero"):
+        tables.leakage(inv_plan(), states)
+
+
+def test_leakage_refuses_a_missing_state():
+    with pytest.raises(PlanError, match="1 leakage figures for 2 states"):
+        tables.leakage(inv_plan(), [{"all": 5.42e-12, "supplies": 5.42e-12}])

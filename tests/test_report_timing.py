@@ -1,6 +1,7 @@
 """Timing report tests."""
 import dataclasses
 import os
+import re
 from pathlib import Path
 
 import pytest
@@ -41,24 +42,15 @@ def test_small_case_reads():
     assert cell.pin("Y").table("A", "cell_fall").values == ((-1, 0.5, 0.2), (3.5, 7, 12.5))
 
 
-def test_missing_index_fails():
-    with pytest.raises(LibertyReadError, match="cell_rise: no index_2"):
-        read_liberty(str(CASES / "liberty_missing_index.lib"))
-
-
-def test_garbled_values_fail():
-    with pytest.raises(LibertyReadError, match="garbled number '5x0'"):
-        read_liberty(str(CASES / "liberty_garbled_values.lib"))
-
-
-def test_row_shorter_than_index_2_fails():
-    with pytest.raises(LibertyReadError, match="values row 2 has 2 numbers for 3 entries of index_2"):
-        read_liberty(str(CASES / "liberty_short_row.lib"))
-
-
-def test_fewer_rows_than_index_1_fails():
-    with pytest.raises(LibertyReadError, match="1 rows of values for 2 entries of index_1"):
-        read_liberty(str(CASES / "liberty_short_column.lib"))
+@pytest.mark.parametrize("case, message", [
+    ("liberty_missing_index.lib", "cell_rise: no index_2"),
+    ("liberty_garbled_values.lib", "garbled number '5x0'"),
+    ("liberty_short_row.lib", "values row 2 has 2 numbers for 3 entries of index_2"),
+    ("liberty_short_column.lib", "1 rows of values for 2 entries of index_1"),
+])
+def test_broken_table_fails(case, message):
+    with pytest.raises(LibertyReadError, match=re.escape(message)):
+        read_liberty(str(CASES / case))
 
 
 def test_missing_cell_fails():
