@@ -119,9 +119,14 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
      - medium
      - Sections 8, 11, 13 and 15: one process per (cell, corner) with loops inside. The FA study runs
        one process per (candidate, corner) for all chains and experiments and one for the single adder,
-       in a pool of ``nproc`` workers; characterisation not built yet.
-     - Run: ``make fa-study`` on 8 cores, 1045 s of runs. Characterisation not built yet (pending rows
-       ``magtrack:view:liberty``, ``magtrack:study:chain``).
+       in a pool of ``nproc`` workers. ``magtrack/characterise/run.py`` runs one process per cell and
+       corner, every leakage state, arc, edge, slew and load inside it, on a pool of ``nproc`` workers,
+       and prints its transients done of those planned.
+     - Run: ``make fa-study`` on 8 cores, 1045 s of runs. CI on a clean clone at commit ab919f6 on 8
+       cores: characterisation of inv_2, clkbuf_8, conb_1, tap_1, fill_1 and fill_2 at both corners
+       took 261.8 CPU-seconds (84.2 s) for mt_dense and 297.4 (97.3 s) for mt_12t, 9.3 CPU-minutes
+       against section 15's 20. FA_GDI_1 and the chain study are not built yet (pending rows
+       ``magtrack:view:liberty_fa_gdi_1``, ``magtrack:study:chain``).
    * - R10: one re-solve per pushed arc costs about 25 s per adder against 1 s per cell.
      - medium
      - Section 6, step 4: ``compact`` pushes a rule at a time with one solve each, plus one per back-off
@@ -280,7 +285,8 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
        fault 4 (``tests/faults/inv2_output_mcon_removed.patch``) patches that step alone and its build
        reruns only it. Both blocks' place and route and stream took 27 CPU-seconds, and each routed
        check about 13 (``make blocks`` and ``signoff run --only routed`` at commit 3d0d3b1), against
-       the 8 CPU-minutes of section 15.
+       the 8 CPU-minutes of section 15. Characterisation of six cells of each library took 9.3
+       CPU-minutes against its 20 (R9).
      - Fault ``inv2_output_mcon_removed`` of ``signoff/mt_12t.toml``, caught by ``routed:lvs``;
        ``tests/test_stream.py``.
    * - R18: fault 2 merges every pair, a larger fault than the one named; one pair merged leaves 112 of

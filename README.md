@@ -119,7 +119,15 @@ the rules allow. The users are a shuttle team whose arithmetic blocks want yield
   | leakage | power from every source at a DC operating point of each input state, gmin 1e-15 S, to 1 fW |
 
   Each run checks that the output settled within 2 % of its rail and that every `.meas` printed a number;
-  anything else stops the characterisation.
+  anything else stops the characterisation. Each run's largest step is a twentieth of the input ramp or of
+  the load's time constant, from 1 to 5 ps (review Y17).
+
+  | figure (CI on a clean clone at commit ab919f6) | mt_dense | mt_12t |
+  |---|---|---|
+  | signoff liberty | 58 of 60 items pass; open: fa_gdi_1 not in the lib at either corner | the same |
+  | signoff arcs | 42 of 44 items pass; open: fa_gdi_1 | the same |
+  | signoff rebuilt, Liberty and Verilog among them | 27 of 27 | 21 of 21 |
+  | characterisation, 6 cells at 2 corners | 84.2 s, 261.8 CPU-seconds | 97.3 s, 297.4 CPU-seconds |
 - Committed views: `lef/`, `lib/`, `mag/`, `verilog/`, `reports/area_dense.md`. Each names its
   generator; `signoff`'s rebuilt check holds each to a fresh build (Liberty figures within 1 %).
 - `signoff/mt_dense.toml`, `signoff/mt_12t.toml` and `signoff/pending`, the list of every item not met and
