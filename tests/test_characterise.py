@@ -292,7 +292,7 @@ def test_energy_against_second_deck(simulated):
     result = simulated["jobs"]["clkbuf_8 point"].result()
     [arc] = tables.arc_tables(at_point(clkbuf, i, j), result["runs"])
     rise, fall = arc.energy["rise"][0][0] * 1e3, arc.energy["fall"][0][0] * 1e3
-    load = load_pf * 1e-12 * TT.vdd ** 2 * 1e15
+    load = clkbuf.loads[j] * 1e-12 * TT.vdd ** 2 * 1e15
     hand = load + rise + fall
     print(f"clkbuf_8 energy at tt: C V2 {load:.3f} fJ + rise {rise:.3f} fJ + fall {fall:.3f} fJ = {hand:.3f} fJ; "
           f"second deck {second['energy_fj']:.3f} fJ, {100 * (hand / second['energy_fj'] - 1):+.2f} % "

@@ -122,8 +122,10 @@ def deck_text(plan: CellPlan, corner: Corner, netlist: str, scale: float = 1.0) 
         for other, level in run.state.items():
             lines.append(f"alter @v{other.lower()}[pwl] = {_pwl([(0, level * vdd), (1, level * vdd)])}")
         lines.append(f"alter @v{pin}[pwl] = {_pwl([(0, v0), (start, v0), (end, v1), (1, v1)])}")
+        # Load the switching output with the run's load and any other output with 1 fF
         for other_out in plan.outputs:
-            lines.append(f"alter cload_{other_out.lower()} = {run.load_pf * 1e-12 if other_out.lower() == out else 1e-15:.6g}")
+            farads = run.load_pf * 1e-12 if other_out.lower() == out else 1e-15
+            lines.append(f"alter cload_{other_out.lower()} = {farads:.6g}")
         # Run 10 ps past the last measure: ngspice refuses a FIND at the very end of a run
         lines.append(f"tran 1e-12 {stop + 1e-11:.6g} 0 {run.step_ps * 1e-12:.6g}")
         f = names(n)

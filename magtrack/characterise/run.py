@@ -10,7 +10,7 @@ from collections import namedtuple
 from concurrent.futures import ProcessPoolExecutor, as_completed
 
 from magtrack import spice
-from magtrack.characterise.deck import deck_text, reduce
+from magtrack.characterise.deck import deck_text, reduce, runs_of
 from magtrack.characterise.liberty import lef_area, library_text
 from magtrack.characterise.plan import CellPlan, Corner, corners, plan_cell
 from magtrack.characterise.tables import arc_tables, leakage, pin_capacitance
@@ -73,8 +73,7 @@ def characterise(lib: str, cells: list[str], out: str, jobs: int, limits: str | 
 
     # Run one process per cell and corner on a pool
     tasks = [(name, corner) for name in names for corner in found_corners]
-    planned = sum(len(plans[n].arcs) and sum(len(a.side_states) for a in plans[n].arcs) * 2
-                  * len(plans[n].slews) * len(plans[n].loads) for n, _ in tasks)
+    planned = sum(len(runs_of(plans[n], c)) for n, c in tasks)
     print(f"characterise: {lib}, {len(names)} cells at {len(found_corners)} corners, {len(tasks)} ngspice "
           f"processes, {planned} transients planned on {jobs} workers", flush=True)
     results, done = {}, 0
