@@ -28,7 +28,7 @@ dense-cells: build/dense.stamp
 
 # Liberty at each corner and Verilog with path delays, from ngspice runs on the netlists of signoff extract
 # (magtrack architecture, section 8); fa_gdi_1 is not characterised yet (signoff/pending)
-CHARACTERISED := inv_2 clkbuf_8 conb_1 tap_1 fill_1 fill_2
+CHARACTERISED := inv_2 clkbuf_8 conb_1 tap_1 fill_1 fill_2 fa_gdi_1
 CHARACTERISE_SOURCES := $(wildcard magtrack/characterise/*.py) magtrack/spice.py magtrack/views/verilog.py
 
 build/lib/mt_dense.stamp: build/dense.stamp $(CHARACTERISE_SOURCES) signoff/mt_dense.limits.toml | tools

@@ -244,11 +244,10 @@ def test_pin_capacitance_against_hand_calculation(simulated, netlists):
     tolerance is 25 %, which a factor of 2 either way exceeds."""
     inv = simulated["plans"]["inv_2"]
     i, j = DELAY_POINT
-    assert (i, j) == tables.CAPACITANCE_POINT
 
-    # Read the characterised figure through the product's reduction, at the product's indices
+    # Read the characterised figure through the product's reduction: its capacitance runs at the point's load
     runs = simulated["jobs"]["inv_2 point"].result()["runs"]
-    measured = tables.pin_capacitance(inv, {(a, s, edge, i, j): v for (a, s, edge, _, _), v in runs.items()})["A"]
+    measured = tables.pin_capacitance(at_point(inv, i, j), runs)["A"]
 
     # Sum the gates on A and the wire on A from the extracted netlist
     with open(netlists / f"{full('inv_2')}.spice") as fh:
@@ -415,7 +414,8 @@ def reduce_figures(plan, off: float, which: int) -> tuple:
         gap = off * TT.vdd if n == which else 0.0
         end = TT.vdd - gap if each.final else gap
         figures.update({f"delay_{n}": 5e-11, f"slew_{n}": 4e-11, f"qpwr_{n}": -2e-14, f"qpb_{n}": 0.0,
-                        f"qin_{n}": -5e-15 if each.edge == "rise" else 5e-15, f"vend_{n}": end})
+                        f"qin_{n}": -5e-15 if each.edge == "rise" else 5e-15, f"ein_{n}": 9e-15,
+                        f"vstart_{n}": TT.vdd - end, f"vend_{n}": end})
     return runs, figures
 
 
@@ -482,10 +482,27 @@ def test_arcs_of_gives_the_sense(function, sense):
     assert [(a.pin, a.sense, a.side_states) for a in arcs] == [("A", sense, ((),))]
 
 
-def test_arcs_of_refuses_a_function_not_unate():
-    with pytest.raises(PlanError, match="not unate") as error:
-        arcs_of(["A", "B"], {"Y": "A ^ B"})
-    print(f"A ^ B: {error.value}")
+def test_arcs_of_splits_a_function_not_unate_by_sense():
+    arcs = arcs_of(["A", "B"], {"Y": "A ^ B"})
+    print(f"A ^ B: {arcs}")
+    assert [(a.pin, a.sense, a.when) for a in arcs] == [
+        ("A", "positive_unate", "!B"), ("A", "negative_unate", "B"),
+        ("B", "positive_unate", "!A"), ("B", "negative_unate", "A")]
+
+
+def test_arcs_of_gives_the_full_adder_its_conditions():
+    arcs = arcs_of(["A", "B", "CIN"], CELLS["fa_gdi_1"].function)
+    for arc in arcs:
+        print(f"{arc.pin} -> {arc.output} {arc.sense} when {arc.when}: {arc.side_states}")
+
+    # Check every side state of a pin appears once over its arcs to SUM, and twice of four to COUT
+    for pin in ("A", "B", "CIN"):
+        to_sum = [s for a in arcs if a.pin == pin and a.output == "SUM" for s in a.side_states]
+        to_cout = [a for a in arcs if a.pin == pin and a.output == "COUT"]
+        assert len(to_sum) == len(set(to_sum)) == 4
+        assert len(to_cout) == 1 and to_cout[0].sense == "positive_unate" and len(to_cout[0].side_states) == 2
+    cin_cout = next(a for a in arcs if a.pin == "CIN" and a.output == "COUT")
+    assert cin_cout.when == "!A&B|A&!B"
 
 
 def test_lef_area_reads_size():

@@ -4,8 +4,8 @@ from __future__ import annotations
 import os
 import re
 
-from magtrack.characterise.plan import (CAPACITANCE_POINT, DELAY_POINT, LOAD_MIN_PF, LOAD_PER_DRIVE_PF, SLEW_HIGH,
-                                        SLEW_LOW, CellPlan, Corner, liberty_function)
+from magtrack.characterise.plan import (CAPACITANCE_SLEW_NS, DELAY_POINT, LOAD_MIN_PF, LOAD_PER_DRIVE_PF, SLEW_HIGH,
+                                        SLEW_LOW, CellPlan, Corner, drive_of_pin, liberty_function)
 
 PG_PINS = (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None), ("VPB", "nwell", None),
            ("VPWR", "primary_power", "VPB"))
@@ -42,22 +42,36 @@ def _table(kind: str, template: str, slews, loads, rows, indent: str) -> list[st
     return lines
 
 
-def header(library: str, corner: Corner, netlists: str) -> list[str]:
+def drive_lines(cells, corner: Corner) -> list[str]:
+    """A line for each input that is driven between levels other than the rails."""
+    lines = []
+    for plan in cells:
+        for pin, _, _ in plan.levels:
+            low, high = drive_of_pin(plan, pin, corner)
+            lines.append(f"  {plan.name} {pin}: {low:.4f} to {high:.4f} V, the levels that signoff/LIB.toml states.")
+    return lines
+
+
+def header(library: str, corner: Corner, netlists: str, cells=()) -> list[str]:
     low, high = int(SLEW_LOW * 100), int(SLEW_HIGH * 100)
     point = int(DELAY_POINT * 100)
-    i, j = CAPACITANCE_POINT
+    driven = drive_lines(cells, corner)
     comment = [
         f"{library} at {corner.name}: written by magtrack.characterise from ngspice runs; do not edit.",
         f"Netlists: {netlists}, as signoff extract writes them. Models: the kit's combined library,",
-        f"corner {corner.process}, {corner.vdd:g} V, {corner.temp:g} C. Inputs: straight ramps from rail to rail.",
-        f"Delay at {point} % of the swing; slew from {low} to {high} %, the thresholds of the FA topology study.",
-        f"Loads: {LOAD_MIN_PF * 1e3:g} fF to the drive times {LOAD_PER_DRIVE_PF:g} pF in 7 steps of equal ratio.",
-        "Tables hold the slowest side state of each point.",
-        f"Pin capacitance: charge over swing at slew index {i} and load index {j} (from 0), greatest over arcs,",
-        "side states and edges for capacitance.",
-        "Energy: rise plus fall is the energy from VPWR and VPB, less leakage, less the load's CV2 on each",
-        "output rise, which the supplies charge. Leakage: power from every source at a DC operating point",
-        "with gmin 1e-15 S, to 1 fW."]
+        f"corner {corner.process}, {corner.vdd:g} V, {corner.temp:g} C. Inputs: straight ramps from rail to rail,",
+        "but for the inputs below, which ramp between their stated levels:", *driven,
+        f"Delay from {point} % of the input's swing to {point} % of vdd on the output, its last crossing; slew",
+        f"from {low} to {high} % of the output's own swing, start to end (a pass-gate output stops at the level",
+        "it passes), the thresholds of the FA topology study.",
+        f"Loads: {LOAD_MIN_PF * 1e3:g} fF to the drive times {LOAD_PER_DRIVE_PF:g} pF in 7 steps of equal ratio; for a cell",
+        "that states a settling time (FA_GDI_1), 5 slews and 5 loads up to its max_capacitance, the rated load.",
+        "Every output carries the load. Tables hold the slowest side state that the `when` allows at each point.",
+        f"Pin capacitance: charge over swing with inputs at a {CAPACITANCE_SLEW_NS * 1e3:g} ps slew and every output at the",
+        f"least load, {LOAD_MIN_PF * 1e3:g} fF (signoff's arcs condition), greatest over arcs, side states and edges.",
+        "Energy: rise plus fall is the energy from VPWR and VPB, less leakage, less the share of the load's",
+        "charge on each output rise that the supplies deliver (the slope of their charge against the load).",
+        "Leakage: power from every source at a DC operating point with gmin 1e-15 S, to 1 fW."]
     lines = ["/*"] + [f" * {c}" for c in comment] + [" */"]
     lines += [
         f'library ("{library}__{corner.name}") {{',
@@ -110,6 +124,22 @@ def header(library: str, corner: Corner, netlists: str) -> list[str]:
         '    index_1 ("1, 2, 3, 4, 5, 6, 7");',
         '    index_2 ("1, 2, 3, 4, 5, 6, 7");',
         "  }"]
+
+    # Add the 5 x 5 templates where a cell's tables have five points
+    if any(len(plan.slews) == 5 for plan in cells):
+        lines += [
+            '  lu_table_template ("delay_5x5") {',
+            '    variable_1 : "input_net_transition";',
+            '    variable_2 : "total_output_net_capacitance";',
+            '    index_1 ("1, 2, 3, 4, 5");',
+            '    index_2 ("1, 2, 3, 4, 5");',
+            "  }",
+            '  power_lut_template ("energy_5x5") {',
+            '    variable_1 : "input_transition_time";',
+            '    variable_2 : "total_output_net_capacitance";',
+            '    index_1 ("1, 2, 3, 4, 5");',
+            '    index_2 ("1, 2, 3, 4, 5");',
+            "  }"]
     return lines
 
 
@@ -153,12 +183,17 @@ def cell_text(plan: CellPlan, area: float, leakage: list, capacitance: dict, arc
         for tables in mine:
             lines += ["      timing () {", f'        related_pin : "{tables.pin}";',
                       f'        timing_sense : "{tables.sense}";', '        timing_type : "combinational";']
+            if tables.when:
+                lines += [f'        when : "{tables.when}";', f'        sdf_cond : "{tables.when}";']
+            size = f"{len(plan.slews)}x{len(plan.loads)}"
             for kind, source in (("cell_rise", tables.delay["rise"]), ("cell_fall", tables.delay["fall"]),
                                  ("rise_transition", tables.slew["rise"]), ("fall_transition", tables.slew["fall"])):
-                lines += _table(kind, "delay_7x7", plan.slews, plan.loads, source, "        ")
+                lines += _table(kind, f"delay_{size}", plan.slews, plan.loads, source, "        ")
             lines += ["      }", "      internal_power () {", f'        related_pin : "{tables.pin}";']
+            if tables.when:
+                lines.append(f'        when : "{tables.when}";')
             for kind, source in (("rise_power", tables.energy["rise"]), ("fall_power", tables.energy["fall"])):
-                lines += _table(kind, "energy_7x7", plan.slews, plan.loads, source, "        ")
+                lines += _table(kind, f"energy_{size}", plan.slews, plan.loads, source, "        ")
             lines.append("      }")
         lines.append("    }")
     lines.append("  }")
@@ -169,7 +204,7 @@ def library_text(library: str, corner: Corner, netlists: str, cells: list) -> st
     """The whole Liberty file; CELLS holds (plan, area, leakage, capacitance, arcs) per cell."""
     if not cells:
         raise LibertyError(f"{library} at {corner.name}: no cell")
-    lines = header(library, corner, netlists)
+    lines = header(library, corner, netlists, [entry[0] for entry in cells])
     for entry in cells:
         lines.append("")
         lines += cell_text(*entry)

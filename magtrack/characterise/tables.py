@@ -3,7 +3,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from magtrack.characterise.plan import CAPACITANCE_POINT, CellPlan, PlanError, input_states, when_of
+from magtrack.characterise.plan import CellPlan, PlanError, input_states, when_of
 
 
 class TableError(ValueError):
@@ -15,6 +15,7 @@ class ArcTables:
     pin: str
     output: str
     sense: str
+    when: str            # Liberty's condition; empty for a cell with one input
     delay: dict          # output edge -> 7 x 7 rows of ns
     slew: dict           # output edge -> rows of ns
     energy: dict         # output edge -> rows of pJ
@@ -38,14 +39,15 @@ def arc_tables(plan: CellPlan, runs: dict) -> list[ArcTables]:
     """Each arc's tables at the slowest side state of each point."""
     found = []
     for a, arc in enumerate(plan.arcs):
-        tables = ArcTables(arc.pin, arc.output, arc.sense, {}, {}, {}, {})
+        tables = ArcTables(arc.pin, arc.output, arc.sense, arc.when, {}, {}, {}, {})
         for edge in ("rise", "fall"):
+            states = range(len(arc.side_states))
             out_edge = edge if arc.sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
             rows = {"delay": [], "slew": [], "energy": [], "state": []}
             for i in range(len(plan.slews)):
                 row = {key: [] for key in rows}
                 for j in range(len(plan.loads)):
-                    keys = [(a, s, edge, i, j) for s in range(len(arc.side_states))]
+                    keys = [(a, s, edge, i, j) for s in states]
                     missing = [k for k in keys if k not in runs]
                     if missing:
                         raise TableError(f"{plan.name}: no run for {missing[0]}")
@@ -54,7 +56,7 @@ def arc_tables(plan: CellPlan, runs: dict) -> list[ArcTables]:
                     row["delay"].append(chosen["delay"] * 1e9)
                     row["slew"].append(chosen["slew"] * 1e9)
                     row["energy"].append(chosen["energy"] * 1e12)
-                    row["state"].append(pick)
+                    row["state"].append(keys[pick][1])
                 for key in rows:
                     rows[key].append(row[key])
             tables.delay[out_edge] = rows["delay"]
@@ -65,19 +67,21 @@ def arc_tables(plan: CellPlan, runs: dict) -> list[ArcTables]:
     return found
 
 
-def pin_capacitance(plan: CellPlan, runs: dict) -> dict:
-    """Charge over swing of each input in pF, rise and fall, at the capacitance point, greatest over arcs
-    and side states."""
-    i, j = CAPACITANCE_POINT
+def pin_capacitance(plan: CellPlan, runs: dict, load: int = 0) -> dict:
+    """Charge over swing of each input in pF, rise and fall, from the capacitance runs with every output at
+    load index LOAD (default: signoff's condition), greatest over arcs and side states."""
     found = {}
     for pin in plan.inputs:
         edges = {}
         for edge in ("rise", "fall"):
-            values = [runs[(a, s, edge, i, j)]["capacitance"] * 1e12
-                      for a, arc in enumerate(plan.arcs) if arc.pin == pin
-                      for s in range(len(arc.side_states))]
-            if not values:
+            keys = [(a, s, edge, "c", load) for a, arc in enumerate(plan.arcs) if arc.pin == pin
+                    for s in range(len(arc.side_states))]
+            if not keys:
                 raise TableError(f"{plan.name}: input {pin} has no arc to measure its capacitance on")
+            missing = [k for k in keys if k not in runs]
+            if missing:
+                raise TableError(f"{plan.name}: no capacitance run for {missing[0]}")
+            values = [runs[k]["capacitance"] * 1e12 for k in keys]
             edges[edge] = values[worst(values)]
         found[pin] = edges
     return found

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import os
+import re
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 
@@ -11,7 +12,8 @@ class VerilogError(ValueError):
 
 
 def verilog_text(name: str, ports, function: dict, specify=(), point: str = "") -> str:
-    """The model; SPECIFY holds (input, output, rise ns, fall ns) from the Liberty tables at POINT."""
+    """The model; SPECIFY holds (input, output, rise ns, fall ns[, Liberty condition]) from the Liberty tables
+    at POINT."""
     signals = [p for p in ports if p.name not in SUPPLIES]
     outputs = [p.name for p in signals if p.direction == "OUTPUT"]
     if sorted(outputs) != sorted(function):
@@ -36,10 +38,18 @@ def verilog_text(name: str, ports, function: dict, specify=(), point: str = "") 
             raise VerilogError(f"{name}: path delays without the table point they come from")
         known = {p.name for p in signals}
         lines += [f"  // Path delays (rise, fall) in ns: {point}.", "  specify"]
-        for pin, out, rise, fall in specify:
+        for pin, out, rise, fall, *when in specify:
             if pin not in known or out not in outputs:
                 raise VerilogError(f"{name}: path {pin} => {out} names no input or output of the cell")
-            lines.append(f"    ({pin} => {out}) = ({rise:.7g}, {fall:.7g});")
+
+            # Write a path with a condition as a state-dependent path; Liberty's ! & | are Verilog's too
+            condition = when[0] if when else ""
+            inputs = {p.name for p in signals if p.direction == "INPUT"}
+            if condition and (not set(re.findall(r"\w+", condition)) <= inputs
+                              or re.sub(r"\w+", "", condition).strip("!&|() ")):
+                raise VerilogError(f"{name}: condition {condition!r} of {pin} => {out} is no condition on its inputs")
+            prefix = f"if ({condition}) " if condition else ""
+            lines.append(f"    {prefix}({pin} => {out}) = ({rise:.7g}, {fall:.7g});")
         lines.append("  endspecify")
     lines += ["endmodule", "", "`default_nettype wire", ""]
     return "\n".join(lines)
