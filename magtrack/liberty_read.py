@@ -61,9 +61,17 @@ class Pin:
     attributes: dict
     timing: dict            # related pin -> list of {table kind: Table}, one per timing group
     power: dict             # related pin -> list of {table kind: Table}, one per internal_power group
+    timing_attributes: dict = field(default_factory=dict)   # related pin -> each timing group's attributes
 
     def number(self, name: str) -> float:
         return _number_attribute(self.attributes, name, self.where)
+
+    def groups(self, related: str) -> list[tuple[dict, dict]]:
+        """Each timing group related to RELATED: its attributes (when, timing_sense) and its tables."""
+        if related not in self.timing:
+            raise LibertyReadError(f"{self.where}: no timing group related to pin {related}")
+        attributes = self.timing_attributes.get(related, [{}] * len(self.timing[related]))
+        return list(zip(attributes, self.timing[related]))
 
     def table(self, related: str, kind: str) -> Table:
         """The one table of KIND related to RELATED; none, or one in each of several groups, raises."""
@@ -354,7 +362,7 @@ def _table(g: Group, templates: dict, where: str) -> Table:
 
 def _pin(g: Group, templates: dict, cell_where: str) -> Pin:
     where = f"{cell_where} pin {g.args[0]}"
-    timing, power = {}, {}
+    timing, power, attributes = {}, {}, {}
     for child in g.groups:
         if child.kind not in ("timing", "internal_power"):
             continue
@@ -367,6 +375,8 @@ def _pin(g: Group, templates: dict, cell_where: str) -> Pin:
         else:
             names, target = POWER_TABLES, power
         related = child.attributes.get("related_pin", "")
+        if child.kind == "timing":
+            attributes.setdefault(related, []).append(dict(child.attributes))
         tables = {}
         for t in child.groups:
             if t.kind in names:
@@ -374,7 +384,7 @@ def _pin(g: Group, templates: dict, cell_where: str) -> Pin:
                     raise LibertyReadError(f"{where}: two {t.kind} tables in one {child.kind} group")
                 tables[t.kind] = _table(t, templates, f"{where} {child.kind}({related})")
         target.setdefault(related, []).append(tables)
-    return Pin(g.args[0], where, g.attributes, timing, power)
+    return Pin(g.args[0], where, g.attributes, timing, power, attributes)
 
 
 def _cell(g: Group, templates: dict, path: str) -> Cell:
