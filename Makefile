@@ -27,11 +27,11 @@ build/dense.stamp: $(SOURCES) | tools
 dense-cells: build/dense.stamp
 
 # Liberty at each corner and Verilog with path delays, from ngspice runs on the netlists of signoff extract
-# (magtrack architecture, section 8); fa_gdi_1 is not characterised yet (signoff/pending)
+# (magtrack architecture, section 8); fa_gdi_1's pass-input report comes from the same runs
 CHARACTERISED := inv_2 clkbuf_8 conb_1 tap_1 fill_1 fill_2 fa_gdi_1
 CHARACTERISE_SOURCES := $(wildcard magtrack/characterise/*.py) magtrack/spice.py magtrack/views/verilog.py
 
-build/lib/mt_dense.stamp: build/dense.stamp $(CHARACTERISE_SOURCES) signoff/mt_dense.limits.toml | tools
+build/lib/mt_dense.stamp: build/dense.stamp $(CHARACTERISE_SOURCES) signoff/mt_dense.limits.toml signoff/mt_dense.toml | tools
 	$(PYTHON) -m magtrack.characterise mt_dense --cells $(CHARACTERISED) --out build
 	touch $@
 
@@ -56,10 +56,10 @@ build/reports/pins_dense.md: build/dense.stamp magtrack/pins.py magtrack/crossin
 	$(PYTHON) -m magtrack.pins mt_dense --out $@
 
 dense-reports: build/reports/area_dense.md build/reports/contacts_dense.md build/reports/pins_dense.md \
-		build/reports/pin_access_dense.md
+		build/reports/pin_access_dense.md build/lib/mt_dense.stamp
 	mkdir -p reports
 	cp build/reports/area_dense.md build/reports/contacts_dense.md build/reports/pins_dense.md \
-		build/reports/pin_access_dense.md reports/
+		build/reports/pin_access_dense.md build/reports/fa_gdi_1_dense.md reports/
 
 signoff-dense: tools build/dense.stamp build/lib/mt_dense.stamp build/block/mt_dense/6_final.gds build/reports/area_dense.md build/reports/contacts_dense.md \
 		build/reports/pins_dense.md build/reports/pin_access_dense.md
@@ -76,7 +76,7 @@ build/12t.stamp: build/dense.stamp $(RETARGET_SOURCES)
 
 12t-cells: build/12t.stamp
 
-build/lib/mt_12t.stamp: build/12t.stamp $(CHARACTERISE_SOURCES) signoff/mt_12t.limits.toml | tools
+build/lib/mt_12t.stamp: build/12t.stamp $(CHARACTERISE_SOURCES) signoff/mt_12t.limits.toml signoff/mt_12t.toml | tools
 	$(PYTHON) -m magtrack.characterise mt_12t --cells $(CHARACTERISED) --out build
 	touch $@
 
@@ -106,10 +106,10 @@ build/reports/timing_vs_kit.md: build/lib/mt_dense.stamp build/lib/mt_12t.stamp 
 	$(PYTHON) -m magtrack.report_timing --out $@
 
 12t-reports: build/reports/area_12t.md build/reports/yield_12t.md build/reports/pins_12t.md \
-		build/reports/pin_access_12t.md build/reports/timing_vs_kit.md
+		build/reports/pin_access_12t.md build/reports/timing_vs_kit.md build/lib/mt_12t.stamp
 	mkdir -p reports
 	cp build/reports/area_12t.md build/reports/yield_12t.md build/reports/pins_12t.md \
-		build/reports/pin_access_12t.md build/reports/timing_vs_kit.md reports/
+		build/reports/pin_access_12t.md build/reports/timing_vs_kit.md build/reports/fa_gdi_1_12t.md reports/
 
 signoff-12t: tools build/12t.stamp build/lib/mt_12t.stamp build/block/mt_12t/6_final.gds build/reports/area_12t.md build/reports/yield_12t.md build/reports/pins_12t.md \
 		build/reports/pin_access_12t.md build/reports/timing_vs_kit.md

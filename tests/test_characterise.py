@@ -548,3 +548,130 @@ def test_leakage_refuses_a_state_below_zero(order):
 def test_leakage_refuses_a_missing_state():
     with pytest.raises(PlanError, match="1 leakage figures for 2 states"):
         tables.leakage(inv_plan(), [{"all": 5.42e-12, "supplies": 5.42e-12}])
+
+
+# ---- conditional arcs, levels, shares and the settling time: no ngspice
+
+def fa_plan_small(settle_limit_ns=7.0):
+    return plan_cell("mt_dense__fa_gdi_1", ["A", "B", "CIN", "SUM", "COUT", "VGND", "VNB", "VPB", "VPWR"],
+                     CELLS["fa_gdi_1"].function, (("CIN", "-0.084 * vdd + 0.152", "2.527 * vdd - 2.894"),),
+                     settle_limit_ns, 0.0248)
+
+
+def share_runs(loads, charges):
+    """Rising-output runs of inv_2 that differ only in load, with the supplies' charge of each, in that order."""
+    plan = dataclasses.replace(inv_plan(), loads=tuple(loads))
+    runs = [r for r in deck.runs_of(plan, TT) if r.out_edge == "rise"]
+    figures = {}
+    for n, (run_, charge) in enumerate(zip(runs, charges)):
+        figures.update({f"qpwr_{n}": -charge, f"qpb_{n}": 0.0, f"vstart_{n}": 0.0, f"vend_{n}": TT.vdd})
+    return plan, runs, figures
+
+
+@pytest.mark.parametrize("order", ["least first", "greatest first"])
+def test_supply_share_is_the_slope_of_the_supplies_charge(order):
+    # 10 fF more load, of which the supplies deliver 30 % of the charge
+    loads, charges = [0.001, 0.011], [5e-15, 5e-15 + 0.3 * 10e-15 * TT.vdd]
+    if order == "greatest first":
+        loads.reverse()
+        charges.reverse()
+    plan, runs, figures = share_runs(loads, charges)
+    shares = deck.supply_shares(plan, TT, runs, figures)
+    print(f"{order}: loads {loads} pF, supplies' charge {charges} C: shares {shares}")
+    assert all(share == pytest.approx(0.3) for share in shares.values())
+
+
+@pytest.mark.parametrize("slope, share", [(-0.2, 0.0), (1.4, 1.0)])
+def test_supply_share_is_held_between_0_and_1(slope, share):
+    plan, runs, figures = share_runs([0.001, 0.011], [5e-15, 5e-15 + slope * 10e-15 * TT.vdd])
+    shares = deck.supply_shares(plan, TT, runs, figures)
+    print(f"slope {slope}: shares {shares}")
+    assert set(shares.values()) == {share}
+
+
+def test_supply_share_of_one_load_is_the_whole_charge():
+    plan, runs, figures = share_runs([0.001], [5e-15])
+    assert set(deck.supply_shares(plan, TT, runs, figures).values()) == {1.0}
+
+
+def test_fa_plan_drives_cin_at_its_levels_and_others_at_the_rails():
+    plan = fa_plan_small()
+    drives = {pin: deck.drive_of_pin(plan, pin, TT) for pin in plan.inputs}
+    print(f"drives at tt: {drives}; grid {plan.slews} ns by {plan.loads} pF")
+    assert drives["A"] == drives["B"] == (0.0, TT.vdd)
+    assert drives["CIN"] == (pytest.approx(0.0008), pytest.approx(1.6546))
+    assert len(plan.slews) == len(plan.loads) == 5 and plan.loads[-1] == pytest.approx(0.0248)
+
+
+@pytest.mark.parametrize("levels", [(("CIN", "0.5", "0.2"),), (("CIN", "0", "vdd + 0.1"),), (("CIN", "0", "vdd ** 2"),),
+                                    (("CIN", "0", "__import__('os')"),)])
+def test_levels_out_of_the_rails_or_unreadable_fail(levels):
+    plan = dataclasses.replace(fa_plan_small(), levels=levels)
+    with pytest.raises(PlanError) as error:
+        deck.drive_of_pin(plan, "CIN", TT)
+    print(f"{levels}: {error.value}")
+
+
+def test_levels_on_an_output_fail():
+    with pytest.raises(PlanError, match="no input"):
+        plan_cell("mt_dense__fa_gdi_1", ["A", "B", "CIN", "SUM", "COUT", "VGND", "VNB", "VPB", "VPWR"],
+                  CELLS["fa_gdi_1"].function, (("SUM", "0", "vdd"),), 7.0, 0.0248)
+
+
+def test_deck_ramps_cin_between_its_levels_and_times_from_its_middle():
+    plan = fa_plan_small()
+    arc = next(a for a, each in enumerate(plan.arcs) if each.pin == "CIN" and each.output == "COUT")
+    runs = [r for r in deck.runs_of(plan, TT) if r.arc == arc and r.key[3:] == (0, 0)]
+    text, _, _ = deck.deck_text(plan, TT, "fa.spice", runs=runs)
+    print("\n".join(line for line in text.splitlines() if "vcin" in line or "delay_0" in line or "trtol" in line))
+    assert "alter @vcin[pwl] = [ 0 0.0008 5e-11 0.0008 6.66667e-11 1.6546 1 1.6546 ]" in text
+    assert "trig v(cin) val=0.8277 rise=1 targ v(cout) val=0.9 rise=LAST" in text
+    assert deck.LTE_OPTIONS in text and all(r.step_ps == deck.LTE_STEP_PS for r in runs)
+
+
+@pytest.mark.parametrize("end, settled", [(1.6546 - 0.021 * 1.8, False), (1.6546 - 0.019 * 1.8, True)])
+def test_reduce_takes_a_passed_level_as_settled(end, settled):
+    plan = fa_plan_small()
+    arc = next(a for a, each in enumerate(plan.arcs) if each.pin == "CIN" and each.output == "COUT")
+    runs = [r for r in deck.runs_of(plan, TT) if r.arc == arc and r.key[2:] == ("rise", 0, 0)]
+    figures = {f"leak_{kind}_{k}": 1e-11 for kind in ("all", "sup") for k in range(8)}
+    for n, _ in enumerate(runs):
+        figures.update({f"delay_{n}": 5e-11, f"slew_{n}": 4e-11, f"qpwr_{n}": -1e-15, f"qpb_{n}": 0.0,
+                        f"qin_{n}": -2e-14, f"ein_{n}": 3e-14, f"vstart_{n}": 0.0008, f"vend_{n}": end})
+    if settled:
+        result = deck.reduce(plan, TT, runs, figures)
+        print(f"COUT at {end:.4f} V: settled, capacitance {[r['capacitance'] for r in result['runs'].values()]}")
+        assert all(r["capacitance"] == pytest.approx(2e-14 / (1.6546 - 0.0008)) for r in result["runs"].values())
+    else:
+        with pytest.raises(deck.DeckError, match="not settled") as error:
+            deck.reduce(plan, TT, runs, figures)
+        print(f"COUT at {end:.4f} V: {error.value}")
+
+
+@pytest.mark.parametrize("longest, fails", [(7.001, True), (6.999, False)])
+def test_a_delay_past_the_settling_time_fails(longest, fails):
+    plan = fa_plan_small()
+    table = tables.ArcTables("CIN", "COUT", "positive_unate", "!A&B|A&!B",
+                             {"rise": [[0.1] * 5] * 4 + [[0.1] * 4 + [longest]], "fall": [[0.1] * 5] * 5}, {}, {}, {})
+    if fails:
+        with pytest.raises(run.CharacteriseError, match="settling time") as error:
+            run.check_settling(plan, TT, [table])
+        print(f"{longest} ns: {error.value}")
+    else:
+        run.check_settling(plan, TT, [table])
+        print(f"{longest} ns: within the settling time")
+
+
+def test_liberty_writes_each_condition():
+    plan = fa_plan_small()
+    arcs = []
+    for arc in plan.arcs:
+        rows = [[0.1] * 5 for _ in range(5)]
+        arcs.append(tables.ArcTables(arc.pin, arc.output, arc.sense, arc.when, {"rise": rows, "fall": rows},
+                                     {"rise": rows, "fall": rows}, {"rise": rows, "fall": rows}, {}))
+    capacitance = {pin: {"rise": 0.01, "fall": 0.01} for pin in plan.inputs}
+    text = "\n".join(liberty.cell_text(plan, 27.5, [("!A", 0.01)], capacitance, arcs))
+    whens = re.findall(r'^\s*when : "([^"]+)";', text, re.M)
+    print(f"conditions written: {sorted(set(whens))}")
+    assert sorted(set(whens)) == sorted({arc.when for arc in plan.arcs} | {"!A"})
+    assert text.count("sdf_cond") == len(plan.arcs) and "delay_5x5" in text and "max_capacitance : 0.0248" in text

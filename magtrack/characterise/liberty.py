@@ -42,20 +42,20 @@ def _table(kind: str, template: str, slews, loads, rows, indent: str) -> list[st
     return lines
 
 
-def drive_lines(cells, corner: Corner) -> list[str]:
+def drive_lines(library: str, cells, corner: Corner) -> list[str]:
     """A line for each input that is driven between levels other than the rails."""
     lines = []
     for plan in cells:
         for pin, _, _ in plan.levels:
             low, high = drive_of_pin(plan, pin, corner)
-            lines.append(f"  {plan.name} {pin}: {low:.4f} to {high:.4f} V, the levels that signoff/LIB.toml states.")
+            lines.append(f"  {plan.name} {pin}: {low:.4f} to {high:.4f} V, the levels that signoff/{library}.toml states.")
     return lines
 
 
 def header(library: str, corner: Corner, netlists: str, cells=()) -> list[str]:
     low, high = int(SLEW_LOW * 100), int(SLEW_HIGH * 100)
     point = int(DELAY_POINT * 100)
-    driven = drive_lines(cells, corner)
+    driven = drive_lines(library, cells, corner)
     comment = [
         f"{library} at {corner.name}: written by magtrack.characterise from ngspice runs; do not edit.",
         f"Netlists: {netlists}, as signoff extract writes them. Models: the kit's combined library,",

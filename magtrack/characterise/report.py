@@ -12,18 +12,16 @@ def middle(plan: CellPlan) -> tuple[int, int]:
 
 
 def energy_rows(plan: CellPlan, runs: dict, tables: list) -> list[tuple]:
-    """Per arc at the middle point: (pin, output, when, Liberty rise plus fall in fJ, the switching input's
-    driver's rise plus fall in fJ), both from the side state that each table holds there."""
+    """Per arc at the middle point: (pin, output, when, the Liberty's rise plus fall in fJ, the switching
+    input's driver's rise plus fall in fJ). The driver's is a whole cycle in one side state, the greatest
+    over the states that the `when` allows."""
     i, j = middle(plan)
     rows = []
     for a, table in enumerate(tables):
-        liberty = driver = 0.0
-        for out_edge in ("rise", "fall"):
-            state = table.state[out_edge][i][j]
-            in_edge = out_edge if table.sense == "positive_unate" else ("fall" if out_edge == "rise" else "rise")
-            liberty += table.energy[out_edge][i][j] * 1e3
-            driver += runs[(a, state, in_edge, i, j)]["input_energy"] * 1e15
-        rows.append((table.pin, table.output, table.when, liberty, driver))
+        liberty = sum(table.energy[edge][i][j] for edge in ("rise", "fall")) * 1e3
+        cycles = [sum(runs[(a, s, edge, i, j)]["input_energy"] for edge in ("rise", "fall")) * 1e15
+                  for s in range(len(plan.arcs[a].side_states))]
+        rows.append((table.pin, table.output, table.when, liberty, max(cycles)))
     return rows
 
 
@@ -33,21 +31,22 @@ def report_text(library: str, name: str, corners: list, plans: dict, results: di
     the energy that each input's driver gives beside the Liberty's."""
     plan = plans[name]
     lines = [f"# {name}: pass inputs", "",
-             f"Written by `python3 -m magtrack.characterise {library}` from the same ngspice runs as the Liberty of",
-             "each corner; do not edit. The cell passes A and CIN through transmission gates to SUM and COUT, so",
-             "their drivers charge the outputs' load and a single pin capacitance or energy leaves part of it out.",
-             "", "## Drive and rated load", "",
+             f"Written by `python3 -m magtrack.characterise {library}` from the same ngspice runs as the Liberty",
+             "of each corner; do not edit. The cell passes A and CIN through transmission gates to SUM and",
+             "COUT, so their drivers charge the outputs' load, and one pin capacitance or one energy leaves",
+             "part of it out.", "", "## Drive and rated load", "",
              "| corner | CIN driven from, V | to, V | rated load (rise, fall), fF |", "|---|---|---|---|"]
     for corner in corners:
         low, high = drive_of_pin(plan, "CIN", corner)
         rise, fall = notes["rated_load_by_corner"][corner.name]
         lines.append(f"| {corner.name} | {low:.4f} | {high:.4f} | {rise * 1e3:.2f}, {fall * 1e3:.2f} |")
-    lines += ["", f"max_capacitance of SUM and COUT is {notes['rated_load_pf'] * 1e3:.1f} fF, the greater rated load "
-              "rounded up: one INV_2 input, one FA_GDI_1 CIN in propagate whose outputs each carry an INV_2 input",
-              "and 2 fF, and 2 fF of wire (report \"FA_GDI_1 topology study\", section \"Chains\").", "",
+    lines += ["", f"max_capacitance of SUM and COUT is {notes['rated_load_pf'] * 1e3:.1f} fF, the greater rated load",
+              "rounded up: one INV_2 input, one FA_GDI_1 CIN in propagate whose outputs each carry an INV_2",
+              "input and 2 fF, and 2 fF of wire (report \"FA_GDI_1 topology study\", section \"Chains\").", "",
               "## Pin capacitance against the output load", "",
-              f"Charge over swing, inputs at a {CAPACITANCE_SLEW_NS * 1e3:g} ps slew, every output at the load, greatest "
-              "over side states and edges. The Liberty's figure is the first column, signoff's arcs condition.", ""]
+              f"Charge over swing in fF, inputs at a {CAPACITANCE_SLEW_NS * 1e3:g} ps slew, every output at the load "
+              "of the column,", "greatest over side states and edges. The Liberty's figure is the first column, "
+              "signoff's arcs condition.", ""]
     loads = capacitance_loads(plan)
     head = " | ".join(f"{plan.loads[j] * 1e3:.2f} fF" for j in loads)
     lines += [f"| corner | pin | {head} |", "|---|---|" + "---|" * len(loads)]
@@ -59,15 +58,17 @@ def report_text(library: str, name: str, corners: list, plans: dict, results: di
             lines.append(f"| {corner.name} | {pin} | {cells} |")
     i, j = middle(plan)
     lines += ["", "## Energy through the inputs", "",
-              f"At input slew {plan.slews[i] * 1e3:.1f} ps and load {plan.loads[j] * 1e3:.2f} fF, rise plus fall of the "
-              "output, in the side state that the table holds there. The Liberty's internal energy is the",
-              "supplies' (signoff's definition); the driver's is the energy that the switching input's source gives",
-              "over the same two edges, which a block's power adds to its driving cell.", "",
+              f"At input slew {plan.slews[i] * 1e3:.1f} ps and load {plan.loads[j] * 1e3:.2f} fF, rise plus fall. The "
+              "Liberty's internal energy", "is the supplies' (signoff's definition), from the side state that "
+              "each table holds. The driver's is", "the energy that the switching input's source gives over a "
+              "rise and a fall in one side state,", "the greatest over the states that the condition allows; a "
+              "block's power adds it to the driving cell.", "",
               "| corner | arc | when | Liberty, fJ | driver, fJ |", "|---|---|---|---|---|"]
     for corner in corners:
         runs = results[(name, corner.name)]["runs"]
         for pin, output, when, liberty, driver in energy_rows(plan, runs, tables[(name, corner.name)]):
-            lines.append(f"| {corner.name} | {pin} to {output} | {when} | {liberty:.2f} | {driver:.2f} |")
+            condition = when.replace("|", "\\|")
+            lines.append(f"| {corner.name} | {pin} to {output} | {condition} | {liberty:.2f} | {driver:.2f} |")
     return "\n".join(lines) + "\n"
 
 

@@ -14,6 +14,7 @@ from magtrack.characterise.deck import capacitance_runs, deck_text, reduce, runs
 from magtrack.characterise.liberty import lef_area, library_text
 from magtrack.characterise.plan import CellPlan, Corner, cell_settings, corners, plan_cell
 from magtrack.characterise.rated import rated_load_pf
+from magtrack.characterise.report import report_text, write_report
 from magtrack.characterise.tables import arc_tables, leakage, pin_capacitance
 from magtrack.library import CELLS, full_name
 from magtrack.views.verilog import write_verilog
@@ -196,6 +197,13 @@ def characterise(lib: str, cells: list[str], out: str, jobs: int, limits: str | 
         ports = [Port(p, "OUTPUT" if p in plan.outputs else "INPUT") for p in netlist_ports]
         write_verilog(os.path.join(out, "verilog", f"{name}.v"), name, ports, plan.function, specify, point)
         print(f"characterise: wrote {out}/verilog/{name}.v with path delays", flush=True)
+
+    # Write the pass-input report of each cell with a rated load
+    for name in names:
+        if name in notes:
+            path = os.path.join(out, "reports", f"{name.split('__')[1]}_{lib.replace('mt_', '')}.md")
+            write_report(path, report_text(lib, name, found_corners, plans, results, tables, notes[name]))
+            print(f"characterise: wrote {path}", flush=True)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = used.ru_utime + used.ru_stime
