@@ -72,12 +72,19 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
    * - R5: fault 3 (A and CIN swapped) cannot fail two checks from one entry, and its capacitance half
        fails only when C(A)/C(CIN) exceeds 1.35.
      - high
-     - Section 13: two named entries on one patch. Section 5: the FA topology study records C(A)/C(CIN)
-       of the chosen cell; it lies above 1.35, so the capacitance half can fail and is no listed miss.
-       The faults wait for the drawn cell.
-     - Run: ``make fa-study``, report "FA_GDI_1 topology study", section "For the datasheet and signoff".
-       Faults not built yet (pending rows ``magtrack:fault:a_cin_swap_lvs``,
-       ``magtrack:fault:a_cin_swap_capacitance``).
+     - Section 13: two named entries on one patch, ``tests/faults/a_cin_swapped.patch`` (the drawing puts
+       A's pin on CIN's gate contact and CIN's on A's): ``a_cin_swapped_lvs`` (``lvs:mt_dense__fa_gdi_1``)
+       and ``a_cin_swapped_capacitance`` (``arcs:mt_dense__fa_gdi_1/tt_025C_1v80/capacitance/A``) in
+       ``signoff/mt_dense.toml``. The schematic study's ratio of 1.42 does not hold on the extracted
+       cell: in signoff's condition the Liberty gives C(A) 13.66 and C(CIN) 10.87 fF at tt (1.26), 13.64
+       and 11.36 fF at ss (1.20). Under the patch each capacitance item still passes (signoff's charge
+       over swing on the pin named A is 10.74 to 10.85 fF at tt), so the capacitance half is a listed
+       miss; 43 delay and 29 slew items of fa_gdi_1 fail under it at tt.
+     - ``tests/test_fault_a_cin.py`` (the patch applies, swaps the two labels, and a garbled copy fails).
+       Run: ``signoff run`` of a copy with the patch and with the entries added (helper clone of commit
+       4348bab with the Liberty of that commit): lvs fails ("port A lacks 1 nfet_01v8 gate ..."), the
+       capacitance items pass. The capacitance half stays open (pending row
+       ``mt_dense:faults:a_cin_swapped_capacitance``).
    * - R6: the plan's rule IDs are not the tech file's (ct.2 for mcon.2); via1 exists only as
        composites; licon.11 has four contexts.
      - medium
@@ -93,28 +100,31 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
        so the energy item fails.
      - high
      - Section 8: subtract the load's charge only for the share the supply delivered, measured per
-       source. Built for the FA study (``magtrack/study/fa_topology.py``, ``energy``). The characteriser
-       (``magtrack/characterise/deck.py``, ``reduce``) has supply-driven outputs only so far (inv_2,
-       clkbuf_8), whose supplies deliver the whole load charge: it subtracts C V2 on each output rise.
-       The share for pass-driven outputs comes with FA_GDI_1's Liberty (pending row
-       ``magtrack:view:liberty_fa_gdi_1``; see Y19).
-     - ``tests/test_fa_topology.py::test_energy_of_a_pass_driven_output_is_not_negative``,
-       ``::test_energy_of_a_supply_driven_output``, ``::test_energy_less_leakage``;
-       ``tests/test_fa_second_deck.py::test_walk_energy_matches_the_deck`` (a second deck);
-       ``tests/test_characterise.py::test_energy_against_second_deck`` (clkbuf_8 over one cycle: C V2
-       22.42 fJ plus the tables' rise 38.76 and fall 68.18 fJ against 129.38 fJ from the supplies in a
-       second deck). signoff's arcs check passes the energy items of inv_2 and clkbuf_8 in both libraries.
+       source. ``magtrack/characterise/deck.py``, ``supply_shares``: on each output rise the share is the
+       slope of the supplies' charge against the load, between the least and the greatest load of the
+       same arc, side state, edge and slew, held between 0 and 1; ``reduce`` subtracts that share of
+       C vdd (Vend - Vstart). The FA study keeps its own (``magtrack/study/fa_topology.py``, ``energy``).
+     - ``tests/test_characterise.py::test_supply_share_is_the_slope_of_the_supplies_charge`` (both
+       orders), ``::test_supply_share_is_held_between_0_and_1``, ``::test_energy_against_second_deck``
+       (clkbuf_8 over one cycle against a second deck); ``tests/test_fa_topology.py`` for the study.
+       Run: ``signoff run signoff/LIB.toml --only liberty,arcs`` on the Liberty of commit cb4b974: every
+       energy item passes in both libraries, fa_gdi_1's among them (mt_dense at ss: COUT from A 53.18 fJ
+       against signoff's 53.39 fJ; mt_12t at ss: COUT from CIN 22.55 fJ against 21.57 fJ, "while CIN
+       charges the load").
    * - R8: a GDI diffusion input has no single pin capacitance; any condition other than signoff's is
        off by up to 8x.
      - high
-     - Section 8: the condition is signoff's, read from its report.json; the datasheet states the load
-       dependence. Not built for FA_GDI_1 yet. The gate inputs of inv_2 and clkbuf_8 take charge over
-       swing at slew index 3 and load index 3, the greater of the two edges, which the Liberty header
-       states; their charge moves by under 0.1 % across signoff's conditions.
-     - ``tests/test_characterise.py::test_pin_capacitance_against_hand_calculation`` (inv_2's A: 4.638 fF
-       against 5.356 fF from the devices' oxide and overlap capacitance and the extracted wire, within
-       25 %). FA_GDI_1 not built yet (pending rows ``magtrack:view:liberty_fa_gdi_1``,
-       ``magtrack:view:datasheets``).
+     - Section 8: every input's capacitance is charge over swing with inputs at a 50 ps slew and every
+       output at 0.5 fF, the condition of signoff's capacitance decks of fa_gdi_1 (ramps of 83.3 and 16.7 ps,
+       50 and 10 ps from 20 to 80 %, 0.5 fF on SUM and COUT), greatest over arcs, side states and edges; a
+       committed excerpt of that deck (``tests/fixtures/``) pins it. The Liberty header states the condition, and the report
+       "mt_dense__fa_gdi_1: pass inputs" (``reports/fa_gdi_1_dense.md``, and ``_12t`` for mt_12t) gives
+       C(A), C(B) and C(CIN) at the least, middle and greatest load: C(CIN) 10.87, 13.90 and 35.17 fF
+       at tt in mt_dense. inv_2's C(A) moved 0.01 % with the new condition.
+     - ``tests/test_fa_liberty.py::test_capacitance_condition_is_signoffs``,
+       ``::test_cin_capacitance_against_charge_integrated_by_hand`` (a second deck's source current
+       integrated by the trapezoid rule), ``::test_rated_load_against_a_hand_sum``;
+       ``tests/test_characterise.py::test_pin_capacitance_against_hand_calculation`` (inv_2).
    * - R9: one ngspice process per arc and slew breaks the 2-core budget.
      - medium
      - Sections 8, 11, 13 and 15: one process per (cell, corner) with loops inside. The FA study runs
@@ -274,9 +284,14 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
    * - R16: FA_GDI_1's CIN tables made with a full-swing ramp while signoff drives CIN at its
        ``levels``; every CIN arc through a gate then misses the arcs tolerance.
      - high
-     - Section 8: CIN's arcs and capacitance are to be characterised with signoff's drive. Not built
-       yet: FA_GDI_1 has no Liberty.
-     - None: not built yet (pending rows ``mt_dense:arcs``, ``mt_12t:arcs``, ``magtrack:view:liberty``).
+     - Section 8: ``magtrack/characterise`` reads each input's levels from the [[cell]] entry of
+       ``signoff/LIB.toml`` and ramps CIN between them at each corner (0.0008 to 1.6546 V at tt and 0.0176
+       to 1.1492 V at ss in mt_dense), timing from the middle of that swing; the Liberty header states
+       the drive, and the Makefile characterises again when the configuration changes.
+     - ``tests/test_fa_liberty.py::test_liberty_states_the_configured_drive_of_cin`` (both libraries,
+       both corners), ``tests/test_characterise.py::test_deck_ramps_cin_between_its_levels_and_times_from_its_middle``.
+       Run: ``signoff run signoff/LIB.toml --only liberty,arcs`` on the Liberty of commit cb4b974: liberty
+       69 of 69 and arcs 275 of 275 (mt_dense), 69 of 69 and 264 of 264 (mt_12t), every CIN arc among them.
    * - R17: the stage budgets added up to more than the whole, and fault 4 as planned reran place and
        route in its copy.
      - medium
@@ -447,3 +462,50 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
      - ``magtrack/characterise/deck.py`` runs each transient 10 ps past its last measure.
      - The test points of ``tests/test_characterise.py``, each of whose runs reads its output's level
        10 ps before the run ends.
+   * - Y21: screening FA_GDI_1's side states at the table's four corners and tabulating the slowest
+       leaves tables that miss signoff's slowest state inside the grid: the slower state changes within
+       one table. A to COUT, output rise, mt_dense at ss: (B=0, CIN=1) gives 22, 767, 167 and 842 ps at
+       the corners, (B=1, CIN=0) 200, 439, 731 and 986 ps.
+     - high
+     - ``magtrack/characterise`` tabulates every side state that a `when` allows at every point and
+       writes the slowest there (two states for each of FA_GDI_1's nine arcs). To pay for it FA_GDI_1 takes
+       5 slews by 5 loads instead of 7 by 7, and its runs a flat 20 ps largest step under trtol 0.15 (Y23).
+     - ``tests/test_characterise.py::test_arc_tables_takes_the_slowest_side_state``. Run: the corner
+       figures come from a screening deck of 144 runs at commit 4348bab (``characterise_job`` on
+       ``build/extracted/mt_dense``); signoff's arcs check passes every delay item of fa_gdi_1 at
+       both corners in both libraries (see R16).
+   * - Y22: a pass-gate output never reaches 80 % of vdd when it passes CIN's reduced 1: at ss, CIN's
+       drive stops at 1.149 V against 1.28 V, so a slew from 20 to 80 % of vdd cannot be measured, and a
+       settled check against the rail refuses every CIN to COUT run.
+     - high
+     - The characteriser takes the output's slew from 20 to 80 % of its own swing, start to end, as
+       signoff's arcs check measures it (its CIN to COUT rise at ss, 23 ps slew and 1.96 fF: 119.8 ps,
+       where the own-swing reading of its own run gives 119.9 ps), the delay from the input's middle to
+       50 % of vdd, and counts an output as settled at its rail or at a level that an input is driven
+       to. The Liberty header states all three.
+     - ``tests/test_characterise.py::test_reduce_takes_a_passed_level_as_settled`` (2 % of vdd either
+       side), ``::test_deck_ramps_cin_between_its_levels_and_times_from_its_middle``;
+       ``tests/test_fa_liberty.py::test_cin_to_cout_delay_against_a_second_deck_with_a_1_ps_step``.
+   * - Y23: FA_GDI_1's runs last nanoseconds, and the 1 to 5 ps largest step of Y17 (a twentieth of a
+       14 kOhm pull times a 0.5 fF load is under 1 ps) costs 0.9 s a run: 1,836 runs a corner and library,
+       27 CPU-minutes for both libraries on the 7 by 7 grid against 13 left in section 15's budget.
+     - medium
+     - A cell that states a settling time runs a flat 20 ps largest step under ngspice's truncation
+       error at trtol 0.15 and chgtol 1e-16, as signoff's arcs decks run: FA_GDI_1's 144 screening runs
+       at tt moved by at most 0.8 % or 0.5 ps against the 1 to 5 ps rule in a third of its time (38 s
+       against 108 s), and a flat 50 ps moved them by up to 2.4 %. Its grid is 5 by 5 (Y21).
+     - ``tests/test_fa_liberty.py::test_cin_to_cout_delay_against_a_second_deck_with_a_1_ps_step`` (a
+       flat 1 ps step at ngspice's own tolerances). Run: ``python3 -m magtrack.characterise LIB`` prints
+       its CPU-seconds (README, section on Liberty).
+   * - Y24: signoff's capacitance item compares the Liberty's figure with the charge over swing of the
+       runs it happens to hold, not of every side state, so the range it prints moves with the Liberty.
+       With stand-in tables it printed 6.859 to 13.66 fF for mt_dense's A at tt; with the characterised
+       ones 9.154 to 10.18 fF, against the Liberty's 13.66 fF (the greatest over side states and edges, a
+       ratio of 1.342 where 1.35 fails).
+     - medium
+     - The Liberty keeps section 8's definition, the greatest over side states and edges, which holds
+       any sample whose greatest figure is 10.12 fF or more; no single figure holds every sample of A,
+       whose states span 6.86 to 13.66 fF (1.99 times). The margin is named here rather than mended by
+       a figure chosen to fit one sample.
+     - Run: ``signoff run signoff/mt_dense.toml --only liberty,arcs``, stand-in tables at commit
+       3c15c54 and the characterised ones of R16; the item passes at both corners in both libraries.

@@ -25,15 +25,15 @@ FA = f"{LIB}__fa_gdi_1"
 LIBRARIES = ("mt_dense", "mt_12t")
 TT = next(c for c in corners(os.path.join(ROOT, "signoff", f"{LIB}.limits.toml")) if c.name == "tt_025C_1v80")
 
-# Test points: slew and load index (from 0) of FA_GDI_1's 5 x 5 grid.
+# Test point: slew and load index (from 0) of FA_GDI_1's 5 x 5 grid.
 DELAY_POINT = (2, 2)
-ENERGY_POINT = (0, 4)
+DELAYS = ("delay_rise_ab01", "delay_fall_ab01", "delay_rise_ab10", "delay_fall_ab10")
 
 # Tolerances, as shares.
 DELAY_TOLERANCE = 0.02
 CAPACITANCE_TOLERANCE = 0.02
 RATED_TOLERANCE = 0.15
-ENERGY_TOLERANCE = 0.15
+ENERGY_TOLERANCE = 0.03
 
 
 def committed_lib(library: str, corner: str):
@@ -57,14 +57,14 @@ def stated_drive(path: str, cell: str, pin: str) -> tuple[float, float]:
     return float(match.group(1)), float(match.group(2))
 
 
-def signoff_ramp(path: str) -> tuple[float, list[float]]:
-    """The 20 to 80 % slew in ns of the ramps in one of signoff's decks, and every load it sets, in pF."""
+def signoff_ramp(path: str) -> tuple[set, list[float]]:
+    """The 20 to 80 % slews in ns of the ramps in one of signoff's decks, and every load it sets, in pF."""
     if not os.path.isfile(path):
         raise PlanError(f"{path}: no such deck")
     with open(path) as fh:
         text = re.sub(r"\n\+", " ", fh.read())
     ramps = set()
-    for match in re.finditer(r"pwl\(([^)]*)\)|\[([^\]]*)\]", text):
+    for match in re.finditer(r"pwl\(([^)]*)\)|= \[([^\]]*)\]", text):
         values = [float(v) for v in (match.group(1) or match.group(2)).split()]
         times = values[0::2]
         levels = values[1::2]
@@ -72,9 +72,9 @@ def signoff_ramp(path: str) -> tuple[float, list[float]]:
             if levels[k] != levels[k - 1] and times[k] - times[k - 1] < 1e-6:
                 ramps.add(round((times[k] - times[k - 1]) * 1e9 * (SLEW_HIGH - SLEW_LOW), 6))
     loads = [float(v) * 1e12 for v in re.findall(r"^alter cload_\w+ = (\S+)", text, re.M)]
-    if len(ramps) != 1 or not loads:
-        raise PlanError(f"{path}: ramps {sorted(ramps)} ns and {len(loads)} loads; one ramp and some loads expected")
-    return ramps.pop(), loads
+    if not ramps or not loads:
+        raise PlanError(f"{path}: ramps {sorted(ramps)} ns and {len(loads)} loads; ramps and loads expected")
+    return ramps, loads
 
 
 # ---- the drive and the condition, against the configuration and signoff's own deck
@@ -100,16 +100,17 @@ def test_stated_drive_refuses_a_header_without_it(tmp_path):
 
 
 def test_capacitance_condition_is_signoffs():
-    slew, loads = signoff_ramp(os.path.join(FIXTURES, "signoff_capacitance_deck_fa_gdi_1_tt.sp"))
-    print(f"signoff's capacitance deck: ramps of {slew * 1e3:.3f} ps (20 to 80 %), loads {sorted(set(loads))} pF; "
-          f"the characteriser takes {CAPACITANCE_SLEW_NS * 1e3:g} ps and {LOAD_MIN_PF} pF")
-    assert slew == pytest.approx(CAPACITANCE_SLEW_NS, rel=1e-3)
-    assert set(loads) == {pytest.approx(LOAD_MIN_PF)}
+    """signoff's capacitance deck of fa_gdi_1 ramps its inputs with 10 ps and 50 ps slews, every output at
+    0.5 fF; the characteriser takes the 50 ps and the same load."""
+    slews, loads = signoff_ramp(os.path.join(FIXTURES, "signoff_capacitance_deck_fa_gdi_1_tt.sp"))
+    print(f"signoff's capacitance deck: slews {sorted(x * 1e3 for x in slews)} ps (20 to 80 %), loads "
+          f"{sorted(set(loads))} pF; the characteriser takes {CAPACITANCE_SLEW_NS * 1e3:g} ps and {LOAD_MIN_PF} pF")
+    assert round(CAPACITANCE_SLEW_NS, 6) in slews and len(slews) <= 2
+    assert all(load == pytest.approx(LOAD_MIN_PF) for load in loads)
 
 
 @pytest.mark.parametrize("text", [None, "* a deck with no ramp\nalter cload_y = 5e-16\n",
-                                  "* two ramps\nva a 0 pwl(0 0 1e-10 0 2e-10 1.8)\nvb b 0 pwl(0 0 1e-10 0 3e-10 1.8)\n"
-                                  "alter cload_y = 5e-16\n"])
+                                  "* a ramp and no load\nva a 0 pwl(0 0 1e-10 0 2e-10 1.8)\n"])
 def test_signoff_ramp_refuses_a_missing_or_garbled_deck(text, tmp_path):
     path = tmp_path / "deck.sp"
     if text is not None:
@@ -149,13 +150,13 @@ def netlist(tmp_path_factory):
     return out / "extracted" / f"{FA}.spice"
 
 
-def second_deck(case: str, netlist, workdir) -> dict:
+def second_deck(case: str, netlist, workdir, expect) -> dict:
     """Run a deck of tests/cases with the cell's netlist beside it."""
     os.makedirs(workdir, exist_ok=True)
     with open(netlist) as src, open(os.path.join(workdir, f"{FA}.spice"), "w") as dst:
         dst.write(src.read())
     with open(os.path.join(CASES, case)) as fh:
-        return spice.run(os.path.expandvars(fh.read()), str(workdir))
+        return spice.run(os.path.expandvars(fh.read()), str(workdir), expect=expect)
 
 
 def fa_plan(netlist, i: int, j: int):
@@ -172,21 +173,20 @@ def fa_plan(netlist, i: int, j: int):
 def simulated(netlist, tmp_path_factory):
     work = tmp_path_factory.mktemp("fa_runs")
 
-    # Plan the energy point: CIN to COUT alone at the fastest slew and the greatest load
-    import dataclasses
-    plan, slew, load = fa_plan(netlist, *ENERGY_POINT)
+    # Plan the energy point: CIN to COUT's capacitance runs, with every output at the least load
+    plan, _, _ = fa_plan(netlist, 0, 0)
     arc = next(a for a, each in enumerate(plan.arcs) if each.pin == "CIN" and each.output == "COUT")
-    point = dataclasses.replace(plan, arcs=(plan.arcs[arc],), slews=(slew,), loads=(load,))
+    runs = [r for r in deck.capacitance_runs(plan, TT) if r.arc == arc and r.key[4] == 0]
 
     pool = ThreadPoolExecutor(max_workers=3)
     jobs = {
-        "delay deck": pool.submit(second_deck, "fa_gdi_1_cin_cout_tt.sp", netlist, work / "delay"),
-        "charge deck": pool.submit(second_deck, "fa_gdi_1_cin_charge_tt.sp", netlist, work / "charge"),
-        "energy point": pool.submit(run.characterise_job, point, TT, str(netlist), work / "energy",
-                                    deck.runs_of(point, TT)),
+        "delay deck": pool.submit(second_deck, "fa_gdi_1_cin_cout_tt.sp", netlist, work / "delay", DELAYS),
+        "charge deck": pool.submit(second_deck, "fa_gdi_1_cin_charge_tt.sp", netlist, work / "charge",
+                                   ("cin_low", "cin_high")),
+        "energy point": pool.submit(run.characterise_job, plan, TT, str(netlist), work / "energy", runs),
     }
     print(f"run: {len(jobs)} ngspice processes in {work}")
-    yield {"jobs": jobs, "work": work, "energy plan": point}
+    yield {"jobs": jobs, "work": work, "plan": plan, "arc": arc}
     pool.shutdown(wait=True, cancel_futures=True)
 
 
@@ -219,15 +219,24 @@ def test_cin_to_cout_delay_against_a_second_deck_with_a_1_ps_step(simulated):
     assert apart > 2 * DELAY_TOLERANCE
 
 
-def integrated_charge(path: str, low: float, high: float) -> tuple[float, float]:
-    """Charge over swing in fF of CIN's rise (before 4 ns) and fall (after), by the trapezoid rule on its
-    source's current; the source gives charge on a rise, so its current is negative there."""
+def trapezoid(values, time) -> float:
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(time)) / 2)
+
+
+def integrated(path: str, low: float, high: float) -> dict:
+    """CIN's rise (before 4 ns) and fall (after) from a second deck's wrdata of v(cin) and i(vcin), by the
+    trapezoid rule: charge over swing in fF, and the energy that the source gives in fJ. The source gives
+    charge on a rise, so its current is negative there."""
     data = np.loadtxt(path)
-    time, current = data[:, 0], data[:, 1]
-    split = time < 4e-9
-    rise = -np.trapz(current[split], time[split])
-    fall = np.trapz(current[~split], time[~split])
-    return rise / (high - low) * 1e15, fall / (high - low) * 1e15
+    if data.ndim != 2 or data.shape[1] != 3:
+        raise ValueError(f"{path}: {data.shape} numbers, not columns of time, v(cin) and i(vcin)")
+    time, voltage, current = data[:, 0], data[:, 1], data[:, 2]
+    found = {}
+    for edge, part in (("rise", time < 4e-9), ("fall", time >= 4e-9)):
+        charge = trapezoid(current[part], time[part])
+        found[edge] = {"capacitance": (-charge if edge == "rise" else charge) / (high - low) * 1e15,
+                       "energy": -trapezoid(voltage[part] * current[part], time[part]) * 1e15}
+    return found
 
 
 def test_cin_capacitance_against_charge_integrated_by_hand(simulated):
@@ -235,9 +244,9 @@ def test_cin_capacitance_against_charge_integrated_by_hand(simulated):
     low, high = figures["cin_low"], figures["cin_high"]
     hand = {}
     for state in ("ab00", "ab01", "ab11", "ab10"):
-        rise, fall = integrated_charge(str(simulated["work"] / "charge" / f"charge_{state}.txt"), low, high)
-        hand[state] = (rise, fall)
-        print(f"C(CIN) by hand, state {state}: rise {rise:.3f} fF, fall {fall:.3f} fF")
+        found = integrated(str(simulated["work"] / "charge" / f"charge_{state}.txt"), low, high)
+        hand[state] = (found["rise"]["capacitance"], found["fall"]["capacitance"])
+        print(f"C(CIN) by hand, state {state}: rise {hand[state][0]:.3f} fF, fall {hand[state][1]:.3f} fF")
     greatest = max(max(pair) for pair in hand.values())
     ours = committed_lib(LIB, TT.name).cell(FA).pin("CIN").number("capacitance") * 1e3
     print(f"C(CIN) at tt: Liberty {ours:.3f} fF, greatest by hand {greatest:.3f} fF, "
@@ -245,35 +254,33 @@ def test_cin_capacitance_against_charge_integrated_by_hand(simulated):
     assert ours == pytest.approx(greatest, rel=CAPACITANCE_TOLERANCE)
 
 
-def test_integrated_charge_refuses_a_garbled_file(tmp_path):
+@pytest.mark.parametrize("text", ["0 1e-6\nnot a number\n", "0 1e-6\n1e-12 2e-6\n"])
+def test_integrated_refuses_a_garbled_file(text, tmp_path):
     path = tmp_path / "charge.txt"
-    path.write_text("0 1e-6\nnot a number\n")
+    path.write_text(text)
     with pytest.raises(ValueError) as error:
-        integrated_charge(str(path), 0.0, 1.8)
-    print(f"garbled current: {error.value}")
+        integrated(str(path), 0.0, 1.8)
+    print(f"garbled wrdata: {error.value}")
 
 
-def test_cin_driver_energy_against_a_hand_calculation(simulated):
-    """At the fastest slew the source stands at its high level while it gives the charge Q of COUT's load and
-    of CIN's own capacitance, and at its low level while it takes Q back: rise plus fall is about
-    Q * high - Q * low, with Q = (C_load + C(CIN) - 0.5 fF) * (high - low) and C(CIN) the Liberty's at 0.5 fF
-    (which holds 0.5 fF of COUT's load already). SUM follows CN, not CIN, in propagate. Left out: the charge
-    that flows while the ramp moves, a few per cent at a 16.7 ps ramp."""
+def test_cin_driver_energy_against_a_second_deck(simulated):
+    """The energy that CIN's source gives on each edge of CIN to COUT (the report's driver column), against
+    the same figure integrated by the trapezoid rule from the charge deck's v(cin) and i(vcin) in the
+    same condition: 50 ps, 0.5 fF on SUM and COUT. The rise gives energy and the fall takes some back, so
+    a swapped edge fails."""
     result = simulated["jobs"]["energy point"].result()
-    plan = simulated["energy plan"]
-    low, high = level_value(configured_levels(LIB)["CIN"][0], TT.vdd), level_value(configured_levels(LIB)["CIN"][1], TT.vdd)
-    rows = {}
-    for (a, s, edge, i, j), figures in result["runs"].items():
-        rows.setdefault(s, {})[edge] = figures["input_energy"] * 1e15
-    capacitance = committed_lib(LIB, TT.name).cell(FA).pin("CIN").number("capacitance") * 1e3
-    charged = plan.loads[0] * 1e3 + capacitance - LOAD_MIN_PF * 1e3
-    hand = charged * (high - low) * (high - low)
-    for s, edges in rows.items():
-        total = edges["rise"] + edges["fall"]
-        print(f"state {dict(plan.arcs[0].side_states[s])}: driver rise {edges['rise']:.2f} fJ, fall {edges['fall']:.2f} fJ, "
-              f"total {total:.2f} fJ; hand {hand:.2f} fJ ({charged:.2f} fF), {100 * (total / hand - 1):+.1f} % "
-              f"(tolerance {100 * ENERGY_TOLERANCE:g} %)")
-        assert total == pytest.approx(hand, rel=ENERGY_TOLERANCE)
+    figures = simulated["jobs"]["charge deck"].result()
+    arc = simulated["plan"].arcs[simulated["arc"]]
+    for s, side in enumerate(arc.side_states):
+        state = "ab" + "".join(str(v) for _, v in side)
+        hand = integrated(str(simulated["work"] / "charge" / f"charge_{state}.txt"), figures["cin_low"],
+                          figures["cin_high"])
+        for edge in ("rise", "fall"):
+            ours = result["runs"][(simulated["arc"], s, edge, "c", 0)]["input_energy"] * 1e15
+            theirs = hand[edge]["energy"]
+            print(f"CIN {edge}, state {dict(side)}: characterised {ours:.3f} fJ, second deck {theirs:.3f} fJ, "
+                  f"{100 * (ours / theirs - 1):+.2f} % (tolerance {100 * ENERGY_TOLERANCE:g} %)")
+            assert ours == pytest.approx(theirs, rel=ENERGY_TOLERANCE)
 
 
 @pytest.mark.parametrize("library", LIBRARIES)

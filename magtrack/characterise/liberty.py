@@ -68,7 +68,8 @@ def header(library: str, corner: Corner, netlists: str, cells=()) -> list[str]:
         "that states a settling time (FA_GDI_1), 5 slews and 5 loads up to its max_capacitance, the rated load.",
         "Every output carries the load. Tables hold the slowest side state that the `when` allows at each point.",
         f"Pin capacitance: charge over swing with inputs at a {CAPACITANCE_SLEW_NS * 1e3:g} ps slew and every output at the",
-        f"least load, {LOAD_MIN_PF * 1e3:g} fF (signoff's arcs condition), greatest over arcs, side states and edges.",
+        f"least load, {LOAD_MIN_PF * 1e3:g} fF, as signoff's capacitance runs (10 and 50 ps), greatest over arcs, side",
+        "states and edges.",
         "Energy: rise plus fall is the energy from VPWR and VPB, less leakage, less the share of the load's",
         "charge on each output rise that the supplies deliver (the slope of their charge against the load).",
         "Leakage: power from every source at a DC operating point with gmin 1e-15 S, to 1 fW."]

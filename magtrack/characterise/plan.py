@@ -26,9 +26,10 @@ LOAD_PER_DRIVE_PF = 0.165716
 # Slew thresholds and delay points, shares of the swing (the FA study's choice: 20 and 80 %).
 SLEW_LOW, SLEW_HIGH, DELAY_POINT = 0.2, 0.8, 0.5
 
-# Pin capacitance: charge over swing with every output at the grid's least load and inputs at this slew,
-# signoff's condition for its arcs check (its capacitance decks of fa_gdi_1: an 83.3 ps ramp, 0.5 fF on SUM
-# and COUT). The runs also take the middle and the greatest load, for the load dependence of a pass input.
+# Pin capacitance: charge over swing with every output at the grid's least load and inputs at a 50 ps slew,
+# the condition of signoff's capacitance runs of fa_gdi_1 (83.3 ps and 16.7 ps ramps, that is 50 and 10 ps
+# from 20 to 80 %, with 0.5 fF on SUM and COUT; C(CIN) moves by under 0.1 % between the two). The runs also
+# take the middle and the greatest load, for the load dependence of a pass input.
 CAPACITANCE_SLEW_NS = 0.05
 
 # Wait after the ramp of a cell that states a settling time: its outputs follow an inverter and a
