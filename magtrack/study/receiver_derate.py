@@ -44,8 +44,9 @@ CONDITIONS = (Condition("a", 1.0, 2.0, 5.0), Condition("b", 5.0, 20.0, 40.0))
 DERATE_SLEW_NS = 0.05     # 20 to 80 % of the ramp into the derate chain's INV_2
 CHAIN_SLEW_NS = 0.1       # the rows' input slew, set_input_transition in OpenSTA
 LEAD_NS = 0.5
-# Hold each edge until every net settles within 2 % of its rail: the extracted chain of 7 settles its
-# rising COUT in 8.4 ns at tt and 12.5 ns at ss, its falling one in 3.3 and 5.6 ns (build/derate runs).
+# Hold each edge until every net settles within 2 % of its rail: with 2 fF of wire the extracted chain of 7
+# settles its rising COUT in 8.4 ns at tt and 12.5 ns at ss, its falling one in 3.3 and 5.6 ns; 5 fF of wire
+# (condition b) left stage 6 36 mV short of the rail after 11 ns at tt (build/derate runs). Each run checks it.
 WINDOWS_NS = {"tt": (5.0, 13.0), "ss": (8.0, 20.0)}
 SETTLE_SHARE = 0.02
 # Let ngspice choose its steps under a largest step of a thousandth of the run: at five times as many steps
@@ -417,10 +418,14 @@ def cases(figures: dict, loads: dict) -> list[Case]:
     return found
 
 
-def reference_delays(figures: dict) -> dict:
+def reference_delays(figures: dict, vdd: float) -> dict:
     """(condition, net, input direction) -> INV_1 delay on its straight ramp, ps."""
     out = {}
     for c, n in inv_1_references():
+        # Check that the twin's output came back to its rail
+        end = _get(figures, f"ref_{c}_{n}_v1")
+        if abs(end - vdd) > SETTLE_SHARE * vdd:
+            raise BenchError(f"ref_{c}_{n}: INV_1 twin ends at {end:.3f} V, not within {SETTLE_SHARE:.0%} of vdd")
         for way in ("rise", "fall"):
             q = f"ref_{c}_{n}_{way[0]}"
             out[(c, n, way)] = (_get(figures, f"{q}_tout") - _get(figures, f"{q}_tin")) * 1e12
@@ -566,6 +571,8 @@ def derates_text(library: str, derates: dict, origin: dict) -> str:
         f"# Written by `{origin['command']}` on {origin['date']} at commit {origin['commit']};",
         "# the run is build/derate/ (magtrack/study/receiver_derate.py). INV_1 is not drawn yet: its table",
         "# is its schematic on a straight ramp of the measured slew into the same load.",
+        f"# Corners: {', '.join(sorted(derates))}, each in its own block below. OpenSTA warns of a derate",
+        "# above 2.0 and applies it.",
         "#",
         "# Use, after link_design, at the corner whose Liberty you read:",
         f"#   source lib/{library}__receiver_derates.tcl",
@@ -611,12 +618,16 @@ def read_derates(path: str, library: str) -> dict:
 
 
 def origin(library: str) -> dict:
-    # Name the run: command, date and commit.
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True).stdout.strip() or "unknown"
-    except FileNotFoundError:
-        commit = "unknown"
+    """The run's command, date and commit; the commit says so where lib/ or the bench differ from it."""
+    def git(*words):
+        try:
+            return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True).stdout.rstrip()
+        except FileNotFoundError:
+            return ""
+    commit = git("rev-parse", "--short", "HEAD") or "unknown"
+    changed = git("status", "--porcelain", "lib", "magtrack/study/receiver_derate.py")
+    if changed:
+        commit += " (" + ", ".join(line[3:] for line in changed.splitlines()) + " as in the working tree)"
     return {"command": f"{COMMAND} {library} --write", "date": datetime.date.today().isoformat(), "commit": commit}
 
 
@@ -834,7 +845,7 @@ def evaluate(library: str, corner: dict, figures: dict) -> dict:
         loads = {(c.name, f"{p}{k}"): 0.0 for c in CONDITIONS for p in "cs" for k in range(2, DRIVING_STAGES + 1)}
     else:
         loads = stage_loads(cells, c_inv_1)
-    references = reference_delays(figures)
+    references = reference_delays(figures, vdd)
     found = cases(figures, loads)
     for case in found:
         if case.kind == "fa_gdi_1_cin" and cells["fa_gdi_1"] is None:
@@ -881,9 +892,12 @@ def describe(found: list[Case]) -> list[str]:
     for kind in KINDS:
         top = worst([c for c in found if c.kind == kind and c.table_ps is not None])
         if top:
-            lines.append(f"receiver_derate: worst {kind}: {top.label()}: simulated {top.sim_ps:.1f} ps, table "
+            table = "its schematic on a straight ramp" if kind == "inv_1" else "table"
+            lines.append(f"receiver_derate: worst {kind}: {top.label()}: simulated {top.sim_ps:.1f} ps, {table} "
                          f"{top.table_ps:.1f} ps at slew {top.slew_ns:.4g} ns and load {top.load_pf * 1e3:.3g} fF"
                          f"{', off the grid' if top.extrapolated else ''}")
+    lines.append("receiver_derate: INV_1 is not drawn and has no Liberty; its table is its schematic "
+                 "(circuits/inv_1.cdl) on a straight ramp of the measured slew into the same load")
     return lines
 
 
