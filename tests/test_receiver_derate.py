@@ -8,7 +8,7 @@ import sys
 import pytest
 
 from magtrack.liberty_read import Table, read_liberty
-from magtrack.spice import SpiceError, parse_figures
+from magtrack.spice import MODELS, SpiceError, parse_figures
 from magtrack.study import ROOT, corners
 from magtrack.study import receiver_derate as rd
 
@@ -264,44 +264,94 @@ def test_opensta_derates_instances_through_the_proc(tmp_path):
     assert u2[1] == pytest.approx(2 * u2[0], rel=1e-4)
 
 
-# ---------------------------------------------------------------- the rows at tt
+# ---------------------------------------------------------------- the rows
 
-@pytest.fixture(scope="module")
-def tt_run(tmp_path_factory):
-    """One ngspice run of the bench at tt on condition a alone, to keep the tests short."""
-    paths = rd.liberty_paths(LIBRARY, TT["name"])
+SS = next(c for c in corners() if c["process"] == "ss")
+
+
+class _Limited:
+    """Run the bench on fewer conditions and chains, to keep the tests short."""
+
+    def __init__(self, conditions, stages):
+        self.conditions, self.stages = conditions, stages
+
+    def __enter__(self):
+        self.saved = rd.CONDITIONS, rd.CHAIN_STAGES
+        rd.CONDITIONS, rd.CHAIN_STAGES = self.conditions, self.stages
+
+    def __exit__(self, *exc):
+        rd.CONDITIONS, rd.CHAIN_STAGES = self.saved
+
+
+def _header(corner, folder):
+    # Expand the kit's .lib section into its includes, as signoff's $SIGNOFF_HEADER does: ngspice loads
+    # that in 0.4 s, where .lib takes 9 s.
+    models = os.path.expandvars(MODELS)
+    lines, inside = [], False
+    for line in open(models):
+        words = line.split()
+        if words[:2] == [".lib", corner["process"]]:
+            inside = True
+        elif inside and words[:1] == [".endl"]:
+            break
+        elif inside and words[:1] == [".include"]:
+            lines.append(f".include {os.path.join(os.path.dirname(models), words[1])}")
+        elif inside and words[:1] == [".param"]:
+            lines.append(line.strip())
+    assert lines, f"{models}: no section {corner['process']}"
+    path = os.path.join(folder, "header.spice")
+    with open(path, "w") as fh:
+        fh.write("\n".join([f"* {corner['name']}", *lines, f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]) + "\n")
+    return path
+
+
+def _run(corner, tmp_path_factory, limits):
+    # Run ngspice once at CORNER under LIMITS; each test then times the rows with its own derates.
+    paths = rd.liberty_paths(LIBRARY, corner["name"])
     if "fa_gdi_1" not in paths:
-        pytest.fail(f"{rd.fa_name(LIBRARY)} is in neither lib/ nor build/lib at {TT['name']}: "
+        pytest.fail(f"{rd.fa_name(LIBRARY)} is in neither lib/ nor build/lib at {corner['name']}: "
                     f"run python3 -m magtrack.characterise {LIBRARY} first")
-    work = str(tmp_path_factory.mktemp("receiver_derate"))
-    saved = rd.CONDITIONS
-    rd.CONDITIONS = saved[:1]
-    try:
+    work = str(tmp_path_factory.mktemp(f"receiver_derate_{corner['process']}"))
+    with limits:
         folder = rd.extract(LIBRARY, work)
         netlists = [os.path.join(folder, f"{rd.fa_name(LIBRARY)}.spice"),
                     os.path.join(folder, f"{rd.inv_2_name(LIBRARY)}.spice")]
-        result = rd.corner_job(LIBRARY, TT, netlists, os.path.join(work, "spice"))
+        result = rd.corner_job(LIBRARY, corner, netlists, os.path.join(work, "spice"), _header(corner, work))
         figures = rd.kind_figures(result["cases"])
-        print({k: round(v, 3) for k, v in figures.items() if k.startswith("ratio")})
-        yield {"work": work, "result": result, "ratios": {k: figures[f"ratio_{k}"] for k in rd.KINDS}}
-    finally:
-        rd.CONDITIONS = saved
+    print({k: round(v, 3) for k, v in figures.items() if k.startswith("ratio")})
+    return {"corner": corner, "work": work, "result": result, "limits": limits,
+            "ratios": {k: figures[f"ratio_{k}"] for k in rd.KINDS}}
 
 
-def _rows(tt_run, derates, name):
-    saved = rd.CONDITIONS
-    rd.CONDITIONS = saved[:1]
-    try:
-        path = os.path.join(tt_run["work"], f"{name}.tcl")
+@pytest.fixture(scope="module")
+def tt_run(tmp_path_factory):
+    """The bench at tt on condition a alone and the chain of 4, the shortest that misses at tt."""
+    return _run(TT, tmp_path_factory, _Limited(rd.CONDITIONS[:1], (4,)))
+
+
+@pytest.fixture(scope="module")
+def ss_run(tmp_path_factory):
+    """The bench at ss on both conditions, which set INV_2's ratio, and the chains of 1 and 2: the chain of 1
+    has the least margin at ss, the chain of 2 the first receiving FA_GDI_1."""
+    return _run(SS, tmp_path_factory, _Limited(rd.CONDITIONS, (1, 2)))
+
+
+def _rows(run, derates, name):
+    corner = run["corner"]["name"]
+    with run["limits"]:
+        path = os.path.join(run["work"], f"{name}.tcl")
         with open(path, "w") as fh:
-            fh.write(rd.derates_text(LIBRARY, {TT["name"]: derates}, {"command": name, "date": "-", "commit": "-"}))
-        sta = rd.run_sta(LIBRARY, TT["name"], path, os.path.join(tt_run["work"], name))
-        rows = rd.chain_figures(tt_run["result"]["figures"], sta)
-    finally:
-        rd.CONDITIONS = saved
-    margins = {m: rows[f"chain_m{m}_margin_ps"] for m in rd.CHAIN_STAGES}
-    print(f"{name}: derates {derates}; least margin per m, ps: " + ", ".join(f"{m}: {v:.1f}" for m, v in margins.items()))
+            fh.write(rd.derates_text(LIBRARY, {corner: derates}, {"command": name, "date": "-", "commit": "-"}))
+        sta = rd.run_sta(LIBRARY, corner, path, os.path.join(run["work"], name))
+        rows = rd.chain_figures(run["result"]["figures"], sta)
+        margins = {m: rows[f"chain_m{m}_margin_ps"] for m in rd.CHAIN_STAGES}
+    print(f"{name} at {corner}: derates {derates}; least margin per m, ps: "
+          + ", ".join(f"{m}: {v:.1f}" for m, v in margins.items()))
     return margins
+
+
+def _just_under(run):
+    return {k: max(1.0, run["ratios"][k] - 0.01) for k in rd.KINDS}
 
 
 def test_rows_fail_without_derates(tt_run):
@@ -310,14 +360,23 @@ def test_rows_fail_without_derates(tt_run):
 
 
 def test_rows_fail_just_under_the_measured_ratios(tt_run):
-    margins = _rows(tt_run, {k: max(1.0, tt_run["ratios"][k] - 0.01) for k in rd.KINDS}, "just_under")
+    margins = _rows(tt_run, _just_under(tt_run), "just_under")
     assert min(margins.values()) < 0
 
 
 @pytest.mark.xfail(strict=True, reason="at tt the stated derates leave OpenSTA under ngspice on the chains of 4 to 6 "
-                   "stages with the input rising (COUT falling): OpenSTA looks each receiver up at the slew that "
-                   "the tables propagate, some 0.1 ns, where the measured input slews reach 1.3 ns, so a ratio "
-                   "taken at the measured slew is too small (pending row magtrack:case:fa_receiver_derate)")
+                   "stages of mt_dense with the input rising (COUT falling): OpenSTA looks each receiver up at the slew that "
+                   "the tables propagate, where the measured input slews reach 1.3 ns, so a ratio taken at the "
+                   "measured slew is too small (pending row magtrack:case:fa_receiver_derate)")
 def test_rows_hold_at_the_stated_derates(tt_run):
     margins = _rows(tt_run, {k: rd.stated(tt_run["ratios"][k]) for k in rd.KINDS}, "stated")
     assert min(margins.values()) >= 0
+
+
+@pytest.mark.xfail(strict=True, reason="at ss derates 0.01 under the measured ratios still hold OpenSTA above "
+                   "ngspice: the chain of 1 by 5 ps, and FA_GDI_1's ratio (18.28 on mt_dense) comes from a table "
+                   "delay of 28 ps at a slew past the grid, so its derate is far above what the chains need "
+                   "(pending row magtrack:case:fa_receiver_derate)")
+def test_rows_fail_just_under_the_measured_ratios_at_ss(ss_run):
+    margins = _rows(ss_run, _just_under(ss_run), "just_under")
+    assert min(margins.values()) < 0
