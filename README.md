@@ -18,6 +18,9 @@ the rules allow. The users are a shuttle team whose arithmetic blocks want yield
 - `circuits/`: library-neutral CDL schematics, written apart from the layouts.
 - Dense cells, the five central cells: `mt_dense__inv_2`, `mt_dense__clkbuf_8` (4 then 8 fingers),
   `mt_dense__fa_gdi_1` (the FA study's transmission-gate adder, 22 sites), `mt_dense__conb_1`, `mt_dense__tap_1`.
+  `signoff/mt_dense.toml` plants fault 3 of the specification, A and CIN swapped on fa_gdi_1's drawing
+  (`tests/faults/a_cin_swapped.patch`), in two entries: lvs catches it; the capacitance item of A cannot,
+  since the extracted cell's C(A) and C(CIN) lie within 1.35 of each other (a listed miss, review R5).
 - Fill cells `mt_dense__fill_1`, `mt_dense__fill_2` (`magtrack/draw/fill.py`, CORE SPACER): the template's met1
   rails, wells, implants, hvtp and npc, and no li1, cut, diffusion or poly; the retargeter keeps their width.
 - `magtrack/mag.py`: the Magic .mag writer, with the kit's standard-cell device and contact types; Magic
@@ -103,31 +106,50 @@ the rules allow. The users are a shuttle team whose arithmetic blocks want yield
   | Icarus, `make adder16-sim` | 10,008 vectors checked, 0 errors | 10,008 vectors checked, 0 errors |
   | signoff routed | pass: 562 devices match, no DRC violation | pass: 562 devices match, no DRC violation |
 - Liberty and Verilog path delays (`magtrack/characterise/`; magtrack architecture, section 8):
-  `python3 -m magtrack.characterise LIB --cells inv_2 clkbuf_8 conb_1 tap_1 fill_1 fill_2 --out build`
+  `python3 -m magtrack.characterise LIB --cells inv_2 clkbuf_8 conb_1 tap_1 fill_1 fill_2 fa_gdi_1 --out build`
   extracts the cells with `signoff extract` (the netlists that signoff's arcs check simulates), runs one
-  ngspice process per cell and corner on a pool of `nproc` workers, and writes `build/lib/LIB__CORNER.lib`
-  at tt_025C_1v80 and ss_100C_1v60 and the Verilog of each cell with arcs, whose `specify` delays are the
-  typical corner's table at slew index 2 and load index 2. fa_gdi_1 is not in the Liberty yet (its own
-  issue; `signoff/pending`). You read a library into OpenSTA with `read_liberty lib/mt_12t__tt_025C_1v80.lib`.
+  ngspice process per cell, corner and switching input on a pool of `nproc` workers, and writes
+  `build/lib/LIB__CORNER.lib` at tt_025C_1v80 and ss_100C_1v60, the Verilog of each cell with arcs, whose
+  `specify` delays are the typical corner's table at slew index 2 and load index 2 (a state-dependent path
+  for each `when`), and FA_GDI_1's pass-input report `build/reports/fa_gdi_1_LIB.md`. You read a library
+  into OpenSTA with `read_liberty lib/mt_12t__tt_025C_1v80.lib`.
 
   | what | how it is measured |
   |---|---|
-  | tables | 7 input slews (0.01 to 1.5 ns, the kit's hd grid at tt) by 7 loads (0.5 fF to the drive times 0.165716 pF), straight ramps, the slowest side state at each point |
-  | delay, slew | at 50 % of the swing; slew from 20 to 80 % |
-  | pin capacitance | charge over swing at slew index 3 and load index 3, the greater of the two edges |
-  | internal energy | rise plus fall: energy from VPWR and VPB, less leakage, less the load's CV2 on each output rise |
+  | tables | 7 input slews (0.01 to 1.5 ns, the kit's hd grid at tt) by 7 loads (0.5 fF to the drive times 0.165716 pF); FA_GDI_1: 5 slews over the same range by 5 loads from 0.5 fF to its rated load (review Y21, Y23) |
+  | inputs | straight ramps from rail to rail; FA_GDI_1's CIN between the levels that `signoff/LIB.toml` states for it |
+  | side states | every state that an arc's `when` allows, the slowest written at each point |
+  | delay | from 50 % of the input's swing to the output's last crossing of 50 % of vdd |
+  | slew | from 20 to 80 % of the output's own swing, start to end (a pass-gate output stops at the level it passes) |
+  | pin capacitance | charge over swing, inputs at a 50 ps slew and every output at 0.5 fF (signoff's condition), the greatest over arcs, side states and edges |
+  | internal energy | rise plus fall: energy from VPWR and VPB, less leakage, less the share of the load's charge that the supplies deliver (the slope of their charge against the load) |
   | leakage | power from every source at a DC operating point of each input state, gmin 1e-15 S, to 1 fW |
 
-  Each run checks that the output settled within 2 % of its rail and that every `.meas` printed a number;
-  anything else stops the characterisation. Each run's largest step is a twentieth of the input ramp or of
-  the load's time constant, from 1 to 5 ps (review Y17).
+  Each run checks that the output settled within 2 % of vdd of its rail, or of a level that an input is
+  driven to, and that every `.meas` printed a number; anything else stops the characterisation, and so
+  does a FA_GDI_1 delay above its stated settling time of 7 ns. Each run's largest step is a twentieth of
+  the input ramp or of the load's time constant, from 1 to 5 ps (review Y17); FA_GDI_1's runs take a flat
+  20 ps under trtol 0.15 (review Y23).
 
-  | figure (CI on a clean clone at commit ab919f6) | mt_dense | mt_12t |
+- FA_GDI_1 in a block. Its Liberty is made for the way the adder uses it, and holds only there:
+
+  | rule | why |
+  |---|---|
+  | A and B arrive full swing, through INV_1 or a buffer | the cell passes them through transmission gates |
+  | SUM and COUT drive only FA_GDI_1's CIN, INV_1 or INV_2, at most `max_capacitance` (the rated load, 24.8 fF in mt_dense, 26.5 fF in mt_12t) | they stop at reduced levels; `block/adder16.py` refuses any other receiver |
+  | CIN comes from a COUT, with an INV_2 restoring the carry after at most 6 stages | the tables of CIN were made with CIN driven between its stated levels |
+  | allow 7 ns for an output to settle | the extracted chain of six settles in 7 ns at ss |
+
+  | corner | CIN's drive in mt_dense, V | in mt_12t, V |
   |---|---|---|
-  | signoff liberty | 58 of 60 items pass; open: fa_gdi_1 not in the lib at either corner | the same |
-  | signoff arcs | 42 of 44 items pass; open: fa_gdi_1 | the same |
-  | signoff rebuilt, Liberty and Verilog among them | 27 of 27 | 21 of 21 |
-  | characterisation, 6 cells at 2 corners | 84.2 s, 261.8 CPU-seconds | 97.3 s, 297.4 CPU-seconds |
+  | tt_025C_1v80 | 0.0008 to 1.6546 | 0.0008 to 1.6160 |
+  | ss_100C_1v60 | 0.0176 to 1.1492 | 0.0176 to 1.1070 |
+
+  A and CIN feed the outputs' load through their pass gates, so their charge grows with it: C(CIN) in
+  mt_dense at tt is 10.9 fF with 0.5 fF on SUM and COUT and 35.2 fF with the rated load. The reports
+  `reports/fa_gdi_1_dense.md` and `reports/fa_gdi_1_12t.md` give each input's capacitance at three loads
+  and the energy that each input's driver gives beside the Liberty's internal energy; add the driver's
+  to the driving cell when you sum a block's power.
 - Committed views: `lef/`, `lib/`, `mag/`, `verilog/`, `reports/area_dense.md`. Each names its
   generator; `signoff`'s rebuilt check holds each to a fresh build (Liberty figures within 1 %).
 - `signoff/mt_dense.toml`, `signoff/mt_12t.toml` and `signoff/pending`, the list of every item not met and
