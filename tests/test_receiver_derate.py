@@ -16,42 +16,60 @@ LIBRARY = "mt_dense"
 TT = next(c for c in corners() if c["process"] == "tt")
 
 
-def _case(kind, sim_ps, table_ps, receiver):
+def _case(kind, sim_ps, table_ps, receiver, sta_ps=None):
     arc = rd.Arc(kind, receiver, "c1", f"{receiver}_y", "Y", "A", True)
-    return rd.Case(kind, "a", "rise", arc, sim_ps, 0.1, 0.002, "fall", table_ps)
+    return rd.Case(kind, "a", "rise", arc, sim_ps, 0.1, 0.002, "fall", table_ps, sta_ps=sta_ps)
 
-
-# ---------------------------------------------------------------- ratios and derates
 
 def test_worst_picks_the_greatest_ratio_in_either_order():
-    small, large = _case("inv_2", 110.0, 100.0, "small"), _case("inv_2", 150.0, 100.0, "large")
+    # Give the two cases opposite orders on the two bases, so that each basis picks its own.
+    small = _case("inv_2", 110.0, 50.0, "small", sta_ps=100.0)
+    large = _case("inv_2", 150.0, 100.0, "large", sta_ps=60.0)
     for order in ([small, large], [large, small]):
-        chosen = rd.worst(order)
-        print(f"order {[c.arc.receiver for c in order]}: worst {chosen.arc.receiver}, ratio {chosen.ratio:.2f}")
-        assert chosen.arc.receiver == "large"
+        by_sta, by_slew = rd.worst(order, "sta"), rd.worst(order, "measured_slew")
+        print(f"order {[c.arc.receiver for c in order]}: against OpenSTA {by_sta.arc.receiver} "
+              f"({by_sta.sta_ratio:.2f}), at the measured slew {by_slew.arc.receiver} "
+              f"({by_slew.measured_slew_ratio:.2f})")
+        assert by_sta.arc.receiver == "large" and by_sta.sta_ratio == pytest.approx(2.5)
+        assert by_slew.arc.receiver == "small" and by_slew.measured_slew_ratio == pytest.approx(2.2)
 
 
-def test_each_kind_takes_its_own_worst():
-    found = [_case("inv_2", 120.0, 100.0, "a"), _case("inv_1", 300.0, 100.0, "b"),
-             _case("inv_2", 130.0, 100.0, "c"), _case("inv_1", 200.0, 100.0, "d"),
-             _case("fa_gdi_1_cin", 90.0, 100.0, "e"), _case("fa_gdi_1_cin", 95.0, 100.0, "f")]
+def test_each_kind_takes_its_own_worst_on_its_own_basis():
+    found = [_case("inv_2", 120.0, 100.0, "a", 40.0), _case("inv_1", 300.0, 100.0, "b"),
+             _case("inv_2", 130.0, 100.0, "c", 100.0), _case("inv_1", 200.0, 100.0, "d"),
+             _case("fa_gdi_1_cin", 90.0, 100.0, "e", 30.0), _case("fa_gdi_1_cin", 95.0, 50.0, "f", 50.0)]
     for order in (found, found[::-1]):
         figures = rd.kind_figures(order)
-        print({k: round(v, 3) for k, v in figures.items() if k.startswith("ratio")})
-        assert figures["ratio_inv_2"] == pytest.approx(1.30)
-        assert figures["ratio_inv_1"] == pytest.approx(3.00)
-        assert figures["ratio_fa_gdi_1_cin"] == pytest.approx(0.95)
+        setting = {k: rd.setting_ratio(figures, k) for k in rd.KINDS}
+        print({k: round(v, 3) for k, v in figures.items() if "ratio" in k}, "sets:", setting)
+        assert figures["sta_ratio_inv_2"] == pytest.approx(3.00)
+        assert figures["measured_slew_ratio_inv_2"] == pytest.approx(1.30)
+        assert figures["sta_ratio_fa_gdi_1_cin"] == pytest.approx(3.00)
+        assert figures["measured_slew_ratio_fa_gdi_1_cin"] == pytest.approx(1.90)
+        assert figures["measured_slew_ratio_inv_1"] == pytest.approx(3.00)
+        assert "sta_ratio_inv_1" not in figures
+        assert setting == pytest.approx({"fa_gdi_1_cin": 3.00, "inv_1": 3.00, "inv_2": 3.00})
 
 
-def test_a_table_delay_not_above_zero_sets_no_ratio():
+def test_a_reference_delay_not_above_zero_sets_no_ratio():
     # Such a case cannot be covered by a late derate, which makes a negative delay earlier still.
-    negative, plain = _case("inv_2", 50.0, -10.0, "negative"), _case("inv_2", 110.0, 100.0, "plain")
+    negative = _case("inv_2", 50.0, -10.0, "negative", sta_ps=-2.0)
+    plain = _case("inv_2", 110.0, 100.0, "plain", sta_ps=100.0)
     figures = rd.kind_figures([negative, plain])
-    print(f"ratio {figures['ratio_inv_2']:.2f}, cases with a table delay not above zero "
-          f"{figures['nonpositive_table_cases_inv_2']}, worst excess {figures['nonpositive_table_worst_excess_ps_inv_2']} ps")
-    assert rd.worst([negative, plain]) is plain
-    assert figures["nonpositive_table_cases_inv_2"] == 1
+    print({k: v for k, v in figures.items() if k.endswith("_inv_2")})
+    assert rd.worst([negative, plain], "sta") is plain and rd.worst([negative, plain], "measured_slew") is plain
+    assert figures["nonpositive_sta_cases_inv_2"] == 1 and figures["nonpositive_table_cases_inv_2"] == 1
+    assert figures["nonpositive_sta_worst_excess_ps_inv_2"] == pytest.approx(52.0)
     assert figures["nonpositive_table_worst_excess_ps_inv_2"] == pytest.approx(60.0)
+
+
+def test_a_case_without_its_opensta_arc_fails():
+    found = [_case("inv_2", 120.0, 100.0, "a", 40.0), _case("inv_2", 130.0, 100.0, "c")]
+    with pytest.raises(rd.BenchError, match="no OpenSTA arc"):
+        rd.kind_figures(found)
+    with pytest.raises(rd.BenchError, match="sta_ratio_inv_2"):
+        rd.setting_ratio({"measured_slew_ratio_inv_2": 1.2}, "inv_2")
+    print("a kind with one case untimed, and a derate without its OpenSTA figure, both fail")
 
 
 def test_stated_derate_rounds_up_and_never_under_one():
@@ -63,10 +81,12 @@ def test_stated_derate_rounds_up_and_never_under_one():
 def test_derates_file_reads_back(tmp_path):
     derates = {"tt_025C_1v80": {"fa_gdi_1_cin": 1.75, "inv_1": 1.26, "inv_2": 1.11},
                "ss_100C_1v60": {"fa_gdi_1_cin": 2.5, "inv_1": 1.4, "inv_2": 1.2}}
+    made = {c: {k: f"case {k} at {c}" for k in rd.KINDS} for c in derates}
     path = tmp_path / "derates.tcl"
-    path.write_text(rd.derates_text(LIBRARY, derates, {"command": "test", "date": "today", "commit": "none"}))
+    path.write_text(rd.derates_text(LIBRARY, derates, {"command": "test", "date": "today", "commit": "none"}, made))
     print(path.read_text())
     assert rd.read_derates(str(path), LIBRARY) == derates
+    assert path.read_text().count("# inv_1: measured-slew ratio against its schematic, not timed by OpenSTA") == 2
 
 
 def test_garbled_or_missing_derates_file_fails(tmp_path):
@@ -119,46 +139,157 @@ def test_propagate_picks_the_group_whose_when_holds():
 
 # ---------------------------------------------------------------- reports that cannot be read
 
-def _report(phase, cond, m, edge, arrival_ns, stages=None):
-    arrow = "^" if edge == "rise" else "v"
-    stages = stages or (["drv"] + [f"fa{k}" for k in range(1, m + 1)] + ["end"])
-    lines = [f"receiver_derate path {phase} {cond} {m} {edge}", f"Startpoint: in{m} (input port)",
-             f"Endpoint: out{m} (output port)", "", f"   0.000000    0.000000 {arrow} in{m} (in)"]
-    lines += [f"   0.010000    0.010000 v r{m}_{s}/Y (cell)" for s in stages]
-    lines += [f"               {arrival_ns:.6f}   data arrival time", ""]
+RULE = "-" * 87
+FLIP = {"rise": "fall", "fall": "rise"}
+ARROW = {"rise": "^", "fall": "v"}
+
+
+def _path(marker, start, end, edge, stages, arrival_ns=None):
+    """One report as OpenSTA writes it with -format full_clock_expanded -fields {slew cap input_pins}.
+    STAGES: (instance, cell, input pin, output pin, inverting, delay in ns) in order."""
+    lines = [marker, f"Startpoint: {start} (input port)", f"Endpoint: {end} (output port)",
+             "Path Group: unconstrained", "Path Type: max", "",
+             "        Cap        Slew       Delay        Time   Description", RULE,
+             f"                           0.000000    0.000000 {ARROW[edge]} input external delay",
+             f"   0.004639    0.050000    0.000000    0.000000 {ARROW[edge]} {start} (in)"]
+    time = 0.0
+    for instance, cell, into, out, inverting, delay in stages:
+        lines.append(f"               0.050000    0.000000 {time:10.6f} {ARROW[edge]} {instance}/{into} ({cell})")
+        edge = FLIP[edge] if inverting else edge
+        time += delay
+        lines.append(f"   0.010000    0.050000 {delay:10.6f} {time:10.6f} {ARROW[edge]} {instance}/{out} ({cell})")
+    arrival_ns = time if arrival_ns is None else arrival_ns
+    lines += [f"               0.050000    0.000000 {time:10.6f} {ARROW[edge]} {end} (out)",
+              f"                                     {arrival_ns:10.6f}   data arrival time",
+              RULE, "(Path is unconstrained)", "", ""]
     return lines
 
 
 def _sta_log(garble=None):
-    lines = []
+    # Write every row's report, as the rows' script asks for them.
+    lines, inv, fa = [], rd.inv_2_name(LIBRARY), rd.fa_name(LIBRARY)
     for phase in ("plain", "derated"):
         for cond in rd.CONDITIONS:
             for m in rd.CHAIN_STAGES:
                 for edge in rd.EDGES:
-                    lines += _report(phase, cond.name, m, edge, 0.1 * m)
+                    stages = ([(f"r{m}_drv", inv, "A", "Y", True, 0.01)]
+                              + [(f"r{m}_fa{k}", fa, "CIN", "COUT", False, 0.01) for k in range(1, m + 1)]
+                              + [(f"r{m}_end", inv, "A", "Y", True, 0.01)])
+                    lines += _path(f"receiver_derate path {phase} {cond.name} {m} {edge}", f"in{m}", f"out{m}", edge,
+                                   stages, 0.1 * m)
     lines.append("receiver_derate end")
     text = "\n".join(lines) + "\n"
     return garble(text) if garble else text
 
 
+def _arcs_log(changed=None, garble=None):
+    # Write every derate-chain report; CHANGED (port, instance) reads another delay on that path alone.
+    lines, inv, fa = [], rd.inv_2_name(LIBRARY), rd.fa_name(LIBRARY)
+    for cond in rd.CONDITIONS:
+        for edge in rd.EDGES:
+            for arc in [a for a in rd.arcs() if a.kind == "inv_2"]:
+                port, net, k = f"{arc.input_net}_y", arc.input_net, int(arc.input_net[1:])
+                last = k if net.startswith("c") else k - 1
+                stages = ([("drv", inv, "A", "Y", True, 0.01)]
+                          + [(f"fa{j}", fa, "CIN", "COUT", False, 0.001 * j) for j in range(1, last + 1)]
+                          + ([] if net.startswith("c") else [(f"fa{k}", fa, "CIN", "SUM", True, 0.002 * k)])
+                          + [(arc.receiver, inv, "A", "Y", True, 0.03)])
+                stages = [(*s[:5], 0.5) if changed == (port, s[0]) else s for s in stages]
+                lines += _path(f"receiver_derate arc {cond.name} {edge} {port}", "d_in", port, edge, stages)
+    lines.append("receiver_derate end")
+    text = "\n".join(lines) + "\n"
+    return garble(text) if garble else text
+
+
+def _drop(marker):
+    # Cut one report, from its marker to the next.
+    def cut(text):
+        head, rest = text.split(marker + "\n", 1)
+        return head + rest[rest.index("receiver_derate "):]
+    return cut
+
+
+def _twice(marker):
+    # Copy one report to the end of the log.
+    def copy(text):
+        block = text.split(marker + "\n", 1)[1]
+        block = block[:block.index("receiver_derate ")]
+        return text.replace("receiver_derate end", f"{marker}\n{block}receiver_derate end")
+    return copy
+
+
 def test_sta_reports_read():
-    found = rd.parse_sta(_sta_log())
-    print(f"{len(found)} path reports read; derated a m=3 rise: {found[('derated', 'a', 3, 'rise')]:.1f} ps")
+    warned = _sta_log(lambda t: t.replace("receiver_derate path derated",
+                                          "Warning 469: chains.tcl line 21, derating factor greater than 2.0.\n"
+                                          "receiver_derate path derated", 1))
+    found = rd.parse_sta(warned)
+    print(f"{len(found)} path reports read past OpenSTA's warning of a derate above 2.0; derated a m=3 rise: "
+          f"{found[('derated', 'a', 3, 'rise')]:.1f} ps")
     assert found[("derated", "a", 3, "rise")] == pytest.approx(300.0)
+
+
+def test_sta_arcs_read():
+    found = rd.parse_arcs(_arcs_log())
+    fa3, sum3 = found[("a", "rise", "fa3", "COUT")], found[("b", "fall", "fa3", "SUM")]
+    print(f"{len(found)} arcs read; fa3 CIN->COUT {fa3.delay_ps:.1f} ps {fa3.out_direction}, "
+          f"CIN->SUM {sum3.delay_ps:.1f} ps {sum3.out_direction} at slew {sum3.slew_ns} ns, load {sum3.load_pf} pF")
+    assert fa3.delay_ps == pytest.approx(3.0) and fa3.related_pin == "CIN" and fa3.out_direction == "fall"
+    assert sum3.delay_ps == pytest.approx(6.0) and sum3.out_direction == "fall"
+    assert (sum3.slew_ns, sum3.load_pf) == (0.05, 0.01)
+    # Count per condition and edge: the driver, each stage's COUT and SUM, an INV_2 on each of them
+    assert len(found) == len(rd.CONDITIONS) * len(rd.EDGES) * (1 + 2 * rd.DRIVING_STAGES + 2 * rd.DRIVING_STAGES)
 
 
 @pytest.mark.parametrize("what, garble", [
     ("no arrival time", lambda t: t.replace("data arrival time", "data arrival", 1)),
     ("no last line", lambda t: t.replace("receiver_derate end", "")),
     ("an error", lambda t: "Error: cannot read liberty\n" + t),
-    ("a report missing", lambda t: t.replace("receiver_derate path plain a 2 rise", "stray", 1)),
-    ("a path off the chain", lambda t: t.replace("r4_fa3/Y", "r4_sum3/Y", 1)),
-    ("the wrong edge", lambda t: t.replace("^ in1 (in)", "v in1 (in)", 1)),
+    ("another warning", lambda t: t.replace("Path Type: max", "Path Type: max\nWarning 1: chains.tcl line 3, odd.", 1)),
+    ("a stray line", lambda t: t.replace("receiver_derate path plain a 2 rise", "stray", 1)),
+    ("a report missing", _drop("receiver_derate path plain a 2 rise")),
+    ("a report twice", _twice("receiver_derate path plain a 1 fall")),
+    ("no path found", lambda t: t.replace("receiver_derate path plain b 3 fall\n",
+                                          "receiver_derate path plain b 3 fall\nNo paths found.\n", 1)),
+    ("a path off the chain", lambda t: t.replace("r4_fa3/", "r4_sum3/")),
+    ("the wrong edge", lambda t: t.replace("^ input external delay", "v input external delay", 1)
+     .replace("^ in1 (in)", "v in1 (in)", 1)),
+    ("a load missing", lambda t: t.replace("   0.010000    0.050000", "               0.050000", 1)),
 ])
 def test_garbled_sta_report_fails(what, garble):
     with pytest.raises(rd.BenchError) as caught:
         rd.parse_sta(_sta_log(garble))
     print(f"{what}: {caught.value}")
+
+
+@pytest.mark.parametrize("what, log", [
+    ("an arc that reads otherwise on another path", lambda: _arcs_log(changed=("c4_y", "fa2"))),
+    ("a report missing", lambda: _arcs_log(garble=_drop("receiver_derate arc b fall s5_y"))),
+    ("a path to another port", lambda: _arcs_log(garble=lambda t: t.replace("Endpoint: s5_y", "Endpoint: s6_y", 1))),
+    ("a pin of no receiver", lambda: _arcs_log(garble=lambda t: t.replace("fa3/SUM", "fa3/X", 1))),
+    ("a row's report among them", lambda: _arcs_log(garble=lambda t: t.replace("receiver_derate arc a rise c1_y",
+                                                                                "receiver_derate path a rise c1_y"))),
+])
+def test_garbled_arc_report_fails(what, log):
+    with pytest.raises(rd.BenchError) as caught:
+        rd.parse_arcs(log())
+    print(f"{what}: {caught.value}")
+
+
+def test_each_case_takes_its_own_opensta_arc():
+    arc = rd.Arc("inv_2", "c3_i2", "c3", "c3_i2", "Y", "A", True)
+    case = rd.Case("inv_2", "a", "rise", arc, 100.0, 1.0, 0.002, "rise")
+    good = rd.StaArc("c3_i2", "A", "Y", "rise", 40.0, 0.12, 0.002)
+    rd.attach_sta([case], {("a", "rise", "c3_i2", "Y"): good})
+    print(f"c3_i2: ngspice {case.sim_ps} ps, OpenSTA {case.sta_ps} ps at {case.sta_slew_ns} ns, ratio {case.sta_ratio}")
+    assert case.sta_ratio == pytest.approx(2.5)
+    key = ("a", "rise", "c3_i2", "Y")
+    other_edge = rd.StaArc("c3_i2", "A", "Y", "fall", 40.0, 0.12, 0.002)
+    other_load = rd.StaArc("c3_i2", "A", "Y", "rise", 40.0, 0.12, 0.0025)
+    for what, arcs, words in (("no arc", {}, "no arc"), ("the other edge", {key: other_edge}, "is not"),
+                              ("another load", {key: other_load}, "load")):
+        with pytest.raises(rd.BenchError, match=words) as caught:
+            rd.attach_sta([rd.Case("inv_2", "a", "rise", arc, 100.0, 1.0, 0.002, "rise")], arcs)
+        print(f"{what}: {caught.value}")
 
 
 def test_missing_or_garbled_ngspice_figure_fails():
@@ -264,6 +395,36 @@ def test_opensta_derates_instances_through_the_proc(tmp_path):
     assert u2[1] == pytest.approx(2 * u2[0], rel=1e-4)
 
 
+def test_opensta_arc_against_a_hand_reading_of_the_table(tmp_path):
+    # Drive one INV_2 from a port at 0.07 ns into 7 fF, both inside the grid; read its arc as the bench
+    # reads the derate chain's.
+    lib = os.path.join(ROOT, "lib", f"{LIBRARY}__tt_025C_1v80.lib")
+    inv = rd.inv_2_name(LIBRARY)
+    (tmp_path / "one.v").write_text(f"module one (in, out);\n  input in;\n  output out;\n"
+                                    f"  {inv} u1 (.A(in), .Y(out));\nendmodule\n")
+    log = _sta(tmp_path, f"read_liberty {lib}\nread_verilog one.v\nlink_design one\n"
+               "set_input_transition 0.07 [get_ports in]\nset_load 0.007 [get_ports out]\n"
+               'puts "receiver_derate arc hand"\n'
+               f"report_checks -unconstrained -rise_from [get_ports in] -to [get_ports out] {rd.REPORT}\n"
+               'puts "receiver_derate end"\n')
+    (arc,) = rd.path_arcs(rd.parse_reports(log)[("arc", "hand")], "hand")
+    assert (arc.instance, arc.out_direction, arc.slew_ns, arc.load_pf) == ("u1", "fall", 0.07, 0.007)
+
+    # Weigh the four table points around the reported slew and load
+    table = read_liberty(lib, [inv]).cell(inv).pin("Y").table("A", "cell_fall")
+    i = max(k for k in range(len(table.index_1) - 1) if table.index_1[k] <= arc.slew_ns)
+    j = max(k for k in range(len(table.index_2) - 1) if table.index_2[k] <= arc.load_pf)
+    t = (arc.slew_ns - table.index_1[i]) / (table.index_1[i + 1] - table.index_1[i])
+    u = (arc.load_pf - table.index_2[j]) / (table.index_2[j + 1] - table.index_2[j])
+    v = table.values
+    hand = (1 - t) * (1 - u) * v[i][j] + t * (1 - u) * v[i + 1][j] + (1 - t) * u * v[i][j + 1] + t * u * v[i + 1][j + 1]
+    print(f"cell_fall between slews {table.index_1[i]} and {table.index_1[i + 1]} ns (t = {t:.4f}), loads "
+          f"{table.index_2[j]} and {table.index_2[j + 1]} pF (u = {u:.4f}): {v[i][j]}, {v[i][j + 1]}, {v[i + 1][j]}, "
+          f"{v[i + 1][j + 1]} ns; by hand {hand * 1e3:.3f} ps, OpenSTA {arc.delay_ps:.3f} ps")
+    assert 0 < t < 1 and 0 < u < 1
+    assert arc.delay_ps == pytest.approx(hand * 1e3, abs=1e-3)
+
+
 # ---------------------------------------------------------------- the rows
 
 SS = next(c for c in corners() if c["process"] == "ss")
@@ -318,21 +479,22 @@ def _run(corner, tmp_path_factory, limits):
                     os.path.join(folder, f"{rd.inv_2_name(LIBRARY)}.spice")]
         result = rd.corner_job(LIBRARY, corner, netlists, os.path.join(work, "spice"), _header(corner, work))
         figures = rd.kind_figures(result["cases"])
-    print({k: round(v, 3) for k, v in figures.items() if k.startswith("ratio")})
+    print({k: round(v, 3) for k, v in figures.items() if "ratio" in k})
     return {"corner": corner, "work": work, "result": result, "limits": limits,
-            "ratios": {k: figures[f"ratio_{k}"] for k in rd.KINDS}}
+            "ratios": {k: rd.setting_ratio(figures, k) for k in rd.KINDS}}
 
 
 @pytest.fixture(scope="module")
 def tt_run(tmp_path_factory):
-    """The bench at tt on condition a alone and the chain of 4, the shortest that misses at tt."""
+    """The bench at tt on condition a alone and the chain of 4, the shortest that missed at tt with the
+    derates taken at the measured slew."""
     return _run(TT, tmp_path_factory, _Limited(rd.CONDITIONS[:1], (4,)))
 
 
 @pytest.fixture(scope="module")
 def ss_run(tmp_path_factory):
-    """The bench at ss on both conditions, which set INV_2's ratio, and the chains of 1 and 2: the chain of 1
-    has the least margin at ss, the chain of 2 the first receiving FA_GDI_1."""
+    """The bench at ss on both conditions and the chains of 1 and 2: the chain of 1 has the least margin
+    at ss, the chain of 2 the first receiving FA_GDI_1."""
     return _run(SS, tmp_path_factory, _Limited(rd.CONDITIONS, (1, 2)))
 
 
@@ -350,33 +512,35 @@ def _rows(run, derates, name):
     return margins
 
 
+def _stated(run):
+    return {k: rd.stated(run["ratios"][k]) for k in rd.KINDS}
+
+
 def _just_under(run):
-    return {k: max(1.0, run["ratios"][k] - 0.01) for k in rd.KINDS}
+    return {k: max(1.0, v - 0.01) for k, v in _stated(run).items()}
 
 
-def test_rows_fail_without_derates(tt_run):
-    margins = _rows(tt_run, {k: 1.0 for k in rd.KINDS}, "derate_one")
+RUNS = ["tt_run", "ss_run"]
+JUST_UNDER = ("derates that OpenSTA's worst receiver sets hold every other receiver of the chain with room to "
+              "spare, so 0.01 under them still holds OpenSTA above ngspice")
+
+
+@pytest.mark.parametrize("run", RUNS)
+def test_rows_fail_without_derates(run, request):
+    margins = _rows(request.getfixturevalue(run), {k: 1.0 for k in rd.KINDS}, "derate_one")
     assert min(margins.values()) < 0
 
 
-def test_rows_fail_just_under_the_measured_ratios(tt_run):
-    margins = _rows(tt_run, _just_under(tt_run), "just_under")
-    assert min(margins.values()) < 0
-
-
-@pytest.mark.xfail(strict=True, reason="at tt the stated derates leave OpenSTA under ngspice on the chains of 4 to 6 "
-                   "stages of mt_dense with the input rising (COUT falling): OpenSTA looks each receiver up at the slew that "
-                   "the tables propagate, where the measured input slews reach 1.3 ns, so a ratio taken at the "
-                   "measured slew is too small (pending row magtrack:case:fa_receiver_derate)")
-def test_rows_hold_at_the_stated_derates(tt_run):
-    margins = _rows(tt_run, {k: rd.stated(tt_run["ratios"][k]) for k in rd.KINDS}, "stated")
+@pytest.mark.parametrize("run", RUNS)
+def test_rows_hold_at_the_stated_derates(run, request):
+    run = request.getfixturevalue(run)
+    margins = _rows(run, _stated(run), "stated")
     assert min(margins.values()) >= 0
 
 
-@pytest.mark.xfail(strict=True, reason="at ss derates 0.01 under the measured ratios still hold OpenSTA above "
-                   "ngspice: the chain of 1 by 5 ps, and FA_GDI_1's ratio (18.28 on mt_dense) comes from a table "
-                   "delay of 28 ps at a slew past the grid, so its derate is far above what the chains need "
-                   "(pending row magtrack:case:fa_receiver_derate)")
-def test_rows_fail_just_under_the_measured_ratios_at_ss(ss_run):
-    margins = _rows(ss_run, _just_under(ss_run), "just_under")
+@pytest.mark.parametrize("run", RUNS)
+@pytest.mark.xfail(strict=True, reason=JUST_UNDER)
+def test_rows_fail_just_under_the_stated_derates(run, request):
+    run = request.getfixturevalue(run)
+    margins = _rows(run, _just_under(run), "just_under")
     assert min(margins.values()) < 0

@@ -9,6 +9,7 @@ import re
 import shutil
 import subprocess
 import sys
+import textwrap
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
@@ -29,6 +30,12 @@ COMMAND = "python3 -m magtrack.study.receiver_derate"
 DRIVING_STAGES = 7
 # Chains of the rows: m stages, an INV_2 on COUT of stage m, each SUM restored by an INV_2.
 CHAIN_STAGES = (1, 2, 3, 4, 5, 6)
+# Set every derate on the derate chain's runs alone (conditions a and b, both edges, its own input slew);
+# the rows' chains, end loads and input slew set none, so each row holds the derates at points of its own.
+# FA_GDI_1's CIN and INV_2 are derated against OpenSTA's own arc of the same instance on the derate chain,
+# at the slew and load that OpenSTA propagates to it (review R11). INV_1 is in no netlist OpenSTA can time:
+# its derate stays its ratio to its schematic on a straight ramp of the measured slew, and no row holds it.
+STA_KINDS = ("fa_gdi_1_cin", "inv_2")
 
 
 @dataclass(frozen=True)
@@ -66,6 +73,9 @@ ROUND = 100               # derates rounded up to 0.01
 
 class BenchError(RuntimeError):
     pass
+
+
+BASES = ("sta", "measured_slew")
 
 
 # ---------------------------------------------------------------- names
@@ -352,15 +362,31 @@ class Case:
     slew_ns: float
     load_pf: float
     out_direction: str
-    table_ps: float | None = None
+    table_ps: float | None = None     # the table (INV_1: its schematic) at the measured slew and load
     extrapolated: bool = False
+    sta_ps: float | None = None       # OpenSTA's arc of the same instance, no derate
+    sta_slew_ns: float | None = None  # the slew OpenSTA propagates to the instance's input
+    sta_load_pf: float | None = None  # the load OpenSTA sums on the instance's output
 
     @property
-    def ratio(self) -> float | None:
-        """Simulated over table delay; None where the table's delay is not above zero."""
+    def measured_slew_ratio(self) -> float | None:
+        """Simulated over table delay at the measured slew; None where the table's delay is not above zero."""
         if self.table_ps is None or self.table_ps <= 0:
             return None
         return self.sim_ps / self.table_ps
+
+    @property
+    def sta_ratio(self) -> float | None:
+        """Simulated over OpenSTA's arc delay; None where OpenSTA's delay is not above zero."""
+        if self.sta_ps is None or self.sta_ps <= 0:
+            return None
+        return self.sim_ps / self.sta_ps
+
+    def ratio(self, basis: str) -> float | None:
+        """The ratio of BASIS: sta or measured_slew."""
+        if basis not in BASES:
+            raise BenchError(f"no ratio basis {basis}; bases: {', '.join(BASES)}")
+        return self.sta_ratio if basis == "sta" else self.measured_slew_ratio
 
     def label(self) -> str:
         return (f"{self.arc.receiver} {self.arc.related_pin}->{self.arc.output_pin} on {self.arc.input_net}, "
@@ -536,11 +562,17 @@ def stage_loads(cells: dict, c_inv_1_pf: float) -> dict:
     return loads
 
 
-def worst(found: list[Case]) -> Case | None:
-    """The case of the greatest ratio; None when no case has one."""
+def basis_of(kind: str) -> str:
+    """The ratio that sets KIND's derate."""
+    return "sta" if kind in STA_KINDS else "measured_slew"
+
+
+def worst(found: list[Case], basis: str) -> Case | None:
+    """The case of the greatest ratio of BASIS; None when no case has one."""
     best = None
     for case in found:
-        if case.ratio is not None and (best is None or case.ratio > best.ratio):
+        value = case.ratio(basis)
+        if value is not None and (best is None or value > best.ratio(basis)):
             best = case
     return best
 
@@ -556,21 +588,43 @@ def derates_path(library: str) -> str:
     return os.path.join(ROOT, "lib", f"{library}__receiver_derates.tcl")
 
 
+def written_path(library: str, workdir: str) -> str:
+    return os.path.join(workdir, f"{library}__receiver_derates.tcl")
+
+
 def proc_name(library: str) -> str:
     return f"{library}_receiver_derates"
 
 
-def derates_text(library: str, derates: dict, origin: dict) -> str:
-    """The sourced file: one set_timing_derate line per receiver kind per corner."""
+def derates_text(library: str, derates: dict, origin: dict, made: dict | None = None) -> str:
+    """The sourced file: one set_timing_derate line per receiver kind per corner, and with MADE (corner ->
+    kind -> the case that set it) a comment on each."""
+    # Keep each number beside its unit across the wrap
+    chain = "; ".join(f"condition {c.name}: wire {c.wire_ff:g}~fF, receivers' loads {c.receiver_ff:g}~fF"
+                      for c in CONDITIONS)
+    rows = " and ".join(f"{c.end_ff:g}" for c in CONDITIONS)
+    runs = textwrap.wrap(f"Set by the derate runs alone: an INV_2 driving a chain of {DRIVING_STAGES} FA_GDI_1 in "
+                         f"propagate, input slew {DERATE_SLEW_NS:g}~ns, each SUM and COUT carrying wire, an INV_2 and "
+                         f"an INV_1 ({chain}), both edges. The rows that hold them (chains of {CHAIN_STAGES[0]} to "
+                         f"{CHAIN_STAGES[-1]} stages, input slew {CHAIN_SLEW_NS:g}~ns, end loads {rows}~fF, both "
+                         "edges) set none of them.", 98)
+    runs = [line.replace("~", " ") for line in runs]
     lines = [
         f"# {library} receiver derates",
         "#",
         f"# Late cell-delay derates for the receivers of {fa_name(library)}'s SUM and COUT (magtrack",
-        "# architecture, section 8): each is the worst ratio of the receiver's simulated delay to its table",
-        "# at the measured input slew and load, at that corner, rounded up to 0.01 and never under 1.",
+        "# architecture, section 8; design review R11), per corner, rounded up to 0.01 and never under 1.",
+        "# FA_GDI_1 on CIN and INV_2: the worst ratio of ngspice's delay of a receiving instance (its input's",
+        "# 50 % of vdd to its output's) to OpenSTA's delay of that instance's arc with no derate, on the same",
+        "# netlist, input slew and loads. OpenSTA looks each receiver up at the slew that its tables propagate,",
+        "# so this is the receiver's slowdown as your OpenSTA sees it.",
+        "# INV_1 (marked below): not drawn, so in no netlist that OpenSTA can time. Its derate is its worst ratio",
+        "# of simulated delay to its schematic (circuits/inv_1.cdl) on a straight ramp of the measured input",
+        "# slew into the same load; no chain row holds it.",
+        "#",
+        *[f"# {line}" for line in runs],
         f"# Written by `{origin['command']}` on {origin['date']} at commit {origin['commit']};",
-        "# the run is build/derate/ (magtrack/study/receiver_derate.py). INV_1 is not drawn yet: its table",
-        "# is its schematic on a straight ramp of the measured slew into the same load.",
+        "# the run is build/derate/ (magtrack/study/receiver_derate.py).",
         f"# Corners: {', '.join(sorted(derates))}, each in its own block below. OpenSTA warns of a derate",
         "# above 2.0 and applies it.",
         "#",
@@ -586,6 +640,10 @@ def derates_text(library: str, derates: dict, origin: dict) -> str:
     for corner in sorted(derates):
         lines.append(f"        {corner} {{")
         for kind in KINDS:
+            if kind not in STA_KINDS:
+                lines.append(f"            # {kind}: measured-slew ratio against its schematic, not timed by OpenSTA")
+            if made and kind in made.get(corner, {}):
+                lines.append(f"            # {kind} from {made[corner][kind]}")
             lines.append(f"            set_timing_derate -late -cell_delay {derates[corner][kind]:.2f} "
                          f"[get_cells ${kind}]")
         lines.append("        }")
@@ -686,17 +744,68 @@ def fa_only_liberty(path: str, library: str, out: str) -> str:
     return out
 
 
+def derate_chain_verilog(library: str) -> str:
+    """The derate chain as one module, instances named as arcs() names them: each INV_2 receiver's output on a
+    port <net>_y. The INV_1 receivers are no cells here: OpenSTA cannot time INV_1, so their pins become load
+    on their nets (derate_sta_script)."""
+    fa, inv_2 = fa_name(library), inv_2_name(library)
+    receivers = [a for a in arcs() if a.kind == "inv_2"]
+    ports = [f"{a.input_net}_y" for a in receivers]
+    lines = ["// receiver_derate derate chain: written by magtrack/study/receiver_derate.py",
+             f"module receiver_derate_chain (a, b, d_in, {', '.join(ports)});", "  input a, b, d_in;",
+             f"  output {', '.join(ports)};", "  wire " + ", ".join(chain_nets()) + ";",
+             f"  {inv_2} drv (.A(d_in), .Y(c0));"]
+    for k in range(1, DRIVING_STAGES + 1):
+        lines.append(f"  {fa} fa{k} (.A(a), .B(b), .CIN(c{k - 1}), .SUM(s{k}), .COUT(c{k}));")
+    for a in receivers:
+        lines.append(f"  {inv_2} {a.receiver} (.A({a.input_net}), .Y({a.input_net}_y));")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+# Report every path with its slews, loads and input pins, so that each arc's delay stands beside the slew
+# and load it was looked up at.
+REPORT = "-format full_clock_expanded -fields {slew cap input_pins} -digits 6"
+
+
+def _case_analysis(instances: list[str]) -> list[str]:
+    # Hold every stage in propagate: OpenSTA then drops timing groups whose when is false.
+    return ["# Hold every stage in propagate", f"foreach fa {{{' '.join(instances)}}} {{",
+            f"    set_case_analysis {PROPAGATE[0]} [get_pins $fa/A]",
+            f"    set_case_analysis {PROPAGATE[1]} [get_pins $fa/B]", "}"]
+
+
+def derate_sta_script(libraries: list[str], verilog: str, c_inv_1_pf: float) -> str:
+    """The derate chain's runs in OpenSTA with no derate: every INV_2 receiver's path at both edges and both
+    conditions, at the deck's input slew and loads."""
+    receivers = [a for a in arcs() if a.kind == "inv_2"]
+    ports = " ".join(f"{a.input_net}_y" for a in receivers)
+    nets = " ".join(f"{p}{k}" for k in range(1, DRIVING_STAGES + 1) for p in ("c", "s"))
+    lines = ["# receiver_derate: the derate chain in OpenSTA, no derate"]
+    lines += [f"read_liberty {path}" for path in libraries]
+    lines += [f"read_verilog {verilog}", "link_design receiver_derate_chain",
+              *_case_analysis([f"fa{k}" for k in range(1, DRIVING_STAGES + 1)]),
+              f"set_input_transition {DERATE_SLEW_NS:g} [get_ports d_in]"]
+    for cond in CONDITIONS:
+        lines += [f"# condition {cond.name}: INV_1's pin capacitance on each SUM and COUT, beside the wire",
+                  f"set_load {cond.receiver_ff * 1e-3:g} [get_ports {{{ports}}}]",
+                  f"set_load {cond.wire_ff * 1e-3 + c_inv_1_pf:.9g} [get_nets {{{nets}}}]"]
+        for edge in EDGES:
+            for a in receivers:
+                lines += [f'puts "receiver_derate arc {cond.name} {edge} {a.input_net}_y"',
+                          f"report_checks -unconstrained -{edge}_from [get_ports d_in] -to [get_ports {a.input_net}_y] "
+                          f"{REPORT}"]
+    lines.append('puts "receiver_derate end"')
+    return "\n".join(lines) + "\n"
+
+
 def sta_script(library: str, corner: str, libraries: list[str], verilog: str, derates: str) -> str:
     """Every row's path, at both edges and both end loads, first plain, then with the derates applied."""
-    fa = [f"r{m}_fa{k}" for m in CHAIN_STAGES for k in range(1, m + 1)]
     receivers = receivers_of_rows()
     lines = ["# receiver_derate: the rows' chains in OpenSTA"]
     lines += [f"read_liberty {path}" for path in libraries]
     lines += [f"read_verilog {verilog}", "link_design receiver_derate_chains",
-              "# Hold every stage in propagate: OpenSTA then drops timing groups whose when is false",
-              f"foreach fa {{{' '.join(fa)}}} {{",
-              f"    set_case_analysis {PROPAGATE[0]} [get_pins $fa/A]",
-              f"    set_case_analysis {PROPAGATE[1]} [get_pins $fa/B]", "}",
+              *_case_analysis([f"r{m}_fa{k}" for m in CHAIN_STAGES for k in range(1, m + 1)]),
               f"set_input_transition {CHAIN_SLEW_NS:g} [get_ports {{{' '.join(f'in{m}' for m in CHAIN_STAGES)}}}]"]
 
     # Report each path plain, then derated as a user applies the derates
@@ -711,49 +820,240 @@ def sta_script(library: str, corner: str, libraries: list[str], verilog: str, de
                 for edge in EDGES:
                     lines += [f'puts "receiver_derate path {phase} {cond.name} {m} {edge}"',
                               f"report_checks -unconstrained -{edge}_from [get_ports in{m}] -to [get_ports out{m}] "
-                              "-format full -digits 6"]
+                              f"{REPORT}"]
     lines.append('puts "receiver_derate end"')
     return "\n".join(lines) + "\n"
 
 
-def parse_sta(text: str) -> dict:
-    """(phase, condition, m, edge) -> path delay in ps, from the reports; a report that cannot be read raises."""
-    if "receiver_derate end" not in text:
-        raise BenchError("OpenSTA stopped before its last report")
-    errors = [line for line in text.splitlines() if re.match(r"\s*Error", line)]
-    if errors:
-        raise BenchError(f"OpenSTA: {errors[0].strip()}")
-    found = {}
-    parts = re.split(r"^receiver_derate path (\w+) (\w+) (\d+) (\w+)$", text, flags=re.M)
-    for k in range(1, len(parts) - 1, 5):
-        phase, cond, m, edge, body = parts[k], parts[k + 1], int(parts[k + 2]), parts[k + 3], parts[k + 4]
-        where = f"OpenSTA report {phase} {cond} m={m} {edge}"
+# ---------------------------------------------------------------- reading OpenSTA
 
-        # Check the path: its ends, the input's edge and every stage of the chain
-        if not re.search(rf"^Startpoint: in{m} ", body, re.M) or not re.search(rf"^Endpoint: out{m} ", body, re.M):
-            raise BenchError(f"{where}: not the path from in{m} to out{m}")
-        arrow = "^" if edge == "rise" else "v"
-        if not re.search(rf"^\s*[-\d.]+\s+[-\d.]+ {re.escape(arrow)} in{m} \(in\)", body, re.M):
-            raise BenchError(f"{where}: the input does not {edge}")
-        stages = re.findall(rf"^\s*[-\d.]+\s+[-\d.]+ [v^] r{m}_(\w+)/\w+ \(", body, re.M)
-        wanted = ["drv"] + [f"fa{k}" for k in range(1, m + 1)] + ["end"]
-        if stages != wanted:
-            raise BenchError(f"{where}: the path runs through {stages}, not {wanted}")
-        arrival = re.search(r"^\s*([-\d.]+)\s+data arrival time", body, re.M)
-        if not arrival:
-            raise BenchError(f"{where}: no data arrival time")
-        found[(phase, cond, m, edge)] = float(arrival.group(1)) * 1e3
-    wanted = {(p, c.name, m, e) for p in ("plain", "derated") for c in CONDITIONS for m in CHAIN_STAGES for e in EDGES}
-    if set(found) != wanted:
-        raise BenchError(f"OpenSTA gave {len(found)} of {len(wanted)} path reports")
+INPUT_PINS = ("A", "B", "CIN")
+OUTPUT_PINS = ("Y", "SUM", "COUT")
+_NUMBER = r"-?\d+\.\d+"
+_EXTERNAL = re.compile(rf"({_NUMBER})\s+({_NUMBER}) ([v^]) input external delay")
+_STEP = re.compile(rf"((?:{_NUMBER}\s+){{2,3}}{_NUMBER}) ([v^]) (\S+) \(([\w.]+)\)")
+_ARRIVAL = re.compile(rf"({_NUMBER})\s+data arrival time")
+# OpenSTA warns of every derate above 2.0 and applies it; that warning is the one line it may add.
+_DERATE_WARNING = re.compile(r"Warning \d+: \S+ line \d+, derating factor greater than 2\.0\.")
+# Expect a report's lines in this order, before its steps and after them.
+_HEAD = (re.compile(r"Startpoint: (\S+) \(input port\)"), re.compile(r"Endpoint: (\S+) \(output port\)"),
+         re.compile(r"Path Group: unconstrained"), re.compile(r"Path Type: max"),
+         re.compile(r"Cap\s+Slew\s+Delay\s+Time\s+Description"), re.compile(r"-{20,}"))
+_TAIL = (re.compile(r"-{20,}"), re.compile(r"\(Path is unconstrained\)"))
+
+
+@dataclass
+class Step:
+    kind: str             # in_port, in_pin, out_pin or out_port
+    name: str             # a port, or instance/pin
+    cell: str
+    edge: str             # rise or fall
+    cap_pf: float | None  # on driving pins and the input port
+    slew_ns: float
+    delay_ns: float
+    time_ns: float
+
+
+@dataclass
+class Path:
+    start: str = ""
+    end: str = ""
+    edge: str = ""        # the startpoint's edge
+    steps: list = field(default_factory=list)
+    arrival_ns: float | None = None
+
+
+@dataclass(frozen=True)
+class StaArc:
+    instance: str
+    related_pin: str
+    output_pin: str
+    out_direction: str
+    delay_ps: float
+    slew_ns: float        # at the instance's input pin
+    load_pf: float        # on the instance's output pin
+
+
+def _step(match: re.Match, where: str) -> Step:
+    # Tell the step's kind from its pin, then check that it carries that kind's columns.
+    numbers = [float(x) for x in match.group(1).split()]
+    edge = "rise" if match.group(2) == "^" else "fall"
+    name, cell = match.group(3), match.group(4)
+    if cell in ("in", "out"):
+        kind = "in_port" if cell == "in" else "out_port"
+    else:
+        pin = name.rsplit("/", 1)[-1]
+        if "/" not in name or pin not in INPUT_PINS + OUTPUT_PINS:
+            raise BenchError(f"{where}: cannot read the pin {name!r}")
+        kind = "in_pin" if pin in INPUT_PINS else "out_pin"
+    wanted = 4 if kind in ("in_port", "out_pin") else 3
+    if len(numbers) != wanted:
+        raise BenchError(f"{where}: {len(numbers)} numbers on the {kind} line of {name}, not {wanted}")
+    cap = numbers.pop(0) if wanted == 4 else None
+    return Step(kind, name, cell, edge, cap, *numbers)
+
+
+def parse_reports(text: str) -> dict:
+    """Every report of an OpenSTA log that this module wrote: (marker words) -> Path. Each line must be a
+    marker, a line of a report in its place, a blank, or OpenSTA's warning of a derate above 2.0; any other
+    line raises, as does a log without its last marker."""
+    reports, path, state = {}, None, "outside"
+    for number, line in enumerate(text.splitlines(), 1):
+        where, words = f"OpenSTA log line {number}", line.strip()
+        if not words or _DERATE_WARNING.fullmatch(words):
+            continue
+
+        # Take the markers that the scripts print
+        if state == "ended":
+            raise BenchError(f"{where}: {words!r} after the last report")
+        if words == "receiver_derate end":
+            if state not in ("outside", "done"):
+                raise BenchError(f"{where}: the last report is not finished")
+            state = "ended"
+            continue
+        marker = re.fullmatch(r"receiver_derate (path|arc)((?: \w+)+)", words)
+        if marker:
+            if state not in ("outside", "done"):
+                raise BenchError(f"{where}: the report before {words!r} is not finished")
+            key = (marker.group(1), *marker.group(2).split())
+            if key in reports:
+                raise BenchError(f"{where}: a second report {' '.join(key)}")
+            path = reports[key] = Path()
+            state = 0
+            continue
+
+        # Read the report's head, its steps, then its tail
+        if isinstance(state, int) and state < len(_HEAD):
+            found = _HEAD[state].fullmatch(words)
+            if not found:
+                raise BenchError(f"{where}: cannot read {words!r}")
+            if state == 0:
+                path.start = found.group(1)
+            elif state == 1:
+                path.end = found.group(1)
+            state = state + 1 if state + 1 < len(_HEAD) else "external"
+        elif state == "external":
+            found = _EXTERNAL.fullmatch(words)
+            if not found:
+                raise BenchError(f"{where}: cannot read {words!r}")
+            path.edge = "rise" if found.group(3) == "^" else "fall"
+            state = "steps"
+        elif state == "steps":
+            arrival, step = _ARRIVAL.fullmatch(words), _STEP.fullmatch(words)
+            if arrival:
+                path.arrival_ns = float(arrival.group(1))
+                state = "tail0"
+            elif step:
+                path.steps.append(_step(step, where))
+            else:
+                raise BenchError(f"{where}: cannot read {words!r}")
+        elif state in ("tail0", "tail1"):
+            if not _TAIL[int(state[-1])].fullmatch(words):
+                raise BenchError(f"{where}: cannot read {words!r}")
+            state = "tail1" if state == "tail0" else "done"
+        else:
+            raise BenchError(f"{where}: cannot read {words!r}")
+    if state != "ended":
+        raise BenchError("OpenSTA stopped before its last report")
+    return reports
+
+
+def path_arcs(path: Path, where: str) -> list[StaArc]:
+    """The cell arcs of a path, in order: its input port, then an input and an output pin of each instance,
+    then its output port."""
+    steps = path.steps
+    kinds = [s.kind for s in steps]
+    if len(steps) < 4 or kinds[0] != "in_port" or kinds[-1] != "out_port" or len(steps) % 2:
+        raise BenchError(f"{where}: the path's steps are {kinds}")
+    if steps[0].name != path.start or steps[-1].name != path.end or steps[0].edge != path.edge:
+        raise BenchError(f"{where}: the path's steps do not run from {path.start} to {path.end}")
+    found = []
+    for into, out in zip(steps[1:-1:2], steps[2:-1:2]):
+        instance, related = into.name.rsplit("/", 1)
+        if into.kind != "in_pin" or out.kind != "out_pin" or not out.name.startswith(f"{instance}/"):
+            raise BenchError(f"{where}: {into.name} and {out.name} are not one instance's input and output")
+        found.append(StaArc(instance, related, out.name.rsplit("/", 1)[1], out.edge, out.delay_ns * 1e3,
+                            into.slew_ns, out.cap_pf))
     return found
 
 
-def run_sta(library: str, corner: str, derates: str, workdir: str) -> dict:
-    """OpenSTA's path delays of the rows' chains, plain and derated, ps."""
-    if shutil.which("sta") is None:
-        raise BenchError("missing tool: sta (OpenSTA, not on PATH)")
-    os.makedirs(workdir, exist_ok=True)
+def parse_sta(text: str) -> dict:
+    """(phase, condition, m, edge) -> path delay in ps, from the rows' reports; a report that cannot be read
+    raises."""
+    found = {}
+    for key, path in parse_reports(text).items():
+        where = f"OpenSTA report {' '.join(key)}"
+        if key[0] != "path" or len(key) != 5 or not key[3].isdigit():
+            raise BenchError(f"{where}: not a report of the rows")
+        phase, cond, m, edge = key[1], key[2], int(key[3]), key[4]
+
+        # Check the path: its ends, the input's edge and every stage of the chain
+        if path.start != f"in{m}" or path.end != f"out{m}":
+            raise BenchError(f"{where}: not the path from in{m} to out{m}")
+        if path.edge != edge:
+            raise BenchError(f"{where}: the input does not {edge}")
+        stages = [a.instance for a in path_arcs(path, where)]
+        wanted = [f"r{m}_drv"] + [f"r{m}_fa{k}" for k in range(1, m + 1)] + [f"r{m}_end"]
+        if stages != wanted:
+            raise BenchError(f"{where}: the path runs through {stages}, not {wanted}")
+        found[(phase, cond, m, edge)] = path.arrival_ns * 1e3
+    wanted = {(p, c.name, m, e) for p in ("plain", "derated") for c in CONDITIONS for m in CHAIN_STAGES for e in EDGES}
+    if set(found) != wanted:
+        raise BenchError(f"OpenSTA gave {len(set(found) & wanted)} of {len(wanted)} path reports"
+                         f"{' and others' if set(found) - wanted else ''}")
+    return found
+
+
+def parse_arcs(text: str) -> dict:
+    """(condition, edge, instance, output pin) -> StaArc, from the derate chain's reports. An arc reported on
+    several paths must read the same on each; a report that cannot be read raises."""
+    found, reports = {}, parse_reports(text)
+    ports = [f"{a.input_net}_y" for a in arcs() if a.kind == "inv_2"]
+    wanted = {("arc", c.name, e, p) for c in CONDITIONS for e in EDGES for p in ports}
+    if set(reports) != wanted:
+        raise BenchError(f"OpenSTA gave {len(set(reports) & wanted)} of {len(wanted)} arc reports"
+                         f"{' and others' if set(reports) - wanted else ''}")
+    for key, path in reports.items():
+        where = f"OpenSTA report {' '.join(key)}"
+        _, cond, edge, port = key
+        if path.start != "d_in" or path.end != port or path.edge != edge:
+            raise BenchError(f"{where}: not the path from d_in ({edge}) to {port}")
+        for arc in path_arcs(path, where):
+            name = (cond, edge, arc.instance, arc.output_pin)
+            if name in found and found[name] != arc:
+                raise BenchError(f"{where}: {arc.instance} {arc.related_pin}->{arc.output_pin} reads {arc}, "
+                                 f"elsewhere {found[name]}")
+            found[name] = arc
+    return found
+
+
+# The load that OpenSTA sums on a receiver's output may differ from the deck's by the Liberty's rise and
+# fall capacitances against its capacitance; more than this share means that the netlists differ.
+LOAD_SHARE = 0.01
+
+
+def attach_sta(found: list[Case], sta_arcs: dict) -> None:
+    """Set each case's OpenSTA arc: the same instance, arc, condition and edge, at the deck's load."""
+    for case in found:
+        if case.kind not in STA_KINDS:
+            continue
+        key = (case.condition, case.edge, case.arc.receiver, case.arc.output_pin)
+        arc = sta_arcs.get(key)
+        if arc is None:
+            raise BenchError(f"OpenSTA reported no arc {case.label()}")
+        if arc.related_pin != case.arc.related_pin or arc.out_direction != case.out_direction:
+            raise BenchError(f"OpenSTA's arc {arc.related_pin}->{arc.output_pin} {arc.out_direction} is not "
+                             f"{case.label()} with its output {case.out_direction}")
+        if abs(arc.load_pf - case.load_pf) > LOAD_SHARE * case.load_pf:
+            raise BenchError(f"{case.label()}: OpenSTA's load {arc.load_pf * 1e3:.3f} fF is not the deck's "
+                             f"{case.load_pf * 1e3:.3f} fF")
+        case.sta_ps, case.sta_slew_ns, case.sta_load_pf = arc.delay_ps, arc.slew_ns, arc.load_pf
+
+
+# ---------------------------------------------------------------- running OpenSTA
+
+def sta_libraries(library: str, corner: str, workdir: str) -> list[str]:
+    """The Liberty files that OpenSTA reads: INV_2's, and FA_GDI_1's alone where it is not in lib/ yet."""
     paths = liberty_paths(library, corner)
     if "fa_gdi_1" not in paths:
         raise BenchError(f"{fa_name(library)} is in neither lib/{library}__{corner}.lib nor "
@@ -761,21 +1061,47 @@ def run_sta(library: str, corner: str, derates: str, workdir: str) -> dict:
     libraries = [paths["inv_2"]]
     if paths["fa_gdi_1"] != paths["inv_2"]:
         libraries.append(fa_only_liberty(paths["fa_gdi_1"], library, os.path.join(workdir, "fa_gdi_1_only.lib")))
-    verilog = os.path.join(workdir, "chains.v")
-    with open(verilog, "w") as fh:
-        fh.write(chain_verilog(library))
-    script = os.path.join(workdir, "chains.tcl")
+    return [os.path.abspath(p) for p in libraries]
+
+
+def _sta(script_text: str, name: str, workdir: str) -> str:
+    # Run one script; keep it and its log in WORKDIR.
+    script = os.path.join(workdir, f"{name}.tcl")
     with open(script, "w") as fh:
-        fh.write(sta_script(library, corner, [os.path.abspath(p) for p in libraries], os.path.abspath(verilog),
-                            os.path.abspath(derates)))
+        fh.write(script_text)
     proc = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script], cwd=workdir, capture_output=True,
                           text=True)
     log = proc.stdout + proc.stderr
-    with open(os.path.join(workdir, "sta.log"), "w") as fh:
+    with open(os.path.join(workdir, f"{name}.log"), "w") as fh:
         fh.write(log)
     if proc.returncode != 0:
-        raise BenchError(f"sta exited {proc.returncode}; log in {workdir}/sta.log")
-    return parse_sta(log)
+        raise BenchError(f"sta exited {proc.returncode}; log in {workdir}/{name}.log")
+    return log
+
+
+def run_sta(library: str, corner: str, derates: str, workdir: str) -> dict:
+    """OpenSTA's path delays of the rows' chains, plain and derated, ps."""
+    if shutil.which("sta") is None:
+        raise BenchError("missing tool: sta (OpenSTA, not on PATH)")
+    os.makedirs(workdir, exist_ok=True)
+    libraries = sta_libraries(library, corner, workdir)
+    verilog = os.path.join(workdir, "chains.v")
+    with open(verilog, "w") as fh:
+        fh.write(chain_verilog(library))
+    text = sta_script(library, corner, libraries, os.path.abspath(verilog), os.path.abspath(derates))
+    return parse_sta(_sta(text, "chains", workdir))
+
+
+def run_derate_sta(library: str, corner: str, c_inv_1_pf: float, workdir: str) -> dict:
+    """OpenSTA's arcs of every receiving instance of the derate chain, no derate."""
+    if shutil.which("sta") is None:
+        raise BenchError("missing tool: sta (OpenSTA, not on PATH)")
+    os.makedirs(workdir, exist_ok=True)
+    libraries = sta_libraries(library, corner, workdir)
+    verilog = os.path.join(workdir, "derate_chain.v")
+    with open(verilog, "w") as fh:
+        fh.write(derate_chain_verilog(library))
+    return parse_arcs(_sta(derate_sta_script(libraries, os.path.abspath(verilog), c_inv_1_pf), "derate_chain", workdir))
 
 
 def chain_figures(spice_figures: dict, sta: dict) -> dict:
@@ -855,56 +1181,114 @@ def evaluate(library: str, corner: dict, figures: dict) -> dict:
 
 
 def kind_figures(found: list[Case]) -> dict:
-    """Worst ratio per kind and the cases no multiplicative derate can cover (table delay not above 0)."""
+    """Worst ratios per kind on both bases, and the cases no multiplicative derate can cover (a reference
+    delay not above 0). The measured-slew ratios are figures; the ratio of basis_of(kind) sets the derate."""
     out = {}
     for kind in KINDS:
-        mine = [c for c in found if c.kind == kind and c.table_ps is not None]
-        if not mine:
+        mine = [c for c in found if c.kind == kind]
+
+        # Take each kind's ratio to its table at the measured slew
+        tabled = [c for c in mine if c.table_ps is not None]
+        if tabled:
+            top = worst(tabled, "measured_slew")
+            if top is None:
+                raise BenchError(f"{kind}: no case with a table delay above zero")
+            out[f"measured_slew_ratio_{kind}"] = top.measured_slew_ratio
+            others = [c for c in tabled if c.table_ps <= 0]
+            out[f"nonpositive_table_cases_{kind}"] = len(others)
+            if others:
+                out[f"nonpositive_table_worst_excess_ps_{kind}"] = max(c.sim_ps - c.table_ps for c in others)
+            out[f"off_grid_cases_{kind}"] = sum(c.extrapolated for c in tabled)
+
+        # Take the ratio to OpenSTA's arc where OpenSTA timed the derate chain
+        timed = [c for c in mine if c.sta_ps is not None]
+        if kind not in STA_KINDS or not timed:
             continue
-        top = worst(mine)
+        if len(timed) != len(mine):
+            raise BenchError(f"{kind}: {len(mine) - len(timed)} of {len(mine)} cases have no OpenSTA arc")
+        top = worst(timed, "sta")
         if top is None:
-            raise BenchError(f"{kind}: no case with a table delay above zero")
-        out[f"ratio_{kind}"] = top.ratio
-        others = [c for c in mine if c.table_ps <= 0]
-        out[f"nonpositive_table_cases_{kind}"] = len(others)
+            raise BenchError(f"{kind}: no case with an OpenSTA arc delay above zero")
+        out[f"sta_ratio_{kind}"] = top.sta_ratio
+        others = [c for c in timed if c.sta_ps <= 0]
+        out[f"nonpositive_sta_cases_{kind}"] = len(others)
         if others:
-            out[f"nonpositive_table_worst_excess_ps_{kind}"] = max(c.sim_ps - c.table_ps for c in others)
-        out[f"off_grid_cases_{kind}"] = sum(c.extrapolated for c in mine)
+            out[f"nonpositive_sta_worst_excess_ps_{kind}"] = max(c.sim_ps - c.sta_ps for c in others)
     return out
+
+
+def setting_ratio(figures: dict, kind: str) -> float:
+    """The worst ratio that sets KIND's derate."""
+    name = f"{basis_of(kind)}_ratio_{kind}"
+    if name not in figures:
+        raise BenchError(f"no figure {name}, which sets the derate of {kind}")
+    return figures[name]
 
 
 def write_cases(found: list[Case], path: str) -> None:
     """Every case of a run, one line each, for the study's tables."""
+    def text(value, form):
+        return "" if value is None else format(value, form)
+
     with open(path, "w") as fh:
-        fh.write("kind,receiver,input,output,condition,chain_input,output_edge,sim_ps,table_ps,ratio,slew_ns,"
-                 "load_ff,off_grid\n")
+        fh.write("kind,receiver,input,output,condition,chain_input,output_edge,sim_ps,table_ps,measured_slew_ratio,"
+                 "slew_ns,load_ff,off_grid,sta_ps,sta_ratio,sta_slew_ns,sta_load_ff\n")
         for c in found:
-            ratio = "" if c.ratio is None else f"{c.ratio:.4f}"
-            table = "" if c.table_ps is None else f"{c.table_ps:.2f}"
+            sta_load = None if c.sta_load_pf is None else c.sta_load_pf * 1e3
             fh.write(f"{c.kind},{c.arc.receiver},{c.arc.input_net},{c.arc.output_net},{c.condition},{c.edge},"
-                     f"{c.out_direction},{c.sim_ps:.2f},{table},{ratio},{c.slew_ns:.4f},{c.load_pf * 1e3:.3f},"
-                     f"{int(c.extrapolated)}\n")
+                     f"{c.out_direction},{c.sim_ps:.2f},{text(c.table_ps, '.2f')},{text(c.measured_slew_ratio, '.4f')},"
+                     f"{c.slew_ns:.4f},{c.load_pf * 1e3:.3f},{int(c.extrapolated)},{text(c.sta_ps, '.2f')},"
+                     f"{text(c.sta_ratio, '.4f')},{text(c.sta_slew_ns, '.4f')},{text(sta_load, '.3f')}\n")
+
+
+def source(case: Case, basis: str) -> str:
+    """The worst case of BASIS in one line: where, and both delays."""
+    if basis == "sta":
+        return (f"{case.label()}: ngspice {case.sim_ps:.1f} ps, OpenSTA {case.sta_ps:.1f} ps at slew "
+                f"{case.sta_slew_ns:.4g} ns and load {case.sta_load_pf * 1e3:.3g} fF")
+    table = "its schematic on a straight ramp" if case.kind == "inv_1" else "table"
+    past = ", off the grid" if case.extrapolated else ""
+    return (f"{case.label()}: ngspice {case.sim_ps:.1f} ps, {table} {case.table_ps:.1f} ps at the measured slew "
+            f"{case.slew_ns:.4g} ns and load {case.load_pf * 1e3:.3g} fF{past}")
+
+
+def sources(found: list[Case]) -> dict:
+    """kind -> the case that sets its derate, in one line."""
+    out = {}
+    for kind in KINDS:
+        top = worst([c for c in found if c.kind == kind], basis_of(kind))
+        if top is not None:
+            out[kind] = source(top, basis_of(kind))
+    return out
 
 
 def describe(found: list[Case]) -> list[str]:
-    """One progress line per kind: the worst case and its numbers."""
+    """Progress lines per kind: the worst case of each basis and its numbers."""
     lines = []
     for kind in KINDS:
-        top = worst([c for c in found if c.kind == kind and c.table_ps is not None])
-        if top:
-            table = "its schematic on a straight ramp" if kind == "inv_1" else "table"
-            lines.append(f"receiver_derate: worst {kind}: {top.label()}: simulated {top.sim_ps:.1f} ps, {table} "
-                         f"{top.table_ps:.1f} ps at slew {top.slew_ns:.4g} ns and load {top.load_pf * 1e3:.3g} fF"
-                         f"{', off the grid' if top.extrapolated else ''}")
+        for basis in BASES:
+            top = worst([c for c in found if c.kind == kind], basis)
+            if top is None:
+                continue
+            role = "sets the derate" if basis == basis_of(kind) else "a figure"
+            against = "OpenSTA's arc" if basis == "sta" else "the measured slew"
+            lines.append(f"receiver_derate: worst {kind} against {against} ({role}): {source(top, basis)}")
     lines.append("receiver_derate: INV_1 is not drawn and has no Liberty; its table is its schematic "
-                 "(circuits/inv_1.cdl) on a straight ramp of the measured slew into the same load")
+                 "(circuits/inv_1.cdl) on a straight ramp of the measured slew into the same load, and its "
+                 "derate is that ratio, which no chain row holds")
     return lines
 
 
 def corner_job(library: str, corner: dict, netlists: list[str], workdir: str, header: str = "") -> dict:
+    """One corner's derate runs: ngspice in WORKDIR, then OpenSTA on the derate chain in a folder beside it."""
     figures = simulate(library, corner, netlists, workdir, header)
     result = evaluate(library, corner, figures)
     result["figures"] = figures
+
+    # Time the derate chain where FA_GDI_1 has a Liberty
+    if not result["missing"]:
+        folder = os.path.join(os.path.dirname(os.path.abspath(workdir)), "sta_derate")
+        attach_sta(result["cases"], run_derate_sta(library, corner["name"], result["c_inv_1_pf"], folder))
     write_cases(result["cases"], os.path.join(workdir, "cases.csv"))
     return result
 
@@ -961,7 +1345,7 @@ def bench(args) -> int:
         derates = read_derates(path, library)
         if corner["name"] not in derates:
             raise BenchError(f"{path}: no derates at {corner['name']}")
-        print_figures({f"derate_margin_{kind}": derates[corner["name"]][kind] - figures[f"ratio_{kind}"]
+        print_figures({f"derate_margin_{kind}": derates[corner["name"]][kind] - setting_ratio(figures, kind)
                        for kind in KINDS})
 
         # Time the rows' chains with the derates applied
@@ -999,7 +1383,7 @@ def study(args) -> int:
             results = {name: future.result() for name, future in futures.items()}
 
         # Print each corner's ratios and what is missing
-        derates, missing = {}, []
+        derates, made, missing = {}, {}, []
         for name, result in results.items():
             print(f"receiver_derate: {name}", flush=True)
             for line in describe(result["cases"]):
@@ -1008,16 +1392,18 @@ def study(args) -> int:
             print_figures({f"{k}_{name}": v for k, v in figures.items()})
             missing += result["missing"]
             if not result["missing"]:
-                derates[name] = {kind: stated(figures[f"ratio_{kind}"]) for kind in KINDS}
+                derates[name] = {kind: stated(setting_ratio(figures, kind)) for kind in KINDS}
+                made[name] = sources(result["cases"])
 
-        # Write the derates file from this run
-        path = args.derates or derates_path(library)
+        # Write the derates file from this run, into the run folder; the user's copy is lib/'s
+        path = args.derates or (written_path(library, workdir) if args.write else derates_path(library))
         if args.write:
             if missing:
                 raise BenchError("no derates written: " + "; ".join(missing))
             with open(path, "w") as fh:
-                fh.write(derates_text(library, derates, origin(library)))
-            print(f"receiver_derate: wrote {path}", flush=True)
+                fh.write(derates_text(library, derates, origin(library), made))
+            print(f"receiver_derate: wrote {path}; copy it to {os.path.relpath(derates_path(library), ROOT)}",
+                  flush=True)
         if missing:
             raise BenchError("; ".join(missing))
 
@@ -1038,8 +1424,10 @@ def main(argv=None) -> int:
                                      "and COUT, and OpenSTA against ngspice on chains of 1 to 6 stages.")
     parser.add_argument("library", nargs="?", help="mt_dense or mt_12t (with --bench: from SIGNOFF_NETLIST)")
     parser.add_argument("--bench", action="store_true", help="signoff's bench: one corner from SIGNOFF_*")
-    parser.add_argument("--write", action="store_true", help="write the derates file from this run")
-    parser.add_argument("--derates", help="the derates file (default lib/LIB__receiver_derates.tcl)")
+    parser.add_argument("--write", action="store_true", help="write the derates file from this run, by default "
+                        "into the run folder as LIB__receiver_derates.tcl, and time the rows with it")
+    parser.add_argument("--derates", help="the derates file (default lib/LIB__receiver_derates.tcl, and with "
+                        "--write the run folder's)")
     parser.add_argument("--corner", nargs="*", help="only these corners (not with --write)")
     parser.add_argument("--workdir", help=f"run folder (default {os.path.relpath(RUN, ROOT)})")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
