@@ -643,7 +643,8 @@ def derates_text(library: str, derates: dict, origin: dict, made: dict | None = 
             if kind not in STA_KINDS:
                 lines.append(f"            # {kind}: measured-slew ratio against its schematic, not timed by OpenSTA")
             if made and kind in made.get(corner, {}):
-                lines.append(f"            # {kind} from {made[corner][kind]}")
+                lines += [f"            # {line}" for line in textwrap.wrap(f"{kind} from {made[corner][kind]}", 94,
+                                                                         subsequent_indent="  ")]
             lines.append(f"            set_timing_derate -late -cell_delay {derates[corner][kind]:.2f} "
                          f"[get_cells ${kind}]")
         lines.append("        }")
