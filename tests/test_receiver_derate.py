@@ -521,8 +521,9 @@ def _just_under(run):
 
 
 RUNS = ["tt_run", "ss_run"]
-JUST_UNDER = ("derates that OpenSTA's worst receiver sets hold every other receiver of the chain with room to "
-              "spare, so 0.01 under them still holds OpenSTA above ngspice")
+JUST_UNDER = ("0.01 under the stated derates, OpenSTA stays above ngspice: by 502 ps on the chain of 4 at tt and "
+              "254 ps on the chain of 1 at ss (mt_dense, these tests' runs). Each derate is set by its worst "
+              "receiving instance and holds every other instance of a chain with room to spare")
 
 
 @pytest.mark.parametrize("run", RUNS)
