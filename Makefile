@@ -16,7 +16,7 @@ all: signoff-dense signoff-12t
 
 # check the kit and the programs before anything is built
 tools:
-	$(PYTHON) -m magtrack.tools --kit signoff magic netgen ngspice klayout openroad iverilog vvp
+	$(PYTHON) -m magtrack.tools --kit signoff magic netgen ngspice klayout openroad sta iverilog vvp
 
 # GDS, LEF and prefixed CDL of every dense cell, into build/
 build/dense.stamp: $(SOURCES) | tools

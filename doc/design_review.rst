@@ -3,9 +3,9 @@ Design review
 
 This table is the design review of the plan, one row per finding: R1 to R15 of "Design review of the
 magtrack plan" (R11 to R15 from its section "Review of the revised FA plan"), cases 1 to 3 of the
-second review of the plan, filed as an issue, Y1 to Y20, found while the contact doubler, the yield
-gate, the pin crossings, the gate contact band, the routed block, the fill cells and the characteriser
-were built, and R16 to R21 of the same document's third turn (sections "Review of the plan for routing
+second review of the plan, filed as an issue, Y1 to Y26, found while the contact doubler, the yield
+gate, the pin crossings, the gate contact band, the routed block, the fill cells, the characteriser,
+FA_GDI_1's Liberty and its receivers' derates were built, and R16 to R21 of the same document's third turn (sections "Review of the plan for routing
 and characterisation" and "Review of the 12-track poly-contact band"). Plan sections are those of "magtrack architecture". Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 A test is named only if it is in ``tests/`` and passes. A part that is not built yet is said so, with its
@@ -150,22 +150,34 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
    * - R11: a whole-path derate applied to the receiver alone is optimistic, and a row comparing it with
        the path cannot fail.
      - high
-     - Section 8: the derate is the receiver's own slowdown against its table; a row holds timing
-       analysis with the derate at or above simulation, at points that did not set it. Not built yet.
-     - None: not built yet (pending rows ``magtrack:view:liberty``,
-       ``magtrack:case:fa_receiver_derate``).
+     - Section 8: ``magtrack/study/receiver_derate.py`` states a late derate per receiver kind and corner
+       (``lib/LIB__receiver_derates.tcl``, a procedure you call with the receiving instances): for
+       FA_GDI_1's CIN and INV_2 the worst ratio of ngspice's delay of a receiving instance to OpenSTA's
+       delay of that instance's arc, on a derate chain of 7 stages at 0.05 ns and two load conditions;
+       for INV_1, not drawn, its ratio against its schematic on a ramp of the measured slew. The ratio
+       against the table at the measured slew, as the plan words it, leaves timing analysis under
+       ngspice (Y25). Rows in both configurations hold each stated derate at or above its ratio, and
+       OpenSTA with the derates on the receiving instances at or above ngspice on extracted chains of 1
+       to 6 stages at end loads of 5 and 40 fF, input slew 0.1 ns, both edges, none of which set a derate.
+     - ``tests/test_receiver_derate.py`` (the worst case in both orders; a derate of 1.00 fails a row;
+       garbled OpenSTA and ngspice output fails; one OpenSTA arc against the table read by hand). A
+       derate just under the stated one still holds every row (a listed miss, pending row
+       ``magtrack:case:receiver_derate_just_under``). Run: ``signoff sim signoff/LIB.toml receiver_derate``
+       (README, "FA_GDI_1 in a block").
    * - R12: the carry hop COUT to CIN is the critical path and nothing compares it with timing analysis
        at ss.
      - high
      - Sections 5, 8, 10 and 11: receivers of SUM and COUT limited to FA_GDI_1's CIN, INV_1 and INV_2,
        whose worst thresholds the FA study and the extracted chain bench measure at both corners; the
-       chain bench holds the extracted chain of 6 at tt and ss. Timing of the chain by OpenSTA is not
-       built yet.
+       chain bench holds the extracted chain of 6 at tt and ss. The receiver derate bench times chains
+       of 1 to 6 FA_GDI_1 and their INV_2 by OpenSTA with the stated derates against ngspice, with rows
+       that bind at ss as at tt.
      - ``tests/test_thresholds.py``; ``benches/fa_chain_levels.sp`` in signoff's spec rows
-       ``fa_chain_margin_tt`` and ``fa_chain_margin_ss``; ``tests/test_chain_levels.py``. In the routed
-       adder16, ``block/adder16.py`` refuses any receiver of SUM or COUT but FA_GDI_1's CIN, INV_1 and
-       INV_2 (``tests/test_adder16.py::test_refuses_other_receivers``). Timing of the chain not built
-       yet (pending row ``magtrack:study:chain``).
+       ``fa_chain_margin_tt`` and ``fa_chain_margin_ss``; ``tests/test_chain_levels.py``; the spec rows
+       ``receiver_derate_chain_m1`` to ``_m6`` of both configurations (R11). In the routed adder16,
+       ``block/adder16.py`` refuses any receiver of SUM or COUT but FA_GDI_1's CIN, INV_1 and INV_2
+       (``tests/test_adder16.py::test_refuses_other_receivers``). The carry-chain study of section 11 is
+       its own issue (pending row ``magtrack:study:chain``).
    * - R13: a 0 mV margin on the nominal netlist leaves nothing for mismatch; about half of the
        instances fall below the receiver's VIH.
      - high
@@ -207,10 +219,11 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
    * - Case 2 (``magtrack:case:fa_receiver_derate``): INV_2's tables assume a full-swing input, so every
        FA_GDI_1 to INV_2 path is optimistic while each table agrees within 5 %.
      - high
-     - Section 8: extracted FA_GDI_1 to INV_2 paths at tt and ss against timing analysis, as a spec
-       row; a stated derate for every receiver of SUM and COUT. Not built yet.
-     - None: not built yet (pending rows ``magtrack:case:fa_receiver_derate``,
-       ``magtrack:view:liberty``).
+     - Section 8: extracted FA_GDI_1 to INV_2 paths at tt and ss against timing analysis, as spec rows,
+       with a stated late derate for every receiver of SUM and COUT (R11).
+     - The spec rows ``receiver_derate_inv_2``, ``receiver_derate_fa_gdi_1_cin``,
+       ``receiver_derate_inv_1`` and ``receiver_derate_chain_m1`` to ``_m6`` of both configurations;
+       ``tests/test_receiver_derate.py``.
    * - Case 3 (``magtrack:case:levels_from_inv2``): FA_GDI_1's levels limits follow its own measured
        floor, so a passed 1 of 0.78 V at ss passes against INV_2's 0.80 V VIH.
      - high
@@ -509,3 +522,26 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
        a figure chosen to fit one sample.
      - Run: ``signoff run signoff/mt_dense.toml --only liberty,arcs``, stand-in tables at commit
        3c15c54 and the characterised ones of R16; the item passes at both corners in both libraries.
+   * - Y25: derates taken as the plan words them, each receiver's delay over its table at the measured
+       input slew and load, leave OpenSTA under ngspice on the longer chains at tt: mt_dense m = 4, 5, 6
+       by 45, 130 and 247 ps, mt_12t m = 5, 6 by 16 and 108 ps (mt_dense m = 6 at 40 fF: ngspice 1130
+       ps, OpenSTA 883 ps with the derates). OpenSTA looks each receiver up at the slew its tables
+       propagate, about 0.1 ns, where the real carry is slow-tailed, up to 1.3 ns at tt.
+     - high
+     - The stated derate is the receiver's own slowdown against the table at the slew and load that
+       OpenSTA propagates to it (ngspice's delay of the instance over OpenSTA's arc of it, no derate),
+       which is the slowdown a user's timing analysis needs; the measured-slew ratios are still printed
+       (``measured_slew_ratio_KIND``). With them every chain row holds at both corners in both
+       libraries (least margin 112 ps, mt_dense m = 1 at tt).
+     - ``tests/test_receiver_derate.py``; run: ``python3 -m magtrack.study.receiver_derate LIB --write``
+       at commit 9c8f74a (the derates files name it) and ``signoff sim signoff/LIB.toml receiver_derate``.
+   * - Y26: FA_GDI_1 hands CIN's edge on, so its output transition reaches 2.2 ns (mt_dense) and 2.3 ns
+       (mt_12t) at ss at its tables' slowest input, 1.5 ns, and the rated load, and the carry's slews
+       in the derate bench reach 6.7 ns at ss; every cell's tables and max_transition end at 1.5 ns.
+     - medium
+     - Not mended in this issue: timing analysis extrapolates past the grid there (38 FA_GDI_1 CIN and
+       23 INV_2 cases of the derate bench at ss), and INV_1's schematic derate reaches 5.08 and 107.53 at
+       ss from delays near zero. The grids are to reach the slews that FA_GDI_1 gives (pending row
+       ``magtrack:case:fa_slew_past_grid``).
+     - Run: ``python3 -m magtrack.study.receiver_derate LIB --write`` prints ``off_grid_cases_KIND``;
+       the transition tables of ``lib/LIB__ss_100C_1v60.lib``.

@@ -150,6 +150,28 @@ the rules allow. The users are a shuttle team whose arithmetic blocks want yield
   `reports/fa_gdi_1_dense.md` and `reports/fa_gdi_1_12t.md` give each input's capacitance at three loads
   and the energy that each input's driver gives beside the Liberty's internal energy; add the driver's
   to the driving cell when you sum a block's power.
+
+  A receiver of SUM or COUT sees a slow-tailed input that its table does not hold, so you time it with a
+  late derate on each receiving instance (`lib/LIB__receiver_derates.tcl`, written by
+  `python3 -m magtrack.study.receiver_derate LIB --write`; review R11, Y25):
+
+      read_liberty lib/mt_12t__tt_025C_1v80.lib
+      read_verilog adder16.v
+      link_design adder16
+      source lib/mt_12t__receiver_derates.tcl
+      mt_12t_receiver_derates tt_025C_1v80 $fa_on_cin $inv_1_on_sum_or_cout $inv_2_on_sum_or_cout
+
+  | receiver | mt_dense tt | mt_dense ss | mt_12t tt | mt_12t ss |
+  |---|---|---|---|---|
+  | FA_GDI_1 on CIN | 3.95 | 5.10 | 3.36 | 5.55 |
+  | INV_1 on A (from its schematic) | 1.26 | 5.08 | 1.25 | 107.53 |
+  | INV_2 on A | 3.54 | 3.75 | 3.50 | 3.69 |
+
+  Each derate is the worst ratio of ngspice's delay of a receiving instance to OpenSTA's delay of its arc
+  on a derate chain of seven stages. INV_1 is not drawn, so its figure is its delay against its schematic
+  on a ramp of the measured slew; at ss it rests on delays near zero past the tables' 1.5 ns (review Y26),
+  so time INV_1 receivers at ss from simulation. signoff's rows hold OpenSTA with these derates at or
+  above ngspice on extracted chains of 1 to 6 stages and their INV_2, at both corners.
 - Committed views: `lef/`, `lib/`, `mag/`, `verilog/`, `reports/area_dense.md`. Each names its
   generator; `signoff`'s rebuilt check holds each to a fresh build (Liberty figures within 1 %).
 - `signoff/mt_dense.toml`, `signoff/mt_12t.toml` and `signoff/pending`, the list of every item not met and
@@ -162,8 +184,8 @@ The plan is in the document "magtrack architecture"; its review and the project'
 
 `signoff` is the project's sign-off command; the project cannot be signed off without it. Only its last line
 `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything failing is on `signoff/pending`.
-The build also needs Magic, Netgen, ngspice and KLayout on PATH, and the sky130A kit at `$PDK_ROOT`; a
-missing tool stops the build with its name. Python 3.11 with networkx, numpy, scipy, gdstk, klayout and
+The build also needs Magic, Netgen, ngspice, KLayout, OpenROAD, OpenSTA (`sta`) and Icarus Verilog on
+PATH, and the sky130A kit at `$PDK_ROOT`; a missing tool stops the build with its name. Python 3.11 with networkx, numpy, scipy, gdstk, klayout and
 pytest (`python3 -m pip install networkx numpy scipy gdstk klayout pytest`).
 
 ## On a fresh machine

@@ -32,7 +32,7 @@ The arc is A to the output (Y of inv_2, X of clkbuf_8); each edge named is the o
 | slew, output rise | ps | 77.15 | 77.88 | 65.37 | 1.18 | 1.19 |
 | slew, output fall | ps | 33.71 | 33.99 | 33.58 | 1.00 | 1.01 |
 | internal energy, rise + fall | fJ | 8.809 | 9.386 | 8.629 | 1.02 | 1.09 |
-| A rise capacitance | fF | 4.638 | 4.879 | 4.642 | 0.999 | 1.05 |
+| A rise capacitance | fF | 4.639 | 4.880 | 4.642 | 0.999 | 1.05 |
 | A fall capacitance | fF | 4.638 | 4.880 | 4.276 | 1.08 | 1.14 |
 | leakage, cell | pW | 2.917 | 2.917 | 4.248 | 0.687 | 0.687 |
 | leakage, A = 0 | pW | 0.4150 | 0.4150 | 0.5535 | 0.750 | 0.750 |
@@ -47,8 +47,8 @@ The arc is A to the output (Y of inv_2, X of clkbuf_8); each edge named is the o
 | slew, output rise | ps | 44.93 | 45.89 | 61.92 | 0.726 | 0.741 |
 | slew, output fall | ps | 27.36 | 28.21 | 46.53 | 0.588 | 0.606 |
 | internal energy, rise + fall | fJ | 111.2 | 116.6 | 89.18 | 1.25 | 1.31 |
-| A rise capacitance | fF | 9.296 | 9.729 | 4.157 | 2.24 | 2.34 |
-| A fall capacitance | fF | 9.294 | 9.727 | 3.677 | 2.53 | 2.65 |
+| A rise capacitance | fF | 9.295 | 9.730 | 4.157 | 2.24 | 2.34 |
+| A fall capacitance | fF | 9.293 | 9.726 | 3.677 | 2.53 | 2.65 |
 | leakage, cell | pW | 17.50 | 17.50 | 7.190 | 2.43 | 2.43 |
 | leakage, A = 0 | pW | 22.51 | 22.51 | 6.866 | 3.28 | 3.28 |
 | leakage, A = 1 | pW | 12.50 | 12.50 | 7.514 | 1.66 | 1.66 |
@@ -62,8 +62,8 @@ The arc is A to the output (Y of inv_2, X of clkbuf_8); each edge named is the o
 | slew, output rise | ps | 106.1 | 107.2 | 104.5 | 1.02 | 1.03 |
 | slew, output fall | ps | 48.29 | 48.78 | 60.99 | 0.792 | 0.800 |
 | internal energy, rise + fall | fJ | 7.630 | 8.117 | 7.725 | 0.988 | 1.05 |
-| A rise capacitance | fF | 4.537 | 4.779 | 4.609 | 0.984 | 1.04 |
-| A fall capacitance | fF | 4.536 | 4.777 | 4.300 | 1.05 | 1.11 |
+| A rise capacitance | fF | 4.537 | 4.778 | 4.609 | 0.984 | 1.04 |
+| A fall capacitance | fF | 4.536 | 4.778 | 4.300 | 1.05 | 1.11 |
 | leakage, cell | pW | 6.792 | 6.880 | 4574 | 0.00148 | 0.00150 |
 | leakage, A = 0 | pW | 10.43 | 10.54 | 1103 | 0.00946 | 0.00956 |
 | leakage, A = 1 | pW | 3.150 | 3.222 | 8046 | 0.000391 | 0.000400 |
@@ -77,8 +77,8 @@ The arc is A to the output (Y of inv_2, X of clkbuf_8); each edge named is the o
 | slew, output rise | ps | 63.22 | 64.68 | 99.97 | 0.632 | 0.647 |
 | slew, output fall | ps | 40.48 | 41.73 | 79.04 | 0.512 | 0.528 |
 | internal energy, rise + fall | fJ | 90.24 | 94.70 | 73.40 | 1.23 | 1.29 |
-| A rise capacitance | fF | 9.087 | 9.519 | 4.151 | 2.19 | 2.29 |
-| A fall capacitance | fF | 9.086 | 9.520 | 3.720 | 2.44 | 2.56 |
+| A rise capacitance | fF | 9.090 | 9.525 | 4.151 | 2.19 | 2.29 |
+| A fall capacitance | fF | 9.088 | 9.521 | 3.720 | 2.44 | 2.56 |
 | leakage, cell | pW | 40.75 | 41.72 | 10755 | 0.00379 | 0.00388 |
 | leakage, A = 0 | pW | 33.47 | 34.27 | 10958 | 0.00305 | 0.00313 |
 | leakage, A = 1 | pW | 48.03 | 49.17 | 10552 | 0.00455 | 0.00466 |
