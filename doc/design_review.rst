@@ -122,7 +122,7 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
        C(A), C(B) and C(CIN) at the least, middle and greatest load: C(CIN) 10.87, 13.90 and 35.17 fF
        at tt in mt_dense. inv_2's C(A) moved 0.01 % with the new condition.
      - ``tests/test_fa_liberty.py::test_capacitance_condition_is_signoffs``,
-       ``::test_cin_capacitance_against_charge_integrated_by_hand`` (a second deck's source current
+       ``::test_cin_capacitance_against_the_charge_integrated_from_a_second_deck`` (its source current
        integrated by the trapezoid rule), ``::test_rated_load_against_a_hand_sum``;
        ``tests/test_characterise.py::test_pin_capacitance_against_hand_calculation`` (inv_2).
    * - R9: one ngspice process per arc and slew breaks the 2-core budget.
@@ -160,7 +160,8 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
        OpenSTA with the derates on the receiving instances at or above ngspice on extracted chains of 1
        to 6 stages at end loads of 5 and 40 fF, input slew 0.1 ns, both edges, none of which set a derate.
      - ``tests/test_receiver_derate.py`` (the worst case in both orders; a derate of 1.00 fails a row;
-       garbled OpenSTA and ngspice output fails; one OpenSTA arc against the table read by hand). A
+       garbled OpenSTA and ngspice output fails; one OpenSTA arc against the test's own bilinear reading of the
+       table). A
        derate just under the stated one still holds every row (a listed miss, pending row
        ``magtrack:case:receiver_derate_just_under``). Run: ``signoff sim signoff/LIB.toml receiver_derate``
        (README, "FA_GDI_1 in a block").

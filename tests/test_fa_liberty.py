@@ -239,17 +239,17 @@ def integrated(path: str, low: float, high: float) -> dict:
     return found
 
 
-def test_cin_capacitance_against_charge_integrated_by_hand(simulated):
+def test_cin_capacitance_against_the_charge_integrated_from_a_second_deck(simulated):
     figures = simulated["jobs"]["charge deck"].result()
     low, high = figures["cin_low"], figures["cin_high"]
     hand = {}
     for state in ("ab00", "ab01", "ab11", "ab10"):
         found = integrated(str(simulated["work"] / "charge" / f"charge_{state}.txt"), low, high)
         hand[state] = (found["rise"]["capacitance"], found["fall"]["capacitance"])
-        print(f"C(CIN) by hand, state {state}: rise {hand[state][0]:.3f} fF, fall {hand[state][1]:.3f} fF")
+        print(f"C(CIN) integrated from the second deck, state {state}: rise {hand[state][0]:.3f} fF, fall {hand[state][1]:.3f} fF")
     greatest = max(max(pair) for pair in hand.values())
     ours = committed_lib(LIB, TT.name).cell(FA).pin("CIN").number("capacitance") * 1e3
-    print(f"C(CIN) at tt: Liberty {ours:.3f} fF, greatest by hand {greatest:.3f} fF, "
+    print(f"C(CIN) at tt: Liberty {ours:.3f} fF, greatest integrated {greatest:.3f} fF, "
           f"{100 * (ours / greatest - 1):+.2f} % (tolerance {100 * CAPACITANCE_TOLERANCE:g} %)")
     assert ours == pytest.approx(greatest, rel=CAPACITANCE_TOLERANCE)
 

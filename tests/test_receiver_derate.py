@@ -420,7 +420,7 @@ def test_opensta_arc_against_a_hand_reading_of_the_table(tmp_path):
     hand = (1 - t) * (1 - u) * v[i][j] + t * (1 - u) * v[i + 1][j] + (1 - t) * u * v[i][j + 1] + t * u * v[i + 1][j + 1]
     print(f"cell_fall between slews {table.index_1[i]} and {table.index_1[i + 1]} ns (t = {t:.4f}), loads "
           f"{table.index_2[j]} and {table.index_2[j + 1]} pF (u = {u:.4f}): {v[i][j]}, {v[i][j + 1]}, {v[i + 1][j]}, "
-          f"{v[i + 1][j + 1]} ns; by hand {hand * 1e3:.3f} ps, OpenSTA {arc.delay_ps:.3f} ps")
+          f"{v[i + 1][j + 1]} ns; interpolated here {hand * 1e3:.3f} ps, OpenSTA {arc.delay_ps:.3f} ps")
     assert 0 < t < 1 and 0 < u < 1
     assert arc.delay_ps == pytest.approx(hand * 1e3, abs=1e-3)
 
