@@ -161,7 +161,7 @@ def second_deck(case: str, netlist, workdir, expect) -> dict:
 
 def fa_plan(netlist, i: int, j: int):
     """FA_GDI_1's plan at one grid point, as the characteriser makes it for the library."""
-    settings = run.fa_settings(LIB, FA)
+    settings = run.cell_levels(LIB, FA)
     library = committed_lib(LIB, TT.name).cell(FA)
     loads = library.pin("COUT").groups("CIN")[0][1]["cell_rise"].index_2
     plan = plan_cell(FA, run.subckt_ports(str(netlist), FA), CELLS["fa_gdi_1"].function,

@@ -97,7 +97,7 @@ def merge(results: list[dict]) -> dict:
     return merged
 
 
-def fa_settings(lib: str, name: str) -> dict:
+def cell_levels(lib: str, name: str) -> dict:
     """Levels and settling time of a cell from signoff/LIB.toml, as (input, low, high) triples."""
     settings = cell_settings(f"signoff/{lib}.toml", name)
     return {"levels": tuple((pin, str(low), str(high)) for pin, (low, high) in settings["levels"].items()),
@@ -118,7 +118,7 @@ def characterise(lib: str, cells: list[str], out: str, jobs: int, limits: str | 
     # Plan each cell from its netlist's ports, its function, and its levels and settling time
     plans, notes = {}, {}
     for cell, name in zip(cells, names):
-        settings = fa_settings(lib, name)
+        settings = cell_levels(lib, name)
         inputs_with_levels = tuple(t for t in settings["levels"] if t[0] not in CELLS[cell].function)
         max_load = 0.0
         if cell == "fa_gdi_1":
