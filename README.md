@@ -131,6 +131,15 @@ the rules allow. The users are a shuttle team whose arithmetic blocks want yield
   the input ramp or of the load's time constant, from 1 to 5 ps (review Y17); FA_GDI_1's runs take a flat
   20 ps under trtol 0.15 (review Y23).
 
+  | figure (CI on a clean clone at commit 2791a00, 8 cores) | mt_dense | mt_12t |
+  |---|---|---|
+  | signoff liberty | 69 of 69 items pass | 69 of 69 |
+  | signoff arcs, fa_gdi_1's items at both corners among them | 275 of 275 | 264 of 264 |
+  | signoff rebuilt, Liberty, Verilog and the pass-input report among them | 28 of 28 | 22 of 22 |
+  | signoff spec, the receiver derate rows among them | 16 of 16 | 24 of 24 |
+  | characterisation, 7 cells at 2 corners | 92.9 s, 478.1 CPU-seconds | 112.1 s, 560.1 CPU-seconds |
+  | verdict | SIGNOFF OPEN: faults, whose open item is fault 3's capacitance half (review R5) | SIGNOFF PASS |
+
 - FA_GDI_1 in a block. Its Liberty is made for the way the adder uses it, and holds only there:
 
   | rule | why |
