@@ -17,7 +17,7 @@ The figures in the failing cases are those of "Design review of the magtrack pla
 the plan's own ("magtrack architecture", section 5); none is a run of this project. Rows Y1 to Y9 give
 figures of this project's own runs, each with the commit it ran on. A row that names
 ``make fa-study`` points to the report "FA_GDI_1 topology study", which names its run and commit. The tests
-named below pass in one run of ``python3 -m pytest -q`` (858 passed, 2 listed misses as strict xfail, no
+named below pass in one run of ``python3 -m pytest -q`` (1006 passed, 4 listed misses as strict xfail, no
 skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck under ``$PDK_ROOT``.
 
 .. list-table::
