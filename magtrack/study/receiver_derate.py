@@ -62,8 +62,9 @@ SETTLE_SHARE = 0.02
 STEPS_PER_RUN = 1000
 # Reference runs of INV_1: ramps from 0.5 ns, each edge followed by 2 ns to settle.
 REF_SETTLE_NS = 2.0
-# INV_1's pin capacitance as the characteriser states it: charge over swing at slew index 3 (0.122474 ns)
-# and load index 3 of a drive-1 grid (0.5 fF to 165.716 fF), the greater of both edges.
+# INV_1's pin capacitance: charge over swing at slew index 3 (0.122474 ns) and load index 3 of a drive-1 grid
+# (0.5 fF to 165.716 fF), the greater of both edges. The characteriser now takes 50 ps and 0.5 fF; inv_2's
+# C(A) moved by 0.01 % between the two.
 CAP_SLEW_NS = 0.122474
 CAP_LOAD_FF = 9.102526
 CAP_RISE_NS, CAP_FALL_NS = 0.5, 2.5
