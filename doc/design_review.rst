@@ -129,14 +129,16 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
      - medium
      - Sections 8, 11, 13 and 15: one process per (cell, corner) with loops inside. The FA study runs
        one process per (candidate, corner) for all chains and experiments and one for the single adder,
-       in a pool of ``nproc`` workers. ``magtrack/characterise/run.py`` runs one process per cell and
-       corner, every leakage state, arc, edge, slew and load inside it, on a pool of ``nproc`` workers,
-       and prints its transients done of those planned.
-     - Run: ``make fa-study`` on 8 cores, 1045 s of runs. CI on a clean clone at commit ab919f6 on 8
-       cores: characterisation of inv_2, clkbuf_8, conb_1, tap_1, fill_1 and fill_2 at both corners
-       took 261.8 CPU-seconds (84.2 s) for mt_dense and 297.4 (97.3 s) for mt_12t, 9.3 CPU-minutes
-       against section 15's 20. FA_GDI_1 and the chain study are not built yet (pending rows
-       ``magtrack:view:liberty_fa_gdi_1``, ``magtrack:study:chain``).
+       in a pool of ``nproc`` workers. ``magtrack/characterise/run.py`` runs one process per cell,
+       corner and switching input, every leakage state, arc, side state, edge, slew and load of that
+       input inside it, on a pool of ``nproc`` workers, and prints its transients done of those planned.
+       FA_GDI_1 takes a 5 by 5 grid and an LTE-controlled step to stay within budget (Y21, Y23).
+     - Run: ``make fa-study`` on 8 cores, 1045 s of runs. CI on a clean clone at commit 2791a00 on 8
+       cores: 1489 s (test 385 s, signoff 1099 s); characterisation of all seven cells at both corners
+       478.1 CPU-seconds (92.9 s) for mt_dense and 560.1 (112.1 s) for mt_12t, 17.3 CPU-minutes against
+       section 15's 22. The same CI at commit f6e507d pinned to 2 cores (``taskset -c 0,1``): 3129 s
+       (test 426 s, signoff 2700 s), under the 60 minutes. The chain study is not built yet (pending
+       row ``magtrack:study:chain``).
    * - R10: one re-solve per pushed arc costs about 25 s per adder against 1 s per cell.
      - medium
      - Section 6, step 4: ``compact`` pushes a rule at a time with one solve each, plus one per back-off

@@ -140,6 +140,8 @@ the rules allow. The users are a shuttle team whose arithmetic blocks want yield
   | characterisation, 7 cells at 2 corners | 92.9 s, 478.1 CPU-seconds | 112.1 s, 560.1 CPU-seconds |
   | verdict | SIGNOFF OPEN: faults, whose open item is fault 3's capacitance half (review R5) | SIGNOFF PASS |
 
+  The same CI pinned to 2 cores (`taskset -c 0,1`, commit f6e507d) took 3129 s: test 426 s, signoff 2700 s.
+
 - FA_GDI_1 in a block. Its Liberty is made for the way the adder uses it, and holds only there:
 
   | rule | why |
