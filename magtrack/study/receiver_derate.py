@@ -1081,29 +1081,29 @@ def _sta(script_text: str, name: str, workdir: str) -> str:
     return log
 
 
-def run_sta(library: str, corner: str, derates: str, workdir: str) -> dict:
-    """OpenSTA's path delays of the rows' chains, plain and derated, ps."""
+def _prepare_sta(library: str, corner: str, workdir: str, name: str, verilog_text: str) -> tuple[list, str]:
+    # Check the tool, write the netlist, and pick the Liberty files
     if shutil.which("sta") is None:
         raise BenchError("missing tool: sta (OpenSTA, not on PATH)")
     os.makedirs(workdir, exist_ok=True)
     libraries = sta_libraries(library, corner, workdir)
-    verilog = os.path.join(workdir, "chains.v")
+    verilog = os.path.join(workdir, f"{name}.v")
     with open(verilog, "w") as fh:
-        fh.write(chain_verilog(library))
-    text = sta_script(library, corner, libraries, os.path.abspath(verilog), os.path.abspath(derates))
+        fh.write(verilog_text)
+    return libraries, os.path.abspath(verilog)
+
+
+def run_sta(library: str, corner: str, derates: str, workdir: str) -> dict:
+    """OpenSTA's path delays of the rows' chains, plain and derated, ps."""
+    libraries, verilog = _prepare_sta(library, corner, workdir, "chains", chain_verilog(library))
+    text = sta_script(library, corner, libraries, verilog, os.path.abspath(derates))
     return parse_sta(_sta(text, "chains", workdir))
 
 
 def run_derate_sta(library: str, corner: str, c_inv_1_pf: float, workdir: str) -> dict:
     """OpenSTA's arcs of every receiving instance of the derate chain, no derate."""
-    if shutil.which("sta") is None:
-        raise BenchError("missing tool: sta (OpenSTA, not on PATH)")
-    os.makedirs(workdir, exist_ok=True)
-    libraries = sta_libraries(library, corner, workdir)
-    verilog = os.path.join(workdir, "derate_chain.v")
-    with open(verilog, "w") as fh:
-        fh.write(derate_chain_verilog(library))
-    return parse_arcs(_sta(derate_sta_script(libraries, os.path.abspath(verilog), c_inv_1_pf), "derate_chain", workdir))
+    libraries, verilog = _prepare_sta(library, corner, workdir, "derate_chain", derate_chain_verilog(library))
+    return parse_arcs(_sta(derate_sta_script(libraries, verilog, c_inv_1_pf), "derate_chain", workdir))
 
 
 def chain_figures(spice_figures: dict, sta: dict) -> dict:
