@@ -1182,6 +1182,19 @@ def evaluate(library: str, corner: dict, figures: dict) -> dict:
     return {"cases": found, "c_inv_1_pf": c_inv_1, "missing": missing, "paths": cells["paths"]}
 
 
+def _basis_figures(cases: list[Case], kind: str, basis: str, reference: str, label: str) -> dict:
+    """The worst ratio of KIND on BASIS, and the cases whose REFERENCE delay is not above 0, named by LABEL."""
+    top = worst(cases, basis)
+    if top is None:
+        raise BenchError(f"{kind}: no case with a {label} delay above zero")
+    out = {f"{basis}_ratio_{kind}": getattr(top, f"{basis}_ratio")}
+    others = [c for c in cases if getattr(c, reference) <= 0]
+    out[f"nonpositive_{label}_cases_{kind}"] = len(others)
+    if others:
+        out[f"nonpositive_{label}_worst_excess_ps_{kind}"] = max(c.sim_ps - getattr(c, reference) for c in others)
+    return out
+
+
 def kind_figures(found: list[Case]) -> dict:
     """Worst ratios per kind on both bases, and the cases no multiplicative derate can cover (a reference
     delay not above 0). The measured-slew ratios are figures; the ratio of basis_of(kind) sets the derate."""
@@ -1192,14 +1205,7 @@ def kind_figures(found: list[Case]) -> dict:
         # Take each kind's ratio to its table at the measured slew
         tabled = [c for c in mine if c.table_ps is not None]
         if tabled:
-            top = worst(tabled, "measured_slew")
-            if top is None:
-                raise BenchError(f"{kind}: no case with a table delay above zero")
-            out[f"measured_slew_ratio_{kind}"] = top.measured_slew_ratio
-            others = [c for c in tabled if c.table_ps <= 0]
-            out[f"nonpositive_table_cases_{kind}"] = len(others)
-            if others:
-                out[f"nonpositive_table_worst_excess_ps_{kind}"] = max(c.sim_ps - c.table_ps for c in others)
+            out.update(_basis_figures(tabled, kind, "measured_slew", "table_ps", "table"))
             out[f"off_grid_cases_{kind}"] = sum(c.extrapolated for c in tabled)
 
         # Take the ratio to OpenSTA's arc where OpenSTA timed the derate chain
@@ -1208,14 +1214,7 @@ def kind_figures(found: list[Case]) -> dict:
             continue
         if len(timed) != len(mine):
             raise BenchError(f"{kind}: {len(mine) - len(timed)} of {len(mine)} cases have no OpenSTA arc")
-        top = worst(timed, "sta")
-        if top is None:
-            raise BenchError(f"{kind}: no case with an OpenSTA arc delay above zero")
-        out[f"sta_ratio_{kind}"] = top.sta_ratio
-        others = [c for c in timed if c.sta_ps <= 0]
-        out[f"nonpositive_sta_cases_{kind}"] = len(others)
-        if others:
-            out[f"nonpositive_sta_worst_excess_ps_{kind}"] = max(c.sim_ps - c.sta_ps for c in others)
+        out.update(_basis_figures(timed, kind, "sta", "sta_ps", "sta"))
     return out
 
 
