@@ -3,9 +3,9 @@ Design review
 
 This table is the design review of the plan, one row per finding: R1 to R15 of "Design review of the
 magtrack plan" (R11 to R15 from its section "Review of the revised FA plan"), cases 1 to 3 of the
-second review of the plan, filed as an issue, Y1 to Y26, found while the contact doubler, the yield
+second review of the plan, filed as an issue, Y1 to Y27, found while the contact doubler, the yield
 gate, the pin crossings, the gate contact band, the routed block, the fill cells, the characteriser,
-FA_GDI_1's Liberty and its receivers' derates were built, and R16 to R21 of the same document's third turn (sections "Review of the plan for routing
+FA_GDI_1's Liberty and its receivers' derates were built and documented, and R16 to R21 of the same document's third turn (sections "Review of the plan for routing
 and characterisation" and "Review of the 12-track poly-contact band"). Plan sections are those of "magtrack architecture". Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 A test is named only if it is in ``tests/`` and passes. A part that is not built yet is said so, with its
@@ -548,3 +548,8 @@ skip), which runs ngspice and reads the kit's sky130A.tech and KLayout deck unde
        ``magtrack:case:fa_slew_past_grid``).
      - Run: ``python3 -m magtrack.study.receiver_derate LIB --write`` prints ``off_grid_cases_KIND``;
        the transition tables of ``lib/LIB__ss_100C_1v60.lib``.
+   * - Y27: the README let you take FA_GDI_1's leakage with CIN = 1 as a settled cell's, and
+       ss_100C_1v60 as the slow bound when cold.
+     - low
+     - The README states both limits (section on Liberty).
+     - None: a change of the documents.

@@ -112,7 +112,8 @@ the rules allow. The users are a shuttle team whose arithmetic blocks want yield
   `build/lib/LIB__CORNER.lib` at tt_025C_1v80 and ss_100C_1v60, the Verilog of each cell with arcs, whose
   `specify` delays are the typical corner's table at slew index 2 and load index 2 (a state-dependent path
   for each `when`), and FA_GDI_1's pass-input report `build/reports/fa_gdi_1_LIB.md`. You read a library
-  into OpenSTA with `read_liberty lib/mt_12t__tt_025C_1v80.lib`.
+  into OpenSTA with `read_liberty lib/mt_12t__tt_025C_1v80.lib`. ss_100C_1v60 bounds delay at 100 C only: on a
+  1.6 V supply the cells are slower when colder, and no Liberty covers that yet.
 
   | what | how it is measured |
   |---|---|
@@ -123,7 +124,7 @@ the rules allow. The users are a shuttle team whose arithmetic blocks want yield
   | slew | from 20 to 80 % of the output's own swing, start to end (a pass-gate output stops at the level it passes) |
   | pin capacitance | charge over swing, inputs at a 50 ps slew and every output at 0.5 fF (signoff's condition), the greatest over arcs, side states and edges |
   | internal energy | rise plus fall: energy from VPWR and VPB, less leakage, less the share of the load's charge that the supplies deliver (the slope of their charge against the load) |
-  | leakage | power from every source at a DC operating point of each input state, gmin 1e-15 S, to 1 fW |
+  | leakage | power from every source at a DC operating point of each input state, gmin 1e-15 S, to 1 fW; FA_GDI_1's CIN sits there at its stated drive level, so at ss_100C_1v60 its states with CIN = 1 overstate a settled cell, whose CIN reaches vdd |
 
   Each run checks that the output settled within 2 % of vdd of its rail, or of a level that an input is
   driven to, and that every `.meas` printed a number; anything else stops the characterisation, and so
